@@ -1,22 +1,37 @@
 # DRAT make targets
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/installed
 MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
 CORNER ?= tt_025C_1v80
 
-.PHONY: characterize test signoff
+.PHONY: characterize cut replay stage-replay test signoff
 
 # Create the virtual environment on first use
-$(PYTHON): pyproject.toml
+$(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
-	touch $(PYTHON)
+	touch $(STAMP)
 
-characterize: $(PYTHON)
+characterize: $(STAMP)
 	$(PYTHON) -m drat.cli characterize --macro $(MACRO) --corner $(CORNER)
 
-test: $(PYTHON)
+cut: $(STAMP)
+	$(PYTHON) -m drat.cli cut --macro $(MACRO) --corner $(CORNER)
+
+# Replay decks on the full macro and the read cut, then both comparisons
+replay: $(STAMP)
+	$(PYTHON) -m drat.cli replay --netlist full --macro $(MACRO) --corner $(CORNER)
+	$(PYTHON) -m drat.cli replay --netlist cut --macro $(MACRO) --corner $(CORNER)
+	$(PYTHON) -m drat.cli replay-check --macro $(MACRO) --corner $(CORNER)
+
+# Cut against the full macro only, on the full-macro results already written by make replay
+stage-replay: $(STAMP)
+	$(PYTHON) -m drat.cli replay --netlist cut --macro $(MACRO) --corner $(CORNER)
+	$(PYTHON) -m drat.cli replay-check --stages-only --macro $(MACRO) --corner $(CORNER)
+
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

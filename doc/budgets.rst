@@ -27,9 +27,22 @@ The figures below were measured on this machine on 2026-12-22 with ngspice 45, o
    * - read cut, characterisation at tt (two decks of 85 ns and 75 ns in parallel)
      - 224 s and 194 s, 184 MB each
      - ``drat characterize`` (run folders ``read0`` and ``read1``)
-   * - compiled full macro, read cycle
-     - not measured yet
-     - not run
+   * - compiled full macro, load, operating point with 16,642 storage holds and a 20 ps transient
+     - 94 s wall, 581 MB peak (84 s and 561 MB without the holds)
+     - probe decks cut from the kit-point deck, ``ngspice`` under ``/usr/bin/time -v``
+   * - compiled full macro, one 65 ns replay deck (two measured cycles, 0.05 ns step limit)
+     - 1,526 s and 1,507 s, 568 MB each
+     - ``drat replay --netlist full`` (run folders ``replay0`` and ``replay1``), with up to eight runs
+       sharing the machine
+   * - compiled full macro, one 55 ns deck at a kit grid point
+     - 1,229 s, 568 MB
+     - ``drat replay --netlist full --kit-point`` (run folder ``kit0``)
+   * - read cut, the same two replay decks
+     - 165 s and 164 s, 152 MB each
+     - ``drat replay --netlist cut``
+   * - read cut, capacitance of 57 input pins in one 7.6 ns deck (0.01 ns step limit)
+     - 120 s, 141 MB
+     - ``drat capacitance`` (run folder ``deck0``)
    * - sign-off run on the read cut (8 items: liberty 6, logic 1, arcs 1)
      - 80 s
      - .ci/run on a clean clone, 2026-12-22

@@ -31,7 +31,9 @@ so S1 to S4 are rated high, medium or low here.
        Netlists).
      - ``tests/test_compile.py`` compares every distinct device with its kit
        subcircuit at tt, ss and ff and checks the bin choice against
-       ngspice. Not built yet: load time of the compiled full macro.
+       ngspice. The compiled full macro loads and solves its operating point
+       in 84 s (94 s with the storage holds of R2), and a 65 ns replay deck
+       runs in about 25 minutes at 568 MB (``doc/budgets.rst``).
    * - R1
      - Sign-off on the full netlist takes days
      - By default sign-off would simulate the kit's full netlist bit by bit,
@@ -49,11 +51,18 @@ so S1 to S4 are rated high, medium or low here.
        leaks away through the cell's pfet before the supply is up. The read
        then returns whatever state the cells settled in.
      - blocker
-     - Full-macro decks start from an operating point with ``.nodeset`` on
-       the storage nodes and the supply at full value, and they read back a
-       known word before the measured cycle (section Decks and runs).
-     - Not built yet: full-macro replay deck and its test with a wrong
-       pattern.
+     - Replay decks start from an operating point with the supply at full
+       value, and they read back a known word before the measured cycle
+       (section Decks and runs). The storage nodes are held by switches to
+       their rails that open 1 ps into the transient, not by ``.nodeset``.
+       On the cut, a ``.nodeset`` was lost when the operating point fell back
+       to gmin stepping, and port 0 read back ones in every bit. On the full
+       macro, 16,642 ``.nodeset`` or ``.ic`` nodes kept the operating point
+       from finishing in ten minutes, because ngspice clears each held
+       node's matrix row by a search over every node in each iteration.
+     - ``tests/test_measure.py`` (a wrong expected word fails),
+       ``tests/test_replay.py`` (the holds). ``make replay`` in CI reads back
+       the word on the full macro and on the cut.
    * - R3
      - A missing crossing stops the search
      - When data arrives after the clock, the register keeps its old value and
@@ -75,6 +84,8 @@ so S1 to S4 are rated high, medium or low here.
        20 ps, on a fixed list sized from one timed full-macro run (section
        Verification).
      - Not built yet: constraint replay in CI with its run count and time.
+       One 65 ns read deck on the full macro takes about 25 minutes at tt
+       (``doc/budgets.rst``), which sets that count.
    * - R5
      - Kit tt tables cannot be reached by simulation
      - The shipped tt ``rise_transition`` of 0.016 ns at 0.0276 pF needs
@@ -147,8 +158,14 @@ so S1 to S4 are rated high, medium or low here.
      - serious
      - The stage replay from sense enable to ``dout`` must catch the fault,
        and its effect is measured before the ``[[fault]]`` entry is written
-       (section Verification).
-     - Not built yet: sense-amplifier fault and stage replay.
+       (section Verification). Measured on the read cut at the replay points,
+       the fault moves the access arc by at most +21.3 ps (0.70 %), well
+       inside its bound, and sense enable to ``dout`` by up to +15.5 ps
+       (8.6 % of 0.180 ns).
+     - The ``[[fault]]`` entry ``sense_amp_enable_length`` in
+       ``signoff/drat.toml`` runs ``make stage-replay``. Against the full
+       macro, 40 of the 128 sense-enable-to-``dout`` points of the faulty
+       cut miss their bound, the worst by +14.7 ps on 0.151 ns.
    * - R12
      - Parallel runs exhaust memory
      - Eight parallel runs that save every node can take up to 5 GB each on a
@@ -157,7 +174,9 @@ so S1 to S4 are rated high, medium or low here.
      - Decks save only the measured nodes, and the worker count is the
        smaller of the core count and free memory over the peak memory of one
        run (section Decks and runs).
-     - Not built yet: peak memory of each run kind in the budget table.
+     - ``doc/budgets.rst`` gives the peak of each run kind: 568 MB for a
+       full-macro replay deck, 153 MB for a read deck on the cut and 141 MB
+       for a capacitance deck.
    * - R13
      - Clock-slew axis ends too early
      - A standard-cell clock at its 1.5 ns limit (20 % to 80 %) is 2.0 ns in

@@ -1,7 +1,7 @@
 Kit comparison at tt
 ====================
 
-The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped tables' own grid points. The DRAT values were read from the Liberty that drat characterize --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner tt_025C_1v80 wrote on 2026-12-22 before any arc was left out (run folders build/tt_025C_1v80/runs/read0 and read1, 224 s and 194 s). The error is the DRAT value over the kit value, less one. A full-macro value at one point is not given yet, because the full-macro replay is not built.
+The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``build/tt_025C_1v80/characterize.json`` (runs read0, read1). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
 
 The rise transitions of the kit (2 to 16 ps) would need milliamperes from the 1.26 um output pfet, and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt library and stand on the pending list.
 
@@ -21,32 +21,32 @@ Median of the absolute error: 421 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 1.7063
+     - 1.7053
      - +403 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 1.9185
+     - 1.9177
      - +421 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.5498
+     - 2.5493
      - +427 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.7068
+     - 1.7057
      - +403 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 1.9190
+     - 1.9181
      - +421 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.5502
+     - 2.5496
      - +427 %
    * - 0.04
      - 0.0017225
@@ -67,7 +67,7 @@ Median of the absolute error: 421 %.
 dout0 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 20724 %.
+Median of the absolute error: 20885 %.
 
 .. list-table::
    :header-rows: 1
@@ -80,38 +80,38 @@ Median of the absolute error: 20724 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 0.7961
-     - +39704 %
+     - 0.8029
+     - +40045 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.0412
-     - +20724 %
+     - 1.0492
+     - +20885 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2970
-     - +8006 %
+     - 1.2987
+     - +8017 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 0.7953
-     - +39662 %
+     - 0.8026
+     - +40028 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.0410
-     - +20720 %
+     - 1.0501
+     - +20902 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2967
-     - +8004 %
+     - 1.2989
+     - +8018 %
    * - 0.04
      - 0.0017225
      - 0.0020
      - 0.7994
-     - +39870 %
+     - +39869 %
    * - 0.04
      - 0.00689
      - 0.0050
@@ -126,7 +126,7 @@ Median of the absolute error: 20724 %.
 dout1 falling_edge cell_rise
 ----------------------------
 
-Median of the absolute error: 455 %.
+Median of the absolute error: 498 %.
 
 .. list-table::
    :header-rows: 1
@@ -139,33 +139,33 @@ Median of the absolute error: 455 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 1.8614
-     - +449 %
+     - 2.0011
+     - +490 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 2.0447
-     - +456 %
+     - 2.2319
+     - +506 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.5926
-     - +436 %
+     - 2.8930
+     - +498 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.8588
-     - +448 %
+     - 1.9987
+     - +490 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 2.0421
-     - +455 %
+     - 2.2295
+     - +506 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.5899
-     - +435 %
+     - 2.8912
+     - +497 %
    * - 0.04
      - 0.0017225
      - 0.3390
@@ -185,7 +185,7 @@ Median of the absolute error: 455 %.
 dout1 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 18513 %.
+Median of the absolute error: 23240 %.
 
 .. list-table::
    :header-rows: 1
@@ -198,33 +198,33 @@ Median of the absolute error: 18513 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 0.6880
-     - +34300 %
+     - 0.8908
+     - +44440 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 0.9306
-     - +18511 %
+     - 1.1670
+     - +23239 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2894
-     - +7959 %
+     - 1.1854
+     - +7309 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 0.6882
-     - +34308 %
+     - 0.8909
+     - +44443 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 0.9306
-     - +18513 %
+     - 1.1671
+     - +23241 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2897
-     - +7961 %
+     - 1.1860
+     - +7312 %
    * - 0.04
      - 0.0017225
      - 0.0020
@@ -240,3 +240,47 @@ Median of the absolute error: 18513 %.
      - 0.0160
      - 1.1845
      - +7303 %
+
+Full macro at one point
+-----------------------
+
+One read deck on the compiled full macro runs at a grid point of the kit's tables, with every bit of both ports loaded alike. Its value is the mean over the bits that rise. Where it agrees with DRAT's value and not with the kit's, the difference lies in the kit's table and not in the read cut. The figures come from ``build/tt_025C_1v80/replay/kit_point.json``, written by ``drat replay --netlist full --kit-point`` (run kit0 (1229 s, 568 MB)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - clock slew (ns)
+     - load (pF)
+     - kit (ns)
+     - DRAT (ns)
+     - full macro (ns)
+     - bits
+   * - dout0 cell_rise
+     - 0.04
+     - 0.00689
+     - 0.3680
+     - 1.9199
+     - 1.9188
+     - 16
+   * - dout0 rise_transition
+     - 0.04
+     - 0.00689
+     - 0.0050
+     - 1.0482
+     - 1.0488
+     - 16
+   * - dout1 cell_rise
+     - 0.04
+     - 0.00689
+     - 0.3680
+     - 2.2335
+     - 2.2329
+     - 16
+   * - dout1 rise_transition
+     - 0.04
+     - 0.00689
+     - 0.0050
+     - 1.1670
+     - 1.1665
+     - 16

@@ -11,6 +11,7 @@ from .compile import Compiler
 from .cut import column_map, write_cut
 from .header import max_clock_slew, read_cell_library_header, read_macro_header
 from .kit import Kit
+from .measure import ARC_KINDS, MeasureError, check_levels
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
 from .netlist import Netlist
 from .stimulus import Port, ReadStimulus
@@ -19,9 +20,11 @@ from .table import Table
 DECK = Path(__file__).parent / "decks" / "read.sp"
 INSTANCE = "xsram"
 
-# Grid points added to the kit's own indices, toward what a placed design sees
+# Grid points added to the kit's own indices, toward what a placed design sees. The loads between the
+# kit's own halve each interval on a log scale, because the access slew bends with load and a linear
+# interpolation over the kit's intervals missed the full macro by up to 16 %.
 EXTRA_SLEWS = (0.3,)
-EXTRA_LOADS = (0.1,)
+EXTRA_LOADS = (0.00345, 0.0138, 0.0525, 0.1)
 
 
 # One transient a slew group; the groups run in parallel
@@ -32,9 +35,6 @@ STEP_NS = 0.05
 # Both dout arcs of a port at a corner stand or fall together
 READ_ARCS = (("falling_edge", "cell_rise", "rise_transition", "access", "access_slew"),
              ("rising_edge", "cell_fall", "fall_transition", "release", "release_slew"))
-
-# A bit that reads 0 stays below this share of the supply
-LOW_SHARE = 0.1
 
 
 class CharacterizeError(Exception):
@@ -106,6 +106,32 @@ class Characterizer:
         self.grid = read_grid(self.header, self.cell_header)
         self.rows = {0: rows[0], 1: rows[1]}
         self.netlist_path = self.kit.macro_netlist(macro_name)
+        self._netlist = None
+
+    @property
+    def netlist(self):
+        if self._netlist is None:
+            self._netlist = Netlist.read(self.netlist_path)
+        return self._netlist
+
+    @property
+    def ports_list(self):
+        return self.netlist.subckt(self.macro.name).ports
+
+    def columns(self):
+        """{port: {column: (bit, select)}} traced from the column multiplexers."""
+        devices = list(self.netlist.flatten(self.macro.name))
+        columns = {port: column_map(devices, port) for port in (0, 1)}
+        if columns[0] != columns[1]:
+            raise CharacterizeError("the two ports' column multiplexers differ")
+        return columns
+
+    def pattern(self, columns):
+        """Stored bit of a kept row at a column: 1 where bit + select is even."""
+        def stored(row, column):
+            bit, select = columns[0][column]
+            return int((bit + select) % 2 == 0)
+        return stored
 
     @property
     def cut_path(self):
@@ -113,71 +139,76 @@ class Characterizer:
 
     def make_cut(self):
         """Write the read cut with this corner's cards, and return it with the ports' column maps."""
-        netlist = Netlist.read(self.netlist_path)
-        devices = list(netlist.flatten(self.macro.name))
-        columns = {port: column_map(devices, port) for port in (0, 1)}
-        if columns[0] != columns[1]:
-            raise CharacterizeError("the two ports' column multiplexers differ")
+        columns = self.columns()
         compiler = Compiler(self.corner.section, self.kit.root)
-
-        def pattern(row, column):
-            bit, select = columns[0][column]
-            return int((bit + select) % 2 == 0)
-
         cut, report = write_cut(self.netlist_path, self.macro.name, self.macro.supplies,
-                                sorted(set(self.rows.values())), pattern, compiler, self.cut_path)
-        self.ports_list = netlist.subckt(self.macro.name).ports
+                                sorted(set(self.rows.values())), self.pattern(columns), compiler, self.cut_path)
         return cut, report, columns
 
-    def decks(self, cut, columns):
+    def levels(self):
         thresholds = self.header.thresholds
         if thresholds.input_rise != thresholds.input_fall or thresholds.output_rise != thresholds.output_fall:
             raise CharacterizeError("rise and fall delay thresholds differ, which the deck does not measure")
-        levels = {"input": thresholds.input_fall, "output": thresholds.output_rise,
-                  "slew_lower": thresholds.slew_lower_rise, "slew_upper": thresholds.slew_upper_rise}
+        return {"input": thresholds.input_fall, "output": thresholds.output_rise,
+                "slew_lower": thresholds.slew_lower_rise, "slew_upper": thresholds.slew_upper_rise}
+
+    def ports(self, columns):
         address_bits = self.header.width("addr0")
-        ports = [Port(0, self.rows[0], columns[0], self.macro.bits, address_bits, True),
-                 Port(1, self.rows[1], columns[1], self.macro.bits, address_bits, False)]
+        return [Port(0, self.rows[0], columns[0], self.macro.bits, address_bits, True),
+                Port(1, self.rows[1], columns[1], self.macro.bits, address_bits, False)]
+
+    def stage_nodes(self):
+        """Selected word line and sense enable of each port, as ngspice names them below the instance."""
+        return {port: {"word_line": f"{INSTANCE}.xbank0.wl_{port}_{row}", "sense_enable": f"{INSTANCE}.s_en{port}"}
+                for port, row in self.rows.items()}
+
+    def deck(self, stimulus, netlist, storage, title, extra_saved=()):
+        """Deck text of one read transient; storage holds the lines that set the stored data."""
         nodes = pin_nodes(self.ports_list)
         supplies = set(self.macro.supplies)
         instance = f"{INSTANCE} " + " ".join(pin if pin in supplies else nodes[pin] for pin in self.ports_list) \
             + f" {self.macro.name}"
-        storage = json.loads(self.cut_path.with_suffix(".json").read_text())["storage"]
+        lines, measures = stimulus.measures(nodes)
+        saved = sorted({nodes[f"clk{port.number}"] for port in stimulus.ports}
+                       | {nodes[f"dout{port.number}[{bit}]"] for port in stimulus.ports for bit in range(port.bits)}
+                       | set(extra_saved))
+        deck = string.Template(DECK.read_text()).substitute(
+            title=title, models=self.kit.models_library(), section=self.corner.section,
+            netlist=Path(netlist).resolve(), temperature=self.corner.temperature,
+            power=self.macro.supplies[0], ground=self.macro.supplies[1], vdd=self.corner.vdd,
+            instance=instance, sources="\n".join(stimulus.sources(nodes)),
+            loads="\n".join(stimulus.load_lines(nodes)), storage="\n".join(storage),
+            measures="\n".join(lines), step=f"{STEP_NS}n", stop=f"{stimulus.stop:.6g}n",
+            saved=" ".join(f"v({node})" for node in saved))
+        return deck, measures
+
+    def decks(self, cut, columns):
         vdd = self.corner.vdd
+        ports = self.ports(columns)
+        storage = json.loads(self.cut_path.with_suffix(".json").read_text())["storage"]
+        storage_lines = [f".ic v({INSTANCE}.{node})={level * vdd:.6g}" for node, level in storage.items()]
         jobs = []
-        template = string.Template(DECK.read_text())
         for number, slews in enumerate(slew_groups(self.grid.slews)):
-            stimulus = ReadStimulus(ports, slews, self.grid.loads, vdd, levels,
-                                    period=PERIOD_NS, high=PERIOD_NS / 2)
-            lines, measures = stimulus.measures(nodes)
-            saved = sorted({nodes[f"clk{port.number}"] for port in ports}
-                           | {nodes[f"dout{port.number}[{bit}]"] for port in ports for bit in range(port.bits)})
-            deck = template.substitute(
-                title=f"{self.macro.name} {self.corner.name} slews {', '.join(map(str, slews))} ns",
-                models=self.kit.models_library(), section=self.corner.section,
-                netlist=self.cut_path.resolve(), temperature=self.corner.temperature,
-                power=self.macro.supplies[0], ground=self.macro.supplies[1], vdd=vdd,
-                instance=instance, sources="\n".join(stimulus.sources(nodes)),
-                loads="\n".join(stimulus.load_lines(nodes)),
-                storage="\n".join(f".ic v({INSTANCE}.{node})={level * vdd:.6g}" for node, level in storage.items()),
-                measures="\n".join(lines), step=f"{STEP_NS}n", stop=f"{stimulus.stop:.6g}n",
-                saved=" ".join(f"v({node})" for node in saved))
+            stimulus = ReadStimulus(ports, slews, self.grid.loads, vdd, self.levels(),
+                                    period=PERIOD_NS, high=PERIOD_NS / 2, readback=True)
+            title = f"{self.macro.name} {self.corner.name} slews {', '.join(map(str, slews))} ns"
+            deck, measures = self.deck(stimulus, self.cut_path, storage_lines, title)
             folder = ngspice.write_run(self.build / self.corner.name / "runs" / f"read{number}", deck)
             jobs.append((folder, [measure.name for measure in measures], measures))
         return jobs
 
     def tables(self, results):
         """{port: {kind: Table}} from the mean over the bits measured at each grid point."""
-        limit = LOW_SHARE * self.corner.vdd
         samples = {}
         for (folder, _, measures), result in zip(self.jobs, results):
+            try:
+                check_levels(result.values, measures, self.corner.vdd)
+            except MeasureError as error:
+                raise CharacterizeError(f"{folder}: {error}") from None
             for measure in measures:
-                value = result.values[measure.name.lower()]
-                if measure.kind == "low":
-                    if value > limit:
-                        raise CharacterizeError(f"{folder}: dout{measure.port}[{measure.bit}] rose to "
-                                                f"{value:.3f} V in cycle {measure.cycle}, where it must read 0")
+                if measure.kind not in ARC_KINDS:
                     continue
+                value = result.values[measure.name.lower()]
                 if value <= 0:
                     raise CharacterizeError(f"{folder}: {measure.name} is {value:g} s, not a positive time")
                 key = (measure.port, measure.kind, measure.slew, measure.load)
@@ -201,13 +232,18 @@ class Characterizer:
                     tables[(port, name)] = Table(self.grid.slews, self.grid.loads, values)
         return tables, spread
 
-    def model(self, tables, command, left_out):
+    def model(self, tables, command, left_out, capacitances):
         header = self.header
         pins = []
         for info in header.pins:
             pin = Pin(info.name, info.direction, bus_type=info.bus_type, clock=info.clock)
             if info.clock or info.direction == "input":
                 pin.max_transition = self.grid.slews[-1]
+                if info.name not in capacitances:
+                    raise CharacterizeError(f"no capacitance of input pin {info.name}")
+                rise, fall = capacitances[info.name]["rise"], capacitances[info.name]["fall"]
+                pin.rise_capacitance, pin.fall_capacitance = rise, fall
+                pin.capacitance = (rise + fall) / 2
             if info.name.startswith("dout"):
                 port = int(info.name[-1])
                 pin.max_capacitance = self.grid.loads[-1]
@@ -233,14 +269,20 @@ class Characterizer:
         self.jobs = self.decks(cut, columns)
         results = ngspice.run_all([(folder, expected) for folder, expected, _ in self.jobs], peak_mb=400)
         tables, spread = self.tables(results)
+
+        # Measure input capacitance on the same cut; capacitance imports this module, so it is loaded here
+        from .capacitance import bus_values, measure
+        pin_capacitance = measure(self)
+        capacitances = bus_values(pin_capacitance)
         library = self.build / "lib" / self.corner.name / f"{self.macro.name}__{self.corner.name}.lib"
-        write_liberty(self.model(tables, command, left_out), library)
+        write_liberty(self.model(tables, command, left_out, capacitances), library)
         report = {
             "macro": self.macro.name, "corner": self.corner.name, "cut": cut_report.as_dict(),
             "grid": dataclasses.asdict(self.grid),
             "runs": [{"folder": str(result.folder), "seconds": round(result.seconds, 1),
                       "peak_mb": round(result.peak_mb)} for result in results],
             "left_out": {"/".join(key): reason for key, reason in left_out.items()},
+            "capacitance": {"pins": pin_capacitance, "buses": capacitances},
             "tables": {f"dout{port}/{kind}": table.values.tolist() for (port, kind), table in tables.items()},
             "spread": {f"dout{port}/{kind}/{slew}/{load}": list(value)
                        for (port, kind, slew, load), value in spread.items()},

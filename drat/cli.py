@@ -4,6 +4,8 @@ import argparse
 import shlex
 import sys
 
+from .capacitance import CapacitanceError, bus_values, check_ratio, second_method
+from .capacitance import measure as measure_capacitance
 from .characterize import CharacterizeError, Characterizer
 from .compile import CompileError
 from .cut import CutError
@@ -11,11 +13,20 @@ from .header import HeaderError
 from .kit import KitError
 from .liberty import LibertyError
 from .netlist import NetlistError
+from .measure import MeasureError
 from .ngspice import RunError
+from .replay import Replay, ReplayError, check
 from .table import TableError
 
-ERRORS = (CharacterizeError, CompileError, CutError, HeaderError, KitError, LibertyError, NetlistError,
-          RunError, TableError)
+ERRORS = (CapacitanceError, CharacterizeError, CompileError, CutError, HeaderError, KitError, LibertyError, MeasureError,
+          NetlistError, ReplayError, RunError, TableError)
+
+
+def add_target(parser):
+    parser.add_argument("--macro", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--kit", default=None, help="kit root (default $PDK_ROOT/sky130A)")
 
 
 def main(argv=None):
@@ -23,22 +34,56 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="drat", description="Characterise a sky130 SRAM macro's read arcs.")
     commands = parser.add_subparsers(dest="command", required=True)
     characterize = commands.add_parser("characterize", help="write the Liberty of one macro at one corner")
-    characterize.add_argument("--macro", required=True)
-    characterize.add_argument("--corner", required=True)
-    characterize.add_argument("--build", default="build")
-    characterize.add_argument("--kit", default=None, help="kit root (default $PDK_ROOT/sky130A)")
+    add_target(characterize)
     characterize.add_argument("--pending", default="signoff/pending",
                               help="pending list whose arc: rows are left out of the library")
+    cut = commands.add_parser("cut", help="write the read cut of one macro at one corner")
+    add_target(cut)
+    capacitance = commands.add_parser("capacitance", help="measure input capacitance on the read cut")
+    add_target(capacitance)
+    capacitance.add_argument("--second-method", action="store_true",
+                             help="also check one pin's ramp figure against small-signal runs")
+    replay = commands.add_parser("replay", help="run the replay decks on the full macro or the read cut")
+    add_target(replay)
+    replay.add_argument("--netlist", choices=("full", "cut"), required=True)
+    replay.add_argument("--kit-point", action="store_true",
+                        help="run one full-macro deck at a grid point of the kit's table instead")
+    replay_check = commands.add_parser("replay-check", help="compare replay results with the Liberty tables and the cut")
+    add_target(replay_check)
+    replay_check.add_argument("--stages-only", action="store_true",
+                              help="compare only the cut's stages with the full macro's")
     arguments = parser.parse_args(argv)
 
     command = "drat " + " ".join(shlex.quote(word) for word in argv if not word.startswith("--build"))
     try:
         characterizer = Characterizer(arguments.macro, arguments.corner, arguments.build, arguments.kit)
-        library, report = characterizer.run(command, arguments.pending)
+        if arguments.command == "characterize":
+            library, report = characterizer.run(command, arguments.pending)
+            print(f"drat: wrote {library}")
+        elif arguments.command == "cut":
+            _, report, _ = characterizer.make_cut()
+            print(f"drat: wrote {characterizer.cut_path} ({report.devices_cut} device lines)")
+        elif arguments.command == "capacitance":
+            found = bus_values(measure_capacitance(characterizer))
+            for name, value in found.items():
+                print(f"drat: {name} rise {value['rise']:.6f} pF, fall {value['fall']:.6f} pF")
+            if arguments.second_method:
+                figures = second_method(characterizer)
+                print(f"drat: {figures['pin']} ramp {figures['ramp']:.6f} pF, small-signal "
+                      f"{figures['small_signal']:.6f} pF, ratio {figures['ratio']:.3f}")
+                check_ratio(figures["ramp"], figures["small_signal"])
+        elif arguments.command == "replay":
+            print(f"drat: wrote {Replay(characterizer).simulate(arguments.netlist, arguments.kit_point)}")
+        else:
+            passed, report = check(Replay(characterizer), stages_only=arguments.stages_only)
+            print(f"drat: wrote {report}")
+            if not passed:
+                print("drat: replay FAILED", file=sys.stderr)
+                return 1
+            print("drat: replay passed")
     except ERRORS as error:
         print(f"drat: error: {error}", file=sys.stderr)
         return 1
-    print(f"drat: wrote {library}")
     return 0
 
 

@@ -161,6 +161,14 @@ class ReadCut:
                     nodes[f"{cell.path}.{local}"] = int(self.level(cell, local) == self.power)
         return nodes
 
+    def all_storage_nodes(self):
+        """{node: level (0 or 1)} of the storage nodes of every cell that has them, folded or kept."""
+        nodes = {}
+        for cell in self.cells:
+            for local in CELL_KINDS[cell.kind] or ():
+                nodes[f"{cell.path}.{local}"] = int(self.level(cell, local) == self.power)
+        return nodes
+
     def build(self, compiler):
         """(netlist lines of the cut, report)."""
         by_path = {cell.path: cell for cell in self.cells}

@@ -42,14 +42,40 @@ def comparison(characterized, header):
     return rows
 
 
-def render(characterized, rows, source):
+def full_macro_point(kit_point, rows):
+    """[(pin, table, slew, load, kit value, DRAT value, full-macro mean, bits)] at the kit point's grid point."""
+    point = kit_point["decks"][0]
+    if len(point["slews"]) != 1 or len(point["loads"]) != 1:
+        raise ReportError("the kit point run holds more than one point")
+    slew, load = point["slews"][0], point["loads"][0]
+    kinds = {table: kind for _, table, kind in COMPARED}
+    out = []
+    for pin, table, row_slew, row_load, kit_value, own, _ in rows:
+        if (row_slew, row_load) != (slew, load):
+            continue
+        port = int(pin[-1])
+        values = [value["ns"] for value in kit_point["values"]
+                  if value["kind"] == kinds[table] and value["port"] == port]
+        if not values:
+            raise ReportError(f"the kit point run has no {kinds[table]} value of {pin}")
+        out.append((pin, table, slew, load, kit_value, own, statistics.fmean(values), len(values)))
+    if not out:
+        raise ReportError(f"the kit point {slew} ns, {load} pF is not a grid point of the kit's tables")
+    return out
+
+
+def render(characterized, rows, source, kit_point=None, kit_source=None):
     lines = ["Kit comparison at tt", "====================", "",
              f"The shipped Liberty of {characterized['macro']} at {characterized['corner']} is set beside the "
              f"tables that DRAT measured on the read cut, at the shipped table's own grid points. "
              f"The DRAT values come from the characterisation run recorded in ``{source}`` "
              f"(runs {', '.join(Path(run['folder']).name for run in characterized['runs'])}). "
              "The error is DRAT's value over the kit's, less one. "
-             "This file is written by ``python -m drat.report``.", ""]
+             "This file is written by ``python -m drat.report``.", "",
+             "The rise transitions of the kit (2 to 16 ps) would need milliamperes from the 1.26 um output pfet, "
+             "and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in "
+             "simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt "
+             "library and stand on the pending list.", ""]
     for pin in ("dout0", "dout1"):
         for table in ("cell_rise", "rise_transition"):
             chosen = [row for row in rows if row[0] == pin and row[1] == table]
@@ -63,23 +89,43 @@ def render(characterized, rows, source):
                 lines += [f"   * - {slew:g}", f"     - {load:g}", f"     - {kit_value:.4f}", f"     - {own:.4f}",
                           f"     - {100 * error:+.0f} %"]
             lines.append("")
+    if kit_point is not None:
+        runs = ", ".join(f"{Path(run['folder']).name} ({run['seconds']:.0f} s, {run['peak_mb']} MB)"
+                         for run in kit_point["runs"])
+        lines += ["Full macro at one point", "-----------------------", "",
+                  "One read deck on the compiled full macro runs at a grid point of the kit's tables, with every "
+                  "bit of both ports loaded alike. Its value is the mean over the bits that rise. Where it "
+                  "agrees with DRAT's value and not with the kit's, the difference lies in the kit's table and "
+                  "not in the read cut. "
+                  f"The figures come from ``{kit_source}``, written by ``drat replay --netlist full --kit-point`` "
+                  f"(run {runs}).", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - table", "     - clock slew (ns)", "     - load (pF)", "     - kit (ns)", "     - DRAT (ns)",
+                  "     - full macro (ns)", "     - bits"]
+        for pin, table, slew, load, kit_value, own, full, bits in full_macro_point(kit_point, rows):
+            lines += [f"   * - {pin} {table}", f"     - {slew:g}", f"     - {load:g}", f"     - {kit_value:.4f}",
+                      f"     - {own:.4f}", f"     - {full:.4f}", f"     - {bits}"]
+        lines.append("")
     return "\n".join(lines)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m drat.report CHARACTERIZE_JSON OUT_RST", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python -m drat.report CHARACTERIZE_JSON OUT_RST [KIT_POINT_JSON]", file=sys.stderr)
         return 2
     source, out = Path(argv[0]), Path(argv[1])
+    kit_source = Path(argv[2]) if len(argv) == 3 else None
     try:
         characterized = json.loads(source.read_text())
         header = read_macro_header(Kit().macro_liberty(characterized["macro"]))
         rows = comparison(characterized, header)
-    except (OSError, KeyError, ValueError, ReportError) as error:
+        kit_point = json.loads(kit_source.read_text()) if kit_source else None
+        text = render(characterized, rows, source, kit_point, kit_source)
+    except (OSError, KeyError, ValueError, TypeError, ReportError) as error:
         print(f"drat.report: error: {error}", file=sys.stderr)
         return 1
-    out.write_text(render(characterized, rows, source))
+    out.write_text(text)
     print(f"drat.report: wrote {out}")
     return 0
 

@@ -52,12 +52,13 @@ class Edge:
 @dataclasses.dataclass
 class Measure:
     name: str
-    kind: str  # access, access_slew, release, release_slew, low
+    kind: str  # access, access_slew, release, release_slew, low, readback, word_line, sense_enable, sense_to_dout
     port: int
     bit: int
     cycle: int
     slew: float
     load: float
+    expected: int = None
 
 
 def full_ramp(slew, lower, upper):
@@ -74,16 +75,20 @@ class ReadStimulus:
     """Reads on every port, a clock slew a cycle, and a load a group of dout bits.
 
     Measured cycle j reads select j % 2 of the port's kept row. Its falling clock edge raises the bits that hold a 1,
-    and the rising edge that follows, with the same slew, lowers them again.
+    and the rising edge that follows, with the same slew, lowers them again. With readback, the cycle before the
+    first measured one reads select 1, and every dout bit is sampled at the end of its access phase.
+    stages maps a port to the nodes of its selected word line and sense enable, whose delays are then measured too.
     """
 
-    def __init__(self, ports, slews, loads, vdd, thresholds, period=10.0, high=5.0):
+    def __init__(self, ports, slews, loads, vdd, thresholds, period=10.0, high=5.0, readback=False, stages=None):
         if not slews or not loads:
             raise StimulusError("a read stimulus needs at least one clock slew and one load")
         if len(loads) * 2 > min(port.bits for port in ports):
             raise StimulusError(f"{len(loads)} loads need {2 * len(loads)} dout bits a port")
         self.ports, self.slews, self.loads, self.vdd = ports, list(slews), list(loads), vdd
         self.thresholds, self.period, self.high = thresholds, period, high
+        self.lead = IDLE_CYCLES + int(readback)
+        self.readback, self.stages = readback, stages or {}
         lower, upper = thresholds["slew_lower"], thresholds["slew_upper"]
         longest = full_ramp(max(self.slews + [IDLE_SLEW_NS]), lower, upper)
         if longest > min(high, period - high) / 2:
@@ -96,11 +101,11 @@ class ReadStimulus:
 
     def cycle_start(self, cycle):
         """Rising-edge time of measured cycle (idle cycles are negative)."""
-        return (cycle + IDLE_CYCLES + 1) * self.period
+        return (cycle + self.lead + 1) * self.period
 
     def _clock(self):
         edges = []
-        for cycle in range(-IDLE_CYCLES, len(self.slews) + TAIL_CYCLES):
+        for cycle in range(-self.lead, len(self.slews) + TAIL_CYCLES):
             start = self.cycle_start(cycle)
             rising = self.slews[cycle - 1] if 0 < cycle <= len(self.slews) else IDLE_SLEW_NS
             falling = self.slews[cycle] if 0 <= cycle < len(self.slews) else IDLE_SLEW_NS
@@ -109,7 +114,8 @@ class ReadStimulus:
 
     @property
     def stop(self):
-        return self.cycle_start(len(self.slews) + TAIL_CYCLES - 1) + self.high
+        """The falling edge after the last measured release, which has settled by then."""
+        return self.cycle_start(len(self.slews)) + self.high
 
     def clock_points(self):
         lower, upper = self.thresholds["slew_lower"], self.thresholds["slew_upper"]
@@ -123,7 +129,7 @@ class ReadStimulus:
     def input_points(self, levels):
         """PWL of an input that takes levels[k] for the command registered at cycle k's rising edge."""
         points, previous = [(0.0, levels[0] * self.vdd)], levels[0]
-        for cycle, level in zip(range(-IDLE_CYCLES, len(self.slews) + TAIL_CYCLES), levels):
+        for cycle, level in zip(range(-self.lead, len(self.slews) + TAIL_CYCLES), levels):
             change = self.cycle_start(cycle) - self.period / 4
             if level != previous:
                 points += [(change, previous * self.vdd), (change + INPUT_RAMP_NS, level * self.vdd)]
@@ -133,6 +139,8 @@ class ReadStimulus:
     def commands(self, port):
         """[(csb, address)] for every cycle from the first idle one."""
         rows = [(1, port.address(0))] * IDLE_CYCLES
+        if self.readback:
+            rows.append((0, port.address(1)))
         rows += [(0, port.address(cycle % 2)) for cycle in range(len(self.slews))]
         # Keep the port selected for one cycle after the last measured read, because a deselected
         # cycle leaves port 0's dout at a middle level instead of releasing it
@@ -172,11 +180,25 @@ class ReadStimulus:
         ramp = lambda slew: full_ramp(slew, self.thresholds["slew_lower"], self.thresholds["slew_upper"])
         for port in self.ports:
             clock = f"v({pin_nodes[f'clk{port.number}']})"
+            if self.readback:
+                sample = self.cycle_start(0) - full_ramp(IDLE_SLEW_NS, self.thresholds["slew_lower"],
+                                                         self.thresholds["slew_upper"]) / 2 - 0.01
+                for bit, level in enumerate(port.word(1)):
+                    name = f"rb_p{port.number}_b{bit}"
+                    lines.append(f".measure tran {name} FIND v({pin_nodes[f'dout{port.number}[{bit}]']}) AT={sample:.6g}n")
+                    found.append(Measure(name, "readback", port.number, bit, -1, IDLE_SLEW_NS, self.load_of(bit), level))
             for cycle, slew in enumerate(self.slews):
                 fall = self.cycle_start(cycle) + self.high
                 rise = self.cycle_start(cycle + 1)
                 fall_from, rise_from = fall - ramp(slew) / 2 - 0.01, rise - ramp(slew) / 2 - 0.01
                 word = port.word(cycle % 2)
+                if port.number in self.stages:
+                    nodes = self.stages[port.number]
+                    for kind, prefix in (("word_line", "wl"), ("sense_enable", "sen")):
+                        name = f"{prefix}_p{port.number}_c{cycle}"
+                        lines.append(f".measure tran {name} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+                                     f"TARG v({nodes[kind]}) VAL={self.vdd / 2:.6g} TD={fall_from:.6g}n RISE=1")
+                        found.append(Measure(name, kind, port.number, None, cycle, slew, None))
                 for bit in range(port.bits):
                     dout = f"v({pin_nodes[f'dout{port.number}[{bit}]']})"
                     tag = f"p{port.number}_b{bit}_c{cycle}"
@@ -199,11 +221,13 @@ class ReadStimulus:
                     ]
                     for kind, prefix in (("access", "acc"), ("access_slew", "accs"), ("release", "rel"), ("release_slew", "rels")):
                         found.append(Measure(f"{prefix}_{tag}", kind, port.number, bit, cycle, slew, load))
+                    if port.number in self.stages:
+                        # Signed: dout can cross before the sense enable rises
+                        enable = f"v({self.stages[port.number]['sense_enable']})"
+                        lines.append(f".measure tran sd_{tag} TRIG {enable} VAL={self.vdd / 2:.6g} TD={fall_from:.6g}n RISE=1 "
+                                     f"TARG {dout} VAL={output:.6g} TD={fall_from:.6g}n RISE=1")
+                        found.append(Measure(f"sd_{tag}", "sense_to_dout", port.number, bit, cycle, slew, load))
         return lines, found
-
-    def storage(self, cut_storage, pattern_ports):
-        """.ic lines for the kept rows; pattern_ports gives the port whose row each stored node belongs to."""
-        return [f".ic v({node})={level * self.vdd:.6g}" for node, level in cut_storage.items()]
 
 
 def low_limit(vdd):

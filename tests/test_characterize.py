@@ -77,16 +77,39 @@ def fake_tables(grid):
     return tables
 
 
+# Unequal rise and fall on every input pin and bus of the macro header
+def fake_capacitances(characterizer):
+    return {info.name: {"rise": 0.005, "fall": 0.003} for info in characterizer.header.pins
+            if info.clock or info.direction == "input"}
+
+
+def test_input_pins_carry_capacitance(characterizer):
+    model = characterizer.model(fake_tables(characterizer.grid), "drat test", {}, fake_capacitances(characterizer))
+    pins = {pin.name: pin for pin in model.pins}
+    print({name: (pin.rise_capacitance, pin.fall_capacitance) for name, pin in pins.items()})
+    assert (pins["addr0"].rise_capacitance, pins["addr0"].fall_capacitance) == (0.005, 0.003)
+    assert pins["clk1"].capacitance == pytest.approx(0.004)
+    assert pins["dout0"].capacitance is None
+
+
+def test_input_pin_without_capacitance_fails(characterizer):
+    capacitances = fake_capacitances(characterizer)
+    del capacitances["wmask0"]
+    with pytest.raises(CharacterizeError, match="no capacitance of input pin wmask0"):
+        characterizer.model(fake_tables(characterizer.grid), "drat test", {}, capacitances)
+
+
 def arcs_of(model, pin):
     return [arc.timing_type for arc in next(p for p in model.pins if p.name == pin).arcs]
 
 
 def test_both_read_arcs_or_neither(characterizer):
     tables = fake_tables(characterizer.grid)
-    whole = characterizer.model(tables, "drat test", {})
+    whole = characterizer.model(tables, "drat test", {}, fake_capacitances(characterizer))
     assert arcs_of(whole, "dout0") == ["falling_edge", "rising_edge"]
     for dropped in ("falling_edge", "rising_edge"):
-        model = characterizer.model(tables, "drat test", {("dout0", dropped): "missed"})
+        model = characterizer.model(tables, "drat test", {("dout0", dropped): "missed"},
+                                    fake_capacitances(characterizer))
         print("left out", dropped, "->", arcs_of(model, "dout0"), arcs_of(model, "dout1"))
         assert arcs_of(model, "dout0") == []
         assert arcs_of(model, "dout1") == ["falling_edge", "rising_edge"]

@@ -191,3 +191,52 @@ def test_measure_lines_carry_cycle_slew_and_load():
     low = next(line for line in lines if line.startswith(".measure tran low_p1_b0_c1 "))
     rise_from = stim.cycle_start(2) - full_ramp(0.6, 10, 90) / 2 - 0.01
     assert low.endswith(f"FIND v(dout1_0) AT={rise_from:.6g}n")
+
+
+# Read-back cycle and stages
+
+def test_readback_reads_opposite_select_before_measured_cycles():
+    stim = stimulus((0.1, 0.6), readback=True)
+    commands = stim.commands(port(row=5))
+    print("commands", commands)
+    assert commands[:IDLE_CYCLES] == [(1, 10)] * IDLE_CYCLES
+    assert commands[IDLE_CYCLES] == (0, 11)
+    assert commands[IDLE_CYCLES + 1:IDLE_CYCLES + 3] == [(0, 10), (0, 11)]
+    assert stim.cycle_start(0) == (IDLE_CYCLES + 2) * stim.period
+
+
+def test_readback_samples_every_bit_at_end_of_access_phase():
+    stim = stimulus((0.1,), readback=True)
+    lines, found = stim.measures(pins())
+    samples = [measure for measure in found if measure.kind == "readback"]
+    assert len(samples) == 2 * BITS
+    expected = port().word(1)
+    assert [measure.expected for measure in samples if measure.port == 0] == expected
+    at = stim.cycle_start(0) - full_ramp(IDLE_SLEW_NS, 10, 90) / 2 - 0.01
+    line = next(line for line in lines if line.startswith(".measure tran rb_p1_b2 "))
+    assert line.endswith(f"FIND v(dout1_2) AT={at:.6g}n")
+
+
+def test_no_readback_measures_without_readback():
+    _, found = stimulus((0.1,)).measures(pins())
+    assert not [measure for measure in found if measure.kind == "readback"]
+
+
+def test_stage_measures_on_selected_lines():
+    stages = {0: {"word_line": "x.wl_0_5", "sense_enable": "x.s_en0"}}
+    stim = stimulus((0.1, 0.6), stages=stages)
+    lines, found = stim.measures(pins())
+    kinds = [measure.kind for measure in found]
+    assert kinds.count("word_line") == kinds.count("sense_enable") == 2
+    assert kinds.count("sense_to_dout") == kinds.count("access") // 2
+    assert not [measure for measure in found if measure.kind in ("word_line", "sense_to_dout") and measure.port == 1]
+    word_line = next(line for line in lines if line.startswith(".measure tran wl_p0_c1 "))
+    assert "TRIG v(clk0) VAL=0.9" in word_line and "FALL=1" in word_line and "TARG v(x.wl_0_5) VAL=0.9" in word_line
+    sense = next(line for line in lines if line.startswith(".measure tran sd_p0_b1_c1 "))
+    assert "TRIG v(x.s_en0) VAL=0.9" in sense and "TARG v(dout0_1) VAL=0.9" in sense
+
+
+def test_stop_after_last_release():
+    stim = stimulus((0.1, 0.6, 1.2))
+    assert stim.stop == stim.cycle_start(3) + stim.high
+    assert stim.edges[-1].time >= stim.stop

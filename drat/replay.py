@@ -1,0 +1,365 @@
+"""Replay of the read arcs and stages on the full macro"""
+
+import dataclasses
+import json
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from . import ngspice
+from .characterize import INSTANCE, PERIOD_NS, CharacterizeError, kit_grid
+from .compile import compile_netlist
+from .cut import ReadCut, node_name
+from .measure import ARC_KINDS, MeasureError, check_levels
+from .stimulus import ReadStimulus
+from .table import Table
+
+# Fixed replay points, none on the grid. Each deck carries its slews as cycles and its loads on groups of
+# dout bits, so every slew meets every load. The slews 0.7 and 1.2 ns and the load 0.06 pF lie in the last
+# interval of their axes.
+DECKS = (
+    {"slews": (0.02, 1.2), "loads": (0.004, 0.015, 0.06)},
+    {"slews": (0.15, 0.7), "loads": (0.004, 0.015, 0.06)},
+)
+
+# The kit grid point (clock slew index, load index) at which one full-macro run stands beside the kit's table
+KIT_POINT_INDEX = (2, 1)
+
+STAGE_KINDS = ("word_line", "sense_enable", "sense_to_dout")
+
+# Error bound of every arc and stage: a share of the reference value or an absolute floor, whichever is larger
+BOUND_SHARE = 0.05
+BOUND_FLOOR_NS = 0.002
+
+# Storage holds of the replay decks
+HOLD_MODEL = "storage_hold"
+HOLD_NODE = "hold"
+HOLD_ON_OHM = 100
+HOLD_OFF_OHM = 1e12
+HOLD_OPEN_PS = 1
+
+# Peak memory of one run, above the 582 MB and 152 MB measured at tt
+FULL_PEAK_MB = 800
+CUT_PEAK_MB = 250
+
+
+class ReplayError(Exception):
+    pass
+
+
+def hold_lines(nodes, supplies):
+    """Storage holds: a switch from each node to its rail, closed for the operating point and open from 1 ps.
+
+    ngspice's .ic and .nodeset clear a matrix row by a search over every node of the circuit, for each held
+    node and in each iteration, so 16,642 of them kept the full macro's operating point from finishing in
+    ten minutes. A .nodeset is also lost when the operating point falls back to gmin stepping, after which a
+    kept row of the cut read back ones in every bit.
+    """
+    if not nodes:
+        raise ReplayError("no storage node to hold")
+    power, ground = supplies[0], supplies[1]
+    lines = [f".model {HOLD_MODEL} sw vt=0.5 vh=0.1 ron={HOLD_ON_OHM:g} roff={HOLD_OFF_OHM:g}",
+             f"V{HOLD_NODE} {HOLD_NODE} 0 PWL(0 1 {HOLD_OPEN_PS:g}p 0)"]
+    for number, (node, level) in enumerate(nodes.items()):
+        if level not in (0, 1):
+            raise ReplayError(f"storage node {node} has level {level}, not 0 or 1")
+        lines.append(f"Shold{number} {INSTANCE}.{node_name(node)} {power if level else ground} {HOLD_NODE} 0 "
+                     f"{HOLD_MODEL}")
+    return lines
+
+
+def bound(reference):
+    return max(BOUND_SHARE * abs(reference), BOUND_FLOOR_NS)
+
+
+@dataclasses.dataclass
+class Compared:
+    key: str
+    reference: float
+    value: float
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def passed(self):
+        return abs(self.error) <= bound(self.reference)
+
+    def as_dict(self):
+        return {"key": self.key, "reference_ns": self.reference, "value_ns": self.value,
+                "error_ns": self.error, "bound_ns": bound(self.reference), "passed": self.passed}
+
+
+def worst(items):
+    """The item with the largest error relative to its bound; the first of equals."""
+    if not items:
+        raise ReplayError("nothing to compare")
+    return max(items, key=lambda item: abs(item.error) / bound(item.reference))
+
+
+class Replay:
+    def __init__(self, characterizer):
+        self.characterizer = characterizer
+        self.folder = characterizer.build / characterizer.corner.name / "replay"
+
+    def full_netlist(self):
+        """Compile the whole macro for this corner, with a file that includes its cards and netlist."""
+        char = self.characterizer
+        out = char.build / "compiled"
+        paths = compile_netlist(char.netlist_path, out, sections=(char.corner.section,), kit_root=char.kit.root)
+        wrapper = out / char.corner.section / f"{char.macro.name}.full.sp"
+        wrapper.write_text(f"* Compiled full macro {char.macro.name}, section {char.corner.section}, written by DRAT\n"
+                           f".include \"{paths[char.corner.section].resolve()}\"\n"
+                           f".include \"{paths['netlist'].resolve()}\"\n")
+        return wrapper
+
+    def storage(self, netlist_kind, columns):
+        """Switches that tie every storage node of the netlist to its stored rail for the operating point."""
+        char = self.characterizer
+        cut = ReadCut(char.netlist, char.macro.name, char.macro.supplies, sorted(set(char.rows.values())),
+                      char.pattern(columns))
+        nodes = cut.all_storage_nodes() if netlist_kind == "full" else cut.storage_nodes()
+        return hold_lines(nodes, char.macro.supplies)
+
+    def kit_point(self):
+        slews, loads = kit_grid(self.characterizer.header)
+        return {"slews": (slews[KIT_POINT_INDEX[0]],), "loads": (loads[KIT_POINT_INDEX[1]],)}
+
+    def jobs(self, netlist_kind, netlist, columns, points=DECKS, prefix="replay"):
+        char = self.characterizer
+        ports = char.ports(columns)
+        stages = char.stage_nodes()
+        storage = self.storage(netlist_kind, columns)
+        extra = [node for nodes in stages.values() for node in nodes.values()]
+        jobs = []
+        for number, point in enumerate(points):
+            stimulus = ReadStimulus(ports, point["slews"], point["loads"], char.corner.vdd, char.levels(),
+                                    period=PERIOD_NS, high=PERIOD_NS / 2, readback=True, stages=stages)
+            title = (f"{char.macro.name} {char.corner.name} replay on the {netlist_kind} netlist, slews "
+                     f"{', '.join(f'{slew:g}' for slew in point['slews'])} ns, "
+                     f"loads {', '.join(f'{load:g}' for load in point['loads'])} pF")
+            deck, measures = char.deck(stimulus, netlist, storage, title, extra_saved=extra)
+            folder = ngspice.write_run(self.folder / netlist_kind / f"{prefix}{number}", deck)
+            jobs.append((folder, measures))
+        return jobs
+
+    def simulate(self, netlist_kind, kit_point=False):
+        """Run the replay decks on the full macro or the read cut, and write their values to a JSON file.
+
+        With kit_point, one full-macro deck runs at a grid point of the kit's own table instead, for the kit
+        comparison report, and its values go to kit_point.json.
+        """
+        char = self.characterizer
+        columns = char.columns()
+        if kit_point and netlist_kind != "full":
+            raise ReplayError("the kit point runs on the full macro only")
+        if netlist_kind == "full":
+            netlist, peak = self.full_netlist(), FULL_PEAK_MB
+        elif netlist_kind == "cut":
+            netlist, peak = char.cut_path, CUT_PEAK_MB
+            if not netlist.is_file():
+                raise ReplayError(f"no read cut at {netlist}; run drat characterize or drat cut first")
+        else:
+            raise ReplayError(f"unknown netlist {netlist_kind}")
+        points = (self.kit_point(),) if kit_point else DECKS
+        jobs = self.jobs(netlist_kind, netlist, columns, points, "kit" if kit_point else "replay")
+        results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs], peak_mb=peak)
+        values = []
+        for (folder, measures), result in zip(jobs, results):
+            try:
+                check_levels(result.values, measures, char.corner.vdd)
+            except MeasureError as error:
+                raise ReplayError(f"{folder}: {error}") from None
+            for measure in measures:
+                if measure.kind in ("readback", "low"):
+                    continue
+                values.append(dataclasses.asdict(measure) | {"ns": result.values[measure.name.lower()] * 1e9,
+                                                             "deck": folder.name})
+        out = self.folder / ("kit_point.json" if kit_point else f"{netlist_kind}.json")
+        out.write_text(json.dumps({
+            "netlist": str(netlist), "decks": [dict(point) for point in points],
+            "runs": [{"folder": str(result.folder), "seconds": round(result.seconds, 1),
+                      "peak_mb": round(result.peak_mb)} for result in results],
+            "values": values}, indent=1))
+        return out
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReplayError(f"no replay results at {path}")
+    try:
+        data = json.loads(path.read_text())
+        return data, data["values"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReplayError(f"{path}: unreadable replay results ({error})") from None
+
+
+def tables_from(characterization):
+    """{(port, kind): Table} from characterize.json."""
+    grid = characterization["grid"]
+    tables = {}
+    for key, values in characterization["tables"].items():
+        pin, kind = key.split("/")
+        tables[(int(pin[-1]), kind)] = Table(grid["slews"], grid["loads"], values)
+    return tables
+
+
+def key_of(value):
+    bit = "" if value["bit"] is None else f"[{value['bit']}]"
+    return f"{value['deck']}/{value['kind']}/p{value['port']}{bit}/slew{value['slew']}/load{value['load']}"
+
+
+def compare_arcs(full_values, tables):
+    """Every bit's full-macro arc value against the table at its point; {arc class: [Compared]}."""
+    classes = {}
+    for value in full_values:
+        if value["kind"] not in ARC_KINDS:
+            continue
+        table = tables.get((value["port"], value["kind"]))
+        if table is None:
+            raise ReplayError(f"no table of {value['kind']} on port {value['port']}")
+        lookup = table.lookup(value["slew"], value["load"])
+        if lookup.extrapolated:
+            raise ReplayError(f"replay point {value['slew']} ns, {value['load']} pF lies off the table")
+        classes.setdefault(value["kind"], []).append(Compared(key_of(value), lookup.value, value["ns"]))
+    return classes
+
+
+def compare_stages(full_values, cut_values):
+    """Each stage measure of the read cut against the same measure on the full macro."""
+    full = {(value["deck"], value["name"]): value for value in full_values if value["kind"] in STAGE_KINDS}
+    cut = {(value["deck"], value["name"]): value for value in cut_values if value["kind"] in STAGE_KINDS}
+    if not full:
+        raise ReplayError("the full-macro results hold no stage measure")
+    if set(full) != set(cut):
+        missing = sorted(set(full) ^ set(cut))
+        raise ReplayError(f"the cut and full-macro results measure different stages, first {missing[0]}")
+    classes = {}
+    for key, value in full.items():
+        classes.setdefault(value["kind"], []).append(Compared(key_of(value), value["ns"], cut[key]["ns"]))
+    return classes
+
+
+def summary(classes):
+    rows = {}
+    for kind, items in classes.items():
+        item = worst(items)
+        rows[kind] = {"points": len(items), "failed": sum(not entry.passed for entry in items),
+                      "worst": item.as_dict(),
+                      "mean_abs_error_ns": statistics.fmean(abs(entry.error) for entry in items)}
+    return rows
+
+
+def check(replay, stages_only=False):
+    """(passed, report path): arcs of the full macro against the tables, stages of the cut against the full macro."""
+    folder = replay.folder
+    full_data, full_values = load(folder / "full.json")
+    _, cut_values = load(folder / "cut.json")
+    classes = {"stages": compare_stages(full_values, cut_values)}
+    if not stages_only:
+        characterization = folder.parent / "characterize.json"
+        if not characterization.is_file():
+            raise ReplayError(f"no characterisation results at {characterization}")
+        classes["arcs"] = compare_arcs(full_values, tables_from(json.loads(characterization.read_text())))
+    report = {"full_runs": full_data["runs"], "stages_only": stages_only}
+    passed = True
+    for group, by_kind in classes.items():
+        report[group] = summary(by_kind)
+        report[f"{group}_points"] = {kind: [item.as_dict() for item in items] for kind, items in by_kind.items()}
+        for kind, row in report[group].items():
+            worst_item = row["worst"]
+            verdict = "pass" if row["failed"] == 0 else "FAIL"
+            print(f"replay: {group} {kind}: {row['points']} points, {row['failed']} over bound, worst "
+                  f"{worst_item['error_ns'] * 1000:+.1f} ps on {worst_item['reference_ns']:.4f} ns "
+                  f"({worst_item['key']}) {verdict}", flush=True)
+            passed = passed and row["failed"] == 0
+    name = "stages.json" if stages_only else "report.json"
+    (folder / name).write_text(json.dumps(report, indent=1))
+    return passed, folder / name
+
+
+ARC_NAMES = {"access": "clock fall to dout rise (falling_edge cell_rise)",
+             "access_slew": "dout rise slew (falling_edge rise_transition)",
+             "release": "clock rise to dout fall (rising_edge cell_fall)",
+             "release_slew": "dout fall slew (rising_edge fall_transition)",
+             "word_line": "clock fall to word line rise",
+             "sense_enable": "clock fall to sense enable rise",
+             "sense_to_dout": "sense enable rise to dout rise"}
+
+
+def by_point(items):
+    """[(point, items)] with the bits of one deck, port, slew and load together, in their first order."""
+    points = {}
+    for item in items:
+        points.setdefault(re.sub(r"\[\d+\]", "", item["key"]), []).append(item)
+    return list(points.items())
+
+
+def render(report, source):
+    """reStructuredText of a replay report: every point with its reference, its value and its error."""
+    if report.get("stages_only"):
+        raise ReplayError("a stages-only report holds no arc comparison")
+    runs = ", ".join(f"{Path(run['folder']).name} ({run['seconds']:.0f} s, {run['peak_mb']} MB)"
+                     for run in report["full_runs"])
+    lines = ["Replay on the full macro", "========================", "",
+             "DRAT's tables come from the read cut. The replay runs the same read cycle on the compiled full "
+             "macro, which starts from an operating point with every storage node set to its stored level and "
+             "reads back a known word before the measured cycle. Each point lies off the characterisation grid "
+             "in both axes. The error of an arc is the full macro's value less the table's bilinear value, and "
+             "the error of a stage is the read cut's value less the full macro's. The bound is 5 % of the "
+             "reference or 2 ps, whichever is larger. Each row below is one point of one port, and it gives the "
+             "bit whose error is largest against its bound.", "",
+             f"The figures come from ``{source}``, written by ``drat replay-check`` after the ``drat replay`` "
+             f"runs on both netlists (full-macro runs {runs}). "
+             "This file is written by ``python -m drat.replay``.", ""]
+    for group, reference, value in (("arcs", "table (ns)", "full macro (ns)"),
+                                    ("stages", "full macro (ns)", "read cut (ns)")):
+        lines += ["Arcs" if group == "arcs" else "Stages", "-" * 6, ""]
+        if group == "arcs":
+            lines += ["Note that the tt library is written without its dout arcs while they miss the kit's "
+                      "tables (doc/kit_comparison.rst), so the reference here is the table that DRAT measured "
+                      "and left out.", ""]
+        lines += [".. list-table::", "   :header-rows: 1", "",
+                  "   * - class", "     - points", "     - over bound", "     - worst error (ps)",
+                  "     - worst point"]
+        for kind, row in report[group].items():
+            lines += [f"   * - {ARC_NAMES.get(kind, kind)}", f"     - {row['points']}", f"     - {row['failed']}",
+                      f"     - {row['worst']['error_ns'] * 1000:+.1f}", f"     - ``{row['worst']['key']}``"]
+        lines.append("")
+        for kind, items in report[f"{group}_points"].items():
+            title = ARC_NAMES.get(kind, kind)
+            lines += [title[0].upper() + title[1:], "~" * len(title), "",
+                      ".. csv-table::",
+                      f"   :header: point, bits, {reference}, {value}, error (ps), error", ""]
+            for point, bits in by_point(items):
+                item = worst([Compared(entry["key"], entry["reference_ns"], entry["value_ns"]) for entry in bits])
+                share = item.error / item.reference if item.reference else float("nan")
+                flag = "" if item.passed else " (over bound)"
+                lines.append(f"   ``{point}``, {len(bits)}, {item.reference:.4f}, {item.value:.4f}, "
+                             f"{item.error * 1000:+.1f}, {100 * share:+.1f} %{flag}")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m drat.replay REPORT_JSON OUT_RST", file=sys.stderr)
+        return 2
+    source, out = Path(argv[0]), Path(argv[1])
+    try:
+        report = json.loads(source.read_text())
+        text = render(report, source)
+    except (OSError, KeyError, ValueError, TypeError, ReplayError) as error:
+        print(f"drat.replay: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.replay: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,213 @@
+"""Replay comparison tests without ngspice"""
+
+import json
+
+import pytest
+
+from drat import replay
+from drat.replay import (BOUND_FLOOR_NS, Compared, ReplayError, bound, check, compare_arcs, compare_stages, load,
+                         tables_from, worst)
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+# Corners all differ, so a swapped axis or interval shows
+ACCESS = [[1.0, 1.2, 2.0], [1.1, 1.35, 2.3], [1.6, 1.9, 3.1]]
+
+
+def characterization():
+    tables = {}
+    for port in (0, 1):
+        for kind in ("access", "access_slew", "release", "release_slew"):
+            tables[f"dout{port}/{kind}"] = ACCESS
+    return {"grid": {"slews": SLEWS, "loads": LOADS}, "tables": tables}
+
+
+def value(kind, ns, slew=0.55, load=0.055, port=0, bit=3, name=None, deck="replay0"):
+    return {"name": name or f"{kind}_{port}_{bit}", "kind": kind, "port": port, "bit": bit, "cycle": 0,
+            "slew": slew, "load": load, "expected": None, "ns": ns, "deck": deck}
+
+
+def expected_last_interval():
+    # Bilinear by hand between slews 0.1 and 1.0 and loads 0.01 and 0.1 at (0.55, 0.055): the cell's centre
+    return (1.35 + 2.3 + 1.9 + 3.1) / 4
+
+
+def test_bound_share_and_floor():
+    assert bound(1.0) == pytest.approx(0.05)
+    assert bound(0.01) == BOUND_FLOOR_NS
+    assert bound(-1.0) == pytest.approx(0.05)
+
+
+def test_arc_in_last_interval_of_both_axes():
+    tables = tables_from(characterization())
+    reference = expected_last_interval()
+    classes = compare_arcs([value("access", reference * 1.049)], tables)
+    item = classes["access"][0]
+    print("reference", item.reference, "value", item.value)
+    assert item.reference == pytest.approx(reference)
+    assert item.passed
+
+
+def test_arc_off_grid_in_first_interval():
+    tables = tables_from(characterization())
+    # slew 0.055 is halfway between 0.01 and 0.1; load 0.0055 halfway between 0.001 and 0.01
+    reference = (1.0 + 1.2 + 1.1 + 1.35) / 4
+    item = compare_arcs([value("release", reference, slew=0.055, load=0.0055)], tables)["release"][0]
+    assert item.reference == pytest.approx(reference)
+
+
+def test_arc_just_past_bound_fails():
+    tables = tables_from(characterization())
+    reference = expected_last_interval()
+    for factor in (1.051, 0.949):
+        item = compare_arcs([value("access", reference * factor)], tables)["access"][0]
+        assert not item.passed
+
+
+def test_floor_applies_to_small_values():
+    assert Compared("k", 0.01, 0.0119).passed
+    assert not Compared("k", 0.01, 0.0121).passed
+
+
+def test_point_off_table_is_an_error():
+    tables = tables_from(characterization())
+    with pytest.raises(ReplayError, match="off the table"):
+        compare_arcs([value("access", 1.0, slew=2.0)], tables)
+
+
+def test_missing_table_is_an_error():
+    data = characterization()
+    del data["tables"]["dout1/access_slew"]
+    with pytest.raises(ReplayError, match="no table of access_slew on port 1"):
+        compare_arcs([value("access_slew", 1.0, port=1)], tables_from(data))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_is_largest_relative_error_in_both_orders(order):
+    small = Compared("small", 1.0, 1.03)  # 60 % of its bound
+    large = Compared("large", 0.02, 0.0218)  # 90 % of its 2 ps floor
+    items = [small, large] if order == 0 else [large, small]
+    assert worst(items).key == "large"
+
+
+def test_worst_of_nothing_is_an_error():
+    with pytest.raises(ReplayError):
+        worst([])
+
+
+def stage_values(scale=1.0):
+    return [value("word_line", 1.0 * scale, bit=None, load=None, name="wl_p0_c0"),
+            value("sense_enable", 2.7 * scale, bit=None, load=None, name="sen_p0_c0"),
+            value("sense_to_dout", -1.0 * scale, name="sd_p0_b3_c0")]
+
+
+def test_stages_compare_cut_with_full_macro():
+    classes = compare_stages(stage_values(), stage_values(1.04))
+    assert all(item.passed for items in classes.values() for item in items)
+    classes = compare_stages(stage_values(), stage_values(1.06))
+    assert not any(item.passed for items in classes.values() for item in items)
+    item = classes["sense_to_dout"][0]
+    assert (item.reference, item.value) == (-1.0, pytest.approx(-1.06))
+
+
+def test_stage_sets_must_match():
+    with pytest.raises(ReplayError, match="different stages"):
+        compare_stages(stage_values(), stage_values()[:2])
+    with pytest.raises(ReplayError, match="no stage measure"):
+        compare_stages([], [])
+
+
+def test_missing_and_garbled_results(tmp_path):
+    with pytest.raises(ReplayError, match="no replay results"):
+        load(tmp_path / "full.json")
+    (tmp_path / "full.json").write_text("{\"runs\": [")
+    with pytest.raises(ReplayError, match="unreadable"):
+        load(tmp_path / "full.json")
+
+
+class FakeReplay:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def write_results(folder, full, cut):
+    folder.mkdir(parents=True)
+    (folder / "full.json").write_text(json.dumps({"runs": [], "values": full}))
+    (folder / "cut.json").write_text(json.dumps({"runs": [], "values": cut}))
+    (folder.parent / "characterize.json").write_text(json.dumps(characterization()))
+
+
+def test_check_passes_and_fails(tmp_path):
+    reference = expected_last_interval()
+    arcs = [value("access", reference * 1.01)]
+    write_results(tmp_path / "good" / "replay", arcs + stage_values(), stage_values(1.01))
+    passed, path = check(FakeReplay(tmp_path / "good" / "replay"))
+    report = json.loads(path.read_text())
+    print("good", report["arcs"]["access"]["worst"])
+    assert passed and report["arcs"]["access"]["failed"] == 0
+
+    write_results(tmp_path / "bad" / "replay", arcs + stage_values(), stage_values(1.2))
+    passed, _ = check(FakeReplay(tmp_path / "bad" / "replay"))
+    assert not passed
+    passed, path = check(FakeReplay(tmp_path / "bad" / "replay"), stages_only=True)
+    assert not passed and path.name == "stages.json"
+
+
+def test_fixed_points_lie_off_grid():
+    grid_slews = [0.00125, 0.005, 0.04, 0.3, 2.0]
+    grid_loads = [0.0017225, 0.00345, 0.00689, 0.0138, 0.02756, 0.0525, 0.1]
+    slews = {slew for deck in replay.DECKS for slew in deck["slews"]}
+    loads = {load for deck in replay.DECKS for load in deck["loads"]}
+    assert not slews & set(grid_slews) and not loads & set(grid_loads)
+    assert any(0.3 < slew < 2.0 for slew in slews) and any(0.0525 < load < 0.1 for load in loads)
+    assert min(slews) > grid_slews[0] and max(loads) < grid_loads[-1]
+
+
+def test_report_renders_every_point(tmp_path):
+    reference = expected_last_interval()
+    write_results(tmp_path / "replay", [value("access", reference * 1.01)] + stage_values(), stage_values(1.2))
+    check(FakeReplay(tmp_path / "replay"))
+    report = json.loads((tmp_path / "replay" / "report.json").read_text())
+    text = replay.render(report, "report.json")
+    print(text)
+    rows = [line for line in text.splitlines() if line.startswith("   ``")]
+    assert len(rows) == 4
+    assert "(over bound)" in text and "+1.0 %" in text
+
+
+def test_report_gives_worst_bit_of_each_point(tmp_path):
+    reference = expected_last_interval()
+    # Two bits at one point, the worse one second, and a bit at another point
+    arcs = [value("access", reference * 1.01, bit=2), value("access", reference * 0.97, bit=4),
+            value("access", 1.0, slew=0.055, load=0.0055, bit=4)]
+    write_results(tmp_path / "replay", arcs + stage_values(), stage_values())
+    check(FakeReplay(tmp_path / "replay"))
+    text = replay.render(json.loads((tmp_path / "replay" / "report.json").read_text()), "report.json")
+    rows = [line for line in text.splitlines() if line.startswith("   ``replay0/access/")]
+    print("\n".join(rows))
+    assert len(rows) == 2
+    assert rows[0].startswith("   ``replay0/access/p0/slew0.55/load0.055``, 2,") and rows[0].endswith("-3.0 %")
+
+
+def test_report_of_stages_only_is_refused(tmp_path):
+    write_results(tmp_path / "replay", stage_values(), stage_values())
+    _, path = check(FakeReplay(tmp_path / "replay"), stages_only=True)
+    with pytest.raises(ReplayError, match="stages-only"):
+        replay.render(json.loads(path.read_text()), path)
+    assert replay.main([str(path), str(tmp_path / "out.rst")]) == 1
+    assert replay.main([str(tmp_path / "missing.json"), str(tmp_path / "out.rst")]) == 1
+
+
+def test_holds_tie_each_node_to_its_rail():
+    lines = replay.hold_lines({"xbank0.cell_a.q": 1, "xbank0.cell_a.q_bar": 0}, ("vccd1", "vssd1"))
+    print("\n".join(lines))
+    assert lines[0].startswith(".model storage_hold sw") and "PWL(0 1 1p 0)" in lines[1]
+    assert lines[2] == "Shold0 xsram.xbank0.cell_a.q vccd1 hold 0 storage_hold"
+    assert lines[3] == "Shold1 xsram.xbank0.cell_a.q_bar vssd1 hold 0 storage_hold"
+
+
+def test_hold_of_bad_level_or_nothing_fails():
+    with pytest.raises(ReplayError, match="level 2"):
+        replay.hold_lines({"q": 2}, ("vccd1", "vssd1"))
+    with pytest.raises(ReplayError, match="no storage node"):
+        replay.hold_lines({}, ("vccd1", "vssd1"))

@@ -37,6 +37,24 @@ A missing kit path, an unknown macro or corner, a garbled header, an ngspice err
 
 Arcs whose model misses a bound are listed in `signoff/pending` under keys of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, and the writer leaves them out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access.
 
+## Replay on the full macro
+
+The tables come from the read cut, so DRAT checks the cut against the macro it was cut from:
+
+```
+make replay
+```
+
+This compiles the whole macro for the corner and runs two read decks on it and the same two decks on the read cut (`drat replay --netlist full` and `--netlist cut`). Each deck starts from an operating point in which a switch ties every storage node to the rail of its stored level. The switches open 1 ps into the transient. Each deck then reads back a known word before the measured cycles, and a bit that reads back wrong fails the run. The decks run at a fixed list of clock slews and loads that lie off the characterisation grid in both axes, including the last interval of each.
+
+`drat replay-check` then holds every bit's access and release delay and slew on the full macro against the table's value at that point, and the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's. Each must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
+
+`make stage-replay` runs only the read cut's decks and the stage comparison, against the full-macro results that `make replay` left in `build/`. Sign-off's fault entry uses it.
+
+## Input capacitance
+
+The characterisation also measures the rise and fall capacitance of every input pin on the read cut, as the charge drawn from a 0.1 ns ramp over the full swing divided by the swing, with the macro deselected and every other pin held. A bus carries the largest value of its bits. The pin's `capacitance` is the mean of its rise and fall values. The method and a small-signal check of one pin are in `doc/capacitance.rst`.
+
 ## How the read is modelled
 
 The simulation of the read cut (see the read-behaviour report in `doc/`) shows that read data appears on `dout` after the clock's falling edge and that `dout` returns to 0 after the next rising edge. Each `dout` bus therefore carries two arcs over clock slew by output load.
@@ -46,7 +64,7 @@ The simulation of the read cut (see the read-behaviour report in `doc/`) shows t
 | read access | falling_edge | cell_rise, rise_transition |
 | release | rising_edge | cell_fall, fall_transition |
 
-The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd_sc_hd` default maximum transition converted from its 20/80 thresholds to the macro's 10/90 thresholds (2.0 ns). The load index holds the kit's indices and 0.1 pF. The last index of each is the pin's `max_transition` or `max_capacitance`.
+The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd_sc_hd` default maximum transition converted from its 20/80 thresholds to the macro's 10/90 thresholds (2.0 ns). The load index holds the kit's indices, a point in the middle of each of their intervals on a log scale (0.00345, 0.0138 and 0.0525 pF), and 0.1 pF. The middle points are there because the access slew bends with load, and a linear interpolation over the kit's intervals missed the full macro by up to 16 %. The last index of each is the pin's `max_transition` or `max_capacitance`.
 
 ## Documents
 
@@ -56,7 +74,9 @@ The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd
 | `doc/kit_comparison.rst` | the kit's shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
+| `doc/replay.rst` | the full-macro replay: each point, the table's value, the full macro's value and the error |
+| `doc/capacitance.rst` | input capacitance and its second-method check |
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at tt, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. It prints the time of each stage.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at tt, runs `make replay`, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. It prints the time of each stage. A replay miss fails CI.
