@@ -5,7 +5,7 @@ STAMP := $(VENV)/installed
 MACRO ?= sky130_sram_1kbyte_1rw1r_32x256_8
 CORNER ?= tt_025C_1v80
 
-.PHONY: characterize cut replay stage-replay test signoff
+.PHONY: characterize cut replay stage-replay behaviour test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -30,6 +30,11 @@ replay: $(STAMP)
 stage-replay: $(STAMP)
 	$(PYTHON) -m drat.cli replay --netlist cut --macro $(MACRO) --corner $(CORNER)
 	$(PYTHON) -m drat.cli replay-check --stages-only --macro $(MACRO) --corner $(CORNER)
+
+# One read with the read path saved, on both netlists, for the read-behaviour report
+behaviour: $(STAMP)
+	$(PYTHON) -m drat.cli behaviour --netlist full --macro $(MACRO) --corner $(CORNER)
+	$(PYTHON) -m drat.cli behaviour --netlist cut --macro $(MACRO) --corner $(CORNER)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

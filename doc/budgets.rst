@@ -37,6 +37,12 @@ The figures below were measured on this machine on 2026-12-22 with ngspice 45, o
    * - compiled full macro, one 55 ns deck at a kit grid point
      - 1,229 s, 568 MB
      - ``drat replay --netlist full --kit-point`` (run folder ``kit0``)
+   * - compiled full macro, one 60 ns behaviour deck with the read path saved
+     - 1,405 s, 568 MB (1,425 s with the doubled X1000 length)
+     - ``drat behaviour --netlist full`` (run folder ``behaviour/full``)
+   * - read cut, the same behaviour deck
+     - 146 s, 148 MB
+     - ``drat behaviour --netlist cut``
    * - read cut, the same two replay decks
      - 165 s and 164 s, 152 MB each
      - ``drat replay --netlist cut``

@@ -165,7 +165,11 @@ so S1 to S4 are rated high, medium or low here.
      - The ``[[fault]]`` entry ``sense_amp_enable_length`` in
        ``signoff/drat.toml`` runs ``make stage-replay``. Against the full
        macro, 40 of the 128 sense-enable-to-``dout`` points of the faulty
-       cut miss their bound, the worst by +14.7 ps on 0.151 ns.
+       cut miss their bound, the worst by +14.7 ps on 0.151 ns. On the full
+       macro the fault moves sense enable to latch resolution by +17.5 ps
+       (port 0) and +26.6 ps (port 1), and the access arc at 1.7 fF by less
+       than 0.1 ps (read-behaviour report), so it survives the arc replay
+       at tt and stands on the pending list.
    * - R12
      - Parallel runs exhaust memory
      - Eight parallel runs that save every node can take up to 5 GB each on a
@@ -236,3 +240,37 @@ so S1 to S4 are rated high, medium or low here.
        data must be right with clock-to-Q within 10 % of its settled value.
        At minus 20 ps the data must be wrong or clock-to-Q beyond 10 %.
      - Not built yet: setup and hold, constraint replay.
+
+.. list-table:: Read behaviour of the cut, checked on the full macro
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - ``dout`` ahead of the sense enable
+     - On the cut, ``dout0[0]`` rose 1.71 ns after the clock's fall and
+       ``s_en0`` only 2.75 ns after it. If the cut were wrong here, the
+       access arc would be set by a path that the macro does not have.
+     - high
+     - None needed. The full macro does the same to within 0.1 ps: the bit
+       lines of the read column are 1.8 V apart when ``s_en`` rises, and
+       ``dout`` follows the bit line through the sense amplifier's pfets.
+       The user guide states the condition of each arc.
+     - ``drat behaviour`` on both netlists (read-behaviour report).
+   * - B2
+     - Release into a deselected cycle
+     - On the cut, port 0's ``dout`` fell only to 0.68 V after a read
+       followed by a deselected cycle, while port 1 released.
+     - high
+     - The full macro does the same (0.682 V against 0.681 V), so the cut
+       is right. The release arc is measured with the port selected in the
+       next cycle and carries ``when : "!csbN"``, and the user guide says
+       that ``dout0`` must not be sampled in a deselected cycle.
+     - ``drat behaviour`` on both netlists; ``tests/test_liberty.py`` (the
+       condition read by OpenSTA without a warning). The deselected release
+       has no model and stands on the pending list.

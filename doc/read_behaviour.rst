@@ -2,55 +2,134 @@ Read behaviour of sky130_sram_1kbyte_1rw1r_32x256_8
 ==================================================
 
 Read data appears on ``dout`` after the clock's falling edge, and ``dout`` returns to 0 after the next rising
-edge. The simulation therefore agrees with the arcs that the architecture expects, and DRAT writes a
-falling_edge access arc (cell_rise, rise_transition) and a rising_edge release arc (cell_fall,
-fall_transition) on ``dout0`` and ``dout1``.
+edge. DRAT therefore writes a falling_edge access arc (cell_rise, rise_transition) and a rising_edge release
+arc (cell_fall, fall_transition) on ``dout0`` and ``dout1``. The full macro and the read cut do the same
+thing in both cases below, to within 2 mV and 0.2 ps.
 
-The run
--------
+The runs
+--------
 
-The figures below come from the first deck of ``drat characterize --macro sky130_sram_1kbyte_1rw1r_32x256_8
---corner tt_025C_1v80`` (run folder ``build/tt_025C_1v80/runs/read0``, with a 2.0 ns clock slew in its last measured
-cycle and a deselected cycle after it), run once more with its word-line, word-line-enable and sense-enable nets saved and the
-waveform written. The deck simulates the read cut at tt, 25 C and 1.80 V with a 10 ns clock period, a
-0.05 ns time-step limit and KLU. The stored pattern gives ``dout0[0]`` a 1 in measured cycles 0 and 2. Times
-are the 50 % crossings, with the clock's fall at 35 ns in cycle 0 (clock slew 0.00125 ns, load 1.7 fF).
+The figures come from ``drat behaviour --netlist full`` and ``drat behaviour --netlist cut`` at
+``tt_025C_1v80``, run on 2026-12-22 (run folders ``behaviour/full``, 1,405 s and 568 MB, and
+``behaviour/cut``, 146 s and 148 MB). Each deck starts from an operating point with every storage node
+held at its stored level, reads back the opposite word of the kept row, reads once with a 0.00125 ns clock
+slew and 1.7 fF on every ``dout`` bit, and then deselects both ports for a whole cycle. The clock period is
+10 ns and the time-step limit 0.05 ns. The deck saves the clock, the selected word line, ``s_en``, the bit
+lines of the read column at the bit cells and at the sense amplifier's inputs (``bl_out_0``, ``br_out_0``),
+the sense amplifier's ``dint`` and ``dint_bar`` and ``dout[0]``, and writes them to ``behaviour.raw`` in
+the run folder. ``dout[0]`` of each port reads a 1. Times are 50 % crossings after the clock edge named.
+The latch has resolved once ``dint`` and ``dint_bar`` are 90 % of the supply apart.
 
-.. list-table:: Port 0, measured cycle 0
+.. list-table:: Events of one read
    :header-rows: 1
 
    * - event
-     - after the clock's edge (ns)
-   * - ``wl_en0`` rises
-     - 0.80 after the fall
-   * - word line ``wl_0_127`` rises
-     - 1.00 after the fall
-   * - ``dout0[0]`` rises
-     - 1.71 after the fall
-   * - ``s_en0`` rises
-     - 2.75 after the fall
-   * - word line falls
-     - 0.94 after the rise
-   * - ``s_en0`` falls
-     - 1.04 after the rise
-   * - ``dout0[0]`` falls
-     - 1.84 after the rise
+     - port 0, full macro
+     - port 0, read cut
+     - port 1, full macro
+     - port 1, read cut
+   * - word line rises, after the fall (ns)
+     - 0.995
+     - 0.995
+     - 0.963
+     - 0.963
+   * - ``dout[0]`` rises, after the fall (ns)
+     - 1.705
+     - 1.705
+     - 2.001
+     - 2.001
+   * - ``s_en`` rises, after the fall (ns)
+     - 2.749
+     - 2.749
+     - 2.870
+     - 2.870
+   * - latch resolved, after the fall (ns)
+     - 2.849
+     - 2.849
+     - 2.965
+     - 2.965
+   * - sense-amplifier inputs apart as ``s_en`` rises (V)
+     - 1.925
+     - 1.925
+     - 1.920
+     - 1.921
+   * - bit lines of the read column apart as ``s_en`` rises (V)
+     - 1.799
+     - 1.799
+     - 1.792
+     - 1.792
+   * - word line falls, after the next rise (ns)
+     - 0.901
+     - 0.901
+     - 0.853
+     - 0.853
+   * - ``s_en`` falls, after the next rise (ns)
+     - 1.004
+     - 1.004
+     - 0.691
+     - 0.691
+   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 0.682
+     - 0.681
+     - 0.010
+     - 0.010
 
-``dout`` rises before the sense enable. While ``s_en0`` is low, the sense amplifier's pfets connect its
-inputs to the bit lines, so its output inverter follows the discharging bit line, and the sense enable only
-latches the value that is already on ``dout``. Whether a bit that reads 0 stays low is judged by ``drat characterize`` at the end of each
-access phase (below 10 % of the supply).
+Data ahead of the sense enable
+------------------------------
+
+``dout`` rises about 1.0 ns (port 0) and 0.9 ns (port 1) before the sense enable, on both netlists. By the
+time ``s_en`` rises, the read column's bit lines are 1.8 V apart and the sense amplifier's inputs 1.9 V
+apart, so the bit line has discharged fully. While the enable is low, the sense amplifier's pfets (X1005,
+X1006) connect its inputs to the bit lines, and its output follows the discharging bit line. The enable's
+footer (X1000) then latches a value that is already on ``dout``. At tt the access arc is therefore set by
+the word line and the bit line's discharge, and the sense amplifier's own speed shows only where a heavy
+load keeps ``dout`` from crossing before the enable.
 
 Release into a deselected cycle
 -------------------------------
 
-When the cycle after a read is deselected (``csb0`` high), port 0's ``dout`` does not release cleanly. In the
-same deck, ``dout0[0]`` fell only to 0.68 V after the last measured read and stayed there until the end of
-the transient at 75 ns. In a second run of the characterisation with a 1.0 ns last clock slew, port 0's fall
-transitions after that read were 1.07 ns at 1.7 fF and 4.87 ns at 27.6 fF, against 0.25 ns when a read
-follows, and the 10 % point was not reached at 0.1 pF. Port 1 released normally in both runs. The decks
-therefore keep the port selected for one cycle after the last measured read, and the release arc describes
-a read that is followed by another selected cycle. The deselected case is on the pending list.
+When the cycle after a read is deselected (``csb0`` high), port 0's ``dout`` falls only to 0.68 V and stays
+there to the end of that cycle, on the full macro as on the cut. Port 1 releases to 0 V. A 0.68 V level is
+neither a valid 0 nor a valid 1 for a ``sky130_fd_sc_hd`` input, so after a deselected cycle ``dout0`` must
+not be sampled. The release arc is therefore measured with the port selected in the cycle that the rising
+edge starts, and the written arc carries ``when : "!csb0"`` (``!csb1`` on port 1).
+
+The sense-amplifier fault
+-------------------------
+
+The same deck was run on the full macro and on the cut with X1000 of ``sky130_fd_bd_sram__openram_sense_amp``
+twice as long (0.30 um), in every sense amplifier. On the cut the length comes from the patch in
+``tests/faults/``. On the full macro it was set in a copy of the compiled netlist, with the model card of
+that size taken from the patched cut (run folder ``behaviour/full_fault``, 1,425 s).
+
+.. list-table:: Effect of the doubled X1000 length
+   :header-rows: 1
+
+   * - figure
+     - port 0, full macro
+     - port 0, read cut
+     - port 1, full macro
+     - port 1, read cut
+   * - access, clock fall to ``dout[0]`` rise (ps)
+     - +0.04
+     - +0.04
+     - -0.05
+     - -0.05
+   * - ``s_en`` rise to latch resolved (ps)
+     - +17.5 (0.1005 to 0.1179 ns)
+     - +17.8
+     - +26.6 (0.0952 to 0.1218 ns)
+     - +27.0
+   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 0.792
+     - 0.790
+     - 0.010
+     - 0.010
+
+At this light load the fault does not move the access arc at all, because ``dout`` has crossed before the
+enable rises. Over the replay points on the cut it moves the access arc by at most +21.3 ps (0.70 %), far
+inside the arc's bound, so the fault survives the arc replay at tt and stands on the pending list. The stage
+replay of sense enable to ``dout`` rejects it (``doc/replay.rst`` and the ``[[fault]]`` entry of sign-off).
 
 The kit's Verilog model raises ``dout`` 3 ns after the falling edge and sets it unknown 1 ns after the
 rising edge, and its Liberty gives the falling_edge access as 0.34 to 0.48 ns. Neither was used here.

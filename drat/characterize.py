@@ -234,7 +234,7 @@ class Characterizer:
 
     def model(self, tables, command, left_out, capacitances):
         header = self.header
-        pins = []
+        pins, notes = [], []
         for info in header.pins:
             pin = Pin(info.name, info.direction, bus_type=info.bus_type, clock=info.clock)
             if info.clock or info.direction == "input":
@@ -252,15 +252,23 @@ class Characterizer:
                 # Write both read arcs or neither, so STA never sees a release without its access
                 if not dropped:
                     for timing_type, delay, transition, kind, slew_kind in READ_ARCS:
-                        pin.arcs.append(TimingArc(f"clk{port}", timing_type, {
+                        arc = TimingArc(f"clk{port}", timing_type, {
                             delay: tables[(port, kind)], transition: tables[(port, slew_kind)]},
-                            timing_sense="non_unate"))
+                            timing_sense="non_unate")
+                        # The release was measured with the port selected in the cycle that the edge starts
+                        if timing_type == "rising_edge":
+                            arc.when, arc.sdf_cond = f"!csb{port}", f"csb{port} == 1'b0"
+                        pin.arcs.append(arc)
+                    notes += [f"{info.name} falling_edge: measured on a read that follows a read of the "
+                              f"opposite word in the same row.",
+                              f"{info.name} rising_edge: measured with the port selected in the next cycle "
+                              f"(when !csb{port}). After a deselected cycle dout is not modelled."]
             if info.name.startswith("din"):
                 port = int(info.name[-1])
                 pin.memory_write = (f"addr{port}", f"clk{port}")
             pins.append(pin)
         return LibraryModel(name=f"{self.macro.name}__{self.corner.name}", cell=self.macro.name,
-                            corner=self.corner, header=header, pins=pins, command=command)
+                            corner=self.corner, header=header, pins=pins, command=command, notes=notes)
 
     def run(self, command, pending="signoff/pending"):
         left_out = leave_out_rows(pending, self.macro.name, self.corner.name)

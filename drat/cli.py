@@ -4,6 +4,7 @@ import argparse
 import shlex
 import sys
 
+from .behaviour import Behaviour, BehaviourError
 from .capacitance import CapacitanceError, bus_values, check_ratio, second_method
 from .capacitance import measure as measure_capacitance
 from .characterize import CharacterizeError, Characterizer
@@ -18,7 +19,7 @@ from .ngspice import RunError
 from .replay import Replay, ReplayError, check
 from .table import TableError
 
-ERRORS = (CapacitanceError, CharacterizeError, CompileError, CutError, HeaderError, KitError, LibertyError, MeasureError,
+ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, CutError, HeaderError, KitError, LibertyError, MeasureError,
           NetlistError, ReplayError, RunError, TableError)
 
 
@@ -43,6 +44,9 @@ def main(argv=None):
     add_target(capacitance)
     capacitance.add_argument("--second-method", action="store_true",
                              help="also check one pin's ramp figure against small-signal runs")
+    behaviour = commands.add_parser("behaviour", help="run one read with the read path's nodes saved")
+    add_target(behaviour)
+    behaviour.add_argument("--netlist", choices=("full", "cut"), required=True)
     replay = commands.add_parser("replay", help="run the replay decks on the full macro or the read cut")
     add_target(replay)
     replay.add_argument("--netlist", choices=("full", "cut"), required=True)
@@ -72,6 +76,8 @@ def main(argv=None):
                 print(f"drat: {figures['pin']} ramp {figures['ramp']:.6f} pF, small-signal "
                       f"{figures['small_signal']:.6f} pF, ratio {figures['ratio']:.3f}")
                 check_ratio(figures["ramp"], figures["small_signal"])
+        elif arguments.command == "behaviour":
+            print(f"drat: wrote {Behaviour(characterizer).simulate(arguments.netlist)}")
         elif arguments.command == "replay":
             print(f"drat: wrote {Replay(characterizer).simulate(arguments.netlist, arguments.kit_point)}")
         else:

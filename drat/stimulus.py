@@ -80,7 +80,8 @@ class ReadStimulus:
     stages maps a port to the nodes of its selected word line and sense enable, whose delays are then measured too.
     """
 
-    def __init__(self, ports, slews, loads, vdd, thresholds, period=10.0, high=5.0, readback=False, stages=None):
+    def __init__(self, ports, slews, loads, vdd, thresholds, period=10.0, high=5.0, readback=False, stages=None,
+                 deselect_after=False):
         if not slews or not loads:
             raise StimulusError("a read stimulus needs at least one clock slew and one load")
         if len(loads) * 2 > min(port.bits for port in ports):
@@ -88,7 +89,7 @@ class ReadStimulus:
         self.ports, self.slews, self.loads, self.vdd = ports, list(slews), list(loads), vdd
         self.thresholds, self.period, self.high = thresholds, period, high
         self.lead = IDLE_CYCLES + int(readback)
-        self.readback, self.stages = readback, stages or {}
+        self.readback, self.stages, self.deselect_after = readback, stages or {}, deselect_after
         lower, upper = thresholds["slew_lower"], thresholds["slew_upper"]
         longest = full_ramp(max(self.slews + [IDLE_SLEW_NS]), lower, upper)
         if longest > min(high, period - high) / 2:
@@ -144,8 +145,9 @@ class ReadStimulus:
         rows += [(0, port.address(cycle % 2)) for cycle in range(len(self.slews))]
         # Keep the port selected for one cycle after the last measured read, because a deselected
         # cycle leaves port 0's dout at a middle level instead of releasing it
-        rows += [(0, port.address(len(self.slews) % 2))]
-        rows += [(1, port.address(len(self.slews) % 2))] * (TAIL_CYCLES - 1)
+        after = len(self.slews) % 2
+        rows += [(int(self.deselect_after), port.address(after))]
+        rows += [(1, port.address(after))] * (TAIL_CYCLES - 1)
         return rows
 
     def sources(self, pin_nodes):

@@ -107,12 +107,16 @@ def test_both_read_arcs_or_neither(characterizer):
     tables = fake_tables(characterizer.grid)
     whole = characterizer.model(tables, "drat test", {}, fake_capacitances(characterizer))
     assert arcs_of(whole, "dout0") == ["falling_edge", "rising_edge"]
+    release = next(pin for pin in whole.pins if pin.name == "dout1").arcs[1]
+    assert (release.when, release.sdf_cond) == ("!csb1", "csb1 == 1'b0")
+    assert len(whole.notes) == 4 and "(when !csb1)" in whole.notes[3]
     for dropped in ("falling_edge", "rising_edge"):
         model = characterizer.model(tables, "drat test", {("dout0", dropped): "missed"},
                                     fake_capacitances(characterizer))
         print("left out", dropped, "->", arcs_of(model, "dout0"), arcs_of(model, "dout1"))
         assert arcs_of(model, "dout0") == []
         assert arcs_of(model, "dout1") == ["falling_edge", "rising_edge"]
+        assert [note.split()[0] for note in model.notes] == ["dout1", "dout1"]
 
 
 def measured(characterizer, values, kinds):

@@ -139,6 +139,14 @@ def test_commands_idle_then_alternate():
     assert commands[IDLE_CYCLES + 3:] == [(0, 11)] + [(1, 11)] * (TAIL_CYCLES - 1)
 
 
+def test_deselect_after_last_read():
+    stim = stimulus((0.1, 0.6), deselect_after=True)
+    commands = stim.commands(port(row=5))
+    print("commands", commands)
+    assert commands[IDLE_CYCLES:IDLE_CYCLES + 2] == [(0, 10), (0, 11)]
+    assert commands[IDLE_CYCLES + 2:] == [(1, 10)] * TAIL_CYCLES
+
+
 def test_select_pwl_changes_before_edge():
     stim = stimulus((0.1, 0.6))
     levels = [csb for csb, _ in stim.commands(port())]

@@ -1,0 +1,176 @@
+"""Read behaviour runs"""
+
+import json
+
+from . import ngspice
+from .characterize import INSTANCE, PERIOD_NS
+from .measure import MeasureError, check_levels
+from .replay import CUT_PEAK_MB, FULL_PEAK_MB, Replay
+from .stimulus import ReadStimulus, full_ramp
+
+# Bit 0 of each port reads a 1 in the measured cycle
+BIT = 0
+
+# The latch has resolved once its two nodes are this share of the supply apart
+RESOLVED_SHARE = 0.9
+
+# Bit lines at the sense amplifier's inputs and at the read column, sampled as the sense enable rises
+LINES = ("bl", "br", "cell_bl", "cell_br")
+EVENTS = ("wl_rise", "sen_rise", "dout_rise", "latch", "wl_fall", "sen_fall", "dout_min", "dout_end") + LINES
+LEVELS = ("dout_min", "dout_end") + LINES
+
+
+class BehaviourError(Exception):
+    pass
+
+
+class BehaviourStimulus(ReadStimulus):
+    """One measured read, a deselected cycle after it, and the transient to the end of that cycle.
+
+    Its measures are the read-back samples and the events of the read path at the probes, {port: nodes}.
+    """
+
+    def __init__(self, *arguments, probes, **keywords):
+        super().__init__(*arguments, readback=True, deselect_after=True, **keywords)
+        self.probes = probes
+
+    @property
+    def stop(self):
+        return self.cycle_start(len(self.slews) + 1) - 0.1
+
+    def measures(self, pin_nodes):
+        lines, found = super().measures(pin_nodes)
+        readback = [measure for measure in found if measure.kind == "readback"]
+        names = {measure.name for measure in readback}
+        lines = [line for line in lines if line.split()[2] in names]
+        output = self.thresholds["output"] / 100 * self.vdd
+        for port, probe in self.probes.items():
+            lines.append(f"B{probe['resolved']} {probe['resolved']} 0 "
+                         f"V=abs(v({probe['dint']})-v({probe['dint_bar']}))")
+            dout = f"v({pin_nodes[f'dout{port}[{BIT}]']})"
+            lines += event_lines(self, port, probe, dout, f"v({pin_nodes[f'clk{port}']})", self.vdd, output)
+        return lines, readback
+
+
+def probe_nodes(port, column):
+    """Nodes of the read path of one port, as ngspice names them below the instance."""
+    data = f"{INSTANCE}.xbank0.xport_data{port}"
+    amplifier = f"{data}.xsense_amp_array{port}.xsa_d{BIT}"
+    return {"word_line": None, "sense_enable": f"{INSTANCE}.s_en{port}",
+            "bl": f"{data}.bl_out_{BIT}", "br": f"{data}.br_out_{BIT}",
+            "cell_bl": f"{INSTANCE}.xbank0.bl_{port}_{column}", "cell_br": f"{INSTANCE}.xbank0.br_{port}_{column}",
+            "dint": f"{amplifier}.dint", "dint_bar": f"{amplifier}.dint_bar", "resolved": f"resolved{port}"}
+
+
+def event_lines(stimulus, port, nodes, dout, clock, vdd, output):
+    """.measure lines of one port's events, times in s from the clock edge that starts them."""
+    lower, upper = stimulus.thresholds["slew_lower"], stimulus.thresholds["slew_upper"]
+    slew = stimulus.slews[0]
+    fall = stimulus.cycle_start(0) + stimulus.high
+    rise = stimulus.cycle_start(1)
+    fall_from = fall - full_ramp(slew, lower, upper) / 2 - 0.01
+    rise_from = rise - full_ramp(slew, lower, upper) / 2 - 0.01
+    half = vdd / 2
+    end = stimulus.stop - 0.05
+    p = port
+    return [
+        f".measure tran wl_rise_p{p} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+        f"TARG v({nodes['word_line']}) VAL={half:.6g} TD={fall_from:.6g}n RISE=1",
+        f".measure tran sen_rise_p{p} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+        f"TARG v({nodes['sense_enable']}) VAL={half:.6g} TD={fall_from:.6g}n RISE=1",
+        f".measure tran dout_rise_p{p} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+        f"TARG {dout} VAL={output:.6g} TD={fall_from:.6g}n RISE=1",
+        f".measure tran latch_p{p} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+        f"TARG v({nodes['resolved']}) VAL={RESOLVED_SHARE * vdd:.6g} TD={fall_from:.6g}n RISE=1",
+    ] + [
+        f".measure tran {name}_p{p} FIND v({nodes[name]}) WHEN v({nodes['sense_enable']})={half:.6g} "
+        f"TD={fall_from:.6g}n RISE=1" for name in LINES
+    ] + [
+        f".measure tran wl_fall_p{p} TRIG {clock} VAL={half:.6g} TD={rise_from:.6g}n RISE=1 "
+        f"TARG v({nodes['word_line']}) VAL={half:.6g} TD={rise_from:.6g}n FALL=1",
+        f".measure tran sen_fall_p{p} TRIG {clock} VAL={half:.6g} TD={rise_from:.6g}n RISE=1 "
+        f"TARG v({nodes['sense_enable']}) VAL={half:.6g} TD={rise_from:.6g}n FALL=1",
+        f".measure tran dout_min_p{p} MIN {dout} FROM={rise:.6g}n TO={end:.6g}n",
+        f".measure tran dout_end_p{p} FIND {dout} AT={end:.6g}n",
+    ]
+
+
+
+class Behaviour:
+    def __init__(self, characterizer):
+        self.characterizer = characterizer
+        self.replay = Replay(characterizer)
+        self.folder = characterizer.build / characterizer.corner.name / "behaviour"
+
+    def deck(self, netlist_kind, netlist, columns):
+        """(deck text, read-back measures, expected measure names, probes) of one behaviour run."""
+        char = self.characterizer
+        ports = char.ports(columns)
+        stages = char.stage_nodes()
+        probes = {}
+        for port in ports:
+            column = next(column for column, (bit, select) in port.column_map.items() if (bit, select) == (BIT, 0))
+            probes[port.number] = probe_nodes(port.number, column) | {"word_line": stages[port.number]["word_line"]}
+        stimulus = BehaviourStimulus(ports, (char.grid.slews[0],), (char.grid.loads[0],), char.corner.vdd,
+                                     char.levels(), period=PERIOD_NS, high=PERIOD_NS / 2, probes=probes)
+        storage = self.replay.storage(netlist_kind, columns)
+        title = f"{char.macro.name} {char.corner.name} read behaviour on the {netlist_kind} netlist"
+        saved = [node for probe in probes.values() for node in probe.values()]
+        text, readback = char.deck(stimulus, netlist, storage, title, extra_saved=saved)
+        # Keep the waveform of this run only, for inspection
+        if "\nrun\nquit\n" not in text:
+            raise BehaviourError("the read deck template no longer ends its control block with run and quit")
+        text = text.replace("\nrun\nquit\n", "\nrun\nwrite behaviour.raw\nquit\n", 1)
+        expected = [measure.name for measure in readback]
+        expected += [f"{event}_p{port}" for port in probes for event in EVENTS]
+        return text, readback, expected, probes
+
+    def simulate(self, netlist_kind, netlist=None, name=None):
+        """Run the behaviour deck on the full macro or the read cut; write its events to a JSON file.
+
+        netlist and name replace the compiled netlist and the run's name, for a netlist changed by hand.
+        """
+        char = self.characterizer
+        columns = char.columns()
+        if netlist is None:
+            if netlist_kind == "full":
+                netlist = self.replay.full_netlist()
+            elif netlist_kind == "cut":
+                netlist = char.cut_path
+                if not netlist.is_file():
+                    raise BehaviourError(f"no read cut at {netlist}; run drat cut first")
+            else:
+                raise BehaviourError(f"unknown netlist {netlist_kind}")
+        text, readback, expected, probes = self.deck(netlist_kind, netlist, columns)
+        name = name or netlist_kind
+        folder = ngspice.write_run(self.folder / name, text)
+        peak = FULL_PEAK_MB if netlist_kind == "full" else CUT_PEAK_MB
+        result = ngspice.run_all([(folder, expected)], peak_mb=peak)[0]
+        try:
+            check_levels(result.values, readback, char.corner.vdd)
+        except MeasureError as error:
+            raise BehaviourError(f"{folder}: {error}") from None
+        events = {port: events_of(result.values, port) for port in probes}
+        out = self.folder / f"{name}.json"
+        out.write_text(json.dumps({"netlist": str(netlist), "run": {"folder": str(folder),
+                                   "seconds": round(result.seconds, 1), "peak_mb": round(result.peak_mb)},
+                                   "slew_ns": char.grid.slews[0], "load_pf": char.grid.loads[0],
+                                   "events": events, "probes": probes}, indent=1))
+        return out
+
+
+def events_of(values, port):
+    """Times in ns after their clock edge, bit-line splits and dout levels in V, and the derived intervals."""
+    found = {}
+    for event in EVENTS:
+        name = f"{event}_p{port}"
+        if name not in values:
+            raise BehaviourError(f"no measure {name}")
+        value = values[name]
+        found[event] = value if event in LEVELS else value * 1e9
+    found["split"] = found["bl"] - found["br"]
+    found["cell_split"] = found["cell_bl"] - found["cell_br"]
+    found["dout_before_sense_enable"] = found["sen_rise"] - found["dout_rise"]
+    found["sense_enable_to_latch"] = found["latch"] - found["sen_rise"]
+    return found
+

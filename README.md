@@ -66,11 +66,17 @@ The simulation of the read cut (see the read-behaviour report in `doc/`) shows t
 
 The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd_sc_hd` default maximum transition converted from its 20/80 thresholds to the macro's 10/90 thresholds (2.0 ns). The load index holds the kit's indices, a point in the middle of each of their intervals on a log scale (0.00345, 0.0138 and 0.0525 pF), and 0.1 pF. The middle points are there because the access slew bends with load, and a linear interpolation over the kit's intervals missed the full macro by up to 16 %. The last index of each is the pin's `max_transition` or `max_capacitance`.
 
+## When `dout` is valid
+
+A port's `dout` rises to the read word after the clock's falling edge and returns to 0 after the next rising edge, so the word is valid from the access time after the fall until the release time after the following rise. The access arc is measured on a read that follows a read of the opposite word in the same row. The release arc is measured with the port selected in the cycle that the rising edge starts, and the written arc carries `when : "!csb0"` (`!csb1` on port 1). The library's comment states both conditions.
+
+In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`.
+
 ## Documents
 
 | document | content |
 | --- | --- |
-| `doc/read_behaviour.rst` | which clock edge raises and lowers `dout`, from simulation |
+| `doc/read_behaviour.rst` | which clock edge raises and lowers `dout`, the events of one read on the full macro and the read cut, and the sense-amplifier fault |
 | `doc/kit_comparison.rst` | the kit's shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
