@@ -5,7 +5,7 @@ import json
 from . import ngspice
 from .characterize import INSTANCE, PERIOD_NS
 from .measure import MeasureError, check_levels
-from .replay import CUT_PEAK_MB, FULL_PEAK_MB, Replay
+from .replay import Replay, ReplayError
 from .stimulus import ReadStimulus, full_ramp
 
 # Bit 0 of each port reads a 1 in the measured cycle
@@ -128,23 +128,19 @@ class Behaviour:
     def simulate(self, netlist_kind, netlist=None, name=None):
         """Run the behaviour deck on the full macro or the read cut; write its events to a JSON file.
 
-        netlist and name replace the compiled netlist and the run's name, for a netlist changed by hand.
+        netlist and name stand in for the compiled netlist and the run's name, for a copy of the netlist
+        with a device changed on purpose, such as the sense-amplifier fault.
         """
         char = self.characterizer
         columns = char.columns()
-        if netlist is None:
-            if netlist_kind == "full":
-                netlist = self.replay.full_netlist()
-            elif netlist_kind == "cut":
-                netlist = char.cut_path
-                if not netlist.is_file():
-                    raise BehaviourError(f"no read cut at {netlist}; run drat cut first")
-            else:
-                raise BehaviourError(f"unknown netlist {netlist_kind}")
+        try:
+            default, peak = self.replay.netlist(netlist_kind)
+        except ReplayError as error:
+            raise BehaviourError(str(error)) from None
+        netlist = netlist or default
         text, readback, expected, probes = self.deck(netlist_kind, netlist, columns)
         name = name or netlist_kind
         folder = ngspice.write_run(self.folder / name, text)
-        peak = FULL_PEAK_MB if netlist_kind == "full" else CUT_PEAK_MB
         result = ngspice.run_all([(folder, expected)], peak_mb=peak)[0]
         try:
             check_levels(result.values, readback, char.corner.vdd)
@@ -152,8 +148,7 @@ class Behaviour:
             raise BehaviourError(f"{folder}: {error}") from None
         events = {port: events_of(result.values, port) for port in probes}
         out = self.folder / f"{name}.json"
-        out.write_text(json.dumps({"netlist": str(netlist), "run": {"folder": str(folder),
-                                   "seconds": round(result.seconds, 1), "peak_mb": round(result.peak_mb)},
+        out.write_text(json.dumps({"netlist": str(netlist), "run": result.summary(),
                                    "slew_ns": char.grid.slews[0], "load_pf": char.grid.loads[0],
                                    "events": events, "probes": probes}, indent=1))
         return out

@@ -8,7 +8,7 @@ import string
 from pathlib import Path
 
 from . import ngspice
-from .characterize import INSTANCE, pin_nodes
+from .characterize import CharacterizeError, pin_nodes
 
 DECK = Path(__file__).parent / "decks" / "capacitance.sp"
 
@@ -143,19 +143,12 @@ def measure_names(edges):
     return [name for edge in edges for name in (edge.name, edge.tail_name)]
 
 
-def instance_line(characterizer, nodes):
-    supplies = set(characterizer.macro.supplies)
-    return f"{INSTANCE} " + " ".join(pin if pin in supplies else nodes[pin] for pin in characterizer.ports_list) \
-        + f" {characterizer.macro.name}"
-
-
 def storage_lines(characterizer, card=".ic"):
     """Levels of the kept rows' storage nodes from the cut's report; .nodeset where no transient follows."""
-    sidecar = characterizer.cut_path.with_suffix(".json")
-    if not characterizer.cut_path.is_file() or not sidecar.is_file():
-        raise CapacitanceError(f"no read cut at {characterizer.cut_path}, make the cut first")
-    storage = json.loads(sidecar.read_text())["storage"]
-    return [f"{card} v({INSTANCE}.{node})={level * characterizer.corner.vdd:.6g}" for node, level in storage.items()]
+    try:
+        return characterizer.storage_lines(card)
+    except CharacterizeError as error:
+        raise CapacitanceError(str(error)) from None
 
 
 def deck_text(characterizer, title, source_lines, storage, measures, analysis, saved, results=()):
@@ -163,7 +156,7 @@ def deck_text(characterizer, title, source_lines, storage, measures, analysis, s
         title=title, models=characterizer.kit.models_library(), section=characterizer.corner.section,
         netlist=Path(characterizer.cut_path).resolve(), temperature=characterizer.corner.temperature,
         power=characterizer.macro.supplies[0], ground=characterizer.macro.supplies[1],
-        vdd=characterizer.corner.vdd, instance=instance_line(characterizer, pin_nodes(characterizer.ports_list)),
+        vdd=characterizer.corner.vdd, instance=characterizer.instance_line(),
         sources="\n".join(source_lines), storage="\n".join(storage), measures="\n".join(measures),
         analysis=analysis, saved=" ".join(saved), results="\n".join(results))
 
@@ -237,10 +230,6 @@ def check_unit(header):
         raise CapacitanceError(f"{header.path}: capacitive_load_unit is {unit}, not (1, pF)")
 
 
-def run_report(result):
-    return {"folder": str(result.folder), "seconds": round(result.seconds, 1), "peak_mb": round(result.peak_mb)}
-
-
 def measure(characterizer, cores=None):
     """Rise and fall capacitance in pF of every input pin, measured on the read cut."""
     check_unit(characterizer.header)
@@ -273,7 +262,7 @@ def measure(characterizer, cores=None):
         "ramp_ns": RAMP_NS, "settle_ns": SETTLE_NS, "tail_ns": TAIL_NS, "step_ns": STEP_NS,
         "pins": {pin: per_pin[pin] for pin in pins}, "buses": bus_values(per_pin),
         "tail_share": {pin: tails[pin] for pin in pins},
-        "runs": [run_report(result) for result in results],
+        "runs": [result.summary() for result in results],
     }
     (folder / "capacitance.json").write_text(json.dumps(report, indent=1))
     return {pin: per_pin[pin] for pin in pins}
@@ -334,7 +323,7 @@ def second_method(characterizer, pin=AC_PIN, cores=None):
         "ramp": statistics.fmean(ramp[pin].values()), "small_signal_low": small["low"],
         "small_signal_high": small["high"], "small_signal": statistics.fmean(small.values()),
         "frequency_hz": AC_HZ, "tail_share": tails[pin],
-        "runs": [run_report(result) for result in results],
+        "runs": [result.summary() for result in results],
     }
     figures["ratio"] = figures["ramp"] / figures["small_signal"]
     figures["agrees"] = RATIO_LIMITS[0] <= figures["ratio"] <= RATIO_LIMITS[1]

@@ -162,12 +162,24 @@ class Characterizer:
         return {port: {"word_line": f"{INSTANCE}.xbank0.wl_{port}_{row}", "sense_enable": f"{INSTANCE}.s_en{port}"}
                 for port, row in self.rows.items()}
 
+    def instance_line(self):
+        nodes = pin_nodes(self.ports_list)
+        supplies = set(self.macro.supplies)
+        return f"{INSTANCE} " + " ".join(pin if pin in supplies else nodes[pin] for pin in self.ports_list) \
+            + f" {self.macro.name}"
+
+    def storage_lines(self, card=".ic"):
+        """card lines that set the kept rows' storage nodes, from the cut's report."""
+        sidecar = self.cut_path.with_suffix(".json")
+        if not self.cut_path.is_file() or not sidecar.is_file():
+            raise CharacterizeError(f"no read cut at {self.cut_path}, make the cut first")
+        storage = json.loads(sidecar.read_text())["storage"]
+        return [f"{card} v({INSTANCE}.{node})={level * self.corner.vdd:.6g}" for node, level in storage.items()]
+
     def deck(self, stimulus, netlist, storage, title, extra_saved=()):
         """Deck text of one read transient; storage holds the lines that set the stored data."""
         nodes = pin_nodes(self.ports_list)
-        supplies = set(self.macro.supplies)
-        instance = f"{INSTANCE} " + " ".join(pin if pin in supplies else nodes[pin] for pin in self.ports_list) \
-            + f" {self.macro.name}"
+        instance = self.instance_line()
         lines, measures = stimulus.measures(nodes)
         saved = sorted({nodes[f"clk{port.number}"] for port in stimulus.ports}
                        | {nodes[f"dout{port.number}[{bit}]"] for port in stimulus.ports for bit in range(port.bits)}
@@ -185,8 +197,7 @@ class Characterizer:
     def decks(self, cut, columns):
         vdd = self.corner.vdd
         ports = self.ports(columns)
-        storage = json.loads(self.cut_path.with_suffix(".json").read_text())["storage"]
-        storage_lines = [f".ic v({INSTANCE}.{node})={level * vdd:.6g}" for node, level in storage.items()]
+        storage_lines = self.storage_lines()
         jobs = []
         for number, slews in enumerate(slew_groups(self.grid.slews)):
             stimulus = ReadStimulus(ports, slews, self.grid.loads, vdd, self.levels(),
@@ -287,8 +298,7 @@ class Characterizer:
         report = {
             "macro": self.macro.name, "corner": self.corner.name, "cut": cut_report.as_dict(),
             "grid": dataclasses.asdict(self.grid),
-            "runs": [{"folder": str(result.folder), "seconds": round(result.seconds, 1),
-                      "peak_mb": round(result.peak_mb)} for result in results],
+            "runs": [result.summary() for result in results],
             "left_out": {"/".join(key): reason for key, reason in left_out.items()},
             "capacitance": {"pins": pin_capacitance, "buses": capacitances},
             "tables": {f"dout{port}/{kind}": table.values.tolist() for (port, kind), table in tables.items()},

@@ -19,8 +19,8 @@ from .ngspice import RunError
 from .replay import Replay, ReplayError, check
 from .table import TableError
 
-ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, CutError, HeaderError, KitError, LibertyError, MeasureError,
-          NetlistError, ReplayError, RunError, TableError)
+ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, CutError, HeaderError, KitError,
+          LibertyError, MeasureError, NetlistError, ReplayError, RunError, TableError)
 
 
 def add_target(parser):

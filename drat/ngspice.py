@@ -26,6 +26,9 @@ class Result:
     seconds: float
     peak_mb: float
 
+    def summary(self):
+        return {"folder": str(self.folder), "seconds": round(self.seconds, 1), "peak_mb": round(self.peak_mb)}
+
 
 def write_run(folder, deck):
     """A fresh run folder holding only the deck."""

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .characterize import INSTANCE, PERIOD_NS, CharacterizeError, kit_grid
+from .characterize import INSTANCE, PERIOD_NS, kit_grid
 from .compile import compile_netlist
 from .cut import ReadCut, node_name
 from .measure import ARC_KINDS, MeasureError, check_levels
@@ -115,6 +115,17 @@ class Replay:
                            f".include \"{paths['netlist'].resolve()}\"\n")
         return wrapper
 
+    def netlist(self, netlist_kind):
+        """(netlist path, peak memory of one run) of the full macro or the read cut."""
+        if netlist_kind == "full":
+            return self.full_netlist(), FULL_PEAK_MB
+        if netlist_kind == "cut":
+            path = self.characterizer.cut_path
+            if not path.is_file():
+                raise ReplayError(f"no read cut at {path}; run drat characterize or drat cut first")
+            return path, CUT_PEAK_MB
+        raise ReplayError(f"unknown netlist {netlist_kind}")
+
     def storage(self, netlist_kind, columns):
         """Switches that tie every storage node of the netlist to its stored rail for the operating point."""
         char = self.characterizer
@@ -155,14 +166,7 @@ class Replay:
         columns = char.columns()
         if kit_point and netlist_kind != "full":
             raise ReplayError("the kit point runs on the full macro only")
-        if netlist_kind == "full":
-            netlist, peak = self.full_netlist(), FULL_PEAK_MB
-        elif netlist_kind == "cut":
-            netlist, peak = char.cut_path, CUT_PEAK_MB
-            if not netlist.is_file():
-                raise ReplayError(f"no read cut at {netlist}; run drat characterize or drat cut first")
-        else:
-            raise ReplayError(f"unknown netlist {netlist_kind}")
+        netlist, peak = self.netlist(netlist_kind)
         points = (self.kit_point(),) if kit_point else DECKS
         jobs = self.jobs(netlist_kind, netlist, columns, points, "kit" if kit_point else "replay")
         results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs], peak_mb=peak)
@@ -180,8 +184,7 @@ class Replay:
         out = self.folder / ("kit_point.json" if kit_point else f"{netlist_kind}.json")
         out.write_text(json.dumps({
             "netlist": str(netlist), "decks": [dict(point) for point in points],
-            "runs": [{"folder": str(result.folder), "seconds": round(result.seconds, 1),
-                      "peak_mb": round(result.peak_mb)} for result in results],
+            "runs": [result.summary() for result in results],
             "values": values}, indent=1))
         return out
 

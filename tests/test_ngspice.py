@@ -195,3 +195,11 @@ def test_workers_real_meminfo():
     count = workers(1, cores=2)
     print("workers on this machine", count)
     assert count in (1, 2)
+
+
+def test_result_summary_rounds_time_and_memory():
+    from pathlib import Path
+
+    from drat.ngspice import Result
+    summary = Result(Path("runs/read0"), {}, 12.34, 151.6).summary()
+    assert summary == {"folder": "runs/read0", "seconds": 12.3, "peak_mb": 152}

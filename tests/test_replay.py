@@ -28,7 +28,8 @@ def value(kind, ns, slew=0.55, load=0.055, port=0, bit=3, name=None, deck="repla
 
 
 def expected_last_interval():
-    # Bilinear by hand between slews 0.1 and 1.0 and loads 0.01 and 0.1 at (0.55, 0.055): the cell's centre
+    # Bilinear value at (0.55, 0.055), the centre of the cell between slews 0.1 and 1.0 and loads 0.01 and 0.1,
+    # which is the mean of its four corners
     return (1.35 + 2.3 + 1.9 + 3.1) / 4
 
 
@@ -211,3 +212,12 @@ def test_hold_of_bad_level_or_nothing_fails():
         replay.hold_lines({"q": 2}, ("vccd1", "vssd1"))
     with pytest.raises(ReplayError, match="no storage node"):
         replay.hold_lines({}, ("vccd1", "vssd1"))
+
+
+def test_netlist_choice_fails_without_cut_or_kind(tmp_path):
+    from drat.characterize import Characterizer
+    chosen = replay.Replay(Characterizer("sky130_sram_1kbyte_1rw1r_32x256_8", "tt_025C_1v80", build=str(tmp_path)))
+    with pytest.raises(ReplayError, match="no read cut"):
+        chosen.netlist("cut")
+    with pytest.raises(ReplayError, match="unknown netlist schematic"):
+        chosen.netlist("schematic")
