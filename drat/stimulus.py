@@ -121,8 +121,12 @@ class ReadStimulus:
 
     @property
     def stop(self):
-        """The falling edge after the last measured release, which has settled by then."""
-        return self.cycle_start(len(self.slews)) + self.high
+        """The rising edge after the last measured one.
+
+        At ss_100C_1v60 the release into 0.1 pF crosses the lower slew threshold 8 ns after the rising edge, past
+        the falling edge that used to end the transient.
+        """
+        return self.cycle_start(len(self.slews) + 1)
 
     def clock_points(self):
         lower, upper = self.thresholds["slew_lower"], self.thresholds["slew_upper"]

@@ -249,5 +249,5 @@ def test_stage_measures_on_selected_lines():
 
 def test_stop_after_last_release():
     stim = stimulus((0.1, 0.6, 1.2))
-    assert stim.stop == stim.cycle_start(3) + stim.high
+    assert stim.stop == stim.cycle_start(4)
     assert stim.edges[-1].time >= stim.stop
