@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay behaviour test signoff
+.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay behaviour reference reuse-reference test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -50,6 +50,16 @@ constraint-replay: $(STAMP)
 stage-replay: $(STAMP)
 	$(PYTHON) -m drat.cli replay --netlist cut $(TARGET)
 	$(PYTHON) -m drat.cli replay-check --stages-only $(TARGET)
+
+# The full-macro runs and the search of a corner, committed under reference/CORNER with the fingerprints of
+# their decks; RESULTS=full.json takes the full-macro read deck alone
+RESULTS ?= full.json constraint.json constraints.json
+reference: $(STAMP)
+	$(PYTHON) -m drat.cli reference $(TARGET) --constraint-grid $(CONSTRAINT_GRID) --results $(RESULTS)
+
+# The committed results of a corner, copied into the build for a run that does not simulate them again
+reuse-reference: $(STAMP)
+	$(PYTHON) -m drat.cli reference --place $(TARGET)
 
 # One read with the read path saved, on both netlists, for the read-behaviour report
 behaviour: $(STAMP)

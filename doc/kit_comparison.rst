@@ -1,9 +1,30 @@
-Kit comparison at tt
-====================
+Kit comparison
+==============
 
 The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``build/tt_025C_1v80/characterize.json`` (runs read0, read1). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
 
 The rise transitions of the kit (2 to 16 ps) would need milliamperes from the 1.26 um output pfet, and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt library and stand on the pending list.
+
+Kit tables by corner
+--------------------
+
+A shipped Liberty file counts for a corner when its process, supply and temperature are the corner's. Where there is none, nothing is compared, and the replay against the full macro (doc/replay.rst) is what judges the read arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shipped Liberty
+     - compared
+   * - tt_025C_1v80
+     - sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib
+     - 36 values: cell_rise and rise_transition of the falling_edge arcs of dout0 and dout1, below
+   * - ss_100C_1v60
+     - none
+     - nothing
+   * - ff_n40C_1v95
+     - none
+     - nothing
 
 dout0 falling_edge cell_rise
 ----------------------------

@@ -17,11 +17,14 @@ from .liberty import LibertyError
 from .netlist import NetlistError
 from .measure import MeasureError
 from .ngspice import RunError
+from .reference import FILES, ReferenceError
+from .reference import place as place_reference
+from .reference import write as write_reference
 from .replay import Replay, ReplayError, check, check_constraint
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, ConstraintError, CutError, HeaderError, KitError,
-          LibertyError, MeasureError, NetlistError, ReplayError, RunError, TableError)
+          LibertyError, MeasureError, NetlistError, ReferenceError, ReplayError, RunError, TableError)
 
 
 def add_target(parser):
@@ -69,6 +72,14 @@ def main(argv=None):
                                   "20 ps on the full macro")
     add_target(constraint_replay)
     constraint_replay.add_argument("--constraint-grid", choices=("full", "kit"), default="full")
+    reference = commands.add_parser(
+        "reference", help="copy a corner's full-macro results and search to reference/CORNER with their decks' "
+                          "fingerprints, or with --place copy them back into the build")
+    add_target(reference)
+    reference.add_argument("--constraint-grid", choices=("full", "kit"), default="full")
+    reference.add_argument("--results", nargs="+", choices=tuple(FILES), default=tuple(FILES))
+    reference.add_argument("--folder", default=None, help="default reference/CORNER")
+    reference.add_argument("--place", action="store_true")
     arguments = parser.parse_args(argv)
 
     command = "drat " + " ".join(shlex.quote(word) for word in argv if not word.startswith("--build"))
@@ -98,9 +109,19 @@ def main(argv=None):
             tables, report = Constraints(characterizer, arguments.constraint_grid).run()
             print(f"drat: setup and hold of {len(report['registers'])} registers in {report['calls']} calls, "
                   f"{len(report['runs'])} runs, {report['seconds']:.0f} s")
+        elif arguments.command == "reference":
+            folder = arguments.folder or f"reference/{characterizer.corner.name}"
+            if arguments.place:
+                for name in place_reference(characterizer, folder):
+                    print(f"drat: placed {folder}/{name} in {characterizer.build / characterizer.corner.name}")
+            else:
+                for path in write_reference(characterizer, arguments.constraint_grid, folder, command,
+                                            arguments.results):
+                    print(f"drat: wrote {path}")
         elif arguments.command == "constraint-replay":
+            replay = Replay(characterizer)
             report = ConstraintReplay(Constraints(characterizer, arguments.constraint_grid)).run(
-                Replay(characterizer).full_netlist())
+                replay.full_netlist(), replay.full_files)
             for key, row in report["classes"].items():
                 verdict = "pass" if not row["wrong"] else "FAIL " + ", ".join(row["wrong"])
                 print(f"constraint replay: {key}: {row['plus']} plus, {row['minus']} minus, {verdict}")

@@ -424,11 +424,25 @@ def compile_netlist(netlist_path, out_dir, sections=("tt",), kit_root=None):
     out_dir = Path(out_dir)
     netlist_out = out_dir / f"{netlist_path.stem}.sp"
     netlist_out.parent.mkdir(parents=True, exist_ok=True)
-    netlist_out.write_text("\n".join(lines) + "\n")
+    write_if_changed(netlist_out, "\n".join(lines) + "\n")
     paths = {"netlist": netlist_out}
     for compiler in compilers:
         cards = out_dir / compiler.section / f"{netlist_path.stem}.cards.spice"
         cards.parent.mkdir(parents=True, exist_ok=True)
-        cards.write_text(compiler.cards_text())
+        write_if_changed(cards, compiler.cards_text())
         paths[compiler.section] = cards
     return paths
+
+
+def write_if_changed(path, text):
+    """Replace the file in one step, and only when its text changes.
+
+    Runs of other corners share the compiled netlist, and an ngspice run that is loading it must never
+    see it half written.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)

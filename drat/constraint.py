@@ -15,6 +15,7 @@ from .compile import Compiler
 from .cut import node_name, write_capture_cut
 from .header import max_clock_slew
 from .liberty import TimingArc
+from .reference import ReferenceError, files_digest, text_digest, verify
 from .search import RESOLUTION_NS, SearchError, bisect, steps_for
 from .stimulus import StimulusError, full_ramp
 from .table import Table
@@ -413,14 +414,26 @@ class Constraints:
         return CaptureStimulus(slots, self.registers, char.corner.vdd, char.levels(), period or self.period,
                                idle_cycles)
 
-    def settled(self):
-        """{(register, clock slew, edge): clock-to-Q ns}, with the data edge half a period before the clock."""
+    def settled_deck(self):
+        """(slots, deck text, measure names) of the settled clock-to-Q run."""
         char = self.char
         slots = [Slot.uniform(probe, slew, self.data_slews[0],
                               {register.index: self.period / 2 for register in self.registers})
                  for slew in self.clock_slews for probe in PROBES[:2]]
         text, names = self.deck(self.stimulus(slots), self.cut_path, self.ports, f"{char.macro.name}_capture",
                                 f"{char.macro.name} {char.corner.name} settled clock-to-Q")
+        return slots, text, names
+
+    def fingerprint(self):
+        """The settled deck, the capture cut and the search's constants, which fix every deck of the search."""
+        _, text, _ = self.settled_deck()
+        return {"decks": [text_digest(text, self.char)], "netlist": files_digest([self.cut_path], self.char),
+                "search": {"grid": self.grid, "brackets_ns": BRACKETS_NS, "resolution_ns": RESOLUTION_NS}}
+
+    def settled(self):
+        """{(register, clock slew, edge): clock-to-Q ns}, with the data edge half a period before the clock."""
+        char = self.char
+        slots, text, names = self.settled_deck()
         values, = self.run_decks([(self.folder / "settled", text, names)])
         found = {}
         for number, slot in enumerate(slots):
@@ -496,6 +509,7 @@ class Constraints:
                 tables[(register.pin, probe.timing_type, probe.table)] = Table(self.clock_slews, self.data_slews,
                                                                                values)
         summary = {"cut": report.as_dict(), "cut_sha256": hashlib.sha256(self.cut_path.read_bytes()).hexdigest(),
+                   "fingerprint": self.fingerprint(),
                    "grid": self.grid, "clock_slews": self.clock_slews, "data_slews": self.data_slews,
                    "period_ns": self.period, "brackets_ns": BRACKETS_NS,
                    "registers": [dataclasses.asdict(register) for register in self.registers],
@@ -532,6 +546,11 @@ class Constraints:
             raise ConstraintError(f"{path} was searched on another capture cut than {self.cut_path}")
         if [register.pin for register in registers] != [register.pin for register in self.registers]:
             raise ConstraintError(f"{path} holds other registers than the capture cut")
+        # The search can come from a committed reference, so its decks must be the ones this build writes
+        try:
+            verify(summary.get("fingerprint"), self.fingerprint(), path)
+        except ReferenceError as error:
+            raise ConstraintError(str(error)) from None
         return tables, summary
 
 
@@ -687,8 +706,8 @@ class ConstraintReplay:
             slots.append((sign, Slot(probes, clock_slew, data_slew, times, chained=chained)))
         return slots
 
-    def run(self, netlist):
-        """Run the deck on the full macro against the values the Liberty is written with, and return the report."""
+    def deck(self, netlist):
+        """(deck text, measure names, signed slots, stimulus) on the values the Liberty is written with."""
         constraints, char = self.constraints, self.constraints.char
         found, summary = constraints.load()
         registers = constraints.registers
@@ -707,6 +726,24 @@ class ConstraintReplay:
         text, names = constraints.deck(stimulus, netlist, list(char.ports_list), char.macro.name,
                                        f"{char.macro.name} {char.corner.name} constraint replay at "
                                        f"plus and minus {REPLAY_MARGIN_NS * 1000:g} ps", settled)
+        return text, names, signed, stimulus
+
+    def fingerprint(self, netlist, files, text=None):
+        """Digests of the replay deck and of the full macro's files."""
+        char = self.constraints.char
+        if text is None:
+            text = self.deck(netlist)[0]
+        return {"decks": [text_digest(text, char)], "netlist": files_digest(files, char)}
+
+    def run(self, netlist, files):
+        """Run the deck on the full macro against the values the Liberty is written with, and return the report.
+
+        files are the netlist's own file and the files it includes, for the fingerprint.
+        """
+        constraints, char = self.constraints, self.constraints.char
+        registers = constraints.registers
+        text, names, signed, stimulus = self.deck(netlist)
+        fingerprint = self.fingerprint(netlist, files, text)
         values, = constraints.run_decks([(self.folder / "constraint", text, names)], peak_mb=FULL_PEAK_MB)
         outcomes, judged = {}, []
         for number, (sign, slot) in enumerate(signed):
@@ -723,7 +760,8 @@ class ConstraintReplay:
                                "time_ns": slot.times[register.index], "at_v": sample("at"), "end_v": sample("end")})
         rows, passed = replay_verdicts(outcomes)
         report = {"point": {"clock_slew": REPLAY_POINT[0], "data_slew": REPLAY_POINT[1]},
-                  "margin_ns": REPLAY_MARGIN_NS, "period_ns": stimulus.period, "runs": constraints.runs,
+                  "margin_ns": REPLAY_MARGIN_NS, "period_ns": stimulus.period, "fingerprint": fingerprint,
+                  "runs": constraints.runs,
                   "classes": rows, "passed": passed, "probes": judged,
                   "values_ns": {f"{item['pin']}/{item['probe']}": item["time_ns"] - REPLAY_MARGIN_NS
                                 for item in judged if item["sign"] == "plus"}}

@@ -42,6 +42,7 @@ CELL_LIBRARY = "sky130_fd_sc_hd"
 
 CORNER_FILE = re.compile(r"(?P<corner>(?P<section>[a-z]+)_(?P<temperature>n?\d+)C_"
                          r"(?P<volts>\d+)v(?P<hundredths>\d\d))(?P<variant>_\w+)?\.lib")
+MACRO_LIBRARY = re.compile(r"_(?P<section>[A-Z]+)_(?P<volts>\d+)p(?P<tenths>\d+)V_(?P<temperature>n?\d+)C\.lib")
 SECTION_LINE = re.compile(r"\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -86,6 +87,19 @@ class Kit:
     def macro_liberty(self, name):
         self.macro(name)
         return _existing(self.macro_dir / "lib" / f"{name}_TT_1p8V_25C.lib", f"Liberty of {name}")
+
+    def macro_libraries(self, name):
+        """{path: (models section, vdd, temperature)} of every shipped Liberty file of the macro."""
+        self.macro(name)
+        found = {}
+        for path in sorted((self.macro_dir / "lib").glob(f"{name}_*.lib")):
+            match = MACRO_LIBRARY.fullmatch(path.name[len(name):])
+            if match is None:
+                raise KitError(f"cannot read a corner from the file name {path.name}")
+            temperature = match["temperature"]
+            temperature = -float(temperature[1:]) if temperature.startswith("n") else float(temperature)
+            found[path] = (match["section"].lower(), int(match["volts"]) + int(match["tenths"]) / 10, temperature)
+        return found
 
     def macro_verilog(self, name):
         self.macro(name)

@@ -12,6 +12,7 @@ from .characterize import INSTANCE, PERIOD_NS, kit_grid
 from .compile import compile_netlist
 from .cut import ReadCut, node_name
 from .measure import ARC_KINDS, MeasureError, check_levels
+from .reference import ReferenceError, files_digest, text_digest, verify
 from .stimulus import ReadStimulus
 from .table import Table
 
@@ -103,6 +104,7 @@ class Replay:
     def __init__(self, characterizer):
         self.characterizer = characterizer
         self.folder = characterizer.build / characterizer.corner.name / "replay"
+        self.full_files = None
 
     def full_netlist(self):
         """Compile the whole macro for this corner, with a file that includes its cards and netlist."""
@@ -113,6 +115,7 @@ class Replay:
         wrapper.write_text(f"* Compiled full macro {char.macro.name}, section {char.corner.section}, written by DRAT\n"
                            f".include \"{paths[char.corner.section].resolve()}\"\n"
                            f".include \"{paths['netlist'].resolve()}\"\n")
+        self.full_files = [wrapper, paths[char.corner.section], paths["netlist"]]
         return wrapper
 
     def netlist(self, netlist_kind):
@@ -138,13 +141,14 @@ class Replay:
         slews, loads = kit_grid(self.characterizer.header)
         return {"slews": (slews[KIT_POINT_INDEX[0]],), "loads": (loads[KIT_POINT_INDEX[1]],)}
 
-    def jobs(self, netlist_kind, netlist, columns, points=DECKS, prefix="replay"):
+    def decks(self, netlist_kind, netlist, columns, points=DECKS, prefix="replay"):
+        """[(run name, deck text, measures)] of the replay decks on one netlist."""
         char = self.characterizer
         ports = char.ports(columns)
         stages = char.stage_nodes()
         storage = self.storage(netlist_kind, columns)
         extra = [node for nodes in stages.values() for node in nodes.values()]
-        jobs = []
+        decks = []
         for number, point in enumerate(points):
             stimulus = ReadStimulus(ports, point["slews"], point["loads"], char.corner.vdd, char.levels(),
                                     period=PERIOD_NS, high=PERIOD_NS / 2, readback=True, stages=stages)
@@ -152,9 +156,35 @@ class Replay:
                      f"{', '.join(f'{slew:g}' for slew in point['slews'])} ns, "
                      f"loads {', '.join(f'{load:g}' for load in point['loads'])} pF")
             deck, measures = char.deck(stimulus, netlist, storage, title, extra_saved=extra)
-            folder = ngspice.write_run(self.folder / netlist_kind / f"{prefix}{number}", deck)
-            jobs.append((folder, measures))
-        return jobs
+            decks.append((f"{prefix}{number}", deck, measures))
+        return decks
+
+    def fingerprint(self, netlist_kind, columns=None, decks=None):
+        """Digests of the replay decks on a netlist and of the netlist's files, as this build writes them."""
+        char = self.characterizer
+        netlist, _ = self.netlist(netlist_kind)
+        if decks is None:
+            decks = self.decks(netlist_kind, netlist, columns or char.columns())
+        files = self.full_files if netlist_kind == "full" else [netlist]
+        return {"decks": [text_digest(text, char) for _, text, _ in decks], "netlist": files_digest(files, char)}
+
+    def current_fingerprints(self):
+        """{netlist kind: fingerprint} of the replay decks that this build writes."""
+        columns = self.characterizer.columns()
+        return {kind: self.fingerprint(kind, columns) for kind in ("full", "cut")}
+
+    def constraint_fingerprint(self):
+        """Fingerprint of the constraint replay deck on the search in constraints.json, with that search's grid."""
+        from .constraint import ConstraintError, ConstraintReplay, Constraints
+        path = self.folder.parent / "constraints.json"
+        try:
+            grid = json.loads(path.read_text())["grid"]
+            netlist = self.full_netlist()
+            return ConstraintReplay(Constraints(self.characterizer, grid)).fingerprint(netlist, self.full_files)
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ReplayError(f"{path}: no search to fingerprint the constraint replay with ({error})") from None
+        except ConstraintError as error:
+            raise ReplayError(str(error)) from None
 
     def simulate(self, netlist_kind, kit_point=False):
         """Run the replay decks on the full macro or the read cut, and write their values to a JSON file.
@@ -168,7 +198,9 @@ class Replay:
             raise ReplayError("the kit point runs on the full macro only")
         netlist, peak = self.netlist(netlist_kind)
         points = (self.kit_point(),) if kit_point else DECKS
-        jobs = self.jobs(netlist_kind, netlist, columns, points, "kit" if kit_point else "replay")
+        decks = self.decks(netlist_kind, netlist, columns, points, "kit" if kit_point else "replay")
+        fingerprint = self.fingerprint(netlist_kind, decks=decks)
+        jobs = [(ngspice.write_run(self.folder / netlist_kind / name, text), measures) for name, text, measures in decks]
         results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs], peak_mb=peak)
         values = []
         for (folder, measures), result in zip(jobs, results):
@@ -184,7 +216,7 @@ class Replay:
         out = self.folder / ("kit_point.json" if kit_point else f"{netlist_kind}.json")
         out.write_text(json.dumps({
             "netlist": str(netlist), "decks": [dict(point) for point in points],
-            "runs": [result.summary() for result in results],
+            "fingerprint": fingerprint, "runs": [result.summary() for result in results],
             "values": values}, indent=1))
         return out
 
@@ -260,7 +292,14 @@ def check(replay, stages_only=False):
     """(passed, report path): arcs of the full macro against the tables, stages of the cut against the full macro."""
     folder = replay.folder
     full_data, full_values = load(folder / "full.json")
-    _, cut_values = load(folder / "cut.json")
+    cut_data, cut_values = load(folder / "cut.json")
+    # The full-macro results can come from a committed reference, so both must be this build's decks
+    fingerprints = replay.current_fingerprints()
+    for kind, data in (("full", full_data), ("cut", cut_data)):
+        try:
+            verify(data.get("fingerprint"), fingerprints[kind], folder / f"{kind}.json")
+        except ReferenceError as error:
+            raise ReplayError(str(error)) from None
     classes = {"stages": compare_stages(full_values, cut_values)}
     if not stages_only:
         characterization = folder.parent / "characterize.json"
@@ -294,9 +333,10 @@ def check_constraint(replay, library):
         constraint = json.loads(path.read_text())
         passed = constraint["passed"]
         difference = check_written(constraint, library)
+        verify(constraint.get("fingerprint"), replay.constraint_fingerprint(), path)
     except (ValueError, KeyError, TypeError) as error:
         raise ReplayError(f"{path}: unreadable constraint replay results ({error})") from None
-    except ConstraintError as error:
+    except (ConstraintError, ReferenceError) as error:
         raise ReplayError(f"{path}: {error}") from None
     if passed not in (True, False):
         raise ReplayError(f"{path}: verdict {passed!r} is neither true nor false")

@@ -6,10 +6,13 @@ import sys
 from pathlib import Path
 
 from .header import read_macro_header
-from .kit import Kit
+from .kit import Kit, KitError
 
 # Kit tables that have a counterpart in DRAT's read arcs
 COMPARED = (("falling_edge", "cell_rise", "access"), ("falling_edge", "rise_transition", "access_slew"))
+
+# Corners that DRAT characterises
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 class ReportError(Exception):
@@ -42,6 +45,20 @@ def comparison(characterized, header):
     return rows
 
 
+def kit_tables_by_corner(kit, macro, corners=CORNERS):
+    """[(corner, shipped Liberty file name or None)]: the file whose section, supply and temperature are the corner's."""
+    libraries = kit.macro_libraries(macro)
+    rows = []
+    for name in corners:
+        corner = kit.corner(name)
+        found = [path.name for path, condition in libraries.items()
+                 if condition == (corner.section, corner.vdd, corner.temperature)]
+        if len(found) > 1:
+            raise ReportError(f"the kit ships {len(found)} Liberty files of {macro} at {name}")
+        rows.append((name, found[0] if found else None))
+    return rows
+
+
 def full_macro_point(kit_point, rows):
     """[(pin, table, slew, load, kit value, DRAT value, full-macro mean, bits)] at the kit point's grid point."""
     point = kit_point["decks"][0]
@@ -64,9 +81,10 @@ def full_macro_point(kit_point, rows):
     return out
 
 
-def render(characterized, rows, source, kit_point=None, kit_source=None):
-    lines = ["Kit comparison at tt", "====================", "",
-             f"The shipped Liberty of {characterized['macro']} at {characterized['corner']} is set beside the "
+def render(characterized, rows, source, kit_point=None, kit_source=None, by_corner=()):
+    compared = characterized["corner"]
+    lines = ["Kit comparison", "==============", "",
+             f"The shipped Liberty of {characterized['macro']} at {compared} is set beside the "
              f"tables that DRAT measured on the read cut, at the shipped table's own grid points. "
              f"The DRAT values come from the characterisation run recorded in ``{source}`` "
              f"(runs {', '.join(Path(run['folder']).name for run in characterized['runs'])}). "
@@ -76,6 +94,23 @@ def render(characterized, rows, source, kit_point=None, kit_source=None):
              "and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in "
              "simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt "
              "library and stand on the pending list.", ""]
+    if by_corner:
+        lines += ["Kit tables by corner", "--------------------", "",
+                  "A shipped Liberty file counts for a corner when its process, supply and temperature are the "
+                  "corner's. Where there is none, nothing is compared, and the replay against the full macro "
+                  "(doc/replay.rst) is what judges the read arcs.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - corner", "     - shipped Liberty", "     - compared"]
+        for corner, name in by_corner:
+            if name is None:
+                what = "nothing"
+            elif corner == compared:
+                what = (f"{len(rows)} values: cell_rise and rise_transition of the falling_edge arcs of dout0 and "
+                        f"dout1, below")
+            else:
+                what = "not compared in this report"
+            lines += [f"   * - {corner}", f"     - {name or 'none'}", f"     - {what}"]
+        lines.append("")
     for pin in ("dout0", "dout1"):
         for table in ("cell_rise", "rise_transition"):
             chosen = [row for row in rows if row[0] == pin and row[1] == table]
@@ -118,11 +153,13 @@ def main(argv=None):
     kit_source = Path(argv[2]) if len(argv) == 3 else None
     try:
         characterized = json.loads(source.read_text())
-        header = read_macro_header(Kit().macro_liberty(characterized["macro"]))
+        kit = Kit()
+        header = read_macro_header(kit.macro_liberty(characterized["macro"]))
         rows = comparison(characterized, header)
         kit_point = json.loads(kit_source.read_text()) if kit_source else None
-        text = render(characterized, rows, source, kit_point, kit_source)
-    except (OSError, KeyError, ValueError, TypeError, ReportError) as error:
+        text = render(characterized, rows, source, kit_point, kit_source,
+                      kit_tables_by_corner(kit, characterized["macro"]))
+    except (OSError, KeyError, ValueError, TypeError, ReportError, KitError) as error:
         print(f"drat.report: error: {error}", file=sys.stderr)
         return 1
     out.write_text(text)

@@ -725,3 +725,15 @@ def test_macro_compiles(tmp_path, macro):
     for section, defined in cards.items():
         assert used <= defined, f"{macro} {section}: cards named but not defined: {sorted(used - defined)}"
     print(f"{macro}: {len(devices)} distinct devices, {mosfets} MOSFET lines, {len(used)} cards")
+
+
+def test_compiled_file_is_written_only_when_its_text_changes(tmp_path):
+    from drat.compile import write_if_changed
+    path = tmp_path / "macro.sp"
+    write_if_changed(path, "M1 d g s b nfet\n")
+    stamp = path.stat().st_mtime_ns
+    write_if_changed(path, "M1 d g s b nfet\n")
+    assert path.stat().st_mtime_ns == stamp
+    write_if_changed(path, "M1 d g s b pfet\n")
+    assert path.read_text() == "M1 d g s b pfet\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == ["macro.sp"]

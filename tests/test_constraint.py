@@ -274,9 +274,16 @@ def written_library(tmp_path):
     return path, value
 
 
+FINGERPRINT = {"decks": ["a1"], "netlist": "b2"}
+
+
 class FakeReplay:
-    def __init__(self, folder):
+    def __init__(self, folder, fingerprint=FINGERPRINT):
         self.folder = folder
+        self.fingerprint = fingerprint
+
+    def constraint_fingerprint(self):
+        return self.fingerprint
 
 
 @pytest.mark.parametrize("offset, passes", [(0.0, True), (0.000009, True), (0.000011, False), (-0.000011, False)])
@@ -293,9 +300,21 @@ def test_replayed_values_must_be_the_written_ones(tmp_path, offset, passes):
 @pytest.mark.parametrize("verdict, expected", [(True, True), (False, False)])
 def test_replay_check_takes_the_constraint_verdict(tmp_path, verdict, expected):
     path, value = written_library(tmp_path)
-    (tmp_path / "constraint.json").write_text(json.dumps({"passed": verdict,
+    (tmp_path / "constraint.json").write_text(json.dumps({"passed": verdict, "fingerprint": FINGERPRINT,
                                                           "values_ns": {"addr0[1]/hold_fall": value}}))
     assert check_constraint(FakeReplay(tmp_path), path)[0] is expected
+
+
+@pytest.mark.parametrize("stored", [None, {"decks": ["a1"], "netlist": "b3"}, {"decks": ["a2"], "netlist": "b2"},
+                                    {"decks": ["a1"]}])
+def test_constraint_replay_of_another_deck_or_netlist_fails(tmp_path, stored):
+    path, value = written_library(tmp_path)
+    report = {"passed": True, "values_ns": {"addr0[1]/hold_fall": value}}
+    if stored is not None:
+        report["fingerprint"] = stored
+    (tmp_path / "constraint.json").write_text(json.dumps(report))
+    with pytest.raises(ReplayError, match="fingerprint|another"):
+        check_constraint(FakeReplay(tmp_path), path)
 
 
 @pytest.mark.parametrize("text", [None, "{\"passed\": tr", "{\"passed\": \"yes\", \"values_ns\": {}}", "{\"values_ns\": {}}"])

@@ -176,3 +176,20 @@ def test_missing_cell_library(tmp_path):
     kit.cell_dir.joinpath("sky130_fd_sc_hd__tt_025C_1v80.lib").unlink()
     with pytest.raises(KitError, match="sky130_fd_sc_hd Liberty of tt_025C_1v80 not found"):
         kit.cell_library("tt_025C_1v80")
+
+
+def test_macro_libraries_read_their_corners(kit, tmp_path):
+    found = {path.name: condition for path, condition in kit.macro_libraries("sram_1rw1r_32_256_8_sky130").items()}
+    assert found["sram_1rw1r_32_256_8_sky130_TT_1p8V_100C.lib"] == ("tt", 1.8, 100.0)
+    assert found["sram_1rw1r_32_256_8_sky130_SS_1p8V_25C.lib"] == ("ss", 1.8, 25.0)
+    first = {path.name for path in kit.macro_libraries("sky130_sram_1kbyte_1rw1r_32x256_8")}
+    assert first == {"sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"}
+
+
+def test_macro_library_with_unreadable_corner_fails(tmp_path):
+    small = small_kit(tmp_path / "nokit")
+    folder = small.macro_dir / "lib"
+    folder.mkdir(parents=True)
+    (folder / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1v8_25C.lib").write_text("")
+    with pytest.raises(KitError, match="cannot read a corner"):
+        small.macro_libraries("sky130_sram_1kbyte_1rw1r_32x256_8")

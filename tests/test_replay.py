@@ -126,16 +126,37 @@ def test_missing_and_garbled_results(tmp_path):
         load(tmp_path / "full.json")
 
 
+FINGERPRINTS = {"full": {"decks": ["f1"], "netlist": "f2"}, "cut": {"decks": ["c1"], "netlist": "c2"}}
+
+
 class FakeReplay:
-    def __init__(self, folder):
+    def __init__(self, folder, fingerprints=FINGERPRINTS):
         self.folder = folder
+        self.fingerprints = fingerprints
+
+    def current_fingerprints(self):
+        return self.fingerprints
 
 
-def write_results(folder, full, cut):
+def write_results(folder, full, cut, fingerprints=FINGERPRINTS):
     folder.mkdir(parents=True)
-    (folder / "full.json").write_text(json.dumps({"runs": [], "values": full}))
-    (folder / "cut.json").write_text(json.dumps({"runs": [], "values": cut}))
+    for kind, values in (("full", full), ("cut", cut)):
+        data = {"runs": [], "values": values}
+        if fingerprints.get(kind) is not None:
+            data["fingerprint"] = fingerprints[kind]
+        (folder / f"{kind}.json").write_text(json.dumps(data))
     (folder.parent / "characterize.json").write_text(json.dumps(characterization()))
+
+
+@pytest.mark.parametrize("kind, stored", [("full", None), ("full", {"decks": ["f1", "f3"], "netlist": "f2"}),
+                                          ("full", {"decks": ["f1"], "netlist": "f9"}), ("cut", None),
+                                          ("cut", {"decks": ["c9"], "netlist": "c2"})])
+def test_results_of_another_deck_or_netlist_fail(tmp_path, kind, stored):
+    reference = expected_last_interval()
+    write_results(tmp_path / "replay", [value("access", reference)] + stage_values(), stage_values(),
+                  FINGERPRINTS | {kind: stored})
+    with pytest.raises(ReplayError, match="fingerprint|another"):
+        check(FakeReplay(tmp_path / "replay"))
 
 
 def test_check_passes_and_fails(tmp_path):

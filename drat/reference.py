@@ -1,0 +1,119 @@
+"""Fingerprints of decks and netlists, and committed full-macro results"""
+
+import hashlib
+import json
+import shutil
+from pathlib import Path
+
+
+class ReferenceError(Exception):
+    pass
+
+
+# Results that a committed reference holds, by file name: where the build keeps it, and its run folder
+FILES = {
+    "full.json": ("replay/full.json", "replay/full"),
+    "constraint.json": ("replay/constraint.json", "replay"),
+    "constraints.json": ("constraints.json", "capture"),
+}
+
+
+def normalise(text, char):
+    """The text with the build and kit folders named by placeholders, so that two clones agree."""
+    for path, name in ((char.build.resolve(), "$BUILD"), (Path(char.kit.root).resolve(), "$KIT"),
+                       (Path(char.kit.root), "$KIT")):
+        text = text.replace(str(path), name)
+    return text
+
+
+def text_digest(text, char):
+    return hashlib.sha256(normalise(text, char).encode()).hexdigest()
+
+
+def files_digest(paths, char):
+    digest = hashlib.sha256()
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise ReferenceError(f"no file {path} to fingerprint")
+        digest.update(normalise(path.read_text(errors="replace"), char).encode())
+    return digest.hexdigest()
+
+
+def verify(stored, current, path):
+    """A result's fingerprint must be the one that this build's decks and netlist give."""
+    if not isinstance(stored, dict):
+        raise ReferenceError(f"{path} carries no fingerprint of the decks that made it")
+    current = json.loads(json.dumps(current))
+    for key in sorted(set(stored) | set(current)):
+        if stored.get(key) != current.get(key):
+            raise ReferenceError(f"{path} was made by another {key} than this build would run "
+                                 f"(run the step again, or make reference for this corner)")
+
+
+def current(char, name, grid):
+    """The fingerprint that this build gives the result file name."""
+    from .constraint import ConstraintReplay, Constraints
+    from .replay import Replay
+    if name == "full.json":
+        return Replay(char).fingerprint("full")
+    constraints = Constraints(char, grid)
+    if name == "constraints.json":
+        constraints.make_cut()
+        return constraints.fingerprint()
+    if name == "constraint.json":
+        replay = Replay(char)
+        netlist = replay.full_netlist()
+        return ConstraintReplay(constraints).fingerprint(netlist, replay.full_files)
+    raise ReferenceError(f"unknown result {name}")
+
+
+def ran(char, name, run_folder):
+    """The digests of the decks that ran for a result that carries no fingerprint, from their run folders."""
+    folder = char.build / char.corner.name / run_folder
+    if name == "full.json":
+        decks = sorted(folder.glob("replay*/deck.sp"))
+    elif name == "constraint.json":
+        decks = [folder / "constraint" / "deck.sp"]
+    else:
+        decks = [folder / "settled" / "deck.sp"]
+    if not decks or not all(deck.is_file() for deck in decks):
+        raise ReferenceError(f"no deck of {name} under {folder}")
+    return [text_digest(deck.read_text(), char) for deck in decks]
+
+
+def write(char, grid, out, command, names=tuple(FILES)):
+    """Copy the corner's full-macro results and search into out, each with the fingerprint of its decks."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in names:
+        build_path, run_folder = FILES[name]
+        path = char.build / char.corner.name / build_path
+        if not path.is_file():
+            raise ReferenceError(f"no {name} at {path}; run its step first")
+        data = json.loads(path.read_text())
+        fingerprint = current(char, name, grid)
+        if "fingerprint" in data:
+            verify(data["fingerprint"], fingerprint, path)
+        elif ran(char, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:
+            raise ReferenceError(f"the decks that made {path} are not the ones this build would run")
+        data["fingerprint"] = fingerprint
+        data["written_by"] = command
+        (out / name).write_text(json.dumps(data, indent=1) + "\n")
+        written.append(out / name)
+    return written
+
+
+def place(char, source):
+    """Copy a committed reference into the build, where the checks read it; returns the names copied."""
+    source = Path(source)
+    names = [name for name in FILES if (source / name).is_file()]
+    if not names:
+        raise ReferenceError(f"no committed result in {source}")
+    for name in names:
+        build_path, _ = FILES[name]
+        target = char.build / char.corner.name / build_path
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source / name, target)
+    return names

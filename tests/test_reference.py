@@ -1,0 +1,115 @@
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from drat import reference
+from drat.reference import ReferenceError, files_digest, normalise, place, text_digest, verify, write
+
+
+def fake_char(tmp_path, build="build", corner="ss_100C_1v60"):
+    kit = tmp_path / "pdk" / "sky130A"
+    kit.mkdir(parents=True, exist_ok=True)
+    return SimpleNamespace(build=tmp_path / build, kit=SimpleNamespace(root=kit), corner=SimpleNamespace(name=corner))
+
+
+def deck(char, step="0.05n"):
+    return (f".lib \"{char.kit.root}/libs.tech/combined/sky130.lib.spice\" ss\n"
+            f".include \"{char.build.resolve()}/compiled/ss/macro.full.sp\"\n.tran {step} 62n\n")
+
+
+def test_two_clones_give_one_digest(tmp_path):
+    first, second = fake_char(tmp_path / "a"), fake_char(tmp_path / "b")
+    first.kit.root = second.kit.root
+    assert deck(first) != deck(second)
+    assert text_digest(deck(first), first) == text_digest(deck(second), second)
+    assert "$BUILD/compiled" in normalise(deck(first), first) and "$KIT/libs.tech" in normalise(deck(first), first)
+
+
+def test_changed_deck_changes_digest(tmp_path):
+    char = fake_char(tmp_path)
+    assert text_digest(deck(char), char) != text_digest(deck(char, "0.01n"), char)
+
+
+def test_files_digest_covers_every_file_and_fails_on_a_missing_one(tmp_path):
+    char = fake_char(tmp_path)
+    one, two = tmp_path / "one.sp", tmp_path / "two.sp"
+    one.write_text("M1 d g s b nfet\n")
+    two.write_text("M2 d g s b pfet\n")
+    both = files_digest([one, two], char)
+    assert both != files_digest([one], char) and both != files_digest([two, one], char)
+    with pytest.raises(ReferenceError, match="no file"):
+        files_digest([one, tmp_path / "missing.sp"], char)
+
+
+@pytest.mark.parametrize("stored, passes", [
+    ({"decks": ["a"], "netlist": "n"}, True),
+    ({"decks": ["b"], "netlist": "n"}, False),
+    ({"decks": ["a"], "netlist": "m"}, False),
+    ({"decks": ["a"]}, False),
+    ({"decks": ["a"], "netlist": "n", "search": {}}, False),
+    (None, False),
+    ("a", False),
+])
+def test_verify(stored, passes):
+    current = {"decks": ("a",), "netlist": "n"}
+    if passes:
+        verify(stored, current, "full.json")
+    else:
+        with pytest.raises(ReferenceError, match="fingerprint|another"):
+            verify(stored, current, "full.json")
+
+
+def test_place_copies_what_the_reference_holds(tmp_path):
+    char = fake_char(tmp_path)
+    source = tmp_path / "reference" / "ss_100C_1v60"
+    source.mkdir(parents=True)
+    (source / "full.json").write_text("{}")
+    (source / "constraints.json").write_text("{\"grid\": \"full\"}")
+    assert place(char, source) == ["full.json", "constraints.json"]
+    assert (char.build / "ss_100C_1v60" / "replay" / "full.json").read_text() == "{}"
+    assert (char.build / "ss_100C_1v60" / "constraints.json").is_file()
+    assert not (char.build / "ss_100C_1v60" / "replay" / "constraint.json").exists()
+    with pytest.raises(ReferenceError, match="no committed result"):
+        place(char, tmp_path / "reference" / "ff_n40C_1v95")
+
+
+def stage_run(char, text, fingerprint=None):
+    folder = char.build / char.corner.name / "replay"
+    (folder / "full" / "replay0").mkdir(parents=True)
+    (folder / "full" / "replay0" / "deck.sp").write_text(text)
+    data = {"values": [], "runs": []}
+    if fingerprint is not None:
+        data["fingerprint"] = fingerprint
+    (folder / "full.json").write_text(json.dumps(data))
+
+
+def test_write_stamps_a_run_whose_deck_is_this_build(tmp_path, monkeypatch):
+    char = fake_char(tmp_path)
+    stage_run(char, deck(char))
+    current = {"decks": [text_digest(deck(char), char)], "netlist": "n"}
+    monkeypatch.setattr(reference, "current", lambda char, name, grid: current)
+    written, = write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+    data = json.loads(written.read_text())
+    assert data["fingerprint"] == current and data["written_by"] == "make reference"
+
+
+def test_write_refuses_a_run_of_another_deck(tmp_path, monkeypatch):
+    char = fake_char(tmp_path)
+    stage_run(char, deck(char, "0.01n"))
+    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": [text_digest(deck(char), char)],
+                                                                        "netlist": "n"})
+    with pytest.raises(ReferenceError, match="not the ones"):
+        write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+    assert not (tmp_path / "out" / "full.json").exists()
+
+
+def test_write_refuses_a_stale_fingerprint_and_a_missing_result(tmp_path, monkeypatch):
+    char = fake_char(tmp_path)
+    stage_run(char, deck(char), fingerprint={"decks": ["old"], "netlist": "n"})
+    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": ["new"], "netlist": "n"})
+    with pytest.raises(ReferenceError, match="another"):
+        write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+    with pytest.raises(ReferenceError, match="no constraint.json"):
+        write(char, "full", tmp_path / "out", "make reference", names=("constraint.json",))
