@@ -301,12 +301,16 @@ def check(replay, stages_only=False):
         except ReferenceError as error:
             raise ReplayError(str(error)) from None
     classes = {"stages": compare_stages(full_values, cut_values)}
+    left_out = {}
     if not stages_only:
         characterization = folder.parent / "characterize.json"
         if not characterization.is_file():
             raise ReplayError(f"no characterisation results at {characterization}")
-        classes["arcs"] = compare_arcs(full_values, tables_from(json.loads(characterization.read_text())))
-    report = {"full_runs": full_data["runs"], "stages_only": stages_only}
+        characterized = json.loads(characterization.read_text())
+        classes["arcs"] = compare_arcs(full_values, tables_from(characterized))
+        left_out = characterized.get("left_out", {})
+    report = {"corner": folder.parent.name, "full_runs": full_data["runs"],
+              "full_written_by": full_data.get("written_by"), "left_out": left_out, "stages_only": stages_only}
     passed = True
     for group, by_kind in classes.items():
         report[group] = summary(by_kind)
@@ -368,7 +372,8 @@ def render(report, source):
         raise ReplayError("a stages-only report holds no arc comparison")
     runs = ", ".join(f"{Path(run['folder']).name} ({run['seconds']:.0f} s, {run['peak_mb']} MB)"
                      for run in report["full_runs"])
-    lines = ["Replay on the full macro", "========================", "",
+    title = f"Replay on the full macro at {report['corner']}"
+    lines = [title, "=" * len(title), "",
              "DRAT's tables come from the read cut. The replay runs the same read cycle on the compiled full "
              "macro, which starts from an operating point with every storage node set to its stored level and "
              "reads back a known word before the measured cycle. Each point lies off the characterisation grid "
@@ -377,15 +382,16 @@ def render(report, source):
              "reference or 2 ps, whichever is larger. Each row below is one point of one port, and it gives the "
              "bit whose error is largest against its bound.", "",
              f"The figures come from ``{source}``, written by ``drat replay-check`` after the ``drat replay`` "
-             f"runs on both netlists (full-macro runs {runs}). "
-             "This file is written by ``python -m drat.replay``.", ""]
+             f"runs on both netlists (full-macro runs {runs}"
+             + (f", committed under reference/ by ``{report['full_written_by']}``" if report.get("full_written_by")
+                else "") + "). This file is written by ``python -m drat.replay``.", ""]
     for group, reference, value in (("arcs", "table (ns)", "full macro (ns)"),
                                     ("stages", "full macro (ns)", "read cut (ns)")):
         lines += ["Arcs" if group == "arcs" else "Stages", "-" * 6, ""]
-        if group == "arcs":
-            lines += ["Note that the tt library is written without its dout arcs while they miss the kit's "
-                      "tables (doc/kit_comparison.rst), so the reference here is the table that DRAT measured "
-                      "and left out.", ""]
+        if group == "arcs" and report.get("left_out"):
+            lines += [f"Note that the library of this corner is written without the arcs "
+                      f"{', '.join(sorted(report['left_out']))}, which stand on the pending list, so the reference "
+                      f"of those is the table that DRAT measured and left out.", ""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - class", "     - points", "     - over bound", "     - worst error (ps)",
                   "     - worst point"]

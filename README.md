@@ -11,7 +11,17 @@ make characterize
 make test
 ```
 
-The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. On the machine this project is built on it took 38 minutes, most of it in the setup and hold search, which runs two decks at a time. The second runs the tests. Both create the virtual environment `.venv` on first use.
+The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. On the machine this project is built on it took 38 minutes, most of it in the setup and hold search, which runs two decks at a time. The second runs the tests. Both create the virtual environment `.venv` on first use. `make characterize CORNER=ss_100C_1v60` and `make characterize CORNER=ff_n40C_1v95` write the slow and fast corners.
+
+## Corners
+
+| corner | models section | VDD (V) | temperature (C) | paired cell library |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 | 25 | sky130_fd_sc_hd__tt_025C_1v80 |
+| ss_100C_1v60 | ss | 1.60 | 100 | sky130_fd_sc_hd__ss_100C_1v60 |
+| ff_n40C_1v95 | ff | 1.95 | -40 | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+The grid's last clock slew is converted at each corner from that corner's `sky130_fd_sc_hd` header. `lib/` holds the library of each corner as `make characterize` wrote it, with the command in its first comment. The kit ships this macro's Liberty at tt alone, so at ss and ff nothing is compared with the kit (`doc/kit_comparison.rst`), and the replay against the full macro judges the arcs there.
 
 ## Tools the project needs
 
@@ -59,6 +69,8 @@ This compiles the whole macro for the corner and runs one read deck on it and th
 
 `make stage-replay` runs only the read cut's decks and the stage comparison, against the full-macro results that `make replay` left in `build/`. Sign-off's fault entry uses it.
 
+Every result file of a full-macro run and of the setup and hold search carries a fingerprint: the SHA-256 of each deck, with the build and kit folders replaced by placeholders, and of the netlist files that the deck includes. `drat replay-check` and `drat characterize --reuse-constraints` write the same decks again without running them and refuse a result whose fingerprint differs. `make reference CORNER=...` copies a corner's full-macro results and search, with their fingerprints and the command that wrote them, to `reference/CORNER/`, and `make reuse-reference CORNER=...` copies them back into `build/`. A change to a deck, a stimulus, a cut or the compiled netlist therefore fails the checks until `make replay-full`, `make constraints` and `make constraint-replay` have run again at that corner and `make reference` has been committed.
+
 ## Input capacitance
 
 The characterisation also measures the rise and fall capacitance of every input pin on the read cut, as the charge drawn from a 0.1 ns ramp over the full swing divided by the swing, with the macro deselected and every other pin held. A bus carries the largest value of its bits. The pin's `capacitance` is the mean of its rise and fall values. The method and a small-signal check of one pin are in `doc/capacitance.rst`.
@@ -85,13 +97,24 @@ In a deselected cycle that follows a read, port 0's `dout` falls only to about 0
 | document | content |
 | --- | --- |
 | `doc/read_behaviour.rst` | which clock edge raises and lowers `dout`, the events of one read on the full macro and the read cut, and the sense-amplifier fault |
-| `doc/kit_comparison.rst` | the kit's shipped tt values beside this project's at the kit's grid points |
+| `doc/kit_comparison.rst` | the kit's tables at each corner, and its shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
-| `doc/replay.rst` | the full-macro replay: each point, the table's value, the full macro's value and the error |
+| `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the full-macro replay at each corner: each point, the table's value, the full macro's value and the error |
 | `doc/capacitance.rst` | input capacitance and its second-method check |
 | `doc/constraints.rst` | setup and hold: criterion, capture cut, search, grid, constraint replay and figures |
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at tt with the setup and hold search on the kit's indices alone, runs the replays, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. The full macro's read deck starts beside the characterisation, because it needs none of it, and the constraint replay starts as soon as the search has ended. CI prints the time of each stage. A replay miss fails CI.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners on the cuts, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
+
+| step | tt_025C_1v80 | ss_100C_1v60 and ff_n40C_1v95 |
+| --- | --- | --- |
+| read arcs and input capacitance on the read cut | simulated | simulated |
+| setup and hold search on the capture cut | simulated, at the kit's indices alone | taken from `reference/CORNER/` (full grid) |
+| read deck on the read cut | simulated | simulated |
+| read deck on the full macro | taken from `reference/CORNER/` | taken from `reference/CORNER/` |
+| constraint replay on the full macro | simulated, beside the rest | taken from `reference/CORNER/` |
+| replay checks and fingerprints | run | run |
+
+The full-macro decks of three corners take more of ngspice's time than CI's 60 minutes on two cores leave (`doc/budgets.rst`), so CI holds the cut's tables against full-macro results that `make reference` committed, whose fingerprints must be those of the decks this commit writes. The pending list names what CI does not simulate again.
