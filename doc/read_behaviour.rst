@@ -94,6 +94,130 @@ neither a valid 0 nor a valid 1 for a ``sky130_fd_sc_hd`` input, so after a dese
 not be sampled. The release arc is therefore measured with the port selected in the cycle that the rising
 edge starts, and the written arc carries ``when : "!csb0"`` (``!csb1`` on port 1).
 
+At the slow and fast corners
+----------------------------
+
+The same decks ran at ``ss_100C_1v60`` and ``ff_n40C_1v95`` on 2026-12-23, each at its own supply, on a machine
+shared with other runs (run folders ``behaviour/full`` and ``behaviour/cut``: 814 s and 94 s at ss,
+1,872 s and 199 s at ff, 568 MB and 154 MB). The full macro and the read cut agree to within 1 ps
+and 1 mV at ss, and to within 2 ps and 3 mV at ff.
+
+.. list-table:: Events of one read at ss_100C_1v60
+   :header-rows: 1
+
+   * - event
+     - port 0, full macro
+     - port 0, read cut
+     - port 1, full macro
+     - port 1, read cut
+   * - word line rises, after the fall (ns)
+     - 1.494
+     - 1.494
+     - 1.444
+     - 1.444
+   * - ``dout[0]`` rises, after the fall (ns)
+     - 2.559
+     - 2.559
+     - 2.973
+     - 2.973
+   * - ``s_en`` rises, after the fall (ns)
+     - 4.310
+     - 4.310
+     - 4.512
+     - 4.512
+   * - latch resolved, after the fall (ns)
+     - 4.469
+     - 4.469
+     - 4.674
+     - 4.674
+   * - sense-amplifier inputs apart as ``s_en`` rises (V)
+     - 1.693
+     - 1.693
+     - 1.689
+     - 1.689
+   * - bit lines of the read column apart as ``s_en`` rises (V)
+     - 1.586
+     - 1.587
+     - 1.589
+     - 1.589
+   * - word line falls, after the next rise (ns)
+     - 1.308
+     - 1.308
+     - 1.230
+     - 1.230
+   * - ``s_en`` falls, after the next rise (ns)
+     - 1.371
+     - 1.371
+     - 0.943
+     - 0.943
+   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 1.532
+     - 1.532
+     - 0.023
+     - 0.023
+
+.. list-table:: Events of one read at ff_n40C_1v95
+   :header-rows: 1
+
+   * - event
+     - port 0, full macro
+     - port 0, read cut
+     - port 1, full macro
+     - port 1, read cut
+   * - word line rises, after the fall (ns)
+     - 0.744
+     - 0.744
+     - 0.716
+     - 0.716
+   * - ``dout[0]`` rises, after the fall (ns)
+     - 1.329
+     - 1.330
+     - 1.664
+     - 1.665
+   * - ``s_en`` rises, after the fall (ns)
+     - 1.998
+     - 1.997
+     - 2.082
+     - 2.082
+   * - latch resolved, after the fall (ns)
+     - 2.060
+     - 2.058
+     - 2.143
+     - 2.143
+   * - sense-amplifier inputs apart as ``s_en`` rises (V)
+     - 2.087
+     - 2.089
+     - 2.079
+     - 2.078
+   * - bit lines of the read column apart as ``s_en`` rises (V)
+     - 1.974
+     - 1.974
+     - 1.938
+     - 1.938
+   * - word line falls, after the next rise (ns)
+     - 0.711
+     - 0.711
+     - 0.675
+     - 0.675
+   * - ``s_en`` falls, after the next rise (ns)
+     - 0.826
+     - 0.826
+     - 0.557
+     - 0.557
+   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 0.093
+     - 0.091
+     - 0.008
+     - 0.008
+
+At ss the word line rises 1.49 ns after the fall and ``dout`` crosses 1.75 ns (port 0) and 1.54 ns
+(port 1) before the sense enable, so the access arc there is again set by the word line and the bit line.
+At ff ``dout`` leads the enable by 0.67 ns and 0.42 ns.
+
+The deselected cycle after a read depends on the corner. Port 0's ``dout[0]`` stays at 1.53 V of 1.60 V at
+ss, falls to 0.68 V at tt and returns to 0.09 V at ff. Port 1 returns to within 23 mV of 0 V at every corner.
+The release arc of every corner is therefore written for a selected next cycle only, as at tt.
+
 The sense-amplifier fault
 -------------------------
 

@@ -35,10 +35,13 @@ STEP_NS = 0.05
 MAX_STEP_NS = 0.5
 
 # Every search starts from its check's bracket of data time against the clock edge, in the Liberty's sense
-# (before the edge for setup, after it for hold), and halves it nine times to 1 ps. The clock reaches the
+# (before the edge for setup, after it for hold), and halves it ten times to 1 ps. The clock reaches the
 # registers through a buffer, so setup leans negative and hold positive: the full grid's search at tt
-# found setup from -0.344 to +0.047 ns and hold from -0.036 to +0.355 ns.
-BRACKETS_NS = {"setup": (-0.384, 0.128), "hold": (-0.128, 0.384)}
+# found setup from -0.344 to +0.047 ns and hold from -0.036 to +0.355 ns. At ss_100C_1v60 a setup probe
+# passed at -0.384 ns, the end of the earlier bracket. The ends are whole picoseconds, so every corner
+# bisects on one lattice, and no end lies further than 0.704 ns from the edge, so the full grid keeps its
+# 10 ns period.
+BRACKETS_NS = {"setup": (-0.704, 0.320), "hold": (-0.320, 0.704)}
 
 # The criterion: clock-to-Q more than 10 % over its settled value fails, as does a wrong captured value
 PUSHOUT = 1.10
