@@ -40,8 +40,11 @@ stops early or a missing sample ends the search with an error.
 
 Every register has its own data source, so one deck carries the probes of all registers. A search call
 runs two decks, one with the setup probes of both edges at every grid point and one with the hold probes.
-The bisection starts from -0.384 ns to +0.128 ns for setup and from -0.128 ns to +0.384 ns for hold, for
-every register, edge and grid point, and halves the bracket nine times to 1 ps. The clock reaches the
+The bisection starts from -0.704 ns to +0.320 ns for setup and from -0.320 ns to +0.704 ns for hold, for
+every register, edge and grid point, and halves the bracket ten times to 1 ps. The earlier brackets of
+0.512 ns held every value at tt, but at ss_100C_1v60 a setup probe passed at their far end (-0.384 ns), so
+the search stopped with an error. The ends are whole picoseconds, so the bisection of every corner lands on
+the same 1 ps lattice as before. The clock reaches the
 registers through a buffer, so setup leans negative and hold positive. A probe that passed at one step
 and failed at another shows that its bracket holds a pass and a fail. For any other probe, the end of the bracket that no step tried is run after the
 last step, and the search fails if that end gives the wrong outcome. The written value is the end of the
@@ -77,7 +80,8 @@ Figures at tt
 -------------
 
 The figures below come from ``make characterize`` at ``tt_025C_1v80`` on the full grid, run on 2026-12-23
-in a clean clone (``build/tt_025C_1v80/constraints.json``). The search took 9 calls of two decks each and
+in a clean clone (``build/tt_025C_1v80/constraints.json``), with the earlier 0.512 ns brackets, whose
+1 ps lattice the present brackets share. The search took 9 calls of two decks each and
 the settled deck, 19 runs in all, and 1,894 s with two decks at a time (3,641 s of run time added up). The
 settled clock-to-Q lies between 0.317 ns and 0.533 ns. The committed sample in ``lib/`` holds these tables.
 ``make constraint-replay`` on this library then passed all 110 plus and all 110 minus probes (1,274 s,

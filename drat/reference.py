@@ -14,7 +14,7 @@ class ReferenceError(Exception):
 FILES = {
     "full.json": ("replay/full.json", "replay/full"),
     "constraint.json": ("replay/constraint.json", "replay"),
-    "constraints.json": ("constraints.json", "capture"),
+    "constraints.json": ("constraints.json", None),
 }
 
 
@@ -73,10 +73,8 @@ def ran(char, name, run_folder):
     folder = char.build / char.corner.name / run_folder
     if name == "full.json":
         decks = sorted(folder.glob("replay*/deck.sp"))
-    elif name == "constraint.json":
-        decks = [folder / "constraint" / "deck.sp"]
     else:
-        decks = [folder / "settled" / "deck.sp"]
+        decks = [folder / "constraint" / "deck.sp"]
     if not decks or not all(deck.is_file() for deck in decks):
         raise ReferenceError(f"no deck of {name} under {folder}")
     return [text_digest(deck.read_text(), char) for deck in decks]
@@ -96,6 +94,9 @@ def write(char, grid, out, command, names=tuple(FILES)):
         fingerprint = current(char, name, grid)
         if "fingerprint" in data:
             verify(data["fingerprint"], fingerprint, path)
+        elif name == "constraints.json":
+            # The search's constants are part of its fingerprint and of no deck
+            raise ReferenceError(f"{path} carries no fingerprint; run the search again")
         elif ran(char, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:
             raise ReferenceError(f"the decks that made {path} are not the ones this build would run")
         data["fingerprint"] = fingerprint

@@ -113,3 +113,13 @@ def test_write_refuses_a_stale_fingerprint_and_a_missing_result(tmp_path, monkey
         write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
     with pytest.raises(ReferenceError, match="no constraint.json"):
         write(char, "full", tmp_path / "out", "make reference", names=("constraint.json",))
+
+
+def test_write_refuses_a_search_without_its_own_fingerprint(tmp_path, monkeypatch):
+    char = fake_char(tmp_path)
+    folder = char.build / char.corner.name
+    folder.mkdir(parents=True)
+    (folder / "constraints.json").write_text(json.dumps({"grid": "full", "brackets_ns": {}}))
+    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": ["d"], "netlist": "n"})
+    with pytest.raises(ReferenceError, match="no fingerprint"):
+        write(char, "full", tmp_path / "out", "make reference", names=("constraints.json",))
