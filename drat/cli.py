@@ -82,7 +82,16 @@ def main(argv=None):
     reference.add_argument("--place", action="store_true")
     arguments = parser.parse_args(argv)
 
-    command = "drat " + " ".join(shlex.quote(word) for word in argv if not word.startswith("--build"))
+    # The command as a library or reference names it, without the build folder, which differs between clones
+    words, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word == "--build":
+            skip = True
+        elif not word.startswith("--build="):
+            words.append(word)
+    command = "drat " + " ".join(shlex.quote(word) for word in words)
     try:
         characterizer = Characterizer(arguments.macro, arguments.corner, arguments.build, arguments.kit)
         if arguments.command == "characterize":

@@ -123,3 +123,13 @@ def test_write_refuses_a_search_without_its_own_fingerprint(tmp_path, monkeypatc
     monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": ["d"], "netlist": "n"})
     with pytest.raises(ReferenceError, match="no fingerprint"):
         write(char, "full", tmp_path / "out", "make reference", names=("constraints.json",))
+
+
+def test_command_leaves_the_build_folder_out(tmp_path, monkeypatch, capsys):
+    from drat import cli
+    seen = {}
+    monkeypatch.setattr(cli, "write_reference", lambda char, grid, folder, command, results: seen.setdefault("command", command) and [])
+    monkeypatch.setattr(cli, "Characterizer", lambda *arguments: SimpleNamespace(corner=SimpleNamespace(name="ss_100C_1v60")))
+    assert cli.main(["reference", "--macro", "m", "--corner", "ss_100C_1v60", "--build", str(tmp_path),
+                     "--results", "full.json"]) == 0
+    assert seen["command"] == "drat reference --macro m --corner ss_100C_1v60 --results full.json"
