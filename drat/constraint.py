@@ -744,8 +744,8 @@ class ConstraintReplay:
         files are the netlist's own file and the files it includes, for the fingerprint.
         """
         constraints, char = self.constraints, self.constraints.char
-        registers = constraints.registers
         text, names, signed, stimulus = self.deck(netlist)
+        registers = constraints.registers
         fingerprint = self.fingerprint(netlist, files, text)
         values, = constraints.run_decks([(self.folder / "constraint", text, names)], peak_mb=FULL_PEAK_MB)
         outcomes, judged = {}, []
