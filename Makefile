@@ -16,11 +16,11 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $(STAMP)
 
-# CONSTRAINT_GRID=kit searches setup and hold at the kit's indices alone, as CI does
+# CONSTRAINT_GRID=kit searches setup and hold at the kit's indices alone, as the committed tt and ss searches do
 characterize: $(STAMP)
 	$(PYTHON) -m drat.cli characterize $(TARGET) --constraint-grid $(CONSTRAINT_GRID)
 
-# Setup and hold alone, then the rest of the characterisation on that search, as CI runs them
+# Setup and hold alone, then the rest of the characterisation on that search, as CI runs the rest
 constraints: $(STAMP)
 	$(PYTHON) -m drat.cli constraints $(TARGET) --constraint-grid $(CONSTRAINT_GRID)
 

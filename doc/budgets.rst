@@ -77,6 +77,33 @@ longer than on an idle machine.
    * - compiled full macro, constraint replay deck (six 4 ns cycles)
      - 1,273 s, 548 MB
      - CI on commit "Setup and hold brackets a check ...", 2026-12-23, machine shared
+   * - compiled full macro, the replay deck of four measured cycles ending at the rising edge after the last
+       measured one (62 ns), at tt, ss and ff
+     - 1,819 s, 1,891 s and 4,470 s, 569 MB each
+     - ``make replay-full`` at each corner, 2026-12-23, with five to eleven runs sharing the machine's eight
+       cores (run folders ``replay/full/replay0``, committed as ``reference/CORNER/full.json``)
+   * - compiled full macro and read cut, the behaviour deck at ss and ff
+     - 814 s and 94 s at ss, 1,872 s and 199 s at ff, 568 MB and 154 MB
+     - ``make behaviour`` at each corner, 2026-12-23, machine shared
+   * - read cut, characterisation decks at ss and ff (52 ns and 42 ns)
+     - 243 s and 262 s at ss, 757 s and 817 s at ff, 154 MB each
+     - ``make characterize-rest`` at each corner, 2026-12-23, machine shared (run folders ``read0`` and
+       ``read1``)
+   * - read cut and capture cut, device lines at ss and ff
+     - 11,256 and 1,624, as at tt (one netlist, the corner's cards)
+     - ``drat cut`` and ``drat constraints`` at each corner
+   * - setup and hold search at ss, kit's indices (1.024 ns brackets)
+     - 10 calls, 21 runs, 771 s with two decks at a time (1,446 s of run time added up), 165 MB
+     - ``make constraints CORNER=ss_100C_1v60 CONSTRAINT_GRID=kit``, 2026-12-23, machine shared
+   * - setup and hold search at ss, full grid
+     - stopped at its end check after 2,473 s (0.512 ns brackets) and after 2,493 s (1.024 ns brackets)
+     - ``make constraints CORNER=ss_100C_1v60``, 2026-12-23, machine shared
+   * - setup and hold search at ff, full grid (1.024 ns brackets)
+     - 10 calls, 21 runs, 2,963 s with two decks at a time (5,579 s of run time added up), 165 MB
+     - ``make constraints CORNER=ff_n40C_1v95``, 2026-12-23, machine shared
+   * - fingerprints of a corner's full-macro and cut decks, written again without a run
+     - 10 s
+     - ``Replay.current_fingerprints`` at ss
    * - CI on a clean clone, two cores, with six of the machine's eight cores busy
      - install 31 s, test 30 s, characterize 2,105 s, replay 175 s, sign-off 475 s (liberty 6 items, logic 1,
        arcs 1, faults 1 in 390 s), replay check 0 s, 2,816 s in all

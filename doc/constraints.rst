@@ -129,3 +129,48 @@ in 1,380 s, and in the constraint replay every one of the 110 plus probes (55 re
 captured and every one of the 110 minus probes failed. The replay deck ran for 1,273 s at 548 MB on a shared
 machine. At the nine points that both grids share, that search and the full grid's differ by up to 3 ps
 (median 1 ps). Their decks differ in period (4 ns and 10 ns) and in the other slots they carry.
+
+Figures at ss and ff
+--------------------
+
+The searches below ran on 2026-12-23 in clean clones, on a machine shared with other runs
+(``build/CORNER/constraints.json``, committed as ``reference/CORNER/constraints.json``). At
+``ff_n40C_1v95`` the full grid took 10 calls, 21 runs and 2,963 s. At ``ss_100C_1v60`` the full grid's
+search stopped at its end check, first because a setup probe at 0.3 ns clock slew and 0.00125 ns data slew
+passed at -0.384 ns, the end of the earlier bracket, and then, with the present brackets, because a hold
+probe at 2.0 ns clock slew and 0.00125 ns data slew still failed at +0.704 ns. A bracket that reaches
+further would lengthen the full grid's period past 10 ns at every corner, so the ss library is written on
+the kit's indices alone (10 calls, 21 runs, 771 s), with a ``max_transition`` of 0.04 ns on the data pins,
+and the pending list holds the full grid at ss.
+
+.. list-table:: Constraints at 0.04 ns clock slew and 0.04 ns data slew (ns), the largest bit of each port
+   :header-rows: 1
+
+   * - corner and port
+     - setup rise
+     - setup fall
+     - hold rise
+     - hold fall
+   * - ss, port 0
+     - -0.320
+     - -0.272
+     - 0.347
+     - 0.281
+   * - ss, port 1
+     - -0.244
+     - -0.248
+     - 0.292
+     - 0.256
+   * - ff, port 0
+     - -0.185
+     - -0.144
+     - 0.201
+     - 0.148
+   * - ff, port 1
+     - -0.142
+     - -0.127
+     - 0.167
+     - 0.130
+
+The settled clock-to-Q lies between 0.468 ns and 0.636 ns at ss and between 0.201 ns and 0.351 ns at ff.
+Over the full grid at ff, setup runs from -0.207 ns to +0.122 ns and hold from -0.110 ns to +0.220 ns.

@@ -51,7 +51,7 @@ Arcs whose model misses a bound are listed in `signoff/pending` under keys of th
 
 Every input register carries `setup_rising` and `hold_rising` against its clock, with `rise_constraint` and `fall_constraint` tables over clock slew by data slew. DRAT finds each value by bisection on the capture cut, which holds the input registers, their clock buffers and the gates on their outputs. A constraint is the data time at which the register's clock-to-Q exceeds its settled value by 10 %, or at which it captures the wrong value. A bus whose bits agree within the 1 ps resolution is written once; otherwise each bit has its own `pin` group. The method, the grid and the figures are in `doc/constraints.rst`.
 
-`make constraints` runs the search alone and writes `build/CORNER/constraints.json`, and `make characterize-rest` then characterises the rest on that search, as CI does. `CONSTRAINT_GRID=kit` limits the search to the kit's own indices.
+`make constraints` runs the search alone and writes `build/CORNER/constraints.json`, and `make characterize-rest` then characterises the rest on that search, as CI does on the committed searches. `CONSTRAINT_GRID=kit` limits the search to the kit's own indices.
 
 ## Replay on the full macro
 
@@ -106,15 +106,14 @@ In a deselected cycle that follows a read, port 0's `dout` falls only to about 0
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners on the cuts, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners on the read cut, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
 
-| step | tt_025C_1v80 | ss_100C_1v60 and ff_n40C_1v95 |
+| step | in CI | from `reference/CORNER/` |
 | --- | --- | --- |
-| read arcs and input capacitance on the read cut | simulated | simulated |
-| setup and hold search on the capture cut | simulated, at the kit's indices alone | taken from `reference/CORNER/` (full grid) |
-| read deck on the read cut | simulated | simulated |
-| read deck on the full macro | taken from `reference/CORNER/` | taken from `reference/CORNER/` |
-| constraint replay on the full macro | simulated, beside the rest | taken from `reference/CORNER/` |
-| replay checks and fingerprints | run | run |
+| read arcs and input capacitance on the read cut | simulated at every corner | |
+| read deck on the read cut, stage and arc comparisons | simulated and checked at every corner | |
+| setup and hold search on the capture cut | written into the Liberty, fingerprint checked | tt and ss at the kit's indices, ff on the full grid |
+| read deck on the full macro | fingerprint checked | every corner |
+| constraint replay on the full macro | verdict and values checked against the Liberty, fingerprint checked | every corner |
 
-The full-macro decks of three corners take more of ngspice's time than CI's 60 minutes on two cores leave (`doc/budgets.rst`), so CI holds the cut's tables against full-macro results that `make reference` committed, whose fingerprints must be those of the decks this commit writes. The pending list names what CI does not simulate again.
+The full-macro decks and searches of three corners take more of ngspice's time than CI's 60 minutes on two cores hold (`doc/budgets.rst`), so CI holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
