@@ -278,6 +278,26 @@ def compare_stages(full_values, cut_values):
     return classes
 
 
+ARC_TIMING = {"access": "falling_edge", "access_slew": "falling_edge", "release": "rising_edge",
+              "release_slew": "rising_edge"}
+
+
+def split_left_out(classes, left_out):
+    """({kind: [Compared]} of written arcs, the same of arcs that the pending list holds out of the library).
+
+    left_out holds keys PIN/TIMING_TYPE as characterize.json records them.
+    """
+    written, held = {}, {}
+    for kind, items in classes.items():
+        for item in items:
+            port = re.search(r"/p(\d)", item.key)
+            if port is None:
+                raise ReplayError(f"replay point {item.key} names no port")
+            out = f"dout{port[1]}/{ARC_TIMING[kind]}" in left_out
+            (held if out else written).setdefault(kind, []).append(item)
+    return written, held
+
+
 def summary(classes):
     rows = {}
     for kind, items in classes.items():
@@ -307,21 +327,25 @@ def check(replay, stages_only=False):
         if not characterization.is_file():
             raise ReplayError(f"no characterisation results at {characterization}")
         characterized = json.loads(characterization.read_text())
-        classes["arcs"] = compare_arcs(full_values, tables_from(characterized))
         left_out = characterized.get("left_out", {})
+        classes["arcs"], classes["arcs_left_out"] = split_left_out(
+            compare_arcs(full_values, tables_from(characterized)), left_out)
     report = {"corner": folder.parent.name, "full_runs": full_data["runs"],
               "full_written_by": full_data.get("written_by"), "left_out": left_out, "stages_only": stages_only}
     passed = True
     for group, by_kind in classes.items():
+        by_kind = {kind: items for kind, items in by_kind.items() if items}
         report[group] = summary(by_kind)
         report[f"{group}_points"] = {kind: [item.as_dict() for item in items] for kind, items in by_kind.items()}
         for kind, row in report[group].items():
             worst_item = row["worst"]
-            verdict = "pass" if row["failed"] == 0 else "FAIL"
+            # A left-out arc is measured and reported, and it fails nothing, because the library omits it
+            judged = group != "arcs_left_out"
+            verdict = ("pass" if row["failed"] == 0 else "FAIL") if judged else "left out"
             print(f"replay: {group} {kind}: {row['points']} points, {row['failed']} over bound, worst "
                   f"{worst_item['error_ns'] * 1000:+.1f} ps on {worst_item['reference_ns']:.4f} ns "
                   f"({worst_item['key']}) {verdict}", flush=True)
-            passed = passed and row["failed"] == 0
+            passed = passed and (row["failed"] == 0 or not judged)
     name = "stages.json" if stages_only else "report.json"
     (folder / name).write_text(json.dumps(report, indent=1))
     return passed, folder / name
@@ -385,13 +409,18 @@ def render(report, source):
              f"runs on both netlists (full-macro runs {runs}"
              + (f", committed under reference/ by ``{report['full_written_by']}``" if report.get("full_written_by")
                 else "") + "). This file is written by ``python -m drat.replay``.", ""]
+    titles = {"arcs": "Arcs", "arcs_left_out": "Arcs left out", "stages": "Stages"}
     for group, reference, value in (("arcs", "table (ns)", "full macro (ns)"),
+                                    ("arcs_left_out", "table (ns)", "full macro (ns)"),
                                     ("stages", "full macro (ns)", "read cut (ns)")):
-        lines += ["Arcs" if group == "arcs" else "Stages", "-" * 6, ""]
-        if group == "arcs" and report.get("left_out"):
-            lines += [f"Note that the library of this corner is written without the arcs "
-                      f"{', '.join(sorted(report['left_out']))}, which stand on the pending list, so the reference "
-                      f"of those is the table that DRAT measured and left out.", ""]
+        if not report.get(group):
+            continue
+        lines += [titles[group], "-" * len(titles[group]), ""]
+        if group == "arcs_left_out":
+            lines += [f"The library of this corner is written without the arcs "
+                      f"{', '.join(sorted(report['left_out']))}, which stand on the pending list. Their reference "
+                      f"below is the table that DRAT measured and left out, and a point over its bound fails "
+                      f"nothing.", ""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - class", "     - points", "     - over bound", "     - worst error (ps)",
                   "     - worst point"]

@@ -242,3 +242,20 @@ def test_netlist_choice_fails_without_cut_or_kind(tmp_path):
         chosen.netlist("cut")
     with pytest.raises(ReplayError, match="unknown netlist schematic"):
         chosen.netlist("schematic")
+
+
+def test_left_out_arc_is_reported_and_fails_nothing(tmp_path):
+    reference = expected_last_interval()
+    arcs = [value("access", reference * 1.2)]
+    write_results(tmp_path / "replay", arcs + stage_values(), stage_values())
+    characterized = characterization() | {"left_out": {"dout0/falling_edge": "misses"}}
+    (tmp_path / "characterize.json").write_text(json.dumps(characterized))
+    passed, path = check(FakeReplay(tmp_path / "replay"))
+    report = json.loads(path.read_text())
+    assert passed and report["arcs_left_out"]["access"]["failed"] == 1 and not report["arcs"]
+    assert "Arcs left out" in replay.render(report, "report.json")
+
+    characterized["left_out"] = {"dout1/falling_edge": "misses", "dout0/rising_edge": "misses"}
+    (tmp_path / "characterize.json").write_text(json.dumps(characterized))
+    passed, _ = check(FakeReplay(tmp_path / "replay"))
+    assert not passed
