@@ -59,9 +59,9 @@ Grid
 ----
 
 ``make characterize`` searches the full grid: the kit's indices (0.00125, 0.005 and 0.04 ns) with 0.3 ns and
-2.0 ns added on both axes, so that the tables reach the inputs' ``max_transition``. CI searches the kit's
-indices alone, because the full grid takes more of ngspice's time than CI has, and its library then gives
-the data pins a ``max_transition`` of 0.04 ns. The clock slew, data slew and period of the probes are
+2.0 ns added on both axes, so that the tables reach the inputs' ``max_transition``. The committed
+searches that CI's libraries take cover the kit's indices alone at tt and ss (the full grid at ff), and those
+libraries give the data pins a ``max_transition`` of 0.04 ns. The clock slew, data slew and period of the probes are
 chosen so that the slowest ramps and the widest bracket fit between the edges.
 
 Constraint replay
@@ -121,14 +121,7 @@ drives 46, so their setup is 20 to 51 ps larger and their hold 22 to 40 ps small
 the data-slew axis a table moves by up to 0.221 ns, and along the clock-slew axis by up to 0.118 ns. The address bits of a bus differ by up to
 4 ps (setup rise), and every other bus agrees to the picosecond.
 
-CI runs the same search on the kit's indices alone, and writes its figures to
-``build/tt_025C_1v80/constraints.json`` and the constraint replay's to
-``build/tt_025C_1v80/replay/constraint.json``. In the CI run on the commit "Setup and hold brackets a check,
-read decks without the idle cycle, documents" (2026-12-23), the kit-index search took 9 calls and 19 runs
-in 1,380 s, and in the constraint replay every one of the 110 plus probes (55 registers, setup and hold)
-captured and every one of the 110 minus probes failed. The replay deck ran for 1,273 s at 548 MB on a shared
-machine. At the nine points that both grids share, that search and the full grid's differ by up to 3 ps
-(median 1 ps). Their decks differ in period (4 ns and 10 ns) and in the other slots they carry.
+The kit-index search at tt that CI's library takes is committed as ``reference/tt_025C_1v80/constraints.json``, with its constraint replay as ``reference/tt_025C_1v80/constraint.json``. Both ran in CI's stages on the commit "References of the slow and fast corners ..." (2026-12-23) in a clean clone on two cores: the search took 10 calls and 21 runs in 720 s, and in the constraint replay every one of the 110 plus probes (55 registers, setup and hold) captured and every one of the 110 minus probes failed. Its tables equal, to the last digit, those of the earlier kit-index search with the 0.512 ns brackets. At the nine points that the kit's indices and the full grid share, the two searches differ by up to 3 ps (median 1 ps), because their decks differ in period (4 ns and 10 ns) and in the other slots they carry. With the present brackets, ``make characterize`` at tt reproduced the full grid's tables of the earlier run except two values, which moved by 1 ps, and ``lib/`` holds that library.
 
 Figures at ss and ff
 --------------------

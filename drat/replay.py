@@ -282,7 +282,7 @@ ARC_TIMING = {"access": "falling_edge", "access_slew": "falling_edge", "release"
               "release_slew": "rising_edge"}
 
 
-def split_left_out(classes, left_out):
+def split_left_out(classes, left_out, timing=None):
     """({kind: [Compared]} of written arcs, the same of arcs that the pending list holds out of the library).
 
     left_out holds keys PIN/TIMING_TYPE as characterize.json records them.
@@ -293,7 +293,7 @@ def split_left_out(classes, left_out):
             port = re.search(r"/p(\d)", item.key)
             if port is None:
                 raise ReplayError(f"replay point {item.key} names no port")
-            out = f"dout{port[1]}/{ARC_TIMING[kind]}" in left_out
+            out = f"dout{port[1]}/{timing or ARC_TIMING[kind]}" in left_out
             (held if out else written).setdefault(kind, []).append(item)
     return written, held
 
@@ -330,6 +330,10 @@ def check(replay, stages_only=False):
         left_out = characterized.get("left_out", {})
         classes["arcs"], classes["arcs_left_out"] = split_left_out(
             compare_arcs(full_values, tables_from(characterized)), left_out)
+        # The stages of a port whose access arc is left out model nothing in the library; --stages-only
+        # still judges every stage, for the fault entry
+        classes["stages"], classes["stages_left_out"] = split_left_out(classes["stages"], left_out,
+                                                                       timing="falling_edge")
     report = {"corner": folder.parent.name, "full_runs": full_data["runs"],
               "full_written_by": full_data.get("written_by"), "left_out": left_out, "stages_only": stages_only}
     passed = True
@@ -340,7 +344,7 @@ def check(replay, stages_only=False):
         for kind, row in report[group].items():
             worst_item = row["worst"]
             # A left-out arc is measured and reported, and it fails nothing, because the library omits it
-            judged = group != "arcs_left_out"
+            judged = not group.endswith("_left_out")
             verdict = ("pass" if row["failed"] == 0 else "FAIL") if judged else "left out"
             print(f"replay: {group} {kind}: {row['points']} points, {row['failed']} over bound, worst "
                   f"{worst_item['error_ns'] * 1000:+.1f} ps on {worst_item['reference_ns']:.4f} ns "
@@ -409,10 +413,12 @@ def render(report, source):
              f"runs on both netlists (full-macro runs {runs}"
              + (f", committed under reference/ by ``{report['full_written_by']}``" if report.get("full_written_by")
                 else "") + "). This file is written by ``python -m drat.replay``.", ""]
-    titles = {"arcs": "Arcs", "arcs_left_out": "Arcs left out", "stages": "Stages"}
+    titles = {"arcs": "Arcs", "arcs_left_out": "Arcs left out", "stages": "Stages",
+              "stages_left_out": "Stages of left-out ports"}
     for group, reference, value in (("arcs", "table (ns)", "full macro (ns)"),
                                     ("arcs_left_out", "table (ns)", "full macro (ns)"),
-                                    ("stages", "full macro (ns)", "read cut (ns)")):
+                                    ("stages", "full macro (ns)", "read cut (ns)"),
+                                    ("stages_left_out", "full macro (ns)", "read cut (ns)")):
         if not report.get(group):
             continue
         lines += [titles[group], "-" * len(titles[group]), ""]
