@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay behaviour reference reuse-reference test signoff
+.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study behaviour reference reuse-reference test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -60,6 +60,10 @@ reference: $(STAMP)
 # The committed results of a corner, copied into the build for a run that does not simulate them again
 reuse-reference: $(STAMP)
 	$(PYTHON) -m drat.cli reference --place $(TARGET)
+
+# The read cut's study deck under every transient setting against the finest step
+step-study: $(STAMP)
+	$(PYTHON) -m drat.cli step-study $(TARGET)
 
 # One read with the read path saved, on both netlists, for the read-behaviour report
 behaviour: $(STAMP)

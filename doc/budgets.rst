@@ -108,3 +108,19 @@ longer than on an idle machine.
      - install 31 s, test 30 s, characterize 2,105 s, replay 175 s, sign-off 475 s (liberty 6 items, logic 1,
        arcs 1, faults 1 in 390 s), replay check 0 s, 2,816 s in all
      - CI on commit "Setup and hold brackets a check ...", 2026-12-23
+   * - read cut, characterisation decks at the chosen step settings (gear, 0.0075 ns at tt and ff, 0.01 ns
+       at ss; 52 ns and 42 ns)
+     - processor time 594 s and 477 s at tt, 589 s and 469 s at ss, 851 s and 709 s at ff, 148 MB each
+     - ``make characterize-rest`` at each corner, 2026-12-23, with up to eleven runs sharing the machine's
+       eight cores (run folders ``read0`` and ``read1``)
+   * - read cut, the replay deck at the chosen step settings (62 ns)
+     - processor time 678 s at tt, 558 s at ss, 686 s at ff, 148 MB
+     - ``make replay-cut`` at each corner, 2026-12-23, machine shared (run folder ``replay/cut/replay0``)
+   * - compiled full macro, the replay deck of four measured cycles (62 ns) at the chosen step settings
+     - processor time 6,829 s at tt, 5,498 s at ss, 7,047 s at ff, 573 MB
+     - ``make replay-full`` at each corner, 2026-12-23, with up to eleven runs sharing the machine's eight
+       cores (run folders ``replay/full/replay0``, committed as ``reference/CORNER/full.json``)
+   * - read cut, the step study deck (52 ns) at each setting of the study
+     - processor time 199 s (0.05 ns) to 940 s (0.005 ns) at tt, 187 s to 978 s at ss, 455 s to 951 s at ff,
+       148 MB
+     - ``drat step-study`` at each corner, 2026-12-23, machine shared (``doc/step_study.rst``)

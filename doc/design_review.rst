@@ -8,7 +8,9 @@ fails, its severity, the fix (with the section of the *DRAT architecture* that
 holds it, where there is one) and the test or run that covers it. A row marked
 "not built yet" names the part that is still missing, and that part stands in
 ``signoff/pending`` until it is built. The second review gives no severities,
-so S1 to S4 are rated high, medium or low here.
+so S1 to S4 are rated high, medium or low here. The last table holds the
+findings of the *Design review of the DRAT architecture*, section Review of
+the third turn's changes, as each part that they concern is built.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -287,3 +289,38 @@ so S1 to S4 are rated high, medium or low here.
      - ``drat behaviour`` on both netlists; ``tests/test_liberty.py`` (the
        condition read by OpenSTA without a warning). The deselected release
        has no model and stands on the pending list.
+
+.. list-table:: Review of the third turn's changes (T3; T1, T2, T4 and T5 come with their parts)
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T3
+     - A step error grows most at the bend
+     - At ff, port 1, 0.015 pF, the cut and the full macro differ by 55 to
+       69 ps on ``dout`` while ``s_en`` agrees within 9 ps. The bend, where
+       ``dout``'s slow ramp meets the latch, is where a change of step moves
+       the crossing most, and indices placed beside it sit where the step
+       error is largest.
+     - serious
+     - The step study runs the read cut at 0.015 pF, at the grid points on
+       both sides of it, at both ends and in the last interval of each axis,
+       with every candidate setting against a 0.005 ns step limit. Each
+       corner's read decks run with the cheapest setting that agrees within
+       1 % or 2 ps on every arc and stage value (section Decks and runs).
+       The finest run first had to be made to run: with sharp clock-ramp
+       corners, decks at 0.01 ns (gear and trapezoidal) stopped with
+       'Timestep too small' at the end of a 2 ns clock fall, and the clock
+       ramps now have chamfered corners outside the slew thresholds.
+       Trapezoidal integration agreed with the finest run at 0.01 ns on the
+       study deck but stopped on the characterisation decks, so it is no
+       candidate. Indices that the grid adds later are not built yet.
+     - ``drat step-study`` at each corner (``doc/step_study.rst``);
+       ``tests/test_numerics.py`` (no read deck without its corner's
+       setting); ``tests/test_step_study.py``; ``tests/test_stimulus.py``
+       (chamfered ramps keep their slew and 50 % point).

@@ -29,7 +29,7 @@ A shipped Liberty file counts for a corner when its process, supply and temperat
 dout0 falling_edge cell_rise
 ----------------------------
 
-Median of the absolute error: 421 %.
+Median of the absolute error: 415 %.
 
 .. list-table::
    :header-rows: 1
@@ -42,53 +42,53 @@ Median of the absolute error: 421 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 1.7054
-     - +403 %
+     - 1.6847
+     - +397 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 1.9178
-     - +421 %
+     - 1.8956
+     - +415 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.5494
-     - +427 %
+     - 2.5325
+     - +423 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.7058
-     - +403 %
+     - 1.6852
+     - +397 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 1.9182
-     - +421 %
+     - 1.8962
+     - +415 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.5497
-     - +427 %
+     - 2.5330
+     - +423 %
    * - 0.04
      - 0.0017225
      - 0.3390
-     - 1.7077
-     - +404 %
+     - 1.6947
+     - +400 %
    * - 0.04
      - 0.00689
      - 0.3680
-     - 1.9198
-     - +422 %
+     - 1.9056
+     - +418 %
    * - 0.04
      - 0.02756
      - 0.4840
-     - 2.5514
-     - +427 %
+     - 2.5424
+     - +425 %
 
 dout0 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 20884 %.
+Median of the absolute error: 24740 %.
 
 .. list-table::
    :header-rows: 1
@@ -101,53 +101,53 @@ Median of the absolute error: 20884 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 0.8029
-     - +40045 %
+     - 0.7948
+     - +39641 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.0492
-     - +20884 %
+     - 1.2420
+     - +24739 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2988
-     - +8017 %
+     - 1.2590
+     - +7769 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 0.8026
-     - +40028 %
+     - 0.7950
+     - +39648 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.0501
-     - +20902 %
+     - 1.2420
+     - +24740 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2988
-     - +8017 %
+     - 1.2590
+     - +7769 %
    * - 0.04
      - 0.0017225
      - 0.0020
-     - 0.7993
-     - +39866 %
+     - 0.7949
+     - +39643 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.0482
-     - +20863 %
+     - 1.2420
+     - +24741 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.2995
-     - +8022 %
+     - 1.2591
+     - +7770 %
 
 dout1 falling_edge cell_rise
 ----------------------------
 
-Median of the absolute error: 498 %.
+Median of the absolute error: 494 %.
 
 .. list-table::
    :header-rows: 1
@@ -160,53 +160,53 @@ Median of the absolute error: 498 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 2.0012
-     - +490 %
+     - 1.9828
+     - +485 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 2.2319
-     - +507 %
+     - 2.2136
+     - +502 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.8931
-     - +498 %
+     - 2.8736
+     - +494 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.9987
-     - +490 %
+     - 1.9833
+     - +485 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 2.2295
-     - +506 %
+     - 2.2141
+     - +502 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.8912
-     - +497 %
+     - 2.8741
+     - +494 %
    * - 0.04
      - 0.0017225
      - 0.3390
-     - 2.0028
-     - +491 %
+     - 1.9929
+     - +488 %
    * - 0.04
      - 0.00689
      - 0.3680
-     - 2.2335
-     - +507 %
+     - 2.2238
+     - +504 %
    * - 0.04
      - 0.02756
      - 0.4840
-     - 2.8947
-     - +498 %
+     - 2.8838
+     - +496 %
 
 dout1 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 23240 %.
+Median of the absolute error: 22748 %.
 
 .. list-table::
    :header-rows: 1
@@ -219,89 +219,45 @@ Median of the absolute error: 23240 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 0.8908
-     - +44439 %
+     - 1.1650
+     - +58150 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.1669
-     - +23239 %
+     - 1.1424
+     - +22748 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.1855
-     - +7309 %
+     - 1.1501
+     - +7088 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 0.8908
-     - +44442 %
+     - 1.1650
+     - +58152 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.1670
-     - +23241 %
+     - 1.1424
+     - +22748 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.1859
-     - +7312 %
+     - 1.1501
+     - +7088 %
    * - 0.04
      - 0.0017225
      - 0.0020
-     - 0.8908
-     - +44442 %
+     - 1.1651
+     - +58153 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.1670
-     - +23240 %
+     - 1.1423
+     - +22747 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.1845
-     - +7303 %
-
-Full macro at one point
------------------------
-
-One read deck on the compiled full macro runs at a grid point of the kit's tables, with every bit of both ports loaded alike. Its value is the mean over the bits that rise. Where it agrees with DRAT's value and not with the kit's, the difference lies in the kit's table and not in the read cut. The figures come from ``build/tt_025C_1v80/replay/kit_point.json``, written by ``drat replay --netlist full --kit-point`` (run kit0 (806 s, 568 MB)).
-
-.. list-table::
-   :header-rows: 1
-
-   * - table
-     - clock slew (ns)
-     - load (pF)
-     - kit (ns)
-     - DRAT (ns)
-     - full macro (ns)
-     - bits
-   * - dout0 cell_rise
-     - 0.04
-     - 0.00689
-     - 0.3680
-     - 1.9198
-     - 1.9190
-     - 16
-   * - dout0 rise_transition
-     - 0.04
-     - 0.00689
-     - 0.0050
-     - 1.0482
-     - 1.0488
-     - 16
-   * - dout1 cell_rise
-     - 0.04
-     - 0.00689
-     - 0.3680
-     - 2.2335
-     - 2.2331
-     - 16
-   * - dout1 rise_transition
-     - 0.04
-     - 0.00689
-     - 0.0050
-     - 1.1670
-     - 1.1665
-     - 16
+     - 1.1500
+     - +7087 %

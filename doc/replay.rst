@@ -1,14 +1,14 @@
-Replay on the full macro
-========================
+Replay on the full macro at tt_025C_1v80
+========================================
 
 DRAT's tables come from the read cut. The replay runs the same read cycle on the compiled full macro, which starts from an operating point with every storage node set to its stored level and reads back a known word before the measured cycle. Each point lies off the characterisation grid in both axes. The error of an arc is the full macro's value less the table's bilinear value, and the error of a stage is the read cut's value less the full macro's. The bound is 5 % of the reference or 2 ps, whichever is larger. Each row below is one point of one port, and it gives the bit whose error is largest against its bound.
 
-The figures come from ``build/tt_025C_1v80/replay/report.json``, written by ``drat replay-check`` after the ``drat replay`` runs on both netlists (full-macro runs replay0 (1693 s, 569 MB)). This file is written by ``python -m drat.replay``.
+The figures come from ``build/tt_025C_1v80/replay/report.json``, written by ``drat replay-check`` after the ``drat replay`` runs on both netlists (full-macro runs replay0 (6919 s, 573 MB)). This file is written by ``python -m drat.replay``.
 
-Arcs
-------
+Arcs left out
+-------------
 
-Note that the tt library is written without its dout arcs while they miss the kit's tables (doc/kit_comparison.rst), so the reference here is the table that DRAT measured and left out.
+The library of this corner is written without the arcs dout0/falling_edge, dout0/rising_edge, dout1/falling_edge, dout1/rising_edge, which stand on the pending list. Their reference below is the table that DRAT measured and left out, and a point over its bound fails nothing.
 
 .. list-table::
    :header-rows: 1
@@ -21,23 +21,23 @@ Note that the tt library is written without its dout arcs while they miss the ki
    * - clock fall to dout rise (falling_edge cell_rise)
      - 128
      - 0
-     - +14.4
-     - ``replay0/access/p0[2]/slew0.15/load0.015``
+     - +11.9
+     - ``replay0/access/p0[3]/slew0.7/load0.015``
    * - dout rise slew (falling_edge rise_transition)
      - 128
      - 0
-     - -6.2
-     - ``replay0/access_slew/p0[0]/slew0.15/load0.004``
+     - -35.7
+     - ``replay0/access_slew/p0[1]/slew1.2/load0.004``
    * - clock rise to dout fall (rising_edge cell_fall)
      - 128
      - 0
-     - -46.2
+     - -55.2
      - ``replay0/release/p1[0]/slew0.15/load0.004``
    * - dout fall slew (rising_edge fall_transition)
      - 128
      - 0
-     - +4.5
-     - ``replay0/release_slew/p1[1]/slew1.2/load0.004``
+     - -1.6
+     - ``replay0/release_slew/p1[0]/slew0.15/load0.004``
 
 Clock fall to dout rise (falling_edge cell_rise)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -45,30 +45,30 @@ Clock fall to dout rise (falling_edge cell_rise)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/access/p0/slew0.02/load0.004``, 6, 1.8006, 1.7982, -2.4, -0.1 %
-   ``replay0/access/p0/slew0.02/load0.015``, 5, 2.2061, 2.2070, +0.9, +0.0 %
-   ``replay0/access/p0/slew0.02/load0.06``, 5, 2.9052, 2.9035, -1.7, -0.1 %
-   ``replay0/access/p0/slew1.2/load0.004``, 6, 1.8996, 1.8948, -4.8, -0.3 %
-   ``replay0/access/p0/slew1.2/load0.015``, 5, 2.3053, 2.3041, -1.1, -0.0 %
-   ``replay0/access/p0/slew1.2/load0.06``, 5, 3.0032, 2.9971, -6.1, -0.2 %
-   ``replay0/access/p0/slew0.15/load0.004``, 6, 1.8206, 1.8316, +11.0, +0.6 %
-   ``replay0/access/p0/slew0.15/load0.015``, 5, 2.2262, 2.2406, +14.4, +0.6 %
-   ``replay0/access/p0/slew0.15/load0.06``, 5, 2.9245, 2.9346, +10.1, +0.3 %
-   ``replay0/access/p0/slew0.7/load0.004``, 6, 1.8703, 1.8626, -7.6, -0.4 %
-   ``replay0/access/p0/slew0.7/load0.015``, 5, 2.2758, 2.2714, -4.4, -0.2 %
-   ``replay0/access/p0/slew0.7/load0.06``, 5, 2.9733, 2.9644, -8.9, -0.3 %
-   ``replay0/access/p1/slew0.02/load0.004``, 6, 2.1015, 2.1003, -1.2, -0.1 %
-   ``replay0/access/p1/slew0.02/load0.015``, 5, 2.5104, 2.5079, -2.5, -0.1 %
-   ``replay0/access/p1/slew0.02/load0.06``, 5, 3.0500, 3.0483, -1.7, -0.1 %
-   ``replay0/access/p1/slew1.2/load0.004``, 6, 2.1992, 2.2084, +9.3, +0.4 %
-   ``replay0/access/p1/slew1.2/load0.015``, 5, 2.6080, 2.6163, +8.3, +0.3 %
-   ``replay0/access/p1/slew1.2/load0.06``, 5, 3.1481, 3.1567, +8.6, +0.3 %
-   ``replay0/access/p1/slew0.15/load0.004``, 6, 2.1211, 2.1346, +13.5, +0.6 %
-   ``replay0/access/p1/slew0.15/load0.015``, 5, 2.5300, 2.5421, +12.1, +0.5 %
-   ``replay0/access/p1/slew0.15/load0.06``, 5, 3.0698, 3.0844, +14.6, +0.5 %
-   ``replay0/access/p1/slew0.7/load0.004``, 6, 2.1691, 2.1763, +7.3, +0.3 %
-   ``replay0/access/p1/slew0.7/load0.015``, 5, 2.5779, 2.5840, +6.1, +0.2 %
-   ``replay0/access/p1/slew0.7/load0.06``, 5, 3.1178, 3.1256, +7.8, +0.2 %
+   ``replay0/access/p0/slew0.02/load0.004``, 6, 1.7828, 1.7818, -1.0, -0.1 %
+   ``replay0/access/p0/slew0.02/load0.015``, 5, 2.1876, 2.1895, +2.0, +0.1 %
+   ``replay0/access/p0/slew0.02/load0.06``, 5, 2.8537, 2.8521, -1.6, -0.1 %
+   ``replay0/access/p0/slew1.2/load0.004``, 6, 1.8868, 1.8948, +8.0, +0.4 %
+   ``replay0/access/p0/slew1.2/load0.015``, 5, 2.2916, 2.3026, +11.0, +0.5 %
+   ``replay0/access/p0/slew1.2/load0.06``, 5, 2.9578, 2.9654, +7.6, +0.3 %
+   ``replay0/access/p0/slew0.15/load0.004``, 6, 1.8069, 1.8127, +5.7, +0.3 %
+   ``replay0/access/p0/slew0.15/load0.015``, 5, 2.2117, 2.2203, +8.6, +0.4 %
+   ``replay0/access/p0/slew0.15/load0.06``, 5, 2.8779, 2.8828, +4.9, +0.2 %
+   ``replay0/access/p0/slew0.7/load0.004``, 6, 1.8566, 1.8656, +8.9, +0.5 %
+   ``replay0/access/p0/slew0.7/load0.015``, 5, 2.2614, 2.2733, +11.9, +0.5 %
+   ``replay0/access/p0/slew0.7/load0.06``, 5, 2.9277, 2.9360, +8.4, +0.3 %
+   ``replay0/access/p1/slew0.02/load0.004``, 6, 2.0874, 2.0857, -1.8, -0.1 %
+   ``replay0/access/p1/slew0.02/load0.015``, 5, 2.4939, 2.4920, -1.9, -0.1 %
+   ``replay0/access/p1/slew0.02/load0.06``, 5, 3.0072, 3.0056, -1.5, -0.1 %
+   ``replay0/access/p1/slew1.2/load0.004``, 6, 2.1915, 2.1995, +8.0, +0.4 %
+   ``replay0/access/p1/slew1.2/load0.015``, 5, 2.5980, 2.6059, +8.0, +0.3 %
+   ``replay0/access/p1/slew1.2/load0.06``, 5, 3.1114, 3.1196, +8.2, +0.3 %
+   ``replay0/access/p1/slew0.15/load0.004``, 6, 2.1118, 2.1166, +4.8, +0.2 %
+   ``replay0/access/p1/slew0.15/load0.015``, 5, 2.5182, 2.5229, +4.7, +0.2 %
+   ``replay0/access/p1/slew0.15/load0.06``, 5, 3.0314, 3.0365, +5.1, +0.2 %
+   ``replay0/access/p1/slew0.7/load0.004``, 6, 2.1615, 2.1694, +8.0, +0.4 %
+   ``replay0/access/p1/slew0.7/load0.015``, 5, 2.5679, 2.5758, +7.9, +0.3 %
+   ``replay0/access/p1/slew0.7/load0.06``, 5, 3.0812, 3.0893, +8.1, +0.3 %
 
 Dout rise slew (falling_edge rise_transition)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -76,30 +76,30 @@ Dout rise slew (falling_edge rise_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.8964, 0.8915, -4.9, -0.5 %
-   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 1.2750, 1.2751, +0.0, +0.0 %
-   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 1.4144, 1.4115, -3.0, -0.2 %
-   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.8953, 0.8906, -4.7, -0.5 %
-   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 1.2727, 1.2706, -2.0, -0.2 %
-   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 1.4135, 1.4080, -5.4, -0.4 %
-   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.8963, 0.8902, -6.2, -0.7 %
-   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 1.2737, 1.2722, -1.6, -0.1 %
-   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 1.4136, 1.4101, -3.6, -0.3 %
-   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.8959, 0.8915, -4.4, -0.5 %
-   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 1.2725, 1.2702, -2.2, -0.2 %
-   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 1.4130, 1.4089, -4.1, -0.3 %
-   ``replay0/access_slew/p1/slew0.02/load0.004``, 6, 1.1733, 1.1717, -1.5, -0.1 %
-   ``replay0/access_slew/p1/slew0.02/load0.015``, 5, 1.1706, 1.1694, -1.2, -0.1 %
-   ``replay0/access_slew/p1/slew0.02/load0.06``, 5, 1.2918, 1.2880, -3.9, -0.3 %
-   ``replay0/access_slew/p1/slew1.2/load0.004``, 6, 1.1741, 1.1691, -5.0, -0.4 %
-   ``replay0/access_slew/p1/slew1.2/load0.015``, 5, 1.1709, 1.1677, -3.2, -0.3 %
-   ``replay0/access_slew/p1/slew1.2/load0.06``, 5, 1.2921, 1.2873, -4.8, -0.4 %
-   ``replay0/access_slew/p1/slew0.15/load0.004``, 6, 1.1730, 1.1723, -0.7, -0.1 %
-   ``replay0/access_slew/p1/slew0.15/load0.015``, 5, 1.1705, 1.1710, +0.5, +0.0 %
-   ``replay0/access_slew/p1/slew0.15/load0.06``, 5, 1.2919, 1.2902, -1.7, -0.1 %
-   ``replay0/access_slew/p1/slew0.7/load0.004``, 6, 1.1738, 1.1729, -0.9, -0.1 %
-   ``replay0/access_slew/p1/slew0.7/load0.015``, 5, 1.1709, 1.1708, -0.1, -0.0 %
-   ``replay0/access_slew/p1/slew0.7/load0.06``, 5, 1.2920, 1.2894, -2.6, -0.2 %
+   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.9234, 0.8878, -35.6, -3.9 %
+   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 1.2390, 1.2376, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 1.3796, 1.3781, -1.5, -0.1 %
+   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.9234, 0.8877, -35.7, -3.9 %
+   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 1.2391, 1.2378, -1.3, -0.1 %
+   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 1.3796, 1.3783, -1.3, -0.1 %
+   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.9234, 0.8879, -35.5, -3.8 %
+   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 1.2390, 1.2375, -1.6, -0.1 %
+   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 1.3796, 1.3780, -1.6, -0.1 %
+   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.9234, 0.8877, -35.6, -3.9 %
+   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 1.2391, 1.2377, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 1.3796, 1.3782, -1.4, -0.1 %
+   ``replay0/access_slew/p1/slew0.02/load0.004``, 6, 1.1540, 1.1535, -0.5, -0.0 %
+   ``replay0/access_slew/p1/slew0.02/load0.015``, 5, 1.1343, 1.1327, -1.6, -0.1 %
+   ``replay0/access_slew/p1/slew0.02/load0.06``, 5, 1.2632, 1.2610, -2.2, -0.2 %
+   ``replay0/access_slew/p1/slew1.2/load0.004``, 6, 1.1542, 1.1536, -0.6, -0.1 %
+   ``replay0/access_slew/p1/slew1.2/load0.015``, 5, 1.1345, 1.1329, -1.6, -0.1 %
+   ``replay0/access_slew/p1/slew1.2/load0.06``, 5, 1.2633, 1.2610, -2.3, -0.2 %
+   ``replay0/access_slew/p1/slew0.15/load0.004``, 6, 1.1539, 1.1534, -0.6, -0.0 %
+   ``replay0/access_slew/p1/slew0.15/load0.015``, 5, 1.1342, 1.1327, -1.5, -0.1 %
+   ``replay0/access_slew/p1/slew0.15/load0.06``, 5, 1.2631, 1.2609, -2.2, -0.2 %
+   ``replay0/access_slew/p1/slew0.7/load0.004``, 6, 1.1541, 1.1535, -0.6, -0.1 %
+   ``replay0/access_slew/p1/slew0.7/load0.015``, 5, 1.1344, 1.1327, -1.6, -0.1 %
+   ``replay0/access_slew/p1/slew0.7/load0.06``, 5, 1.2632, 1.2609, -2.3, -0.2 %
 
 Clock rise to dout fall (rising_edge cell_fall)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,30 +107,30 @@ Clock rise to dout fall (rising_edge cell_fall)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/release/p0/slew0.02/load0.004``, 6, 1.9011, 1.8920, -9.1, -0.5 %
-   ``replay0/release/p0/slew0.02/load0.015``, 5, 2.0908, 2.0820, -8.8, -0.4 %
-   ``replay0/release/p0/slew0.02/load0.06``, 5, 2.6875, 2.6804, -7.1, -0.3 %
-   ``replay0/release/p0/slew1.2/load0.004``, 6, 1.9723, 1.9940, +21.7, +1.1 %
-   ``replay0/release/p0/slew1.2/load0.015``, 5, 2.1619, 2.1833, +21.4, +1.0 %
-   ``replay0/release/p0/slew1.2/load0.06``, 5, 2.7588, 2.7831, +24.3, +0.9 %
-   ``replay0/release/p0/slew0.15/load0.004``, 6, 1.9327, 1.9179, -14.8, -0.8 %
-   ``replay0/release/p0/slew0.15/load0.015``, 5, 2.1219, 2.1074, -14.5, -0.7 %
-   ``replay0/release/p0/slew0.15/load0.06``, 5, 2.7192, 2.7069, -12.3, -0.5 %
-   ``replay0/release/p0/slew0.7/load0.004``, 6, 1.9599, 1.9805, +20.6, +1.1 %
-   ``replay0/release/p0/slew0.7/load0.015``, 5, 2.1492, 2.1701, +20.8, +1.0 %
-   ``replay0/release/p0/slew0.7/load0.06``, 5, 2.7464, 2.7692, +22.7, +0.8 %
-   ``replay0/release/p1/slew0.02/load0.004``, 6, 1.7819, 1.7561, -25.8, -1.4 %
-   ``replay0/release/p1/slew0.02/load0.015``, 5, 1.9717, 1.9460, -25.6, -1.3 %
-   ``replay0/release/p1/slew0.02/load0.06``, 5, 2.5709, 2.5473, -23.6, -0.9 %
-   ``replay0/release/p1/slew1.2/load0.004``, 6, 1.8531, 1.8986, +45.5, +2.5 %
-   ``replay0/release/p1/slew1.2/load0.015``, 5, 2.0429, 2.0889, +45.9, +2.2 %
-   ``replay0/release/p1/slew1.2/load0.06``, 5, 2.6422, 2.6903, +48.1, +1.8 %
-   ``replay0/release/p1/slew0.15/load0.004``, 6, 1.8313, 1.7851, -46.2, -2.5 %
-   ``replay0/release/p1/slew0.15/load0.015``, 5, 2.0212, 1.9751, -46.2, -2.3 %
-   ``replay0/release/p1/slew0.15/load0.06``, 5, 2.6206, 2.5762, -44.3, -1.7 %
-   ``replay0/release/p1/slew0.7/load0.004``, 6, 1.8516, 1.8802, +28.5, +1.5 %
-   ``replay0/release/p1/slew0.7/load0.015``, 5, 2.0415, 2.0704, +28.9, +1.4 %
-   ``replay0/release/p1/slew0.7/load0.06``, 5, 2.6408, 2.6718, +31.0, +1.2 %
+   ``replay0/release/p0/slew0.02/load0.004``, 6, 1.8937, 1.8841, -9.6, -0.5 %
+   ``replay0/release/p0/slew0.02/load0.015``, 5, 2.0827, 2.0735, -9.2, -0.4 %
+   ``replay0/release/p0/slew0.02/load0.06``, 5, 2.6821, 2.6746, -7.5, -0.3 %
+   ``replay0/release/p0/slew1.2/load0.004``, 6, 1.9701, 1.9929, +22.8, +1.2 %
+   ``replay0/release/p0/slew1.2/load0.015``, 5, 2.1591, 2.1814, +22.3, +1.0 %
+   ``replay0/release/p0/slew1.2/load0.06``, 5, 2.7585, 2.7838, +25.3, +0.9 %
+   ``replay0/release/p0/slew0.15/load0.004``, 6, 1.9269, 1.9097, -17.2, -0.9 %
+   ``replay0/release/p0/slew0.15/load0.015``, 5, 2.1154, 2.0991, -16.4, -0.8 %
+   ``replay0/release/p0/slew0.15/load0.06``, 5, 2.7155, 2.7002, -15.3, -0.6 %
+   ``replay0/release/p0/slew0.7/load0.004``, 6, 1.9577, 1.9726, +15.0, +0.8 %
+   ``replay0/release/p0/slew0.7/load0.015``, 5, 2.1464, 2.1612, +14.8, +0.7 %
+   ``replay0/release/p0/slew0.7/load0.06``, 5, 2.7462, 2.7636, +17.4, +0.6 %
+   ``replay0/release/p1/slew0.02/load0.004``, 6, 1.7750, 1.7491, -25.9, -1.5 %
+   ``replay0/release/p1/slew0.02/load0.015``, 5, 1.9650, 1.9392, -25.8, -1.3 %
+   ``replay0/release/p1/slew0.02/load0.06``, 5, 2.5659, 2.5421, -23.8, -0.9 %
+   ``replay0/release/p1/slew1.2/load0.004``, 6, 1.8532, 1.8964, +43.2, +2.3 %
+   ``replay0/release/p1/slew1.2/load0.015``, 5, 2.0432, 2.0869, +43.7, +2.1 %
+   ``replay0/release/p1/slew1.2/load0.06``, 5, 2.6441, 2.6900, +45.9, +1.7 %
+   ``replay0/release/p1/slew0.15/load0.004``, 6, 1.8300, 1.7748, -55.2, -3.0 %
+   ``replay0/release/p1/slew0.15/load0.015``, 5, 2.0201, 1.9648, -55.3, -2.7 %
+   ``replay0/release/p1/slew0.15/load0.06``, 5, 2.6212, 2.5677, -53.4, -2.0 %
+   ``replay0/release/p1/slew0.7/load0.004``, 6, 1.8519, 1.8763, +24.5, +1.3 %
+   ``replay0/release/p1/slew0.7/load0.015``, 5, 2.0419, 2.0668, +24.8, +1.2 %
+   ``replay0/release/p1/slew0.7/load0.06``, 5, 2.6429, 2.6699, +27.0, +1.0 %
 
 Dout fall slew (rising_edge fall_transition)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,33 +138,33 @@ Dout fall slew (rising_edge fall_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.3021, 0.3037, +1.7, +0.6 %
-   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 0.5588, 0.5584, -0.4, -0.1 %
-   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 1.5234, 1.5258, +2.4, +0.2 %
-   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.3026, 0.3035, +0.9, +0.3 %
-   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 0.5586, 0.5597, +1.1, +0.2 %
-   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 1.5242, 1.5296, +5.4, +0.4 %
-   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.3040, 0.3013, -2.7, -0.9 %
-   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 0.5581, 0.5591, +1.0, +0.2 %
-   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 1.5247, 1.5281, +3.5, +0.2 %
-   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.3030, 0.3046, +1.5, +0.5 %
-   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 0.5584, 0.5590, +0.6, +0.1 %
-   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 1.5247, 1.5281, +3.4, +0.2 %
-   ``replay0/release_slew/p1/slew0.02/load0.004``, 6, 0.2984, 0.3011, +2.7, +0.9 %
-   ``replay0/release_slew/p1/slew0.02/load0.015``, 5, 0.5593, 0.5602, +0.9, +0.2 %
-   ``replay0/release_slew/p1/slew0.02/load0.06``, 5, 1.5198, 1.5222, +2.4, +0.2 %
-   ``replay0/release_slew/p1/slew1.2/load0.004``, 6, 0.2995, 0.3040, +4.5, +1.5 %
-   ``replay0/release_slew/p1/slew1.2/load0.015``, 5, 0.5583, 0.5606, +2.2, +0.4 %
-   ``replay0/release_slew/p1/slew1.2/load0.06``, 5, 1.5193, 1.5251, +5.8, +0.4 %
-   ``replay0/release_slew/p1/slew0.15/load0.004``, 6, 0.2995, 0.3015, +2.0, +0.7 %
-   ``replay0/release_slew/p1/slew0.15/load0.015``, 5, 0.5596, 0.5602, +0.6, +0.1 %
-   ``replay0/release_slew/p1/slew0.15/load0.06``, 5, 1.5209, 1.5225, +1.6, +0.1 %
-   ``replay0/release_slew/p1/slew0.7/load0.004``, 6, 0.2988, 0.3028, +4.0, +1.3 %
-   ``replay0/release_slew/p1/slew0.7/load0.015``, 5, 0.5590, 0.5608, +1.8, +0.3 %
-   ``replay0/release_slew/p1/slew0.7/load0.06``, 5, 1.5202, 1.5246, +4.4, +0.3 %
+   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.2895, 0.2904, +0.9, +0.3 %
+   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 0.5498, 0.5503, +0.5, +0.1 %
+   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 1.5253, 1.5281, +2.8, +0.2 %
+   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.2894, 0.2893, -0.1, -0.0 %
+   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 0.5498, 0.5504, +0.6, +0.1 %
+   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 1.5254, 1.5305, +5.1, +0.3 %
+   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.2890, 0.2903, +1.3, +0.5 %
+   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 0.5498, 0.5503, +0.5, +0.1 %
+   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 1.5266, 1.5281, +1.5, +0.1 %
+   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.2892, 0.2893, +0.1, +0.0 %
+   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 0.5498, 0.5504, +0.6, +0.1 %
+   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 1.5261, 1.5305, +4.4, +0.3 %
+   ``replay0/release_slew/p1/slew0.02/load0.004``, 6, 0.2856, 0.2850, -0.6, -0.2 %
+   ``replay0/release_slew/p1/slew0.02/load0.015``, 5, 0.5514, 0.5514, +0.1, +0.0 %
+   ``replay0/release_slew/p1/slew0.02/load0.06``, 5, 1.5191, 1.5222, +3.1, +0.2 %
+   ``replay0/release_slew/p1/slew1.2/load0.004``, 6, 0.2857, 0.2872, +1.5, +0.5 %
+   ``replay0/release_slew/p1/slew1.2/load0.015``, 5, 0.5514, 0.5527, +1.3, +0.2 %
+   ``replay0/release_slew/p1/slew1.2/load0.06``, 5, 1.5192, 1.5248, +5.6, +0.4 %
+   ``replay0/release_slew/p1/slew0.15/load0.004``, 6, 0.2868, 0.2852, -1.6, -0.6 %
+   ``replay0/release_slew/p1/slew0.15/load0.015``, 5, 0.5521, 0.5514, -0.7, -0.1 %
+   ``replay0/release_slew/p1/slew0.15/load0.06``, 5, 1.5206, 1.5222, +1.6, +0.1 %
+   ``replay0/release_slew/p1/slew0.7/load0.004``, 6, 0.2863, 0.2871, +0.9, +0.3 %
+   ``replay0/release_slew/p1/slew0.7/load0.015``, 5, 0.5518, 0.5527, +0.9, +0.2 %
+   ``replay0/release_slew/p1/slew0.7/load0.06``, 5, 1.5200, 1.5247, +4.8, +0.3 %
 
-Stages
-------
+Stages of left-out ports
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -177,18 +177,18 @@ Stages
    * - clock fall to word line rise
      - 8
      - 0
-     - -0.1
-     - ``replay0/word_line/p0/slew0.02/loadNone``
+     - -0.0
+     - ``replay0/word_line/p0/slew0.15/loadNone``
    * - clock fall to sense enable rise
      - 8
      - 0
      - +0.2
-     - ``replay0/sense_enable/p0/slew1.2/loadNone``
+     - ``replay0/sense_enable/p0/slew0.15/loadNone``
    * - sense enable rise to dout rise
      - 128
      - 0
-     - -0.0
-     - ``replay0/sense_to_dout/p0[5]/slew1.2/load0.06``
+     - -0.1
+     - ``replay0/sense_to_dout/p0[2]/slew0.15/load0.015``
 
 Clock fall to word line rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,14 +196,14 @@ Clock fall to word line rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/word_line/p0/slew0.02/loadNone``, 1, 0.9942, 0.9940, -0.1, -0.0 %
-   ``replay0/word_line/p0/slew1.2/loadNone``, 1, 1.0910, 1.0910, -0.0, -0.0 %
-   ``replay0/word_line/p0/slew0.15/loadNone``, 1, 1.0272, 1.0272, +0.0, +0.0 %
-   ``replay0/word_line/p0/slew0.7/loadNone``, 1, 1.0591, 1.0591, -0.0, -0.0 %
-   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 0.9608, 0.9607, -0.1, -0.0 %
-   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 1.0686, 1.0686, +0.0, +0.0 %
-   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 0.9954, 0.9954, -0.0, -0.0 %
-   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 1.0362, 1.0362, +0.0, +0.0 %
+   ``replay0/word_line/p0/slew0.02/loadNone``, 1, 0.9710, 0.9710, -0.0, -0.0 %
+   ``replay0/word_line/p0/slew1.2/loadNone``, 1, 1.0844, 1.0844, -0.0, -0.0 %
+   ``replay0/word_line/p0/slew0.15/loadNone``, 1, 1.0017, 1.0017, -0.0, -0.0 %
+   ``replay0/word_line/p0/slew0.7/loadNone``, 1, 1.0550, 1.0550, -0.0, -0.0 %
+   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 0.9413, 0.9413, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 1.0552, 1.0552, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 0.9722, 0.9722, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 1.0250, 1.0250, +0.0, +0.0 %
 
 Clock fall to sense enable rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,14 +211,14 @@ Clock fall to sense enable rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/sense_enable/p0/slew0.02/loadNone``, 1, 2.7481, 2.7483, +0.1, +0.0 %
-   ``replay0/sense_enable/p0/slew1.2/loadNone``, 1, 2.8452, 2.8454, +0.2, +0.0 %
-   ``replay0/sense_enable/p0/slew0.15/loadNone``, 1, 2.7814, 2.7816, +0.2, +0.0 %
-   ``replay0/sense_enable/p0/slew0.7/loadNone``, 1, 2.8133, 2.8135, +0.2, +0.0 %
-   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 2.8679, 2.8678, -0.1, -0.0 %
-   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 2.9747, 2.9747, +0.1, +0.0 %
-   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 2.9025, 2.9026, +0.1, +0.0 %
-   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 2.9430, 2.9431, +0.1, +0.0 %
+   ``replay0/sense_enable/p0/slew0.02/loadNone``, 1, 2.6880, 2.6881, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew1.2/loadNone``, 1, 2.8013, 2.8014, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew0.15/loadNone``, 1, 2.7187, 2.7188, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew0.7/loadNone``, 1, 2.7719, 2.7720, +0.2, +0.0 %
+   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 2.8129, 2.8130, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 2.9269, 2.9270, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 2.8438, 2.8439, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 2.8966, 2.8967, +0.1, +0.0 %
 
 Sense enable rise to dout rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,27 +226,27 @@ Sense enable rise to dout rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/sense_to_dout/p0/slew0.02/load0.004``, 6, -0.9499, -0.9499, +0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.02/load0.015``, 5, -0.5411, -0.5411, +0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.02/load0.06``, 5, 0.1554, 0.1554, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.004``, 6, -0.9503, -0.9505, -0.2, +0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.015``, 5, -0.5410, -0.5412, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.06``, 5, 0.1519, 0.1519, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.004``, 6, -0.9498, -0.9499, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.015``, 5, -0.5408, -0.5409, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.06``, 5, 0.1533, 0.1532, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.004``, 6, -0.9507, -0.9508, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.015``, 5, -0.5419, -0.5420, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.06``, 5, 0.1511, 0.1511, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.004``, 6, -0.7676, -0.7677, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.015``, 5, -0.3600, -0.3601, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.06``, 5, 0.1804, 0.1804, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.004``, 6, -0.7662, -0.7662, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.015``, 5, -0.3584, -0.3584, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.06``, 5, 0.1821, 0.1821, +0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.004``, 6, -0.7679, -0.7679, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.015``, 5, -0.3604, -0.3604, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.06``, 5, 0.1819, 0.1819, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.004``, 6, -0.7667, -0.7667, +0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.015``, 5, -0.3590, -0.3590, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.06``, 5, 0.1826, 0.1826, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.004``, 6, -0.9061, -0.9062, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.015``, 5, -0.4984, -0.4985, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.06``, 5, 0.1641, 0.1641, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.004``, 6, -0.9065, -0.9065, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.015``, 5, -0.4987, -0.4987, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.06``, 5, 0.1641, 0.1641, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.004``, 6, -0.9060, -0.9061, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.015``, 5, -0.4983, -0.4984, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.06``, 5, 0.1642, 0.1642, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.004``, 6, -0.9063, -0.9064, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.015``, 5, -0.4986, -0.4986, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.06``, 5, 0.1641, 0.1641, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.004``, 6, -0.7272, -0.7273, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.015``, 5, -0.3209, -0.3209, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.06``, 5, 0.1927, 0.1927, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.004``, 6, -0.7273, -0.7274, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.015``, 5, -0.3209, -0.3210, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.06``, 5, 0.1927, 0.1927, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.004``, 6, -0.7272, -0.7272, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.015``, 5, -0.3209, -0.3209, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.06``, 5, 0.1927, 0.1927, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.004``, 6, -0.7272, -0.7272, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.015``, 5, -0.3208, -0.3208, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.06``, 5, 0.1927, 0.1927, -0.0, -0.0 %

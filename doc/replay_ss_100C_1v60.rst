@@ -3,7 +3,7 @@ Replay on the full macro at ss_100C_1v60
 
 DRAT's tables come from the read cut. The replay runs the same read cycle on the compiled full macro, which starts from an operating point with every storage node set to its stored level and reads back a known word before the measured cycle. Each point lies off the characterisation grid in both axes. The error of an arc is the full macro's value less the table's bilinear value, and the error of a stage is the read cut's value less the full macro's. The bound is 5 % of the reference or 2 ps, whichever is larger. Each row below is one point of one port, and it gives the bit whose error is largest against its bound.
 
-The figures come from ``build/ss_100C_1v60/replay/report.json``, written by ``drat replay-check`` after the ``drat replay`` runs on both netlists (full-macro runs replay0 (1891 s, 569 MB), committed under reference/ by ``drat reference --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner ss_100C_1v60 --constraint-grid kit --results full.json constraints.json constraint.json``). This file is written by ``python -m drat.replay``.
+The figures come from ``build/ss_100C_1v60/replay/report.json``, written by ``drat replay-check`` after the ``drat replay`` runs on both netlists (full-macro runs replay0 (5596 s, 571 MB)). This file is written by ``python -m drat.replay``.
 
 Arcs left out
 -------------
@@ -21,22 +21,22 @@ The library of this corner is written without the arcs dout0/falling_edge, dout0
    * - clock fall to dout rise (falling_edge cell_rise)
      - 128
      - 0
-     - +29.8
-     - ``replay0/access/p0[1]/slew1.2/load0.004``
+     - +26.7
+     - ``replay0/access/p0[3]/slew1.2/load0.015``
    * - dout rise slew (falling_edge rise_transition)
      - 128
      - 20
-     - +135.9
+     - +107.7
      - ``replay0/access_slew/p1[3]/slew0.7/load0.015``
    * - clock rise to dout fall (rising_edge cell_fall)
      - 128
      - 0
-     - +25.9
+     - +20.5
      - ``replay0/release/p1[1]/slew0.7/load0.004``
    * - dout fall slew (rising_edge fall_transition)
      - 128
      - 20
-     - +314.1
+     - +307.1
      - ``replay0/release_slew/p0[4]/slew0.02/load0.06``
 
 Clock fall to dout rise (falling_edge cell_rise)
@@ -45,30 +45,30 @@ Clock fall to dout rise (falling_edge cell_rise)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/access/p0/slew0.02/load0.004``, 6, 2.6889, 2.6903, +1.5, +0.1 %
-   ``replay0/access/p0/slew0.02/load0.015``, 5, 3.1897, 3.1963, +6.6, +0.2 %
-   ``replay0/access/p0/slew0.02/load0.06``, 5, 4.4541, 4.4685, +14.4, +0.3 %
-   ``replay0/access/p0/slew1.2/load0.004``, 6, 2.7650, 2.7947, +29.8, +1.1 %
-   ``replay0/access/p0/slew1.2/load0.015``, 5, 3.2660, 3.3008, +34.8, +1.1 %
-   ``replay0/access/p0/slew1.2/load0.06``, 5, 4.5286, 4.5719, +43.2, +1.0 %
-   ``replay0/access/p0/slew0.15/load0.004``, 6, 2.7141, 2.7202, +6.1, +0.2 %
-   ``replay0/access/p0/slew0.15/load0.015``, 5, 3.2151, 3.2259, +10.9, +0.3 %
-   ``replay0/access/p0/slew0.15/load0.06``, 5, 4.4795, 4.4971, +17.6, +0.4 %
-   ``replay0/access/p0/slew0.7/load0.004``, 6, 2.7520, 2.7777, +25.7, +0.9 %
-   ``replay0/access/p0/slew0.7/load0.015``, 5, 3.2530, 3.2838, +30.8, +0.9 %
-   ``replay0/access/p0/slew0.7/load0.06``, 5, 4.5162, 4.5551, +38.8, +0.9 %
-   ``replay0/access/p1/slew0.02/load0.004``, 6, 3.1092, 3.1104, +1.2, +0.0 %
-   ``replay0/access/p1/slew0.02/load0.015``, 5, 3.6294, 3.6355, +6.1, +0.2 %
-   ``replay0/access/p1/slew0.02/load0.06``, 5, 4.7201, 4.7240, +3.9, +0.1 %
-   ``replay0/access/p1/slew1.2/load0.004``, 6, 3.1921, 3.2166, +24.5, +0.8 %
-   ``replay0/access/p1/slew1.2/load0.015``, 5, 3.7128, 3.7422, +29.4, +0.8 %
-   ``replay0/access/p1/slew1.2/load0.06``, 5, 4.8053, 4.8327, +27.4, +0.6 %
-   ``replay0/access/p1/slew0.15/load0.004``, 6, 3.1379, 3.1386, +0.7, +0.0 %
-   ``replay0/access/p1/slew0.15/load0.015``, 5, 3.6582, 3.6636, +5.4, +0.1 %
-   ``replay0/access/p1/slew0.15/load0.06``, 5, 4.7496, 4.7519, +2.3, +0.0 %
-   ``replay0/access/p1/slew0.7/load0.004``, 6, 3.1798, 3.1989, +19.0, +0.6 %
-   ``replay0/access/p1/slew0.7/load0.015``, 5, 3.7004, 3.7243, +23.9, +0.6 %
-   ``replay0/access/p1/slew0.7/load0.06``, 5, 4.7929, 4.8189, +26.0, +0.5 %
+   ``replay0/access/p0/slew0.02/load0.004``, 6, 2.6522, 2.6529, +0.7, +0.0 %
+   ``replay0/access/p0/slew0.02/load0.015``, 5, 3.1524, 3.1582, +5.8, +0.2 %
+   ``replay0/access/p0/slew0.02/load0.06``, 5, 4.4067, 4.4133, +6.6, +0.2 %
+   ``replay0/access/p0/slew1.2/load0.004``, 6, 2.7332, 2.7547, +21.6, +0.8 %
+   ``replay0/access/p0/slew1.2/load0.015``, 5, 3.2335, 3.2602, +26.7, +0.8 %
+   ``replay0/access/p0/slew1.2/load0.06``, 5, 4.4880, 4.5155, +27.5, +0.6 %
+   ``replay0/access/p0/slew0.15/load0.004``, 6, 2.6804, 2.6904, +10.0, +0.4 %
+   ``replay0/access/p0/slew0.15/load0.015``, 5, 3.1807, 3.1955, +14.8, +0.5 %
+   ``replay0/access/p0/slew0.15/load0.06``, 5, 4.4349, 4.4494, +14.4, +0.3 %
+   ``replay0/access/p0/slew0.7/load0.004``, 6, 2.7210, 2.7417, +20.6, +0.8 %
+   ``replay0/access/p0/slew0.7/load0.015``, 5, 3.2213, 3.2470, +25.7, +0.8 %
+   ``replay0/access/p0/slew0.7/load0.06``, 5, 4.4758, 4.5020, +26.2, +0.6 %
+   ``replay0/access/p1/slew0.02/load0.004``, 6, 3.0783, 3.0793, +1.0, +0.0 %
+   ``replay0/access/p1/slew0.02/load0.015``, 5, 3.5987, 3.6045, +5.8, +0.2 %
+   ``replay0/access/p1/slew0.02/load0.06``, 5, 4.6755, 4.6755, +0.1, +0.0 %
+   ``replay0/access/p1/slew1.2/load0.004``, 6, 3.1593, 3.1809, +21.6, +0.7 %
+   ``replay0/access/p1/slew1.2/load0.015``, 5, 3.6798, 3.7060, +26.2, +0.7 %
+   ``replay0/access/p1/slew1.2/load0.06``, 5, 4.7569, 4.7776, +20.7, +0.4 %
+   ``replay0/access/p1/slew0.15/load0.004``, 6, 3.1065, 3.1165, +10.0, +0.3 %
+   ``replay0/access/p1/slew0.15/load0.015``, 5, 3.6267, 3.6414, +14.7, +0.4 %
+   ``replay0/access/p1/slew0.15/load0.06``, 5, 4.7036, 4.7115, +7.9, +0.2 %
+   ``replay0/access/p1/slew0.7/load0.004``, 6, 3.1471, 3.1685, +21.4, +0.7 %
+   ``replay0/access/p1/slew0.7/load0.015``, 5, 3.6675, 3.6935, +26.0, +0.7 %
+   ``replay0/access/p1/slew0.7/load0.06``, 5, 4.7446, 4.7651, +20.5, +0.4 %
 
 Dout rise slew (falling_edge rise_transition)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -76,30 +76,30 @@ Dout rise slew (falling_edge rise_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.7702, 0.7782, +8.0, +1.0 %
-   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 1.4653, 1.4903, +25.0, +1.7 %
-   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 2.0821, 2.0786, -3.5, -0.2 %
-   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.7706, 0.7767, +6.0, +0.8 %
-   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 1.4647, 1.4900, +25.3, +1.7 %
-   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 2.0817, 2.0777, -4.0, -0.2 %
-   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.7696, 0.7774, +7.9, +1.0 %
-   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 1.4653, 1.4899, +24.6, +1.7 %
-   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 2.0818, 2.0772, -4.6, -0.2 %
-   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.7701, 0.7770, +7.0, +0.9 %
-   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 1.4649, 1.4903, +25.3, +1.7 %
-   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 2.0818, 2.0742, -7.6, -0.4 %
-   ``replay0/access_slew/p1/slew0.02/load0.004``, 6, 0.8446, 0.8513, +6.8, +0.8 %
-   ``replay0/access_slew/p1/slew0.02/load0.015``, 5, 1.5614, 1.6841, +122.7, +7.9 % (over bound)
-   ``replay0/access_slew/p1/slew0.02/load0.06``, 5, 1.9157, 1.9123, -3.5, -0.2 %
-   ``replay0/access_slew/p1/slew1.2/load0.004``, 6, 0.8443, 0.8506, +6.3, +0.7 %
-   ``replay0/access_slew/p1/slew1.2/load0.015``, 5, 1.5608, 1.6821, +121.2, +7.8 % (over bound)
-   ``replay0/access_slew/p1/slew1.2/load0.06``, 5, 1.9166, 1.9137, -2.9, -0.2 %
-   ``replay0/access_slew/p1/slew0.15/load0.004``, 6, 0.8446, 0.8521, +7.5, +0.9 %
-   ``replay0/access_slew/p1/slew0.15/load0.015``, 5, 1.5613, 1.6837, +122.5, +7.8 % (over bound)
-   ``replay0/access_slew/p1/slew0.15/load0.06``, 5, 1.9158, 1.9115, -4.3, -0.2 %
-   ``replay0/access_slew/p1/slew0.7/load0.004``, 6, 0.8449, 0.8496, +4.7, +0.6 %
-   ``replay0/access_slew/p1/slew0.7/load0.015``, 5, 1.5601, 1.6960, +135.9, +8.7 % (over bound)
-   ``replay0/access_slew/p1/slew0.7/load0.06``, 5, 1.9163, 1.9168, +0.5, +0.0 %
+   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.7676, 0.7750, +7.5, +1.0 %
+   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 1.4612, 1.4900, +28.7, +2.0 %
+   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 2.0570, 2.0540, -3.0, -0.1 %
+   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.7675, 0.7750, +7.5, +1.0 %
+   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 1.4612, 1.4899, +28.7, +2.0 %
+   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 2.0573, 2.0543, -3.0, -0.1 %
+   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.7675, 0.7753, +7.8, +1.0 %
+   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 1.4612, 1.4902, +29.0, +2.0 %
+   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 2.0570, 2.0528, -4.2, -0.2 %
+   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.7675, 0.7750, +7.5, +1.0 %
+   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 1.4612, 1.4899, +28.8, +2.0 %
+   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 2.0572, 2.0539, -3.3, -0.2 %
+   ``replay0/access_slew/p1/slew0.02/load0.004``, 6, 0.8408, 0.8482, +7.4, +0.9 %
+   ``replay0/access_slew/p1/slew0.02/load0.015``, 5, 1.5956, 1.7011, +105.5, +6.6 % (over bound)
+   ``replay0/access_slew/p1/slew0.02/load0.06``, 5, 1.8954, 1.8915, -3.9, -0.2 %
+   ``replay0/access_slew/p1/slew1.2/load0.004``, 6, 0.8406, 0.8473, +6.7, +0.8 %
+   ``replay0/access_slew/p1/slew1.2/load0.015``, 5, 1.5940, 1.7008, +106.8, +6.7 % (over bound)
+   ``replay0/access_slew/p1/slew1.2/load0.06``, 5, 1.8957, 1.8918, -3.8, -0.2 %
+   ``replay0/access_slew/p1/slew0.15/load0.004``, 6, 0.8402, 0.8483, +8.1, +1.0 %
+   ``replay0/access_slew/p1/slew0.15/load0.015``, 5, 1.5934, 1.7007, +107.3, +6.7 % (over bound)
+   ``replay0/access_slew/p1/slew0.15/load0.06``, 5, 1.8954, 1.8906, -4.8, -0.3 %
+   ``replay0/access_slew/p1/slew0.7/load0.004``, 6, 0.8404, 0.8473, +6.9, +0.8 %
+   ``replay0/access_slew/p1/slew0.7/load0.015``, 5, 1.5933, 1.7010, +107.7, +6.8 % (over bound)
+   ``replay0/access_slew/p1/slew0.7/load0.06``, 5, 1.8956, 1.8917, -3.9, -0.2 %
 
 Clock rise to dout fall (rising_edge cell_fall)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,30 +107,30 @@ Clock rise to dout fall (rising_edge cell_fall)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/release/p0/slew0.02/load0.004``, 6, 3.3911, 3.3922, +1.1, +0.0 %
-   ``replay0/release/p0/slew0.02/load0.015``, 5, 3.8595, 3.8616, +2.1, +0.1 %
-   ``replay0/release/p0/slew0.02/load0.06``, 5, 5.3018, 5.3122, +10.4, +0.2 %
-   ``replay0/release/p0/slew1.2/load0.004``, 6, 3.6316, 3.6517, +20.1, +0.6 %
-   ``replay0/release/p0/slew1.2/load0.015``, 5, 4.1007, 4.1218, +21.1, +0.5 %
-   ``replay0/release/p0/slew1.2/load0.06``, 5, 5.5453, 5.5739, +28.6, +0.5 %
-   ``replay0/release/p0/slew0.15/load0.004``, 6, 3.4288, 3.4155, -13.3, -0.4 %
-   ``replay0/release/p0/slew0.15/load0.015``, 5, 3.8969, 3.8848, -12.0, -0.3 %
-   ``replay0/release/p0/slew0.15/load0.06``, 5, 5.3387, 5.3354, -3.3, -0.1 %
-   ``replay0/release/p0/slew0.7/load0.004``, 6, 3.5435, 3.5650, +21.4, +0.6 %
-   ``replay0/release/p0/slew0.7/load0.015``, 5, 4.0121, 4.0348, +22.8, +0.6 %
-   ``replay0/release/p0/slew0.7/load0.06``, 5, 5.4551, 5.4865, +31.4, +0.6 %
-   ``replay0/release/p1/slew0.02/load0.004``, 6, 3.2332, 3.2326, -0.7, -0.0 %
-   ``replay0/release/p1/slew0.02/load0.015``, 5, 3.6968, 3.6971, +0.3, +0.0 %
-   ``replay0/release/p1/slew0.02/load0.06``, 5, 5.1094, 5.1200, +10.6, +0.2 %
-   ``replay0/release/p1/slew1.2/load0.004``, 6, 3.4806, 3.5058, +25.2, +0.7 %
-   ``replay0/release/p1/slew1.2/load0.015``, 5, 3.9443, 3.9704, +26.2, +0.7 %
-   ``replay0/release/p1/slew1.2/load0.06``, 5, 5.3581, 5.3937, +35.6, +0.7 %
-   ``replay0/release/p1/slew0.15/load0.004``, 6, 3.2717, 3.2634, -8.4, -0.3 %
-   ``replay0/release/p1/slew0.15/load0.015``, 5, 3.7353, 3.7279, -7.4, -0.2 %
-   ``replay0/release/p1/slew0.15/load0.06``, 5, 5.1479, 5.1507, +2.8, +0.1 %
-   ``replay0/release/p1/slew0.7/load0.004``, 6, 3.3875, 3.4135, +25.9, +0.8 %
-   ``replay0/release/p1/slew0.7/load0.015``, 5, 3.8511, 3.8781, +26.9, +0.7 %
-   ``replay0/release/p1/slew0.7/load0.06``, 5, 5.2643, 5.3011, +36.9, +0.7 %
+   ``replay0/release/p0/slew0.02/load0.004``, 6, 3.3741, 3.3746, +0.5, +0.0 %
+   ``replay0/release/p0/slew0.02/load0.015``, 5, 3.8470, 3.8489, +1.9, +0.0 %
+   ``replay0/release/p0/slew0.02/load0.06``, 5, 5.2964, 5.3073, +11.0, +0.2 %
+   ``replay0/release/p0/slew1.2/load0.004``, 6, 3.6203, 3.6417, +21.4, +0.6 %
+   ``replay0/release/p0/slew1.2/load0.015``, 5, 4.0939, 4.1167, +22.8, +0.6 %
+   ``replay0/release/p0/slew1.2/load0.06``, 5, 5.5458, 5.5766, +30.8, +0.6 %
+   ``replay0/release/p0/slew0.15/load0.004``, 6, 3.4138, 3.4185, +4.7, +0.1 %
+   ``replay0/release/p0/slew0.15/load0.015``, 5, 3.8867, 3.8928, +6.1, +0.2 %
+   ``replay0/release/p0/slew0.15/load0.06``, 5, 5.3361, 5.3514, +15.2, +0.3 %
+   ``replay0/release/p0/slew0.7/load0.004``, 6, 3.5320, 3.5528, +20.8, +0.6 %
+   ``replay0/release/p0/slew0.7/load0.015``, 5, 4.0054, 4.0275, +22.2, +0.6 %
+   ``replay0/release/p0/slew0.7/load0.06``, 5, 5.4560, 5.4868, +30.8, +0.6 %
+   ``replay0/release/p1/slew0.02/load0.004``, 6, 3.2203, 3.2227, +2.4, +0.1 %
+   ``replay0/release/p1/slew0.02/load0.015``, 5, 3.6849, 3.6884, +3.6, +0.1 %
+   ``replay0/release/p1/slew0.02/load0.06``, 5, 5.1004, 5.1141, +13.7, +0.3 %
+   ``replay0/release/p1/slew1.2/load0.004``, 6, 3.4741, 3.4933, +19.2, +0.6 %
+   ``replay0/release/p1/slew1.2/load0.015``, 5, 3.9390, 3.9593, +20.3, +0.5 %
+   ``replay0/release/p1/slew1.2/load0.06``, 5, 5.3559, 5.3857, +29.7, +0.6 %
+   ``replay0/release/p1/slew0.15/load0.004``, 6, 3.2583, 3.2671, +8.7, +0.3 %
+   ``replay0/release/p1/slew0.15/load0.015``, 5, 3.7228, 3.7328, +10.0, +0.3 %
+   ``replay0/release/p1/slew0.15/load0.06``, 5, 5.1384, 5.1585, +20.1, +0.4 %
+   ``replay0/release/p1/slew0.7/load0.004``, 6, 3.3813, 3.4017, +20.5, +0.6 %
+   ``replay0/release/p1/slew0.7/load0.015``, 5, 3.8459, 3.8676, +21.7, +0.6 %
+   ``replay0/release/p1/slew0.7/load0.06``, 5, 5.2622, 5.2936, +31.4, +0.6 %
 
 Dout fall slew (rising_edge fall_transition)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,33 +138,33 @@ Dout fall slew (rising_edge fall_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
-   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.7866, 0.7867, +0.1, +0.0 %
-   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 1.4778, 1.4805, +2.6, +0.2 %
-   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 3.5349, 3.8491, +314.1, +8.9 % (over bound)
-   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.7867, 0.7893, +2.6, +0.3 %
-   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 1.4794, 1.4822, +2.9, +0.2 %
-   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 3.5527, 3.6967, +144.0, +4.1 %
-   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.7861, 0.7864, +0.3, +0.0 %
-   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 1.4772, 1.4798, +2.6, +0.2 %
-   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 3.5480, 3.8367, +288.7, +8.1 % (over bound)
-   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.7871, 0.7892, +2.1, +0.3 %
-   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 1.4783, 1.4822, +4.0, +0.3 %
-   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 3.5611, 3.7294, +168.3, +4.7 %
-   ``replay0/release_slew/p1/slew0.02/load0.004``, 6, 0.7937, 0.7954, +1.6, +0.2 %
-   ``replay0/release_slew/p1/slew0.02/load0.015``, 5, 1.4631, 1.4675, +4.4, +0.3 %
-   ``replay0/release_slew/p1/slew0.02/load0.06``, 5, 3.5213, 3.6622, +140.9, +4.0 %
-   ``replay0/release_slew/p1/slew1.2/load0.004``, 6, 0.7931, 0.7968, +3.7, +0.5 %
-   ``replay0/release_slew/p1/slew1.2/load0.015``, 5, 1.4639, 1.4676, +3.7, +0.2 %
-   ``replay0/release_slew/p1/slew1.2/load0.06``, 5, 3.4925, 3.7167, +224.1, +6.4 % (over bound)
-   ``replay0/release_slew/p1/slew0.15/load0.004``, 6, 0.7930, 0.7954, +2.4, +0.3 %
-   ``replay0/release_slew/p1/slew0.15/load0.015``, 5, 1.4634, 1.4673, +3.9, +0.3 %
-   ``replay0/release_slew/p1/slew0.15/load0.06``, 5, 3.5157, 3.6642, +148.5, +4.2 %
-   ``replay0/release_slew/p1/slew0.7/load0.004``, 6, 0.7932, 0.7963, +3.1, +0.4 %
-   ``replay0/release_slew/p1/slew0.7/load0.015``, 5, 1.4635, 1.4678, +4.3, +0.3 %
-   ``replay0/release_slew/p1/slew0.7/load0.06``, 5, 3.4998, 3.6898, +190.0, +5.4 % (over bound)
+   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.7832, 0.7849, +1.7, +0.2 %
+   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 1.4825, 1.4870, +4.4, +0.3 %
+   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 3.5510, 3.8581, +307.1, +8.6 % (over bound)
+   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.7840, 0.7857, +1.8, +0.2 %
+   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 1.4846, 1.4890, +4.4, +0.3 %
+   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 3.5723, 3.6908, +118.5, +3.3 %
+   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.7832, 0.7849, +1.7, +0.2 %
+   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 1.4827, 1.4871, +4.3, +0.3 %
+   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 3.5755, 3.8356, +260.2, +7.3 % (over bound)
+   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.7836, 0.7853, +1.7, +0.2 %
+   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 1.4836, 1.4880, +4.4, +0.3 %
+   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 3.5937, 3.7272, +133.6, +3.7 %
+   ``replay0/release_slew/p1/slew0.02/load0.004``, 6, 0.7885, 0.7900, +1.5, +0.2 %
+   ``replay0/release_slew/p1/slew0.02/load0.015``, 5, 1.4626, 1.4666, +4.0, +0.3 %
+   ``replay0/release_slew/p1/slew0.02/load0.06``, 5, 3.5220, 3.6686, +146.6, +4.2 %
+   ``replay0/release_slew/p1/slew1.2/load0.004``, 6, 0.7885, 0.7900, +1.5, +0.2 %
+   ``replay0/release_slew/p1/slew1.2/load0.015``, 5, 1.4629, 1.4668, +3.8, +0.3 %
+   ``replay0/release_slew/p1/slew1.2/load0.06``, 5, 3.4940, 3.7308, +236.8, +6.8 % (over bound)
+   ``replay0/release_slew/p1/slew0.15/load0.004``, 6, 0.7885, 0.7900, +1.5, +0.2 %
+   ``replay0/release_slew/p1/slew0.15/load0.015``, 5, 1.4626, 1.4664, +3.9, +0.3 %
+   ``replay0/release_slew/p1/slew0.15/load0.06``, 5, 3.5167, 3.6717, +154.9, +4.4 %
+   ``replay0/release_slew/p1/slew0.7/load0.004``, 6, 0.7885, 0.7900, +1.5, +0.2 %
+   ``replay0/release_slew/p1/slew0.7/load0.015``, 5, 1.4627, 1.4666, +3.9, +0.3 %
+   ``replay0/release_slew/p1/slew0.7/load0.06``, 5, 3.5011, 3.7013, +200.2, +5.7 % (over bound)
 
-Stages
-------
+Stages of left-out ports
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +178,17 @@ Stages
      - 8
      - 0
      - +0.0
-     - ``replay0/word_line/p0/slew0.7/loadNone``
+     - ``replay0/word_line/p0/slew0.02/loadNone``
    * - clock fall to sense enable rise
      - 8
      - 0
      - +0.2
-     - ``replay0/sense_enable/p0/slew0.02/loadNone``
+     - ``replay0/sense_enable/p0/slew0.7/loadNone``
    * - sense enable rise to dout rise
      - 128
      - 0
      - -0.0
-     - ``replay0/sense_to_dout/p0[4]/slew0.15/load0.06``
+     - ``replay0/sense_to_dout/p0[5]/slew0.7/load0.06``
 
 Clock fall to word line rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,14 +196,14 @@ Clock fall to word line rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/word_line/p0/slew0.02/loadNone``, 1, 1.4984, 1.4984, +0.0, +0.0 %
-   ``replay0/word_line/p0/slew1.2/loadNone``, 1, 1.6031, 1.6031, +0.0, +0.0 %
-   ``replay0/word_line/p0/slew0.15/loadNone``, 1, 1.5264, 1.5264, +0.0, +0.0 %
-   ``replay0/word_line/p0/slew0.7/loadNone``, 1, 1.5857, 1.5857, +0.0, +0.0 %
-   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 1.4472, 1.4472, +0.0, +0.0 %
-   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 1.5555, 1.5555, +0.0, +0.0 %
-   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 1.4746, 1.4746, +0.0, +0.0 %
-   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 1.5370, 1.5370, +0.0, +0.0 %
+   ``replay0/word_line/p0/slew0.02/loadNone``, 1, 1.4589, 1.4589, +0.0, +0.0 %
+   ``replay0/word_line/p0/slew1.2/loadNone``, 1, 1.5615, 1.5615, +0.0, +0.0 %
+   ``replay0/word_line/p0/slew0.15/loadNone``, 1, 1.4947, 1.4947, +0.0, +0.0 %
+   ``replay0/word_line/p0/slew0.7/loadNone``, 1, 1.5480, 1.5480, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 1.4172, 1.4172, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 1.5196, 1.5196, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 1.4529, 1.4529, +0.0, +0.0 %
+   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 1.5068, 1.5068, +0.0, +0.0 %
 
 Clock fall to sense enable rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,14 +211,14 @@ Clock fall to sense enable rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/sense_enable/p0/slew0.02/loadNone``, 1, 4.3141, 4.3143, +0.2, +0.0 %
-   ``replay0/sense_enable/p0/slew1.2/loadNone``, 1, 4.4155, 4.4156, +0.2, +0.0 %
-   ``replay0/sense_enable/p0/slew0.15/loadNone``, 1, 4.3407, 4.3409, +0.2, +0.0 %
-   ``replay0/sense_enable/p0/slew0.7/loadNone``, 1, 4.3995, 4.3997, +0.2, +0.0 %
-   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 4.5151, 4.5152, +0.1, +0.0 %
-   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 4.6240, 4.6240, +0.1, +0.0 %
-   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 4.5426, 4.5427, +0.1, +0.0 %
-   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 4.6051, 4.6052, +0.1, +0.0 %
+   ``replay0/sense_enable/p0/slew0.02/loadNone``, 1, 4.2424, 4.2426, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew1.2/loadNone``, 1, 4.3446, 4.3448, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew0.15/loadNone``, 1, 4.2781, 4.2783, +0.2, +0.0 %
+   ``replay0/sense_enable/p0/slew0.7/loadNone``, 1, 4.3311, 4.3313, +0.2, +0.0 %
+   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 4.4570, 4.4571, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 4.5593, 4.5594, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 4.4927, 4.4928, +0.1, +0.0 %
+   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 4.5466, 4.5467, +0.1, +0.0 %
 
 Sense enable rise to dout rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,27 +226,27 @@ Sense enable rise to dout rise
 .. csv-table::
    :header: point, bits, full macro (ns), read cut (ns), error (ps), error
 
-   ``replay0/sense_to_dout/p0/slew0.02/load0.004``, 6, -1.6237, -1.6239, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.02/load0.015``, 5, -1.1178, -1.1179, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.02/load0.06``, 5, 0.1544, 0.1544, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.004``, 6, -1.6208, -1.6208, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.015``, 5, -1.1147, -1.1148, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew1.2/load0.06``, 5, 0.1564, 0.1564, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.004``, 6, -1.6205, -1.6206, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.015``, 5, -1.1148, -1.1149, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.15/load0.06``, 5, 0.1564, 0.1563, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.004``, 6, -1.6218, -1.6219, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.015``, 5, -1.1157, -1.1158, -0.1, +0.0 %
-   ``replay0/sense_to_dout/p0/slew0.7/load0.06``, 5, 0.1556, 0.1555, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.004``, 6, -1.4046, -1.4047, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.015``, 5, -0.8796, -0.8796, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.02/load0.06``, 5, 0.2089, 0.2089, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.004``, 6, -1.4073, -1.4073, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.015``, 5, -0.8817, -0.8817, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew1.2/load0.06``, 5, 0.2087, 0.2087, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.004``, 6, -1.4039, -1.4040, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.015``, 5, -0.8789, -0.8789, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.15/load0.06``, 5, 0.2094, 0.2093, -0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.004``, 6, -1.4062, -1.4062, +0.0, -0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.015``, 5, -0.8808, -0.8808, -0.0, +0.0 %
-   ``replay0/sense_to_dout/p1/slew0.7/load0.06``, 5, 0.2138, 0.2138, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.004``, 6, -1.5895, -1.5896, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.015``, 5, -1.0842, -1.0843, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.02/load0.06``, 5, 0.1709, 0.1709, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.004``, 6, -1.5898, -1.5899, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.015``, 5, -1.0844, -1.0845, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew1.2/load0.06``, 5, 0.1709, 0.1709, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.004``, 6, -1.5877, -1.5878, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.015``, 5, -1.0826, -1.0827, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.15/load0.06``, 5, 0.1712, 0.1712, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.004``, 6, -1.5895, -1.5896, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.015``, 5, -1.0841, -1.0842, -0.1, +0.0 %
+   ``replay0/sense_to_dout/p0/slew0.7/load0.06``, 5, 0.1709, 0.1709, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.004``, 6, -1.3777, -1.3777, +0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.015``, 5, -0.8525, -0.8525, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.02/load0.06``, 5, 0.2185, 0.2185, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.004``, 6, -1.3784, -1.3784, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.015``, 5, -0.8534, -0.8534, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew1.2/load0.06``, 5, 0.2183, 0.2183, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.004``, 6, -1.3762, -1.3762, +0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.015``, 5, -0.8513, -0.8513, +0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.15/load0.06``, 5, 0.2188, 0.2188, -0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.004``, 6, -1.3780, -1.3780, -0.0, +0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.015``, 5, -0.8531, -0.8531, +0.0, -0.0 %
+   ``replay0/sense_to_dout/p1/slew0.7/load0.06``, 5, 0.2185, 0.2185, +0.0, +0.0 %

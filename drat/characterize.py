@@ -14,6 +14,7 @@ from .kit import Kit
 from .measure import ARC_KINDS, MeasureError, check_levels
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
 from .netlist import Netlist
+from .numerics import NumericsError, read_setting
 from .stimulus import Port, ReadStimulus
 from .table import Table
 
@@ -30,7 +31,6 @@ EXTRA_LOADS = (0.00345, 0.0138, 0.0525, 0.1)
 # One transient a slew group; the groups run in parallel
 SLEW_GROUPS = 2
 PERIOD_NS = 10.0
-STEP_NS = 0.05
 
 # Both dout arcs of a port at a corner stand or fall together
 READ_ARCS = (("falling_edge", "cell_rise", "rise_transition", "access", "access_slew"),
@@ -107,6 +107,10 @@ class Characterizer:
         self.rows = {0: rows[0], 1: rows[1]}
         self.netlist_path = self.kit.macro_netlist(macro_name)
         self._netlist = None
+        try:
+            self.setting = read_setting(self.corner.name)
+        except NumericsError as error:
+            raise CharacterizeError(str(error)) from None
 
     @property
     def netlist(self):
@@ -176,8 +180,12 @@ class Characterizer:
         storage = json.loads(sidecar.read_text())["storage"]
         return [f"{card} v({INSTANCE}.{node})={level * self.corner.vdd:.6g}" for node, level in storage.items()]
 
-    def deck(self, stimulus, netlist, storage, title, extra_saved=()):
-        """Deck text of one read transient; storage holds the lines that set the stored data."""
+    def deck(self, stimulus, netlist, storage, title, extra_saved=(), setting=None):
+        """Deck text of one read transient; storage holds the lines that set the stored data.
+
+        setting replaces the corner's own transient setting, for the step study alone.
+        """
+        setting = setting or self.setting
         nodes = pin_nodes(self.ports_list)
         instance = self.instance_line()
         lines, measures = stimulus.measures(nodes)
@@ -190,7 +198,7 @@ class Characterizer:
             power=self.macro.supplies[0], ground=self.macro.supplies[1], vdd=self.corner.vdd,
             instance=instance, sources="\n".join(stimulus.sources(nodes)),
             loads="\n".join(stimulus.load_lines(nodes)), storage="\n".join(storage),
-            measures="\n".join(lines), step=f"{STEP_NS}n", stop=f"{stimulus.stop:.6g}n",
+            measures="\n".join(lines), options=setting.options(), tran=setting.tran(stimulus.stop),
             saved=" ".join(f"v({node})" for node in saved))
         return deck, measures
 

@@ -21,10 +21,11 @@ from .reference import FILES, ReferenceError
 from .reference import place as place_reference
 from .reference import write as write_reference
 from .replay import Replay, ReplayError, check, check_constraint
+from .step_study import StepStudy, StudyError
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, ConstraintError, CutError, HeaderError, KitError,
-          LibertyError, MeasureError, NetlistError, ReferenceError, ReplayError, RunError, TableError)
+          LibertyError, MeasureError, NetlistError, ReferenceError, ReplayError, RunError, StudyError, TableError)
 
 
 def add_target(parser):
@@ -63,6 +64,9 @@ def main(argv=None):
     replay.add_argument("--netlist", choices=("full", "cut"), required=True)
     replay.add_argument("--kit-point", action="store_true",
                         help="run one full-macro deck at a grid point of the kit's table instead")
+    step_study = commands.add_parser("step-study", help="run the read cut's study deck under every transient setting "
+                                                       "against the finest step")
+    add_target(step_study)
     replay_check = commands.add_parser("replay-check", help="compare replay results with the Liberty tables and the cut")
     add_target(replay_check)
     replay_check.add_argument("--stages-only", action="store_true",
@@ -114,6 +118,13 @@ def main(argv=None):
             print(f"drat: wrote {Behaviour(characterizer).simulate(arguments.netlist)}")
         elif arguments.command == "replay":
             print(f"drat: wrote {Replay(characterizer).simulate(arguments.netlist, arguments.kit_point)}")
+        elif arguments.command == "step-study":
+            report, out = StepStudy(characterizer).run()
+            for entry in report["settings"]:
+                over = sum(not row["passed"] for row in entry["rows"])
+                print(f"step study: {entry['name']}: {entry['cpu_s']:.0f} s, {over} of {len(entry['rows'])} "
+                      f"values over bound")
+            print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
         elif arguments.command == "constraints":
             tables, report = Constraints(characterizer, arguments.constraint_grid).run()
             print(f"drat: setup and hold of {len(report['registers'])} registers in {report['calls']} calls, "

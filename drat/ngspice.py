@@ -25,9 +25,13 @@ class Result:
     values: dict
     seconds: float
     peak_mb: float
+    cpu_seconds: float = None
 
     def summary(self):
-        return {"folder": str(self.folder), "seconds": round(self.seconds, 1), "peak_mb": round(self.peak_mb)}
+        summary = {"folder": str(self.folder), "seconds": round(self.seconds, 1), "peak_mb": round(self.peak_mb)}
+        if self.cpu_seconds is not None:
+            summary["cpu_seconds"] = round(self.cpu_seconds, 1)
+        return summary
 
 
 def write_run(folder, deck):
@@ -74,7 +78,7 @@ def run(folder, expected):
     if process.returncode != 0:
         raise RunError(f"{folder}: ngspice exited with {process.returncode}")
     values = parse(text, [name.lower() for name in expected], folder)
-    return Result(folder, values, seconds, usage.ru_maxrss / 1024)
+    return Result(folder, values, seconds, usage.ru_maxrss / 1024, usage.ru_utime + usage.ru_stime)
 
 
 def workers(peak_mb, cores=None):

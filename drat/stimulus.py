@@ -16,6 +16,12 @@ TAIL_CYCLES = 2
 IDLE_SLEW_NS = 0.05
 INPUT_RAMP_NS = 0.05
 
+# Each corner of a clock ramp is cut by a short chamfer, this share of the ramp on either side, so the slope changes
+# in two half steps. With sharp corners, runs at 0.01 ns and below stopped with 'Timestep too small' at the end of
+# a 2 ns clock fall (the read decks at ss and tt). The chamfers lie below 5 % and above 95 % of the swing, so the
+# ramp between the slew thresholds and its 50 % point are those of the straight ramp.
+CHAMFER_SHARE = 0.05
+
 
 class StimulusError(Exception):
     pass
@@ -73,7 +79,8 @@ def full_ramp(slew, lower, upper):
 
 
 def pwl(name, node, points):
-    text = " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points)
+    # Nine digits, because a chamfer of the 0.00125 ns clock ramp is 0.08 ps wide at tens of nanoseconds
+    text = " ".join(f"{time:.9g}n {volts:.6g}" for time, volts in points)
     return f"V{name} {node} 0 PWL({text})"
 
 
@@ -97,6 +104,8 @@ class ReadStimulus:
         self.lead = IDLE_CYCLES + int(readback)
         self.readback, self.stages, self.deselect_after = readback, stages or {}, deselect_after
         lower, upper = thresholds["slew_lower"], thresholds["slew_upper"]
+        if not (CHAMFER_SHARE * 100 < lower and upper < 100 - CHAMFER_SHARE * 100):
+            raise StimulusError(f"slew thresholds {lower} and {upper} % lie inside the clock ramps' chamfers")
         longest = full_ramp(max(self.slews + [IDLE_SLEW_NS]), lower, upper)
         if longest > min(high, period - high) / 2:
             raise StimulusError(f"a {longest:.3g} ns clock ramp does not fit a {high} ns phase")
@@ -134,7 +143,9 @@ class ReadStimulus:
         for edge in self.edges:
             ramp = full_ramp(edge.slew, lower, upper)
             low, high = (0.0, self.vdd) if edge.rising else (self.vdd, 0.0)
-            points += [(edge.time - ramp / 2, low), (edge.time + ramp / 2, high)]
+            start, end, cut = edge.time - ramp / 2, edge.time + ramp / 2, CHAMFER_SHARE * ramp
+            step = (high - low) * CHAMFER_SHARE
+            points += [(start - cut, low), (start + cut, low + step), (end - cut, high - step), (end + cut, high)]
         return points
 
     def input_points(self, levels):

@@ -60,17 +60,44 @@ def test_port_addresses_and_word():
 
 # Clock
 
-def test_clock_falling_edges():
-    slews = (0.1, 0.6, 1.2)
+def crossing(points, level, after, falling):
+    """Time at which the PWL first crosses level after the given time."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 <= after or v0 == v1:
+            continue
+        if (v0 > level >= v1) if falling else (v0 < level <= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level} V after {after} ns")
+
+
+def test_clock_falling_edges_keep_their_slew_and_middle():
+    slews = (0.00125, 0.6, 2.0)
     stim = stimulus(slews)
     points = stim.clock_points()
     for cycle, slew in enumerate(slews):
         middle = stim.cycle_start(cycle) + stim.high
-        ramp = full_ramp(slew, 10, 90)
-        start, end = (middle - ramp / 2, VDD), (middle + ramp / 2, 0.0)
-        assert start in points and end in points, f"cycle {cycle}: no falling ramp at {middle} ns"
-        assert points.index(end) == points.index(start) + 1
-        print(f"cycle {cycle}: fall at {middle} ns, ramp {ramp:.3g} ns")
+        after = middle - 2.6
+        upper, half, lower = (crossing(points, share * VDD, after, True) for share in (0.9, 0.5, 0.1))
+        print(f"cycle {cycle}: fall at {half} ns, slew {lower - upper:.6g} ns")
+        assert half == pytest.approx(middle, abs=1e-9)
+        assert lower - upper == pytest.approx(slew, rel=1e-9)
+
+
+def test_clock_corners_are_chamfered():
+    stim = stimulus((2.0,))
+    points = stim.clock_points()
+    middle = stim.cycle_start(0) + stim.high
+    ramp = full_ramp(2.0, 10, 90)
+    end = middle + ramp / 2
+    # The fall ends at half its slope over 5 % of the ramp on either side of the corner
+    assert any(abs(time - (end - 0.05 * ramp)) < 1e-12 and abs(volts - 0.05 * VDD) < 1e-12 for time, volts in points)
+    assert any(abs(time - (end + 0.05 * ramp)) < 1e-12 and volts == 0.0 for time, volts in points)
+    assert not any(abs(time - end) < 1e-12 for time, _ in points)
+
+
+def test_thresholds_inside_the_chamfer_fail():
+    with pytest.raises(StimulusError, match="chamfers"):
+        ReadStimulus([port(0)], (0.1,), (0.01,), VDD, dict(THRESHOLDS, slew_lower=5.0))
 
 
 def test_clock_rising_edge_keeps_cycle_slew():
@@ -87,7 +114,7 @@ def test_clock_points_rise_in_time():
     points = stimulus().clock_points()
     times = [time for time, _ in points]
     assert times == sorted(times)
-    assert len(points) == 1 + 4 * (IDLE_CYCLES + 3 + TAIL_CYCLES)
+    assert len(points) == 1 + 8 * (IDLE_CYCLES + 3 + TAIL_CYCLES)
 
 
 def test_ramp_limit_of_high_phase():

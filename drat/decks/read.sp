@@ -2,7 +2,7 @@
 .lib "$models" $section
 .include "$netlist"
 .temp $temperature
-.option klu method=gear
+.option klu $options
 
 * Supplies
 Vpower $power 0 $vdd
@@ -23,7 +23,7 @@ $storage
 * Measurements
 $measures
 
-.tran $step $stop
+$tran
 .control
 set num_threads=1
 save $saved

@@ -1,0 +1,90 @@
+"""Transient settings of the read decks"""
+
+import dataclasses
+
+
+class NumericsError(Exception):
+    pass
+
+
+# ngspice's own defaults
+RELTOL = 1e-3
+TRTOL = 7.0
+XMU = 0.5
+METHODS = ("gear", "trap")
+
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    """Step limit, integration method and tolerances of one read transient."""
+
+    max_step_ns: float
+    method: str = "gear"
+    reltol: float = RELTOL
+    trtol: float = TRTOL
+    xmu: float = XMU
+
+    def __post_init__(self):
+        if not self.max_step_ns > 0:
+            raise NumericsError(f"step limit {self.max_step_ns} ns is not positive")
+        if self.method not in METHODS:
+            raise NumericsError(f"integration method {self.method} is not one of {', '.join(METHODS)}")
+        if not (self.reltol > 0 and self.trtol > 0):
+            raise NumericsError(f"tolerances reltol {self.reltol} and trtol {self.trtol} must be positive")
+        if not 0 < self.xmu <= 0.5:
+            raise NumericsError(f"xmu {self.xmu} lies outside 0 to 0.5")
+
+    @property
+    def name(self):
+        text = f"{self.method} {self.max_step_ns:g} ns"
+        if self.reltol != RELTOL:
+            text += f" reltol {self.reltol:g}"
+        if self.trtol != TRTOL:
+            text += f" trtol {self.trtol:g}"
+        if self.xmu != XMU:
+            text += f" xmu {self.xmu:g}"
+        return text
+
+    @property
+    def label(self):
+        """Run-folder name."""
+        return self.name.replace(" ns", "ns").replace(" ", "_")
+
+    def options(self):
+        return f"method={self.method} reltol={self.reltol:g} trtol={self.trtol:g} xmu={self.xmu:g}"
+
+    def tran(self, stop_ns):
+        """The .tran card; the print step equals the step limit, so the limit is the one stated."""
+        return f".tran {self.max_step_ns:g}n {stop_ns:.6g}n 0 {self.max_step_ns:g}n"
+
+    def as_dict(self):
+        return dataclasses.asdict(self) | {"name": self.name}
+
+
+# The study's reference run, the settings that it tries against that run, and a run of the reference's own step at
+# a tighter tolerance, which the reference must agree with. Trapezoidal integration is no candidate, although it
+# agreed with the reference on the study deck at 0.01 ns: at that step it stopped with 'Timestep too small' on an
+# address source at the end of a 2 ns clock ramp in the characterisation decks of tt and ff, and at tt also with
+# xmu 0.49.
+FINEST = Setting(0.005)
+CANDIDATES = (
+    Setting(0.05), Setting(0.02), Setting(0.01), Setting(0.0075),
+    Setting(0.05, trtol=1.0),
+    Setting(0.05, reltol=1e-4), Setting(0.02, reltol=1e-4), Setting(0.01, reltol=1e-4),
+)
+FINEST_CHECK = Setting(0.005, reltol=1e-4)
+
+# Chosen by the step study of each corner (doc/step_study.rst)
+READ_SETTINGS = {
+    "tt_025C_1v80": Setting(0.0075),
+    "ss_100C_1v60": Setting(0.01),
+    "ff_n40C_1v95": Setting(0.0075),
+}
+
+
+def read_setting(corner):
+    try:
+        return READ_SETTINGS[corner]
+    except KeyError:
+        raise NumericsError(f"no transient setting for corner {corner}; run the step study there "
+                            f"(drat step-study) and name its choice in drat/numerics.py") from None

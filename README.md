@@ -71,6 +71,20 @@ This compiles the whole macro for the corner and runs one read deck on it and th
 
 Every result file of a full-macro run and of the setup and hold search carries a fingerprint: the SHA-256 of each deck, with the build and kit folders replaced by placeholders, and of the netlist files that the deck includes. `drat replay-check` and `drat characterize --reuse-constraints` write the same decks again without running them and refuse a result whose fingerprint differs. `make reference CORNER=...` copies a corner's full-macro results and search, with their fingerprints and the command that wrote them, to `reference/CORNER/`, and `make reuse-reference CORNER=...` copies them back into `build/`. A change to a deck, a stimulus, a cut or the compiled netlist therefore fails the checks until `make replay-full`, `make constraints` and `make constraint-replay` have run again at that corner and `make reference` has been committed.
 
+## Time step of the read decks
+
+Every read deck of a corner (characterisation, replay on both netlists, behaviour and the kit point) runs with the transient setting that `drat/numerics.py` names for that corner, and a deck cannot be written for a corner without one.
+
+| corner | setting | processor time of the study deck against the earlier 0.05 ns step limit |
+| --- | --- | --- |
+| tt_025C_1v80 | gear, 0.0075 ns step limit | 3.3 times |
+| ss_100C_1v60 | gear, 0.01 ns step limit | 2.9 times |
+| ff_n40C_1v95 | gear, 0.0075 ns step limit | 1.5 times |
+
+Each setting is the cheapest one at which every arc and stage value of the read cut's study deck lies within 1 % or 2 ps of a run at a 0.005 ns step limit, and that run agrees with one at the same step and a tenfold tighter `reltol`. The replay shares the step with the tables, so it cannot see a step error, and the study is the only check of it. At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, `dout0`'s arcs at ff were left out of the ff library for this reason. At the chosen settings they pass the replay and are written, and the read cut's stages of port 1 at ff agree with the full macro within 0.1 ps, where they differed by up to 55 ps at 0.05 ns. `make step-study CORNER=...` runs the study again, and `doc/step_study.rst` holds its figures.
+
+The clock ramps of the read decks have chamfered corners (5 % of the ramp on either side of each corner, below the lower and above the upper slew threshold), because with sharp corners runs at a 0.01 ns step limit stopped with ngspice's 'Timestep too small' at the end of a 2 ns clock fall. The slew between the thresholds and the 50 % point are those of the straight ramp.
+
 ## Input capacitance
 
 The characterisation also measures the rise and fall capacitance of every input pin on the read cut, as the charge drawn from a 0.1 ns ramp over the full swing divided by the swing, with the macro deselected and every other pin held. A bus carries the largest value of its bits. The pin's `capacitance` is the mean of its rise and fall values. The method and a small-signal check of one pin are in `doc/capacitance.rst`.
@@ -100,6 +114,7 @@ In a deselected cycle that follows a read, port 0's `dout` falls only to about 0
 | `doc/kit_comparison.rst` | the kit's tables at each corner, and its shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
+| `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
 | `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the full-macro replay at each corner: each point, the table's value, the full macro's value and the error |
 | `doc/capacitance.rst` | input capacitance and its second-method check |
 | `doc/constraints.rst` | setup and hold: criterion, capture cut, search, grid, constraint replay and figures |
