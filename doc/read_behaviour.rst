@@ -14,7 +14,9 @@ The figures come from ``drat behaviour --netlist full`` and ``drat behaviour --n
 ``behaviour/cut``, 146 s and 148 MB). Each deck starts from an operating point with every storage node
 held at its stored level, reads back the opposite word of the kept row, reads once with a 0.00125 ns clock
 slew and 1.7 fF on every ``dout`` bit, and then deselects both ports for a whole cycle. The clock period is
-10 ns and the time-step limit 0.05 ns. The deck saves the clock, the selected word line, ``s_en``, the bit
+10 ns and the time-step limit 0.05 ns. The read decks now run at each corner's setting of the step
+study (``doc/step_study.rst``), and the behaviour runs of this report were not repeated at those settings.
+The deck saves the clock, the selected word line, ``s_en``, the bit
 lines of the read column at the bit cells and at the sense amplifier's inputs (``bl_out_0``, ``br_out_0``),
 the sense amplifier's ``dint`` and ``dint_bar`` and ``dout[0]``, and writes them to ``behaviour.raw`` in
 the run folder. ``dout[0]`` of each port reads a 1. Times are 50 % crossings after the clock edge named.
