@@ -1,7 +1,7 @@
 Budgets
 =======
 
-The figures below were measured on this machine on 2026-12-22 and 2026-12-23 with ngspice 45, one thread
+The figures below were measured on this machine from 2026-12-22 to 2026-12-24 with ngspice 45, one thread
 a run. Where a row says that the machine was shared, other runs used the remaining cores, and the time is
 longer than on an idle machine.
 
@@ -120,6 +120,24 @@ longer than on an idle machine.
      - processor time 6,829 s at tt, 5,498 s at ss, 7,047 s at ff, 573 MB
      - ``make replay-full`` at each corner, 2026-12-23, with up to eleven runs sharing the machine's eight
        cores (run folders ``replay/full/replay0``, committed as ``reference/CORNER/full.json``)
+   * - compiled full macro, one 55 ns deck at a kit grid point, at the tt step setting
+     - 3,373 s, 570 MB
+     - ``drat replay --netlist full --kit-point`` (run folder ``kit0``), 2026-12-23, with eight runs sharing
+       the machine's eight cores
+   * - compiled full macro and read cut, the behaviour deck at each corner's step setting
+     - 3,199 s and 348 s at tt, 2,618 s and 272 s at ss, 3,318 s and 358 s at ff, 570 MB and 148 MB; with
+       the doubled X1000 length at tt, 2,927 s and 331 s
+     - ``drat behaviour`` at each corner, 2026-12-23 and 2026-12-24, with eight runs sharing the machine's
+       eight cores
+   * - read cut with the doubled X1000 length, the replay deck at each corner's step setting
+     - 671 s at tt, 563 s at ss, 672 s at ff, 154 MB
+     - ``make stage-replay`` in a patched copy at each corner, 2026-12-23 and 2026-12-24, machine shared
+   * - CI on a clean clone at the step settings of ``drat/numerics.py``, three corners, pinned to two cores,
+       with the machine's other six cores busy with six full-macro and cut runs
+     - install 26 s, test 31 s, characterize 3,768 s (read decks of the three corners, each beside the
+       previous corner's cut replay deck), replay and sign-off 1,481 s (sign-off's fault entry 1,251 s),
+       replay check 21 s, 5,327 s in all: over CI's 60 minutes
+     - CI on commit "Pending row for the capture and capacitance decks ...", 2026-12-23 and 2026-12-24
    * - read cut, the step study deck (52 ns) at each setting of the study
      - processor time 199 s (0.05 ns) to 940 s (0.005 ns) at tt, 187 s to 978 s at ss, 455 s to 951 s at ff,
        148 MB

@@ -173,16 +173,17 @@ the third turn's changes, as each part that they concern is built.
      - serious
      - The stage replay from sense enable to ``dout`` must catch the fault,
        and its effect is measured before the ``[[fault]]`` entry is written
-       (section Verification). Measured on the read cut at the replay points,
-       the fault moves the access arc by at most +21.3 ps (0.70 %), well
-       inside its bound, and sense enable to ``dout`` by up to +15.5 ps
-       (8.6 % of 0.180 ns).
+       (section Verification). Measured on the read cut at the replay points
+       at tt (``make stage-replay`` in a patched copy, 2026-12-24, at the
+       step setting of ``drat/numerics.py``), the fault moves the access arc
+       by at most +20.8 ps (0.67 %), well inside its bound, and sense enable
+       to ``dout`` by up to +14.6 ps (7.6 % of 0.193 ns).
      - The ``[[fault]]`` entry ``sense_amp_enable_length`` in
        ``signoff/drat.toml`` runs ``make stage-replay``. Against the full
        macro, 40 of the 128 sense-enable-to-``dout`` points of the faulty
-       cut miss their bound, the worst by +14.7 ps on 0.151 ns. On the full
-       macro the fault moves sense enable to latch resolution by +17.5 ps
-       (port 0) and +26.6 ps (port 1), and the access arc at 1.7 fF by less
+       cut miss their bound, the worst by +13.9 ps on 0.164 ns (same run).
+       On the full macro the fault moves sense enable to latch resolution by +21.6 ps
+       (port 0) and +22.0 ps (port 1), and the access arc at 1.7 fF by less
        than 0.1 ps (read-behaviour report), so it survives the arc replay
        at tt and stands on the pending list.
    * - R12

@@ -261,3 +261,47 @@ Median of the absolute error: 22748 %.
      - 0.0160
      - 1.1500
      - +7087 %
+
+Full macro at one point
+-----------------------
+
+One read deck on the compiled full macro runs at a grid point of the kit's tables, with every bit of both ports loaded alike. Its value is the mean over the bits that rise. Where it agrees with DRAT's value and not with the kit's, the difference lies in the kit's table and not in the read cut. The figures come from ``build/tt_025C_1v80/replay/kit_point.json``, written by ``drat replay --netlist full --kit-point`` (run kit0 (3373 s, 570 MB)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - clock slew (ns)
+     - load (pF)
+     - kit (ns)
+     - DRAT (ns)
+     - full macro (ns)
+     - bits
+   * - dout0 cell_rise
+     - 0.04
+     - 0.00689
+     - 0.3680
+     - 1.9056
+     - 1.9057
+     - 16
+   * - dout0 rise_transition
+     - 0.04
+     - 0.00689
+     - 0.0050
+     - 1.2420
+     - 1.2419
+     - 16
+   * - dout1 cell_rise
+     - 0.04
+     - 0.00689
+     - 0.3680
+     - 2.2238
+     - 2.2236
+     - 16
+   * - dout1 rise_transition
+     - 0.04
+     - 0.00689
+     - 0.0050
+     - 1.1423
+     - 1.1425
+     - 16

@@ -4,18 +4,18 @@ Read behaviour of sky130_sram_1kbyte_1rw1r_32x256_8
 Read data appears on ``dout`` after the clock's falling edge, and ``dout`` returns to 0 after the next rising
 edge. DRAT therefore writes a falling_edge access arc (cell_rise, rise_transition) and a rising_edge release
 arc (cell_fall, fall_transition) on ``dout0`` and ``dout1``. The full macro and the read cut do the same
-thing in both cases below, to within 2 mV and 0.2 ps.
+thing in both cases below, to within 2 mV and 0.2 ps at every corner.
 
 The runs
 --------
 
 The figures come from ``drat behaviour --netlist full`` and ``drat behaviour --netlist cut`` at
-``tt_025C_1v80``, run on 2026-12-22 (run folders ``behaviour/full``, 1,405 s and 568 MB, and
-``behaviour/cut``, 146 s and 148 MB). Each deck starts from an operating point with every storage node
+``tt_025C_1v80``, run on 2026-12-23 and 2026-12-24 on a machine shared with other runs (run folders
+``behaviour/full``, 3,199 s and 570 MB, and ``behaviour/cut``, 348 s and 148 MB). Each deck starts from an operating point with every storage node
 held at its stored level, reads back the opposite word of the kept row, reads once with a 0.00125 ns clock
 slew and 1.7 fF on every ``dout`` bit, and then deselects both ports for a whole cycle. The clock period is
-10 ns and the time-step limit 0.05 ns. The read decks now run at each corner's setting of the step
-study (``doc/step_study.rst``), and the behaviour runs of this report were not repeated at those settings.
+10 ns, and the transient setting is the corner's setting of the step study (``doc/step_study.rst``):
+gear with a 0.0075 ns step limit at tt and ff and a 0.01 ns limit at ss.
 The deck saves the clock, the selected word line, ``s_en``, the bit
 lines of the read column at the bit cells and at the sense amplifier's inputs (``bl_out_0``, ``br_out_0``),
 the sense amplifier's ``dint`` and ``dint_bar`` and ``dout[0]``, and writes them to ``behaviour.raw`` in
@@ -31,55 +31,55 @@ The latch has resolved once ``dint`` and ``dint_bar`` are 90 % of the supply apa
      - port 1, full macro
      - port 1, read cut
    * - word line rises, after the fall (ns)
-     - 0.995
-     - 0.995
-     - 0.963
-     - 0.963
+     - 0.967
+     - 0.967
+     - 0.937
+     - 0.937
    * - ``dout[0]`` rises, after the fall (ns)
-     - 1.705
-     - 1.705
-     - 2.001
-     - 2.001
+     - 1.685
+     - 1.685
+     - 1.983
+     - 1.983
    * - ``s_en`` rises, after the fall (ns)
-     - 2.749
-     - 2.749
-     - 2.870
-     - 2.870
+     - 2.684
+     - 2.684
+     - 2.809
+     - 2.809
    * - latch resolved, after the fall (ns)
-     - 2.849
-     - 2.849
-     - 2.965
-     - 2.965
+     - 2.773
+     - 2.773
+     - 2.899
+     - 2.900
    * - sense-amplifier inputs apart as ``s_en`` rises (V)
-     - 1.925
-     - 1.925
-     - 1.920
-     - 1.921
+     - 1.930
+     - 1.930
+     - 1.930
+     - 1.930
    * - bit lines of the read column apart as ``s_en`` rises (V)
-     - 1.799
-     - 1.799
-     - 1.792
-     - 1.792
+     - 1.797
+     - 1.797
+     - 1.788
+     - 1.788
    * - word line falls, after the next rise (ns)
-     - 0.901
-     - 0.901
-     - 0.853
-     - 0.853
+     - 0.884
+     - 0.884
+     - 0.835
+     - 0.835
    * - ``s_en`` falls, after the next rise (ns)
-     - 1.004
-     - 1.004
-     - 0.691
-     - 0.691
-   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 0.992
+     - 0.992
      - 0.682
-     - 0.681
+     - 0.682
+   * - lowest ``dout[0]`` in the deselected cycle (V)
+     - 0.647
+     - 0.646
      - 0.010
      - 0.010
 
 Data ahead of the sense enable
 ------------------------------
 
-``dout`` rises about 1.0 ns (port 0) and 0.9 ns (port 1) before the sense enable, on both netlists. By the
+``dout`` rises about 1.0 ns (port 0) and 0.8 ns (port 1) before the sense enable, on both netlists. By the
 time ``s_en`` rises, the read column's bit lines are 1.8 V apart and the sense amplifier's inputs 1.9 V
 apart, so the bit line has discharged fully. While the enable is low, the sense amplifier's pfets (X1005,
 X1006) connect its inputs to the bit lines, and its output follows the discharging bit line. The enable's
@@ -90,8 +90,8 @@ load keeps ``dout`` from crossing before the enable.
 Release into a deselected cycle
 -------------------------------
 
-When the cycle after a read is deselected (``csb0`` high), port 0's ``dout`` falls only to 0.68 V and stays
-there to the end of that cycle, on the full macro as on the cut. Port 1 releases to 0 V. A 0.68 V level is
+When the cycle after a read is deselected (``csb0`` high), port 0's ``dout`` falls only to 0.65 V and stays
+there to the end of that cycle, on the full macro as on the cut. Port 1 releases to 0 V. A 0.65 V level is
 neither a valid 0 nor a valid 1 for a ``sky130_fd_sc_hd`` input, so after a deselected cycle ``dout0`` must
 not be sampled. The release arc is therefore measured with the port selected in the cycle that the rising
 edge starts, and the written arc carries ``when : "!csb0"`` (``!csb1`` on port 1).
@@ -99,10 +99,10 @@ edge starts, and the written arc carries ``when : "!csb0"`` (``!csb1`` on port 1
 At the slow and fast corners
 ----------------------------
 
-The same decks ran at ``ss_100C_1v60`` and ``ff_n40C_1v95`` on 2026-12-23, each at its own supply, on a machine
-shared with other runs (run folders ``behaviour/full`` and ``behaviour/cut``: 814 s and 94 s at ss,
-1,872 s and 199 s at ff, 568 MB and 154 MB). The full macro and the read cut agree to within 1 ps
-and 1 mV at ss, and to within 2 ps and 3 mV at ff.
+The same decks ran at ``ss_100C_1v60`` and ``ff_n40C_1v95`` on 2026-12-23 and 2026-12-24, each at its own
+supply and transient setting, on a machine shared with other runs (run folders ``behaviour/full`` and
+``behaviour/cut``: 2,618 s and 272 s at ss, 3,318 s and 358 s at ff, 570 MB and 148 MB). The full macro and
+the read cut agree to within 0.3 ps and 0.3 mV at both corners.
 
 .. list-table:: Events of one read at ss_100C_1v60
    :header-rows: 1
@@ -113,48 +113,48 @@ and 1 mV at ss, and to within 2 ps and 3 mV at ff.
      - port 1, full macro
      - port 1, read cut
    * - word line rises, after the fall (ns)
-     - 1.494
-     - 1.494
-     - 1.444
-     - 1.444
+     - 1.455
+     - 1.455
+     - 1.413
+     - 1.413
    * - ``dout[0]`` rises, after the fall (ns)
-     - 2.559
-     - 2.559
-     - 2.973
-     - 2.973
+     - 2.522
+     - 2.522
+     - 2.941
+     - 2.941
    * - ``s_en`` rises, after the fall (ns)
-     - 4.310
-     - 4.310
-     - 4.512
-     - 4.512
+     - 4.238
+     - 4.239
+     - 4.453
+     - 4.453
    * - latch resolved, after the fall (ns)
-     - 4.469
-     - 4.469
-     - 4.674
-     - 4.674
+     - 4.390
+     - 4.390
+     - 4.607
+     - 4.607
    * - sense-amplifier inputs apart as ``s_en`` rises (V)
-     - 1.693
-     - 1.693
-     - 1.689
-     - 1.689
+     - 1.695
+     - 1.695
+     - 1.691
+     - 1.691
    * - bit lines of the read column apart as ``s_en`` rises (V)
-     - 1.586
+     - 1.584
+     - 1.584
      - 1.587
-     - 1.589
-     - 1.589
+     - 1.587
    * - word line falls, after the next rise (ns)
-     - 1.308
-     - 1.308
-     - 1.230
-     - 1.230
+     - 1.276
+     - 1.276
+     - 1.207
+     - 1.207
    * - ``s_en`` falls, after the next rise (ns)
-     - 1.371
-     - 1.371
-     - 0.943
-     - 0.943
+     - 1.356
+     - 1.356
+     - 0.930
+     - 0.930
    * - lowest ``dout[0]`` in the deselected cycle (V)
-     - 1.532
-     - 1.532
+     - 1.530
+     - 1.530
      - 0.023
      - 0.023
 
@@ -167,66 +167,67 @@ and 1 mV at ss, and to within 2 ps and 3 mV at ff.
      - port 1, full macro
      - port 1, read cut
    * - word line rises, after the fall (ns)
-     - 0.744
-     - 0.744
-     - 0.716
-     - 0.716
+     - 0.730
+     - 0.730
+     - 0.707
+     - 0.707
    * - ``dout[0]`` rises, after the fall (ns)
-     - 1.329
-     - 1.330
-     - 1.664
-     - 1.665
+     - 1.313
+     - 1.313
+     - 1.657
+     - 1.657
    * - ``s_en`` rises, after the fall (ns)
-     - 1.998
-     - 1.997
-     - 2.082
-     - 2.082
+     - 1.968
+     - 1.968
+     - 2.054
+     - 2.054
    * - latch resolved, after the fall (ns)
-     - 2.060
-     - 2.058
-     - 2.143
-     - 2.143
+     - 2.023
+     - 2.023
+     - 2.110
+     - 2.110
    * - sense-amplifier inputs apart as ``s_en`` rises (V)
-     - 2.087
-     - 2.089
-     - 2.079
-     - 2.078
+     - 2.101
+     - 2.101
+     - 2.100
+     - 2.100
    * - bit lines of the read column apart as ``s_en`` rises (V)
-     - 1.974
-     - 1.974
-     - 1.938
-     - 1.938
+     - 1.973
+     - 1.973
+     - 1.935
+     - 1.935
    * - word line falls, after the next rise (ns)
-     - 0.711
-     - 0.711
-     - 0.675
-     - 0.675
+     - 0.702
+     - 0.702
+     - 0.664
+     - 0.664
    * - ``s_en`` falls, after the next rise (ns)
-     - 0.826
-     - 0.826
-     - 0.557
-     - 0.557
+     - 0.819
+     - 0.819
+     - 0.553
+     - 0.553
    * - lowest ``dout[0]`` in the deselected cycle (V)
-     - 0.093
-     - 0.091
+     - 0.094
+     - 0.094
      - 0.008
      - 0.008
 
-At ss the word line rises 1.49 ns after the fall and ``dout`` crosses 1.75 ns (port 0) and 1.54 ns
+At ss the word line rises 1.46 ns after the fall and ``dout`` crosses 1.72 ns (port 0) and 1.51 ns
 (port 1) before the sense enable, so the access arc there is again set by the word line and the bit line.
-At ff ``dout`` leads the enable by 0.67 ns and 0.42 ns.
+At ff ``dout`` leads the enable by 0.66 ns and 0.40 ns.
 
 The deselected cycle after a read depends on the corner. Port 0's ``dout[0]`` stays at 1.53 V of 1.60 V at
-ss, falls to 0.68 V at tt and returns to 0.09 V at ff. Port 1 returns to within 23 mV of 0 V at every corner.
+ss, falls to 0.65 V at tt and returns to 0.09 V at ff. Port 1 returns to within 23 mV of 0 V at every corner.
 The release arc of every corner is therefore written for a selected next cycle only, as at tt.
 
 The sense-amplifier fault
 -------------------------
 
 The same deck was run on the full macro and on the cut with X1000 of ``sky130_fd_bd_sram__openram_sense_amp``
-twice as long (0.30 um), in every sense amplifier. On the cut the length comes from the patch in
-``tests/faults/``. On the full macro it was set in a copy of the compiled netlist, with the model card of
-that size taken from the patched cut (run folder ``behaviour/full_fault``, 1,425 s).
+twice as long (0.30 um), in every sense amplifier, at tt and its step setting, on 2026-12-24. On the cut the
+length comes from the patch in ``tests/faults/`` (``drat behaviour --netlist cut`` in a patched copy, 331 s). On
+the full macro it was set in a copy of the compiled netlist, with the model card of that size taken from the
+patched cut (run folder ``behaviour/full_fault``, 2,927 s, 571 MB).
 
 .. list-table:: Effect of the doubled X1000 length
    :header-rows: 1
@@ -237,25 +238,27 @@ that size taken from the patched cut (run folder ``behaviour/full_fault``, 1,425
      - port 1, full macro
      - port 1, read cut
    * - access, clock fall to ``dout[0]`` rise (ps)
-     - +0.04
-     - +0.04
-     - -0.05
-     - -0.05
+     - +0.03
+     - +0.03
+     - -0.07
+     - -0.07
    * - ``s_en`` rise to latch resolved (ps)
-     - +17.5 (0.1005 to 0.1179 ns)
-     - +17.8
-     - +26.6 (0.0952 to 0.1218 ns)
-     - +27.0
+     - +21.6 (0.0891 to 0.1107 ns)
+     - +21.6
+     - +22.0 (0.0907 to 0.1127 ns)
+     - +22.0
    * - lowest ``dout[0]`` in the deselected cycle (V)
-     - 0.792
-     - 0.790
+     - 0.751
+     - 0.749
      - 0.010
      - 0.010
 
 At this light load the fault does not move the access arc at all, because ``dout`` has crossed before the
-enable rises. Over the replay points on the cut it moves the access arc by at most +21.3 ps (0.70 %), far
-inside the arc's bound, so the fault survives the arc replay at tt and stands on the pending list. The stage
-replay of sense enable to ``dout`` rejects it (``doc/replay.rst`` and the ``[[fault]]`` entry of sign-off).
+enable rises. Over the replay points on the cut it moves the access arc by at most +20.8 ps (0.67 %) at tt,
++27.3 ps (0.58 %) at ss and +16.3 ps (0.69 %) at ff, far inside the arc's bound, so the fault survives the
+arc replay and stands on the pending list. The stage replay of sense enable to ``dout`` rejects it at every
+corner: 40 of 128 points over bound at tt and ss, 60 of 128 at ff (``make stage-replay`` in a patched copy at
+each corner, 2026-12-24), and the ``[[fault]]`` entry of sign-off runs it at tt.
 
 The kit's Verilog model raises ``dout`` 3 ns after the falling edge and sets it unknown 1 ns after the
 rising edge, and its Liberty gives the falling_edge access as 0.34 to 0.48 ns. Neither was used here.
