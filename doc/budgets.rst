@@ -122,7 +122,8 @@ longer than on an idle machine.
        cores (run folders ``replay/full/replay0``, committed as ``reference/CORNER/full.json``)
    * - compiled full macro, one 55 ns deck at a kit grid point, at the tt step setting
      - 3,373 s, 570 MB
-     - ``drat replay --netlist full --kit-point`` (run folder ``kit0``), 2026-12-23, with eight runs sharing
+     - ``drat replay --netlist full --kit-point`` (run folder ``kit0``), 2026-12-23 and 2026-12-24, with eight
+       runs sharing
        the machine's eight cores
    * - compiled full macro and read cut, the behaviour deck at each corner's step setting
      - 3,199 s and 348 s at tt, 2,618 s and 272 s at ss, 3,318 s and 358 s at ff, 570 MB and 148 MB; with

@@ -182,10 +182,10 @@ the third turn's changes, as each part that they concern is built.
        ``signoff/drat.toml`` runs ``make stage-replay``. Against the full
        macro, 40 of the 128 sense-enable-to-``dout`` points of the faulty
        cut miss their bound, the worst by +13.9 ps on 0.164 ns (same run).
-       On the full macro the fault moves sense enable to latch resolution by +21.6 ps
-       (port 0) and +22.0 ps (port 1), and the access arc at 1.7 fF by less
-       than 0.1 ps (read-behaviour report), so it survives the arc replay
-       at tt and stands on the pending list.
+       On the full macro the fault moves sense enable to latch resolution
+       by +21.6 ps (port 0) and +22.0 ps (port 1), and the access arc at
+       1.7 fF by less than 0.1 ps (read-behaviour report), so it survives
+       the arc replay at tt and stands on the pending list.
    * - R12
      - Parallel runs exhaust memory
      - Eight parallel runs that save every node can take up to 5 GB each on a

@@ -4,23 +4,23 @@ Read behaviour of sky130_sram_1kbyte_1rw1r_32x256_8
 Read data appears on ``dout`` after the clock's falling edge, and ``dout`` returns to 0 after the next rising
 edge. DRAT therefore writes a falling_edge access arc (cell_rise, rise_transition) and a rising_edge release
 arc (cell_fall, fall_transition) on ``dout0`` and ``dout1``. The full macro and the read cut do the same
-thing in both cases below, to within 2 mV and 0.2 ps at every corner.
+thing in both cases below, to within 2 mV and 0.3 ps at every corner.
 
 The runs
 --------
 
 The figures come from ``drat behaviour --netlist full`` and ``drat behaviour --netlist cut`` at
 ``tt_025C_1v80``, run on 2026-12-23 and 2026-12-24 on a machine shared with other runs (run folders
-``behaviour/full``, 3,199 s and 570 MB, and ``behaviour/cut``, 348 s and 148 MB). Each deck starts from an operating point with every storage node
-held at its stored level, reads back the opposite word of the kept row, reads once with a 0.00125 ns clock
-slew and 1.7 fF on every ``dout`` bit, and then deselects both ports for a whole cycle. The clock period is
-10 ns, and the transient setting is the corner's setting of the step study (``doc/step_study.rst``):
-gear with a 0.0075 ns step limit at tt and ff and a 0.01 ns limit at ss.
-The deck saves the clock, the selected word line, ``s_en``, the bit
-lines of the read column at the bit cells and at the sense amplifier's inputs (``bl_out_0``, ``br_out_0``),
-the sense amplifier's ``dint`` and ``dint_bar`` and ``dout[0]``, and writes them to ``behaviour.raw`` in
-the run folder. ``dout[0]`` of each port reads a 1. Times are 50 % crossings after the clock edge named.
-The latch has resolved once ``dint`` and ``dint_bar`` are 90 % of the supply apart.
+``behaviour/full``, 3,199 s and 570 MB, and ``behaviour/cut``, 348 s and 148 MB). Each deck starts from an
+operating point with every storage node held at its stored level, reads back the opposite word of the kept
+row, reads once with a 0.00125 ns clock slew and 1.7 fF on every ``dout`` bit, and then deselects both ports
+for a whole cycle. The clock period is 10 ns, and the transient setting is the corner's setting of the step
+study (``doc/step_study.rst``): gear with a 0.0075 ns step limit at tt and ff and a 0.01 ns limit at ss. The
+deck saves the clock, the selected word line, ``s_en``, the bit lines of the read column at the bit cells and
+at the sense amplifier's inputs (``bl_out_0``, ``br_out_0``), the sense amplifier's ``dint`` and ``dint_bar``
+and ``dout[0]``, and writes them to ``behaviour.raw`` in the run folder. ``dout[0]`` of each port reads a 1.
+Times are 50 % crossings after the clock edge named. The latch has resolved once ``dint`` and ``dint_bar`` are
+90 % of the supply apart.
 
 .. list-table:: Events of one read
    :header-rows: 1
