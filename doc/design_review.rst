@@ -8,9 +8,11 @@ fails, its severity, the fix (with the section of the *DRAT architecture* that
 holds it, where there is one) and the test or run that covers it. A row marked
 "not built yet" names the part that is still missing, and that part stands in
 ``signoff/pending`` until it is built. The second review gives no severities,
-so S1 to S4 are rated high, medium or low here. The last table holds the
+so S1 to S4 are rated high, medium or low here. The fourth table holds the
 findings of the *Design review of the DRAT architecture*, section Review of
-the third turn's changes, as each part that they concern is built.
+the third turn's changes, as each part that they concern is built. The last
+table holds D1 to D12, the findings of a review of the module layout, made
+before the layout was changed.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -76,10 +78,10 @@ the third turn's changes, as each part that they concern is built.
      - Search decks sample levels with ``FIND ... AT=`` and Python decides
        pass or fail. An ngspice error, an early stop or a missing sample is an
        error (section Measurements).
-     - ``drat/search.py`` and ``drat/constraint.py``: the capture decks
-       sample each register's output before the tested edge, at 1.1 times
-       its settled clock-to-Q and before the next falling edge, and
-       ``judge`` decides. ``tests/test_constraint.py`` covers a pass, a late
+     - ``drat/search.py``, ``drat/capture.py`` and ``drat/setup_hold.py``:
+       the capture decks sample each register's output before the tested
+       edge, at 1.1 times its settled clock-to-Q and before the next falling
+       edge, and ``judge`` decides. ``tests/test_capture.py`` covers a pass, a late
        and a wrong capture for every probe, a sample just either side of
        half the supply, a lost preset and a missing or garbled sample;
        ``tests/test_search.py`` covers a missing or garbled outcome, a
@@ -111,7 +113,7 @@ the third turn's changes, as each part that they concern is built.
      - The tt read characterisation on the cut puts ``dout0[0]`` at 50 %
        about 1.7 ns after the clock fall (0.05 ns clock slew, 1.7 fF),
        against 0.34 to 0.48 ns in the shipped table, so the access arc
-       misses. ``tests/test_characterize.py`` covers the dropped arcs (S1).
+       misses. ``tests/test_flow.py`` covers the dropped arcs (S1).
        Not built yet: report of the full-macro run beside the kit values.
    * - R6
      - No kit reference at ss and ff
@@ -228,7 +230,7 @@ the third turn's changes, as each part that they concern is built.
        corner are left out of the Liberty and listed by name with the
        measured error in ``signoff/pending``. A library that holds only one
        of the two arcs is not written.
-     - ``tests/test_characterize.py``, the case in which one arc misses.
+     - ``tests/test_flow.py``, the case in which one arc misses.
    * - S2
      - Pulse-width and period searches miss a disturbed row
      - A short high time can let the word line of the previously addressed
@@ -325,3 +327,148 @@ the third turn's changes, as each part that they concern is built.
        ``tests/test_numerics.py`` (no read deck without its corner's
        setting); ``tests/test_step_study.py``; ``tests/test_stimulus.py``
        (chamfered ramps keep their slew and 50 % point).
+
+.. list-table:: Module layout, D1 to D12
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The constraint replay would import the search
+     - The replay needs the search's results, their fingerprint check, the
+       written tables and the search's bracket, but not the bisection. With
+       the results beside the bisection, one measurement imports another.
+     - high
+     - ``drat/constraints.py`` holds the constraint grid, the bracket, the
+       search's fingerprint, ``constraints.json`` and the Liberty arcs.
+       ``drat/setup_hold.py`` holds the bisection alone, and the constraint
+       replay imports ``constraints`` and ``capture`` only.
+     - ``tests/test_layout.py``: every module has a floor, and an import
+       sideways on the floor of the measurements fails.
+   * - D2
+     - A deck comparison in the build would remove run folders
+     - ``ngspice.write_run`` empties a run folder before it writes, and the
+       measurement entry points start ngspice at once, so a comparison run in
+       ``build/`` would overwrite the full-macro run folders.
+     - medium
+     - The comparison ran on a copy of the build outside the repository,
+       with ``write_run`` and ``run_all`` replaced by stubs that record each
+       deck's text and stop before any run.
+     - No test of its own. The comparison is the one of D3.
+   * - D3
+     - The fingerprints cover three decks
+     - The committed fingerprints hold the full-macro read deck, the
+       constraint replay deck and the settled deck. The read decks, the
+       capacitance decks, the bisection decks and the Liberty writer are in
+       no fingerprint, so a change of them passes CI's reference checks.
+     - high
+     - Every kind of deck was written by the code before and after the change
+       at all three corners and compared byte for byte: both read decks, the
+       capacitance and second-method decks, the settled deck and the first
+       round of setup and hold decks on both constraint grids, the replay
+       decks on both netlists and at the kit point, the constraint replay
+       deck, both behaviour decks and the step-study decks, with their
+       measure names, their fingerprints, and the Liberty written from each
+       corner's build results (138 files, all equal, in the comparison run
+       of 2026-12-24 on the build of the step issue). Golden digests of every
+       deck were not added as a test, because every intended change of a
+       deck would have to rewrite them.
+     - The comparison; the nine fingerprints in ``reference/`` equal those
+       that the new code computes. CI's replay checks and ``load`` compare
+       them again.
+   * - D4
+     - The search period needs its bracket
+     - ``period_for`` took the search's bracket as a default. Without it the
+       full grid's period at ff falls from 10 to 9 ns, which changes the
+       settled deck and fails the committed ff search. tt and ss on the
+       kit's indices stay at 4 ns and would not show it.
+     - medium
+     - ``period_for`` takes the bracket as an argument, and the search and
+       the constraint replay hand it ``BRACKET_ENDS_NS`` of
+       ``drat/constraints.py``.
+     - ``tests/test_capture.py`` (10 ns on the full grid, 9 ns with a
+       narrower bracket), ``tests/test_constraint_replay.py`` (4 ns at the
+       replay point), ``tests/test_constraints.py`` (4 ns and 10 ns).
+   * - D5
+     - ``drat replay-check`` could lose the constraint verdict
+     - The constraint check moves out of the read replay. If the command
+       kept only the read check, a missing, stale or failing
+       ``constraint.json`` would pass CI.
+     - medium
+     - The command runs the read check and then the constraint replay's
+       check, which takes the search's grid from ``constraints.json``, and
+       fails when either fails.
+     - ``tests/test_cli.py`` (each verdict in both orders, and
+       ``--stages-only``); ``tests/test_constraint_replay.py`` (verdict,
+       another deck or netlist, a missing or garbled report).
+   * - D6
+     - New errors missing from the command's list
+     - An error class that ``cli.ERRORS`` does not hold ends the command
+       with a traceback instead of ``drat: error``.
+     - low
+     - ``MacroError``, ``ReadArcError`` and ``FlowError`` are in the list,
+       and the behaviour run turns a missing cut into ``BehaviourError``.
+     - ``tests/test_cli.py`` (a ``MacroError`` exits 1 with its message).
+   * - D7
+     - Tests patch names that move
+     - Tests patched ``characterize.EXTRA_SLEWS``, ``reference.current`` and
+       ``cli.Characterizer``, and imported ``check_constraint``.
+     - low
+     - Each test moved with its name and kept its assertions.
+     - ``pytest --collect-only``: the 709 tests before the change are all
+       collected after it under the same names, beside the new ones.
+   * - D8
+     - ``reference.write`` must look for the result first
+     - A fingerprint computed ahead of the loop runs the search's ``load``
+       first, so a missing result would be reported as a missing search.
+     - low
+     - ``write`` takes a callable and calls it after it has found the
+       result.
+     - ``tests/test_reference.py``, with a callable that fails when it is
+       called before the missing result is reported.
+   * - D9
+     - The compiled full macro as state of the macro at a corner
+     - A caller that reads the full macro's files before compiling it would
+       fingerprint nothing.
+     - low
+     - ``Macro.full_files`` compiles the full macro on first use, once, and
+       ``full_netlist`` returns its first file.
+     - No test of its own. CI's replay checks fingerprint the full macro
+       through it at every corner.
+   * - D10
+     - Modules without a floor
+     - The plan named no floor for the capture stimulus, the behaviour runs,
+       the step study and the kit report.
+     - low
+     - The README's code layout and ``tests/test_layout.py`` give every
+       module its floor. The *DRAT architecture* lies outside this
+       repository and is not changed here. Its layout row names no floor
+       for the capture cut or the search results, which sit below the
+       measurements.
+     - ``tests/test_layout.py`` (a module without a floor fails).
+   * - D11
+     - One name in two roles
+     - ``EXTRA_SLEWS`` and ``PERIOD_NS`` serve both the read grid and the
+       capture decks. Importing one for both would tie the constraint grid
+       and the capture period to the read grid.
+     - low
+     - The read grid's ``EXTRA_SLEWS`` and the read cycle's ``PERIOD_NS`` are
+       in ``drat/macro.py``, and the constraint grid's ``EXTRA_SLEWS`` and
+       the capture period are in ``drat/constraints.py`` and
+       ``drat/capture.py``. ``FULL_PEAK_MB`` sets only the worker count and
+       is kept once, in ``drat/macro.py``.
+     - The comparison (D3).
+   * - D12
+     - Where the transient setting is read
+     - Read only by the read deck, a corner without a setting would let
+       ``drat cut`` and ``drat constraints`` run.
+     - low
+     - The macro at a corner reads its setting when it is made, as before,
+       so every command fails at once at a corner without one.
+     - ``tests/test_numerics.py`` (no macro at a corner without a setting).
+

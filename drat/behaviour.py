@@ -3,9 +3,8 @@
 import json
 
 from . import ngspice
-from .characterize import INSTANCE, PERIOD_NS
+from .macro import INSTANCE, PERIOD_NS, MacroError
 from .measure import MeasureError, check_levels
-from .replay import Replay, ReplayError
 from .stimulus import ReadStimulus, full_ramp
 
 # Bit 0 of each port reads a 1 in the measured cycle
@@ -97,26 +96,25 @@ def event_lines(stimulus, port, nodes, dout, clock, vdd, output):
 
 
 class Behaviour:
-    def __init__(self, characterizer):
-        self.characterizer = characterizer
-        self.replay = Replay(characterizer)
-        self.folder = characterizer.build / characterizer.corner.name / "behaviour"
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "behaviour"
 
     def deck(self, netlist_kind, netlist, columns):
         """(deck text, read-back measures, expected measure names, probes) of one behaviour run."""
-        char = self.characterizer
-        ports = char.ports(columns)
-        stages = char.stage_nodes()
+        macro = self.macro
+        ports = macro.ports(columns)
+        stages = macro.stage_nodes()
         probes = {}
         for port in ports:
             column = next(column for column, (bit, select) in port.column_map.items() if (bit, select) == (BIT, 0))
             probes[port.number] = probe_nodes(port.number, column) | {"word_line": stages[port.number]["word_line"]}
-        stimulus = BehaviourStimulus(ports, (char.grid.slews[0],), (char.grid.loads[0],), char.corner.vdd,
-                                     char.levels(), period=PERIOD_NS, high=PERIOD_NS / 2, probes=probes)
-        storage = self.replay.storage(netlist_kind, columns)
-        title = f"{char.macro.name} {char.corner.name} read behaviour on the {netlist_kind} netlist"
+        stimulus = BehaviourStimulus(ports, (macro.grid.slews[0],), (macro.grid.loads[0],), macro.corner.vdd,
+                                     macro.levels(), period=PERIOD_NS, high=PERIOD_NS / 2, probes=probes)
+        storage = macro.storage_holds(netlist_kind, columns)
+        title = f"{macro.macro.name} {macro.corner.name} read behaviour on the {netlist_kind} netlist"
         saved = [node for probe in probes.values() for node in probe.values()]
-        text, readback = char.deck(stimulus, netlist, storage, title, extra_saved=saved)
+        text, readback = macro.read_deck(stimulus, netlist, storage, title, extra_saved=saved)
         # Keep the waveform of this run only, for inspection
         if "\nrun\nquit\n" not in text:
             raise BehaviourError("the read deck template no longer ends its control block with run and quit")
@@ -131,11 +129,11 @@ class Behaviour:
         netlist and name stand in for the compiled netlist and the run's name, for a copy of the netlist
         with a device changed on purpose, such as the sense-amplifier fault.
         """
-        char = self.characterizer
-        columns = char.columns()
+        macro = self.macro
+        columns = macro.columns()
         try:
-            default, peak = self.replay.netlist(netlist_kind)
-        except ReplayError as error:
+            default, peak = macro.netlist_of(netlist_kind)
+        except MacroError as error:
             raise BehaviourError(str(error)) from None
         netlist = netlist or default
         text, readback, expected, probes = self.deck(netlist_kind, netlist, columns)
@@ -143,13 +141,13 @@ class Behaviour:
         folder = ngspice.write_run(self.folder / name, text)
         result = ngspice.run_all([(folder, expected)], peak_mb=peak)[0]
         try:
-            check_levels(result.values, readback, char.corner.vdd)
+            check_levels(result.values, readback, macro.corner.vdd)
         except MeasureError as error:
             raise BehaviourError(f"{folder}: {error}") from None
         events = {port: events_of(result.values, port) for port in probes}
         out = self.folder / f"{name}.json"
         out.write_text(json.dumps({"netlist": str(netlist), "run": result.summary(),
-                                   "slew_ns": char.grid.slews[0], "load_pf": char.grid.loads[0],
+                                   "slew_ns": macro.grid.slews[0], "load_pf": macro.grid.loads[0],
                                    "events": events, "probes": probes}, indent=1))
         return out
 

@@ -4,13 +4,11 @@ import dataclasses
 import json
 import math
 import statistics
-import string
-from pathlib import Path
 
 from . import ngspice
-from .characterize import CharacterizeError, pin_nodes
+from .macro import DECKS, MacroError, pin_nodes
 
-DECK = Path(__file__).parent / "decks" / "capacitance.sp"
+DECK = DECKS / "capacitance.sp"
 
 # Pin ramp, 0 to 100 % of the supply
 RAMP_NS = 0.1
@@ -143,31 +141,27 @@ def measure_names(edges):
     return [name for edge in edges for name in (edge.name, edge.tail_name)]
 
 
-def storage_lines(characterizer, card=".ic"):
+def storage_lines(macro, card=".ic"):
     """Levels of the kept rows' storage nodes from the cut's report; .nodeset where no transient follows."""
     try:
-        return characterizer.storage_lines(card)
-    except CharacterizeError as error:
+        return macro.storage_lines(card)
+    except MacroError as error:
         raise CapacitanceError(str(error)) from None
 
 
-def deck_text(characterizer, title, source_lines, storage, measures, analysis, saved, results=()):
-    return string.Template(DECK.read_text()).substitute(
-        title=title, models=characterizer.kit.models_library(), section=characterizer.corner.section,
-        netlist=Path(characterizer.cut_path).resolve(), temperature=characterizer.corner.temperature,
-        power=characterizer.macro.supplies[0], ground=characterizer.macro.supplies[1],
-        vdd=characterizer.corner.vdd, instance=characterizer.instance_line(),
-        sources="\n".join(source_lines), storage="\n".join(storage), measures="\n".join(measures),
-        analysis=analysis, saved=" ".join(saved), results="\n".join(results))
+def deck_text(macro, title, source_lines, storage, measures, analysis, saved, results=()):
+    return macro.render(DECK, macro.cut_path, title=title, sources="\n".join(source_lines),
+                        storage="\n".join(storage), measures="\n".join(measures), analysis=analysis,
+                        saved=" ".join(saved), results="\n".join(results))
 
 
-def ramp_deck(characterizer, moving, storage, title):
+def ramp_deck(macro, moving, storage, title):
     """(deck text, edges) of one transient that moves the given pins in turn."""
-    nodes = pin_nodes(characterizer.ports_list)
-    pins = input_pins(characterizer.ports_list, characterizer.macro.supplies)
+    nodes = pin_nodes(macro.ports_list)
+    pins = input_pins(macro.ports_list, macro.macro.supplies)
     edges = plan(moving, nodes)
     stop = max(edge.end for edge in edges)
-    text = deck_text(characterizer, title, sources(pins, nodes, edges, characterizer.corner.vdd), storage,
+    text = deck_text(macro, title, sources(pins, nodes, edges, macro.corner.vdd), storage,
                      measure_lines(edges), f".tran {STEP_NS}n {stop:.6g}n",
                      sorted({f"v{edge.node}#branch" for edge in edges}))
     return text, edges
@@ -230,19 +224,19 @@ def check_unit(header):
         raise CapacitanceError(f"{header.path}: capacitive_load_unit is {unit}, not (1, pF)")
 
 
-def measure(characterizer, cores=None):
+def measure(macro, cores=None):
     """Rise and fall capacitance in pF of every input pin, measured on the read cut."""
-    check_unit(characterizer.header)
-    vdd = characterizer.corner.vdd
-    storage = storage_lines(characterizer)
-    pins = input_pins(characterizer.ports_list, characterizer.macro.supplies)
-    folder = characterizer.build / characterizer.corner.name / "capacitance"
+    check_unit(macro.header)
+    vdd = macro.corner.vdd
+    storage = storage_lines(macro)
+    pins = input_pins(macro.ports_list, macro.macro.supplies)
+    folder = macro.folder / "capacitance"
 
     # Write one deck per pin group
     jobs = []
     for index, group in enumerate(deck_groups(pins)):
-        title = f"{characterizer.macro.name} {characterizer.corner.name} input capacitance, {len(group)} pins"
-        text, edges = ramp_deck(characterizer, group, storage, title)
+        title = f"{macro.macro.name} {macro.corner.name} input capacitance, {len(group)} pins"
+        text, edges = ramp_deck(macro, group, storage, title)
         run_folder = ngspice.write_run(folder / f"deck{index}", text)
         jobs.append((run_folder, measure_names(edges), edges))
 
@@ -258,7 +252,7 @@ def measure(characterizer, cores=None):
     check_tails(tails)
 
     report = {
-        "macro": characterizer.macro.name, "corner": characterizer.corner.name, "unit": "pF",
+        "macro": macro.macro.name, "corner": macro.corner.name, "unit": "pF",
         "ramp_ns": RAMP_NS, "settle_ns": SETTLE_NS, "tail_ns": TAIL_NS, "step_ns": STEP_NS,
         "pins": {pin: per_pin[pin] for pin in pins}, "buses": bus_values(per_pin),
         "tail_share": {pin: tails[pin] for pin in pins},
@@ -268,17 +262,17 @@ def measure(characterizer, cores=None):
     return {pin: per_pin[pin] for pin in pins}
 
 
-def ac_deck(characterizer, pin, level, storage, title):
+def ac_deck(macro, pin, level, storage, title):
     """Deck text of one small-signal run with pin held at level (0 or 1) and driven by a 1 V AC source."""
-    nodes = pin_nodes(characterizer.ports_list)
-    vdd = characterizer.corner.vdd
+    nodes = pin_nodes(macro.ports_list)
+    vdd = macro.corner.vdd
     node = nodes[pin]
-    pins = input_pins(characterizer.ports_list, characterizer.macro.supplies)
+    pins = input_pins(macro.ports_list, macro.macro.supplies)
     lines = sources(pins, nodes, [], vdd, small_signal=pin) + [f"V{node} {node} 0 DC {level * vdd:.6g} AC 1"]
 
     # Take the charge delivered to the pin, which is the source's current negated
     results = [f"let cap = -imag(i(v{node})) / (2 * pi * real(frequency))", "print cap"]
-    return deck_text(characterizer, title, lines, storage, [], f".ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}",
+    return deck_text(macro, title, lines, storage, [], f".ac lin 1 {AC_HZ:.6g} {AC_HZ:.6g}",
                      [f"v{node}#branch"], results)
 
 
@@ -293,19 +287,19 @@ def check_ratio(ramp, small_signal, limits=RATIO_LIMITS):
     return ratio
 
 
-def second_method(characterizer, pin=AC_PIN, cores=None):
+def second_method(macro, pin=AC_PIN, cores=None):
     """Ramp and small-signal capacitance of one pin in pF, from their own runs on the cut."""
-    vdd = characterizer.corner.vdd
-    folder = characterizer.build / characterizer.corner.name / "capacitance"
-    title = f"{characterizer.macro.name} {characterizer.corner.name} {pin}"
+    vdd = macro.corner.vdd
+    folder = macro.folder / "capacitance"
+    title = f"{macro.macro.name} {macro.corner.name} {pin}"
 
     # Write the ramp deck and one small-signal deck at each end of the swing
-    text, edges = ramp_deck(characterizer, [pin], storage_lines(characterizer), f"{title} ramp")
+    text, edges = ramp_deck(macro, [pin], storage_lines(macro), f"{title} ramp")
     ramp_folder = ngspice.write_run(folder / "second_ramp", text)
     jobs = [(ramp_folder, measure_names(edges))]
-    nodeset = storage_lines(characterizer, ".nodeset")
+    nodeset = storage_lines(macro, ".nodeset")
     for level, label in ((0, "low"), (1, "high")):
-        text = ac_deck(characterizer, pin, level, nodeset, f"{title} small-signal at {label} level")
+        text = ac_deck(macro, pin, level, nodeset, f"{title} small-signal at {label} level")
         jobs.append((ngspice.write_run(folder / f"second_ac_{label}", text), ["cap"]))
 
     # Run and compare

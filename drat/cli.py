@@ -4,28 +4,36 @@ import argparse
 import shlex
 import sys
 
+from . import flow
 from .behaviour import Behaviour, BehaviourError
 from .capacitance import CapacitanceError, bus_values, check_ratio, second_method
 from .capacitance import measure as measure_capacitance
-from .characterize import CharacterizeError, Characterizer
+from .capture import ConstraintError
 from .compile import CompileError
-from .constraint import ConstraintError, ConstraintReplay, Constraints
+from .constraint_replay import ConstraintReplay
+from .constraint_replay import check as check_constraint_replay
 from .cut import CutError
+from .flow import FlowError
 from .header import HeaderError
 from .kit import KitError
 from .liberty import LibertyError
-from .netlist import NetlistError
+from .macro import Macro, MacroError
 from .measure import MeasureError
+from .netlist import NetlistError
 from .ngspice import RunError
+from .read_arcs import ReadArcError
 from .reference import FILES, ReferenceError
 from .reference import place as place_reference
 from .reference import write as write_reference
-from .replay import Replay, ReplayError, check, check_constraint
+from .replay import Replay, ReplayError, check
+from .constraints import Constraints
+from .setup_hold import SetupHold
 from .step_study import StepStudy, StudyError
 from .table import TableError
 
-ERRORS = (BehaviourError, CapacitanceError, CharacterizeError, CompileError, ConstraintError, CutError, HeaderError, KitError,
-          LibertyError, MeasureError, NetlistError, ReferenceError, ReplayError, RunError, StudyError, TableError)
+ERRORS = (BehaviourError, CapacitanceError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
+          LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError, RunError,
+          StudyError, TableError)
 
 
 def add_target(parser):
@@ -97,51 +105,49 @@ def main(argv=None):
             words.append(word)
     command = "drat " + " ".join(shlex.quote(word) for word in words)
     try:
-        characterizer = Characterizer(arguments.macro, arguments.corner, arguments.build, arguments.kit)
+        macro = Macro(arguments.macro, arguments.corner, arguments.build, arguments.kit)
         if arguments.command == "characterize":
-            library, report = characterizer.run(command, arguments.pending, arguments.constraint_grid,
+            library, report = flow.characterize(macro, command, arguments.pending, arguments.constraint_grid,
                                                 arguments.reuse_constraints)
             print(f"drat: wrote {library}")
         elif arguments.command == "cut":
-            _, report, _ = characterizer.make_cut()
-            print(f"drat: wrote {characterizer.cut_path} ({report.devices_cut} device lines)")
+            _, report, _ = macro.make_cut()
+            print(f"drat: wrote {macro.cut_path} ({report.devices_cut} device lines)")
         elif arguments.command == "capacitance":
-            found = bus_values(measure_capacitance(characterizer))
+            found = bus_values(measure_capacitance(macro))
             for name, value in found.items():
                 print(f"drat: {name} rise {value['rise']:.6f} pF, fall {value['fall']:.6f} pF")
             if arguments.second_method:
-                figures = second_method(characterizer)
+                figures = second_method(macro)
                 print(f"drat: {figures['pin']} ramp {figures['ramp']:.6f} pF, small-signal "
                       f"{figures['small_signal']:.6f} pF, ratio {figures['ratio']:.3f}")
                 check_ratio(figures["ramp"], figures["small_signal"])
         elif arguments.command == "behaviour":
-            print(f"drat: wrote {Behaviour(characterizer).simulate(arguments.netlist)}")
+            print(f"drat: wrote {Behaviour(macro).simulate(arguments.netlist)}")
         elif arguments.command == "replay":
-            print(f"drat: wrote {Replay(characterizer).simulate(arguments.netlist, arguments.kit_point)}")
+            print(f"drat: wrote {Replay(macro).simulate(arguments.netlist, arguments.kit_point)}")
         elif arguments.command == "step-study":
-            report, out = StepStudy(characterizer).run()
+            report, out = StepStudy(macro).run()
             for entry in report["settings"]:
                 over = sum(not row["passed"] for row in entry["rows"])
                 print(f"step study: {entry['name']}: {entry['cpu_s']:.0f} s, {over} of {len(entry['rows'])} "
                       f"values over bound")
             print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
         elif arguments.command == "constraints":
-            tables, report = Constraints(characterizer, arguments.constraint_grid).run()
+            tables, report = SetupHold(Constraints(macro, arguments.constraint_grid)).run()
             print(f"drat: setup and hold of {len(report['registers'])} registers in {report['calls']} calls, "
                   f"{len(report['runs'])} runs, {report['seconds']:.0f} s")
         elif arguments.command == "reference":
-            folder = arguments.folder or f"reference/{characterizer.corner.name}"
+            folder = arguments.folder or f"reference/{macro.corner.name}"
             if arguments.place:
-                for name in place_reference(characterizer, folder):
-                    print(f"drat: placed {folder}/{name} in {characterizer.build / characterizer.corner.name}")
+                for name in place_reference(macro, folder):
+                    print(f"drat: placed {folder}/{name} in {macro.folder}")
             else:
-                for path in write_reference(characterizer, arguments.constraint_grid, folder, command,
-                                            arguments.results):
+                fingerprint_of = lambda name: flow.reference_fingerprint(macro, arguments.constraint_grid, name)
+                for path in write_reference(macro, fingerprint_of, folder, command, arguments.results):
                     print(f"drat: wrote {path}")
         elif arguments.command == "constraint-replay":
-            replay = Replay(characterizer)
-            report = ConstraintReplay(Constraints(characterizer, arguments.constraint_grid)).run(
-                replay.full_netlist(), replay.full_files)
+            report = ConstraintReplay(Constraints(macro, arguments.constraint_grid)).run()
             for key, row in report["classes"].items():
                 verdict = "pass" if not row["wrong"] else "FAIL " + ", ".join(row["wrong"])
                 print(f"constraint replay: {key}: {row['plus']} plus, {row['minus']} minus, {verdict}")
@@ -150,12 +156,9 @@ def main(argv=None):
                 return 1
             print("drat: constraint replay passed")
         else:
-            replay = Replay(characterizer)
-            passed, report = check(replay, stages_only=arguments.stages_only)
+            passed, report = check(Replay(macro), stages_only=arguments.stages_only)
             if not arguments.stages_only:
-                library = characterizer.build / "lib" / characterizer.corner.name / \
-                    f"{characterizer.macro.name}__{characterizer.corner.name}.lib"
-                constraint_passed, _ = check_constraint(replay, library)
+                constraint_passed, _ = check_constraint_replay(macro, macro.library_path)
                 passed = passed and constraint_passed
             print(f"drat: wrote {report}")
             if not passed:

@@ -1,6 +1,7 @@
 """Level checks on measured read decks"""
 
 ARC_KINDS = ("access", "access_slew", "release", "release_slew")
+STAGE_KINDS = ("word_line", "sense_enable", "sense_to_dout")
 
 # A bit that reads 0 stays below this share of the supply
 LOW_SHARE = 0.1

@@ -18,25 +18,25 @@ FILES = {
 }
 
 
-def normalise(text, char):
+def normalise(text, macro):
     """The text with the build and kit folders named by placeholders, so that two clones agree."""
-    for path, name in ((char.build.resolve(), "$BUILD"), (Path(char.kit.root).resolve(), "$KIT"),
-                       (Path(char.kit.root), "$KIT")):
+    for path, name in ((macro.build.resolve(), "$BUILD"), (Path(macro.kit.root).resolve(), "$KIT"),
+                       (Path(macro.kit.root), "$KIT")):
         text = text.replace(str(path), name)
     return text
 
 
-def text_digest(text, char):
-    return hashlib.sha256(normalise(text, char).encode()).hexdigest()
+def text_digest(text, macro):
+    return hashlib.sha256(normalise(text, macro).encode()).hexdigest()
 
 
-def files_digest(paths, char):
+def files_digest(paths, macro):
     digest = hashlib.sha256()
     for path in paths:
         path = Path(path)
         if not path.is_file():
             raise ReferenceError(f"no file {path} to fingerprint")
-        digest.update(normalise(path.read_text(errors="replace"), char).encode())
+        digest.update(normalise(path.read_text(errors="replace"), macro).encode())
     return digest.hexdigest()
 
 
@@ -51,53 +51,39 @@ def verify(stored, current, path):
                                  f"(run the step again, or make reference for this corner)")
 
 
-def current(char, name, grid):
-    """The fingerprint that this build gives the result file name."""
-    from .constraint import ConstraintReplay, Constraints
-    from .replay import Replay
-    if name == "full.json":
-        return Replay(char).fingerprint("full")
-    constraints = Constraints(char, grid)
-    if name == "constraints.json":
-        constraints.make_cut()
-        return constraints.fingerprint()
-    if name == "constraint.json":
-        replay = Replay(char)
-        netlist = replay.full_netlist()
-        return ConstraintReplay(constraints).fingerprint(netlist, replay.full_files)
-    raise ReferenceError(f"unknown result {name}")
-
-
-def ran(char, name, run_folder):
+def ran(macro, name, run_folder):
     """The digests of the decks that ran for a result that carries no fingerprint, from their run folders."""
-    folder = char.build / char.corner.name / run_folder
+    folder = macro.build / macro.corner.name / run_folder
     if name == "full.json":
         decks = sorted(folder.glob("replay*/deck.sp"))
     else:
         decks = [folder / "constraint" / "deck.sp"]
     if not decks or not all(deck.is_file() for deck in decks):
         raise ReferenceError(f"no deck of {name} under {folder}")
-    return [text_digest(deck.read_text(), char) for deck in decks]
+    return [text_digest(deck.read_text(), macro) for deck in decks]
 
 
-def write(char, grid, out, command, names=tuple(FILES)):
-    """Copy the corner's full-macro results and search into out, each with the fingerprint of its decks."""
+def write(macro, fingerprint_of, out, command, names=tuple(FILES)):
+    """Copy the corner's full-macro results and search into out, each with the fingerprint of its decks.
+
+    fingerprint_of(name) gives the fingerprint that this build's decks and netlists give the result name.
+    """
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:
         build_path, run_folder = FILES[name]
-        path = char.build / char.corner.name / build_path
+        path = macro.build / macro.corner.name / build_path
         if not path.is_file():
             raise ReferenceError(f"no {name} at {path}; run its step first")
         data = json.loads(path.read_text())
-        fingerprint = current(char, name, grid)
+        fingerprint = fingerprint_of(name)
         if "fingerprint" in data:
             verify(data["fingerprint"], fingerprint, path)
         elif name == "constraints.json":
             # The search's constants are part of its fingerprint and of no deck
             raise ReferenceError(f"{path} carries no fingerprint; run the search again")
-        elif ran(char, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:
+        elif ran(macro, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:
             raise ReferenceError(f"the decks that made {path} are not the ones this build would run")
         data["fingerprint"] = fingerprint
         data["written_by"] = command
@@ -106,7 +92,7 @@ def write(char, grid, out, command, names=tuple(FILES)):
     return written
 
 
-def place(char, source):
+def place(macro, source):
     """Copy a committed reference into the build, where the checks read it; returns the names copied."""
     source = Path(source)
     names = [name for name in FILES if (source / name).is_file()]
@@ -114,7 +100,7 @@ def place(char, source):
         raise ReferenceError(f"no committed result in {source}")
     for name in names:
         build_path, _ = FILES[name]
-        target = char.build / char.corner.name / build_path
+        target = macro.build / macro.corner.name / build_path
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source / name, target)
     return names

@@ -8,10 +8,8 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .characterize import INSTANCE, PERIOD_NS, kit_grid
-from .compile import compile_netlist
-from .cut import ReadCut, node_name
-from .measure import ARC_KINDS, MeasureError, check_levels
+from .macro import PERIOD_NS, MacroError, kit_grid
+from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
 from .reference import ReferenceError, files_digest, text_digest, verify
 from .stimulus import ReadStimulus
 from .table import Table
@@ -27,47 +25,13 @@ DECKS = (
 # The kit grid point (clock slew index, load index) at which one full-macro run stands beside the kit's table
 KIT_POINT_INDEX = (2, 1)
 
-STAGE_KINDS = ("word_line", "sense_enable", "sense_to_dout")
-
 # Error bound of every arc and stage: a share of the reference value or an absolute floor, whichever is larger
 BOUND_SHARE = 0.05
 BOUND_FLOOR_NS = 0.002
 
-# Storage holds of the replay decks
-HOLD_MODEL = "storage_hold"
-HOLD_NODE = "hold"
-HOLD_ON_OHM = 100
-HOLD_OFF_OHM = 1e12
-HOLD_OPEN_PS = 1
-
-# Peak memory of one run, above the 582 MB and 152 MB measured at tt
-FULL_PEAK_MB = 800
-CUT_PEAK_MB = 250
-
 
 class ReplayError(Exception):
     pass
-
-
-def hold_lines(nodes, supplies):
-    """Storage holds: a switch from each node to its rail, closed for the operating point and open from 1 ps.
-
-    ngspice's .ic and .nodeset clear a matrix row by a search over every node of the circuit, for each held
-    node and in each iteration, so 16,642 of them kept the full macro's operating point from finishing in
-    ten minutes. A .nodeset is also lost when the operating point falls back to gmin stepping, after which a
-    kept row of the cut read back ones in every bit.
-    """
-    if not nodes:
-        raise ReplayError("no storage node to hold")
-    power, ground = supplies[0], supplies[1]
-    lines = [f".model {HOLD_MODEL} sw vt=0.5 vh=0.1 ron={HOLD_ON_OHM:g} roff={HOLD_OFF_OHM:g}",
-             f"V{HOLD_NODE} {HOLD_NODE} 0 PWL(0 1 {HOLD_OPEN_PS:g}p 0)"]
-    for number, (node, level) in enumerate(nodes.items()):
-        if level not in (0, 1):
-            raise ReplayError(f"storage node {node} has level {level}, not 0 or 1")
-        lines.append(f"Shold{number} {INSTANCE}.{node_name(node)} {power if level else ground} {HOLD_NODE} 0 "
-                     f"{HOLD_MODEL}")
-    return lines
 
 
 def bound(reference):
@@ -101,90 +65,52 @@ def worst(items):
 
 
 class Replay:
-    def __init__(self, characterizer):
-        self.characterizer = characterizer
-        self.folder = characterizer.build / characterizer.corner.name / "replay"
-        self.full_files = None
-
-    def full_netlist(self):
-        """Compile the whole macro for this corner, with a file that includes its cards and netlist."""
-        char = self.characterizer
-        out = char.build / "compiled"
-        paths = compile_netlist(char.netlist_path, out, sections=(char.corner.section,), kit_root=char.kit.root)
-        wrapper = out / char.corner.section / f"{char.macro.name}.full.sp"
-        wrapper.write_text(f"* Compiled full macro {char.macro.name}, section {char.corner.section}, written by DRAT\n"
-                           f".include \"{paths[char.corner.section].resolve()}\"\n"
-                           f".include \"{paths['netlist'].resolve()}\"\n")
-        self.full_files = [wrapper, paths[char.corner.section], paths["netlist"]]
-        return wrapper
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "replay"
 
     def netlist(self, netlist_kind):
         """(netlist path, peak memory of one run) of the full macro or the read cut."""
-        if netlist_kind == "full":
-            return self.full_netlist(), FULL_PEAK_MB
-        if netlist_kind == "cut":
-            path = self.characterizer.cut_path
-            if not path.is_file():
-                raise ReplayError(f"no read cut at {path}; run drat characterize or drat cut first")
-            return path, CUT_PEAK_MB
-        raise ReplayError(f"unknown netlist {netlist_kind}")
-
-    def storage(self, netlist_kind, columns):
-        """Switches that tie every storage node of the netlist to its stored rail for the operating point."""
-        char = self.characterizer
-        cut = ReadCut(char.netlist, char.macro.name, char.macro.supplies, sorted(set(char.rows.values())),
-                      char.pattern(columns))
-        nodes = cut.all_storage_nodes() if netlist_kind == "full" else cut.storage_nodes()
-        return hold_lines(nodes, char.macro.supplies)
+        try:
+            return self.macro.netlist_of(netlist_kind)
+        except MacroError as error:
+            raise ReplayError(str(error)) from None
 
     def kit_point(self):
-        slews, loads = kit_grid(self.characterizer.header)
+        slews, loads = kit_grid(self.macro.header)
         return {"slews": (slews[KIT_POINT_INDEX[0]],), "loads": (loads[KIT_POINT_INDEX[1]],)}
 
     def decks(self, netlist_kind, netlist, columns, points=DECKS, prefix="replay"):
         """[(run name, deck text, measures)] of the replay decks on one netlist."""
-        char = self.characterizer
-        ports = char.ports(columns)
-        stages = char.stage_nodes()
-        storage = self.storage(netlist_kind, columns)
+        macro = self.macro
+        ports = macro.ports(columns)
+        stages = macro.stage_nodes()
+        storage = macro.storage_holds(netlist_kind, columns)
         extra = [node for nodes in stages.values() for node in nodes.values()]
         decks = []
         for number, point in enumerate(points):
-            stimulus = ReadStimulus(ports, point["slews"], point["loads"], char.corner.vdd, char.levels(),
+            stimulus = ReadStimulus(ports, point["slews"], point["loads"], macro.corner.vdd, macro.levels(),
                                     period=PERIOD_NS, high=PERIOD_NS / 2, readback=True, stages=stages)
-            title = (f"{char.macro.name} {char.corner.name} replay on the {netlist_kind} netlist, slews "
+            title = (f"{macro.macro.name} {macro.corner.name} replay on the {netlist_kind} netlist, slews "
                      f"{', '.join(f'{slew:g}' for slew in point['slews'])} ns, "
                      f"loads {', '.join(f'{load:g}' for load in point['loads'])} pF")
-            deck, measures = char.deck(stimulus, netlist, storage, title, extra_saved=extra)
+            deck, measures = macro.read_deck(stimulus, netlist, storage, title, extra_saved=extra)
             decks.append((f"{prefix}{number}", deck, measures))
         return decks
 
     def fingerprint(self, netlist_kind, columns=None, decks=None):
         """Digests of the replay decks on a netlist and of the netlist's files, as this build writes them."""
-        char = self.characterizer
+        macro = self.macro
         netlist, _ = self.netlist(netlist_kind)
         if decks is None:
-            decks = self.decks(netlist_kind, netlist, columns or char.columns())
-        files = self.full_files if netlist_kind == "full" else [netlist]
-        return {"decks": [text_digest(text, char) for _, text, _ in decks], "netlist": files_digest(files, char)}
+            decks = self.decks(netlist_kind, netlist, columns or macro.columns())
+        files = macro.full_files if netlist_kind == "full" else [netlist]
+        return {"decks": [text_digest(text, macro) for _, text, _ in decks], "netlist": files_digest(files, macro)}
 
     def current_fingerprints(self):
         """{netlist kind: fingerprint} of the replay decks that this build writes."""
-        columns = self.characterizer.columns()
+        columns = self.macro.columns()
         return {kind: self.fingerprint(kind, columns) for kind in ("full", "cut")}
-
-    def constraint_fingerprint(self):
-        """Fingerprint of the constraint replay deck on the search in constraints.json, with that search's grid."""
-        from .constraint import ConstraintError, ConstraintReplay, Constraints
-        path = self.folder.parent / "constraints.json"
-        try:
-            grid = json.loads(path.read_text())["grid"]
-            netlist = self.full_netlist()
-            return ConstraintReplay(Constraints(self.characterizer, grid)).fingerprint(netlist, self.full_files)
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise ReplayError(f"{path}: no search to fingerprint the constraint replay with ({error})") from None
-        except ConstraintError as error:
-            raise ReplayError(str(error)) from None
 
     def simulate(self, netlist_kind, kit_point=False):
         """Run the replay decks on the full macro or the read cut, and write their values to a JSON file.
@@ -192,8 +118,8 @@ class Replay:
         With kit_point, one full-macro deck runs at a grid point of the kit's own table instead, for the kit
         comparison report, and its values go to kit_point.json.
         """
-        char = self.characterizer
-        columns = char.columns()
+        macro = self.macro
+        columns = macro.columns()
         if kit_point and netlist_kind != "full":
             raise ReplayError("the kit point runs on the full macro only")
         netlist, peak = self.netlist(netlist_kind)
@@ -205,7 +131,7 @@ class Replay:
         values = []
         for (folder, measures), result in zip(jobs, results):
             try:
-                check_levels(result.values, measures, char.corner.vdd)
+                check_levels(result.values, measures, macro.corner.vdd)
             except MeasureError as error:
                 raise ReplayError(f"{folder}: {error}") from None
             for measure in measures:
@@ -353,28 +279,6 @@ def check(replay, stages_only=False):
     name = "stages.json" if stages_only else "report.json"
     (folder / name).write_text(json.dumps(report, indent=1))
     return passed, folder / name
-
-
-def check_constraint(replay, library):
-    """(passed, largest difference in ns): the constraint replay's verdict, on the values that library holds."""
-    from .constraint import ConstraintError, check_written
-    path = replay.folder / "constraint.json"
-    if not path.is_file():
-        raise ReplayError(f"no constraint replay results at {path}; run drat constraint-replay first")
-    try:
-        constraint = json.loads(path.read_text())
-        passed = constraint["passed"]
-        difference = check_written(constraint, library)
-        verify(constraint.get("fingerprint"), replay.constraint_fingerprint(), path)
-    except (ValueError, KeyError, TypeError) as error:
-        raise ReplayError(f"{path}: unreadable constraint replay results ({error})") from None
-    except (ConstraintError, ReferenceError) as error:
-        raise ReplayError(f"{path}: {error}") from None
-    if passed not in (True, False):
-        raise ReplayError(f"{path}: verdict {passed!r} is neither true nor false")
-    print(f"replay: constraint replay {'pass' if passed else 'FAIL'}, replayed values within "
-          f"{difference * 1000:.4f} ps of {Path(library).name}", flush=True)
-    return passed, difference
 
 
 ARC_NAMES = {"access": "clock fall to dout rise (falling_edge cell_rise)",

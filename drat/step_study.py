@@ -6,10 +6,9 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .characterize import PERIOD_NS
-from .measure import ARC_KINDS, MeasureError, check_levels
+from .macro import CUT_PEAK_MB, PERIOD_NS, MacroError
+from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
 from .numerics import CANDIDATES, FINEST, FINEST_CHECK, READ_SETTINGS
-from .replay import CUT_PEAK_MB, STAGE_KINDS, Replay
 from .stimulus import ReadStimulus
 
 # Every arc and stage value of a setting must lie this close to the finest run, the larger of the two
@@ -105,33 +104,35 @@ def by_class(rows):
 
 
 class StepStudy:
-    def __init__(self, characterizer):
-        self.characterizer = characterizer
-        self.folder = characterizer.build / characterizer.corner.name / "step"
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "step"
 
     def decks(self):
         """[(setting, deck text, measures)] of the study deck under the finest setting and every candidate."""
-        char = self.characterizer
-        replay = Replay(char)
-        netlist, _ = replay.netlist("cut")
-        columns = char.columns()
-        point = study_points(char.grid)
-        ports, stages = char.ports(columns), char.stage_nodes()
-        storage = replay.storage("cut", columns)
+        macro = self.macro
+        try:
+            netlist, _ = macro.netlist_of("cut")
+        except MacroError as error:
+            raise StudyError(str(error)) from None
+        columns = macro.columns()
+        point = study_points(macro.grid)
+        ports, stages = macro.ports(columns), macro.stage_nodes()
+        storage = macro.storage_holds("cut", columns)
         extra = [node for nodes in stages.values() for node in nodes.values()]
         decks = []
         for setting in (FINEST, FINEST_CHECK) + CANDIDATES:
-            stimulus = ReadStimulus(ports, point["slews"], point["loads"], char.corner.vdd, char.levels(),
+            stimulus = ReadStimulus(ports, point["slews"], point["loads"], macro.corner.vdd, macro.levels(),
                                     period=PERIOD_NS, high=PERIOD_NS / 2, readback=True, stages=stages)
-            title = (f"{char.macro.name} {char.corner.name} step study, {setting.name}, slews "
+            title = (f"{macro.macro.name} {macro.corner.name} step study, {setting.name}, slews "
                      f"{', '.join(f'{slew:g}' for slew in point['slews'])} ns, loads "
                      f"{', '.join(f'{load:g}' for load in point['loads'])} pF")
-            deck, measures = char.deck(stimulus, netlist, storage, title, extra_saved=extra, setting=setting)
+            deck, measures = macro.read_deck(stimulus, netlist, storage, title, extra_saved=extra, setting=setting)
             decks.append((setting, deck, measures))
         return point, decks
 
     def run(self):
-        char = self.characterizer
+        macro = self.macro
         point, decks = self.decks()
         jobs = [(ngspice.write_run(self.folder / setting.label, text), measures) for setting, text, measures in decks]
         results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs],
@@ -139,7 +140,7 @@ class StepStudy:
         values = []
         for (folder, measures), result in zip(jobs, results):
             try:
-                check_levels(result.values, measures, char.corner.vdd)
+                check_levels(result.values, measures, macro.corner.vdd)
             except MeasureError as error:
                 raise StudyError(f"{folder}: {error}") from None
             values.append({measure.name.lower(): result.values[measure.name.lower()] * 1e9 for measure in measures
@@ -154,11 +155,11 @@ class StepStudy:
                             "passed": all(row["passed"] for row in rows)})
         finest, check, settings = entries[0], entries[1], entries[2:]
         chosen = choose(settings + [finest], check)
-        report = {"macro": char.macro.name, "corner": char.corner.name, "points": point,
+        report = {"macro": macro.macro.name, "corner": macro.corner.name, "points": point,
                   "finest": finest, "finest_check": check,
                   "criterion": {"share": SHARE, "floor_ns": FLOOR_NS},
                   "settings": settings, "chosen": chosen["name"] if chosen else None,
-                  "in_use": READ_SETTINGS[char.corner.name].name}
+                  "in_use": READ_SETTINGS[macro.corner.name].name}
         out = self.folder / "study.json"
         out.write_text(json.dumps(report, indent=1))
         return report, out

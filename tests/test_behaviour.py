@@ -5,7 +5,7 @@ import re
 import pytest
 
 from drat.behaviour import EVENTS, Behaviour, BehaviourError, events_of
-from drat.characterize import Characterizer
+from drat.macro import Macro
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
@@ -13,9 +13,9 @@ CORNER = "tt_025C_1v80"
 
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    characterizer = Characterizer(MACRO, CORNER, build=str(tmp_path_factory.mktemp("behaviour")))
+    macro = Macro(MACRO, CORNER, build=str(tmp_path_factory.mktemp("behaviour")))
     netlist = tmp_path_factory.mktemp("netlist") / "cut.sp"
-    return Behaviour(characterizer).deck("cut", netlist, characterizer.columns())
+    return Behaviour(macro).deck("cut", netlist, macro.columns())
 
 
 def test_deck_reads_back_then_deselects(deck):

@@ -8,7 +8,7 @@ import pytest
 from drat import capacitance
 from drat.capacitance import (CapacitanceError, Edge, bus_values, check_ratio, check_tails, check_unit, deck_groups,
                               edge_values, input_pins, plan, ramp_deck)
-from drat.characterize import Characterizer, pin_nodes
+from drat.macro import Macro, pin_nodes
 from drat.ngspice import RunError, parse
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -17,8 +17,8 @@ VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def characterizer():
-    return Characterizer(MACRO, CORNER, build="build/test_capacitance")
+def macro():
+    return Macro(MACRO, CORNER, build="build/test_capacitance")
 
 
 def edges_of(pin, node):
@@ -27,8 +27,8 @@ def edges_of(pin, node):
 
 # Pins and decks
 
-def test_input_pins_leave_out_outputs_and_supplies(characterizer):
-    pins = input_pins(characterizer.ports_list, characterizer.macro.supplies)
+def test_input_pins_leave_out_outputs_and_supplies(macro):
+    pins = input_pins(macro.ports_list, macro.macro.supplies)
     print("input pins", len(pins))
     assert len(pins) == 57
     assert {"clk0", "clk1", "csb0", "csb1", "web0", "addr1[7]", "din0[31]", "wmask0[0]"} <= set(pins)
@@ -38,11 +38,11 @@ def test_input_pins_leave_out_outputs_and_supplies(characterizer):
     assert sorted(pin for group in groups for pin in group) == sorted(pins)
 
 
-def test_deck_has_one_source_per_pin_and_windows(characterizer):
-    pins = input_pins(characterizer.ports_list, characterizer.macro.supplies)
+def test_deck_has_one_source_per_pin_and_windows(macro):
+    pins = input_pins(macro.ports_list, macro.macro.supplies)
     moving = ["addr0[3]", "clk1", "csb0"]
-    text, edges = ramp_deck(characterizer, moving, [".ic v(xsram.x)=1.8"], "test")
-    nodes = pin_nodes(characterizer.ports_list)
+    text, edges = ramp_deck(macro, moving, [".ic v(xsram.x)=1.8"], "test")
+    nodes = pin_nodes(macro.ports_list)
     for pin in pins:
         count = len(re.findall(rf"^V{re.escape(nodes[pin])} ", text, re.M))
         assert count == 1, f"{pin} has {count} sources"
@@ -66,9 +66,9 @@ def test_deck_has_one_source_per_pin_and_windows(characterizer):
     assert ".ic v(xsram.x)=1.8" in text and "m=" not in text.split("* Macro")[1].split("*")[0]
 
 
-def test_load_unit_is_one_pf(characterizer):
-    check_unit(characterizer.header)
-    header = dataclasses.replace(characterizer.header, units={"capacitive_load_unit": (1.0, "ff")})
+def test_load_unit_is_one_pf(macro):
+    check_unit(macro.header)
+    header = dataclasses.replace(macro.header, units={"capacitive_load_unit": (1.0, "ff")})
     with pytest.raises(CapacitanceError, match="not \\(1, pF\\)"):
         check_unit(header)
 

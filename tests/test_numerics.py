@@ -5,7 +5,7 @@ import re
 import pytest
 
 from drat import numerics
-from drat.characterize import CharacterizeError, Characterizer
+from drat.macro import Macro, MacroError
 from drat.numerics import NumericsError, Setting, read_setting
 from drat.stimulus import ReadStimulus
 
@@ -45,13 +45,13 @@ def decks(tmp_path_factory):
     """One short read deck of each corner, as the characterisation, replay and behaviour decks write it."""
     found = {}
     for corner in CORNERS:
-        char = Characterizer(MACRO, corner, build=str(tmp_path_factory.mktemp(corner)))
+        macro = Macro(MACRO, corner, build=str(tmp_path_factory.mktemp(corner)))
         columns = {0: {0: (0, 0), 1: (0, 1)}, 1: {0: (0, 0), 1: (0, 1)}}
-        ports = [port for port in char.ports(columns)]
+        ports = [port for port in macro.ports(columns)]
         for port in ports:
             port.bits = 2
-        stimulus = ReadStimulus(ports, [0.04], [0.01], char.corner.vdd, char.levels(), readback=True)
-        found[corner] = char.deck(stimulus, "cut.sp", [], "test")[0]
+        stimulus = ReadStimulus(ports, [0.04], [0.01], macro.corner.vdd, macro.levels(), readback=True)
+        found[corner] = macro.read_deck(stimulus, "cut.sp", [], "test")[0]
     return found
 
 
@@ -67,5 +67,5 @@ def test_deck_carries_its_corner_setting(decks):
 
 def test_deck_without_a_setting_is_not_written(monkeypatch):
     monkeypatch.delitem(numerics.READ_SETTINGS, "ss_100C_1v60")
-    with pytest.raises(CharacterizeError, match="no transient setting for corner ss_100C_1v60"):
-        Characterizer(MACRO, "ss_100C_1v60")
+    with pytest.raises(MacroError, match="no transient setting for corner ss_100C_1v60"):
+        Macro(MACRO, "ss_100C_1v60")

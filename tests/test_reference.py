@@ -4,7 +4,6 @@ from types import SimpleNamespace
 
 import pytest
 
-from drat import reference
 from drat.reference import ReferenceError, files_digest, normalise, place, text_digest, verify, write
 
 
@@ -85,51 +84,53 @@ def stage_run(char, text, fingerprint=None):
     (folder / "full.json").write_text(json.dumps(data))
 
 
-def test_write_stamps_a_run_whose_deck_is_this_build(tmp_path, monkeypatch):
+def test_write_stamps_a_run_whose_deck_is_this_build(tmp_path):
     char = fake_char(tmp_path)
     stage_run(char, deck(char))
     current = {"decks": [text_digest(deck(char), char)], "netlist": "n"}
-    monkeypatch.setattr(reference, "current", lambda char, name, grid: current)
-    written, = write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+    written, = write(char, lambda name: current, tmp_path / "out", "make reference", names=("full.json",))
     data = json.loads(written.read_text())
     assert data["fingerprint"] == current and data["written_by"] == "make reference"
 
 
-def test_write_refuses_a_run_of_another_deck(tmp_path, monkeypatch):
+def test_write_refuses_a_run_of_another_deck(tmp_path):
     char = fake_char(tmp_path)
     stage_run(char, deck(char, "0.01n"))
-    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": [text_digest(deck(char), char)],
-                                                                        "netlist": "n"})
+    current = {"decks": [text_digest(deck(char), char)], "netlist": "n"}
     with pytest.raises(ReferenceError, match="not the ones"):
-        write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+        write(char, lambda name: current, tmp_path / "out", "make reference", names=("full.json",))
     assert not (tmp_path / "out" / "full.json").exists()
 
 
-def test_write_refuses_a_stale_fingerprint_and_a_missing_result(tmp_path, monkeypatch):
+def test_write_refuses_a_stale_fingerprint_and_a_missing_result(tmp_path):
     char = fake_char(tmp_path)
     stage_run(char, deck(char), fingerprint={"decks": ["old"], "netlist": "n"})
-    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": ["new"], "netlist": "n"})
     with pytest.raises(ReferenceError, match="another"):
-        write(char, "full", tmp_path / "out", "make reference", names=("full.json",))
+        write(char, lambda name: {"decks": ["new"], "netlist": "n"}, tmp_path / "out", "make reference",
+              names=("full.json",))
+
+    # The missing result is reported before any fingerprint of this build is computed
+    def unreachable(name):
+        raise AssertionError(f"fingerprint of {name} computed before its result was found")
     with pytest.raises(ReferenceError, match="no constraint.json"):
-        write(char, "full", tmp_path / "out", "make reference", names=("constraint.json",))
+        write(char, unreachable, tmp_path / "out", "make reference", names=("constraint.json",))
 
 
-def test_write_refuses_a_search_without_its_own_fingerprint(tmp_path, monkeypatch):
+def test_write_refuses_a_search_without_its_own_fingerprint(tmp_path):
     char = fake_char(tmp_path)
     folder = char.build / char.corner.name
     folder.mkdir(parents=True)
     (folder / "constraints.json").write_text(json.dumps({"grid": "full", "brackets_ns": {}}))
-    monkeypatch.setattr(reference, "current", lambda char, name, grid: {"decks": ["d"], "netlist": "n"})
     with pytest.raises(ReferenceError, match="no fingerprint"):
-        write(char, "full", tmp_path / "out", "make reference", names=("constraints.json",))
+        write(char, lambda name: {"decks": ["d"], "netlist": "n"}, tmp_path / "out", "make reference",
+              names=("constraints.json",))
 
 
 def test_command_leaves_the_build_folder_out(tmp_path, monkeypatch, capsys):
     from drat import cli
     seen = {}
-    monkeypatch.setattr(cli, "write_reference", lambda char, grid, folder, command, results: seen.setdefault("command", command) and [])
-    monkeypatch.setattr(cli, "Characterizer", lambda *arguments: SimpleNamespace(corner=SimpleNamespace(name="ss_100C_1v60")))
+    monkeypatch.setattr(cli, "write_reference", lambda macro, fingerprint_of, folder, command, results: seen.setdefault("command", command) and [])
+    monkeypatch.setattr(cli, "Macro", lambda *arguments: SimpleNamespace(corner=SimpleNamespace(name="ss_100C_1v60")))
     assert cli.main(["reference", "--macro", "m", "--corner", "ss_100C_1v60", "--build", str(tmp_path),
                      "--results", "full.json"]) == 0
     assert seen["command"] == "drat reference --macro m --corner ss_100C_1v60 --results full.json"

@@ -220,30 +220,6 @@ def test_report_of_stages_only_is_refused(tmp_path):
     assert replay.main([str(tmp_path / "missing.json"), str(tmp_path / "out.rst")]) == 1
 
 
-def test_holds_tie_each_node_to_its_rail():
-    lines = replay.hold_lines({"xbank0.cell_a.q": 1, "xbank0.cell_a.q_bar": 0}, ("vccd1", "vssd1"))
-    print("\n".join(lines))
-    assert lines[0].startswith(".model storage_hold sw") and "PWL(0 1 1p 0)" in lines[1]
-    assert lines[2] == "Shold0 xsram.xbank0.cell_a.q vccd1 hold 0 storage_hold"
-    assert lines[3] == "Shold1 xsram.xbank0.cell_a.q_bar vssd1 hold 0 storage_hold"
-
-
-def test_hold_of_bad_level_or_nothing_fails():
-    with pytest.raises(ReplayError, match="level 2"):
-        replay.hold_lines({"q": 2}, ("vccd1", "vssd1"))
-    with pytest.raises(ReplayError, match="no storage node"):
-        replay.hold_lines({}, ("vccd1", "vssd1"))
-
-
-def test_netlist_choice_fails_without_cut_or_kind(tmp_path):
-    from drat.characterize import Characterizer
-    chosen = replay.Replay(Characterizer("sky130_sram_1kbyte_1rw1r_32x256_8", "tt_025C_1v80", build=str(tmp_path)))
-    with pytest.raises(ReplayError, match="no read cut"):
-        chosen.netlist("cut")
-    with pytest.raises(ReplayError, match="unknown netlist schematic"):
-        chosen.netlist("schematic")
-
-
 def test_left_out_arc_is_reported_and_fails_nothing(tmp_path):
     reference = expected_last_interval()
     arcs = [value("access", reference * 1.2)]

@@ -1,0 +1,53 @@
+"""drat command tests without ngspice"""
+
+from types import SimpleNamespace
+
+import pytest
+
+from drat import cli
+from drat.macro import MacroError
+
+TARGET = ["--macro", "m", "--corner", "tt_025C_1v80"]
+
+
+@pytest.fixture
+def checks(monkeypatch, tmp_path):
+    """Stub the macro and both replay checks; returns the verdicts to give and the calls seen."""
+    state = {"read": True, "constraint": True, "calls": []}
+    macro = SimpleNamespace(library_path=tmp_path / "m.lib", corner=SimpleNamespace(name="tt_025C_1v80"))
+    monkeypatch.setattr(cli, "Macro", lambda *arguments: macro)
+    monkeypatch.setattr(cli, "Replay", lambda macro: "replay")
+
+    def read(replay, stages_only=False):
+        state["calls"].append("read stages" if stages_only else "read")
+        return state["read"], tmp_path / "report.json"
+
+    def constraint(macro, library):
+        state["calls"].append("constraint")
+        return state["constraint"], 0.0
+
+    monkeypatch.setattr(cli, "check", read)
+    monkeypatch.setattr(cli, "check_constraint_replay", constraint)
+    return state
+
+
+@pytest.mark.parametrize("read, constraint, status", [(True, True, 0), (False, True, 1), (True, False, 1),
+                                                      (False, False, 1)])
+def test_replay_check_fails_when_either_check_fails(checks, read, constraint, status):
+    checks["read"], checks["constraint"] = read, constraint
+    assert cli.main(["replay-check"] + TARGET) == status
+    assert checks["calls"] == ["read", "constraint"]
+
+
+def test_stages_only_skips_the_constraint_replay(checks):
+    checks["constraint"] = False
+    assert cli.main(["replay-check", "--stages-only"] + TARGET) == 0
+    assert checks["calls"] == ["read stages"]
+
+
+def test_macro_error_is_reported_and_fails(monkeypatch, capsys):
+    def fail(*arguments):
+        raise MacroError("no read cut at build/x.sp")
+    monkeypatch.setattr(cli, "Macro", fail)
+    assert cli.main(["cut"] + TARGET) == 1
+    assert "drat: error: no read cut" in capsys.readouterr().err

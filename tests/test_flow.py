@@ -1,0 +1,86 @@
+"""Flow tests without ngspice"""
+
+import pytest
+
+from drat.flow import FlowError, leave_out_rows, library_model
+from drat.macro import Macro
+from drat.table import Table
+
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def macro():
+    return Macro(MACRO, CORNER, build="build/test_flow")
+
+
+def test_leave_out_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"arc:{MACRO}/{CORNER}/dout0/falling_edge  median error +250 %\n"
+                       f"arc:{MACRO}/ss_100C_1v60/dout1/falling_edge  another corner\n"
+                       "setup-hold:x  not built yet\n")
+    assert leave_out_rows(pending, MACRO, CORNER) == {("dout0", "falling_edge"): "median error +250 %"}
+
+
+def test_leave_out_row_garbled(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"arc:{MACRO}/{CORNER}/dout0  no timing type\n")
+    with pytest.raises(FlowError, match="is not"):
+        leave_out_rows(pending, MACRO, CORNER)
+
+
+def test_leave_out_list_missing(tmp_path):
+    with pytest.raises(FlowError, match="no pending list"):
+        leave_out_rows(tmp_path / "absent", MACRO, CORNER)
+
+
+def fake_tables(grid):
+    tables = {}
+    for port in (0, 1):
+        for kind in ("access", "access_slew", "release", "release_slew"):
+            values = [[1 + i + 0.1 * j for j in range(len(grid.loads))] for i in range(len(grid.slews))]
+            tables[(port, kind)] = Table(grid.slews, grid.loads, values)
+    return tables
+
+
+# Unequal rise and fall on every input pin and bus of the macro header
+def fake_capacitances(macro):
+    return {info.name: {"rise": 0.005, "fall": 0.003} for info in macro.header.pins
+            if info.clock or info.direction == "input"}
+
+
+def test_input_pins_carry_capacitance(macro):
+    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro))
+    pins = {pin.name: pin for pin in model.pins}
+    print({name: (pin.rise_capacitance, pin.fall_capacitance) for name, pin in pins.items()})
+    assert (pins["addr0"].rise_capacitance, pins["addr0"].fall_capacitance) == (0.005, 0.003)
+    assert pins["clk1"].capacitance == pytest.approx(0.004)
+    assert pins["dout0"].capacitance is None
+
+
+def test_input_pin_without_capacitance_fails(macro):
+    capacitances = fake_capacitances(macro)
+    del capacitances["wmask0"]
+    with pytest.raises(FlowError, match="no capacitance of input pin wmask0"):
+        library_model(macro, fake_tables(macro.grid), "drat test", {}, capacitances)
+
+
+def arcs_of(model, pin):
+    return [arc.timing_type for arc in next(p for p in model.pins if p.name == pin).arcs]
+
+
+def test_both_read_arcs_or_neither(macro):
+    tables = fake_tables(macro.grid)
+    whole = library_model(macro, tables, "drat test", {}, fake_capacitances(macro))
+    assert arcs_of(whole, "dout0") == ["falling_edge", "rising_edge"]
+    release = next(pin for pin in whole.pins if pin.name == "dout1").arcs[1]
+    assert (release.when, release.sdf_cond) == ("!csb1", "csb1 == 1'b0")
+    assert len(whole.notes) == 4 and "(when !csb1)" in whole.notes[3]
+    for dropped in ("falling_edge", "rising_edge"):
+        model = library_model(macro, tables, "drat test", {("dout0", dropped): "missed"},
+                                    fake_capacitances(macro))
+        print("left out", dropped, "->", arcs_of(model, "dout0"), arcs_of(model, "dout1"))
+        assert arcs_of(model, "dout0") == []
+        assert arcs_of(model, "dout1") == ["falling_edge", "rising_edge"]
+        assert [note.split()[0] for note in model.notes] == ["dout1", "dout1"]

@@ -106,6 +106,22 @@ A port's `dout` rises to the read word after the clock's falling edge and return
 
 In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`.
 
+## Code layout
+
+The package `drat/` is built in floors, and a module imports only modules on lower floors. The helpers of the first floor may import each other, without a loop. `tests/test_layout.py` holds the floor of every module and fails on an import that runs up or sideways, on an import inside a function and on a module that has no floor.
+
+| floor | modules | content |
+| --- | --- | --- |
+| 1 | `kit`, `header`, `netlist`, `compile`, `cut`, `stimulus`, `ngspice`, `search`, `table`, `numerics`, `liberty`, `measure`, `reference`, `report` | readers of the kit, the compiler and cutter, the read stimulus, the batch runner, the bisection, NLDM tables, the transient settings, the Liberty writer and reader, level checks, fingerprints of decks and netlists, the kit comparison report |
+| 2 | `macro` | the macro at a corner (`Macro`): kit, corner, headers, read grid, netlists and the read cut, kept rows, column maps, pin nodes, the instance line, storage lines and holds, and deck text from a template in `drat/decks/` |
+| 3 | `capture` | the capture cut, its stimulus and the judgement of one probe |
+| 4 | `constraints` | the setup and hold grid of a corner, the search's fingerprint and results (`constraints.json`) and the Liberty arcs made from them |
+| 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `replay`, `behaviour`, `step_study` | one module a measurement or check: read arcs, input capacitance, the setup and hold search, the constraint replay, the read replay, the read-behaviour runs and the step study |
+| 6 | `flow` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints |
+| 7 | `cli` | the `drat` command |
+
+`reference` computes and checks digests of the texts and files that it is handed and copies committed results, and it imports no measurement. A new measurement imports `macro` and the helpers, and `flow` runs it.
+
 ## Documents
 
 | document | content |
