@@ -3,7 +3,11 @@ Budgets
 
 The figures below were measured on this machine from 2026-12-22 to 2026-12-24 with ngspice 45, one thread
 a run. Where a row says that the machine was shared, other runs used the remaining cores, and the time is
-longer than on an idle machine.
+longer than on an idle machine. The peak memory of a run is the largest resident set that ``wait4`` reports for the ngspice
+process. Linux counts in it the pages that the child shares with its parent between the fork and the
+exec, so the figure depends on the process that starts the run and is an upper bound: decks of the
+folded read cut show 145 MB when started by a short script and 228 MB when started by ``drat
+characterize``.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +147,42 @@ longer than on an idle machine.
      - processor time 199 s (0.05 ns) to 940 s (0.005 ns) at tt, 187 s to 978 s at ss, 455 s to 951 s at ff,
        148 MB
      - ``drat step-study`` at each corner, 2026-12-23, machine shared (``doc/step_study.rst``)
+   * - read cut with the row decoders and word-line drivers of the unkept rows folded, device lines
+     - 7,824 (264 cells kept whole, 8,316 cells and the 3,528 devices of 252 row decoders and word-line
+       drivers folded into 498 merged lines), at every corner
+     - ``drat cut``, 2026-12-24
+   * - folded read cut, characterisation decks at the chosen step settings (52 ns and 42 ns)
+     - processor time 430 s and 351 s at tt, 360 s and 297 s at ss, 574 s and 466 s at ff
+     - ``ReadArcs.run`` at each corner, 2026-12-24, with up to eleven runs sharing the machine's eight cores
+       (run folders ``read0`` and ``read1``)
+   * - folded read cut, capacitance deck and the replay deck (62 ns)
+     - capacitance 84 s at tt, 100 s at ss, 194 s at ff; replay deck processor time 551 s at tt, 495 s at
+       ss, 559 s at ff
+     - ``capacitance.measure`` and ``drat replay --netlist cut`` at each corner, 2026-12-24, machine shared
+   * - folded read cut, one read deck of one measured read (read-back cycle, measured cycle, one tail
+       cycle, 32 ns; 0.04 ns clock slew, 0.0138 pF)
+     - processor time 322 s at tt, 289 s at ss, 424 s at ff, 145 MB; at ff the operating point alone
+       (the same deck with a 20 ps transient) takes 150 s, because ngspice falls back to gmin stepping
+     - one deck at each corner on one core each, 2026-12-24, with up to eight runs sharing the machine's
+       eight cores
+   * - folded read cut at tt, the five clock slews in one deck (72 ns)
+     - 699 s, processor time 642 s, 146 MB (the two-deck split: 430 s and 351 s)
+     - one deck, 2026-12-24, machine shared (run folder ``runs/unsplit``)
+   * - setup and hold search with four decks a check (eight decks a step) on six workers
+     - tt, kit's indices: 10 calls, 81 runs, 660 s (2,322 s of processor time added up); ss, kit's
+       indices: 536 s (2,168 s); ff, full grid: 1,982 s (6,951 s); 158 MB a run
+     - ``drat constraints`` at each corner, 2026-12-24, with up to eleven runs sharing the machine's eight
+       cores, committed as ``reference/CORNER/constraints.json``
+   * - ``make characterize`` of one corner on 8 workers, tt, full constraint grid
+     - 1,226 s in all: cut 7 s, read arcs 354 s (two decks, so six cores idle), capacitance 83 s, setup and
+       hold 781 s (10 calls, 81 runs), library 0 s; 228 MB the largest run. The target of one corner in
+       10 minutes is not met
+     - ``python scripts/benchmark.py corner --cores 8``, 2026-12-24, with one full-macro run sharing the
+       machine's eight cores
+   * - folded read cut against the cut with the row gates whole (bound 0.5 % or 1 ps)
+     - tables (280 values a corner) and capacitances (57 pins) within the bound at every corner: largest
+       table change +1.14 ps at tt, +1.58 ps at ss, +0.96 ps at ff (dout0 access), capacitance within
+       0.002 %; replay-deck values (656 a corner) within the bound, largest +1.15 ps at tt, +1.46 ps at ss
+       (word line and access), +0.95 ps at ff
+     - the folded runs of the rows above against CI on the commit "One macro-at-a-corner module ...",
+       2026-12-24

@@ -39,7 +39,9 @@ supply. A register that does not hold its preset before the tested edge, an ngsp
 stops early or a missing sample ends the search with an error.
 
 Every register has its own data source, so one deck carries the probes of all registers. A search call
-runs two decks, one with the setup probes of both edges at every grid point and one with the hold probes.
+runs eight decks: the setup probes of both edges at every grid point, dealt in turn over four decks, and the
+hold probes over four more. The split is fixed (``DECKS_PER_CHECK``), so every machine writes the same decks,
+and its count is part of the search's fingerprint.
 The bisection starts from -0.704 ns to +0.320 ns for setup and from -0.320 ns to +0.704 ns for hold, for
 every register, edge and grid point, and halves the bracket ten times to 1 ps. The earlier brackets of
 0.512 ns held every value at tt, but at ss_100C_1v60 a setup probe passed at their far end (-0.384 ns), so
@@ -122,6 +124,22 @@ the data-slew axis a table moves by up to 0.221 ns, and along the clock-slew axi
 4 ps (setup rise), and every other bus agrees to the picosecond.
 
 The kit-index search at tt that CI's library takes is committed as ``reference/tt_025C_1v80/constraints.json``, with its constraint replay as ``reference/tt_025C_1v80/constraint.json``. Both ran in CI's stages on the commit "References of the slow and fast corners ..." (2026-12-23) in a clean clone on two cores: the search took 10 calls and 21 runs in 720 s, and in the constraint replay every one of the 110 plus probes (55 registers, setup and hold) captured and every one of the 110 minus probes failed. Its tables equal, to the last digit, those of the earlier kit-index search with the 0.512 ns brackets. At the nine points that the kit's indices and the full grid share, the two searches differ by up to 3 ps (median 1 ps), because their decks differ in period (4 ns and 10 ns) and in the other slots they carry. With the present brackets, ``make characterize`` at tt reproduced the full grid's tables of the earlier run except two values, which moved by 1 ps, and ``lib/`` holds that library.
+
+Searches split over eight decks a call
+--------------------------------------
+
+The committed searches of all three corners were run again with the split on 2026-12-24, on a machine shared
+with up to eleven runs (``drat constraints`` with six workers): at tt on the kit's indices 10 calls, 81 runs
+and 660 s, at ss on the kit's indices 536 s, and at ff on the full grid 1,982 s. The settled clock-to-Q of
+every register is the same as in the searches of two decks a call, but the constraints are not. 235 of the
+1,980 values differ at tt (by -1 to +2 ps), 259 of 1,980 at ss (by -2 to +4 ps) and 339 of 5,500 at ff (by
+-2 to +2 ps). The two searches differ only in which slots share a transient, so this spread is the numerical
+error of the capture decks, and it lies above the search's 1 ps resolution. The pending list holds it. At
+the constraint replay's point (0.04 ns clock slew and data slew) every value at tt and ss is unchanged, so
+their constraint replay decks are the committed ones, byte for byte. At ff one value moved (port 1's setup
+fall, -0.127 to -0.126 ns), and the constraint replay was run again on the full macro. The tables below
+come from the searches of 2026-12-23, and at the point they show they equal the split searches except that
+value.
 
 Figures at ss and ff
 --------------------

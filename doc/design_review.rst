@@ -293,7 +293,7 @@ before the layout was changed.
        condition read by OpenSTA without a warning). The deselected release
        has no model and stands on the pending list.
 
-.. list-table:: Review of the third turn's changes (T3; T1, T2, T4 and T5 come with their parts)
+.. list-table:: Review of the third turn's changes (T1 to T3; T4 and T5 come with their parts)
    :header-rows: 1
    :widths: 5 15 25 8 27 20
 
@@ -303,6 +303,48 @@ before the layout was changed.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - T1
+     - Sign-off's arc items on the read cut
+     - Sign-off simulates each written ``dout`` arc bit by bit, 2 ports x 32
+       bits x 2 arcs x 2 points, 256 read-cut runs a corner. At 89 s for an
+       18 ns read deck at tt, and ss and ff slower, ss and ff alone take
+       about 19 hours on 2 cores.
+     - blocker
+     - The row decoders and word-line drivers of the rows that are not kept
+       are folded (README, section The read cut), which takes the cut from
+       11,256 to 7,824 device lines. One read deck of one measured read
+       (read-back cycle, measured cycle and one tail cycle, 32 ns) at each
+       corner's step setting takes 322 s at tt, 289 s at ss and 424 s at
+       ff of processor time on one core (``doc/budgets.rst``). The target of
+       10 s at ff is not met. At ff the operating point alone takes 150 s,
+       because ngspice falls back to gmin stepping there, and the step limit
+       of 0.0075 ns that the step study chose sets at least 4,200 time steps
+       in the deck. Sign-off's arc items cannot run yet, because DRAT writes
+       no Verilog model, so they are counted and timed with the Verilog
+       model.
+     - ``doc/budgets.rst`` (one read deck at each corner);
+       ``tests/test_cut.py`` and ``tests/test_decks.py`` (the fold). Not
+       built yet: sign-off's arc items, their count and time.
+   * - T2
+     - Decks split over the workers
+     - If the split into decks followed the worker count, ``make
+       reference`` on 8 cores and CI on 2 would write different decks, their
+       digests would differ and every committed reference would be refused
+       on a clean clone. The worker count also follows free memory.
+     - blocker
+     - Each measurement's split is a constant of the code: two slew groups
+       for the read decks, one capacitance deck, and four decks a check for
+       each step of the search (``DECKS_PER_CHECK``, which the search's
+       fingerprint holds). The worker count decides only how many decks run
+       at once. The committed searches of all three corners were run again
+       with the split. A split does not give the same numbers as no split:
+       the search moves by up to 4 ps in 6 % to 13 % of its values, and a
+       read deck of every slew moves the release by up to 63 ps, both on
+       the pending list (rows ``split:``).
+     - ``tests/test_decks.py`` (the decks and the search's fingerprint with
+       2 and with 8 cores are equal, while the worker counts differ);
+       ``tests/test_decks.py`` (every slot in one part); the runs named in
+       the pending rows ``split:``.
    * - T3
      - A step error grows most at the bend
      - At ff, port 1, 0.015 pF, the cut and the full macro differ by 55 to

@@ -22,6 +22,10 @@ BRACKETS_NS = {"setup": (-0.704, 0.320), "hold": (-0.320, 0.704)}
 # Every data time that a probe of the search can take, which sets the period of its decks
 BRACKET_ENDS_NS = [end for ends in BRACKETS_NS.values() for end in ends]
 
+# Each step of the search runs the setup probes and the hold probes of every grid point, each check split over
+# this many decks, whatever the machine's core count
+DECKS_PER_CHECK = 4
+
 # Constraint grids: "full" adds the extra slew and the cell library's limit to the kit's indices on both
 # axes; "kit" holds the kit's indices alone, as the sample that CI searches
 GRIDS = ("full", "kit")
@@ -87,7 +91,8 @@ class Constraints:
         """The settled deck, the capture cut and the search's constants, which fix every deck of the search."""
         _, text, _ = self.settled_deck()
         return {"decks": [text_digest(text, self.macro)], "netlist": files_digest([self.cut_path], self.macro),
-                "search": {"grid": self.grid, "brackets_ns": BRACKETS_NS, "resolution_ns": RESOLUTION_NS}}
+                "search": {"grid": self.grid, "brackets_ns": BRACKETS_NS, "resolution_ns": RESOLUTION_NS,
+                           "decks_per_check": DECKS_PER_CHECK}}
 
     @property
     def report_path(self):

@@ -19,6 +19,13 @@ WORD_LINE_PORTS = ("wl0", "wl1")
 ROW_LINE = re.compile(r"(?:.*\.)?wl_(\d+)_(\d+)$")
 BIT_LINE = re.compile(r"xbank0\.bl_0_(\d+)$")
 
+# Row decoder and word-line driver of one row on one port, by device path, and the port's address decoder
+ROW_GATE = re.compile(r"xbank0\.xport_address(\d+)\.(?:xrow_decoder\.xdec_and_|xwordline_driver\.xwl_driver_and)(\d+)\.")
+PORT_ADDRESS = "xbank0.xport_address{port}."
+ROW_ADDRESS = r"a{port}\[(\d+)\]"
+WORD_LINE_ENABLE = "wl_en{port}"
+DECODED = "xbank0.xport_address{port}.dec_out_{row}"
+
 
 class CutError(Exception):
     pass
@@ -46,6 +53,7 @@ class CutReport:
     folded_cells: int
     merged_lines: int
     background: int
+    folded_row_gates: int = 0
 
     def as_dict(self):
         return dataclasses.asdict(self)
@@ -101,10 +109,13 @@ def column_map(devices, port):
 class ReadCut:
     """Kept rows whole, every other cell folded onto the supplies and merged."""
 
-    def __init__(self, netlist, macro, supplies, rows, pattern, background=0):
+    def __init__(self, netlist, macro, supplies, rows, pattern, background=0, addressed=None):
+        """addressed ({port: address}) folds the row decoders and word-line drivers of the rows that are not kept,
+        at the levels they hold while each port reads its address."""
         self.netlist, self.macro, self.rows = netlist, macro, sorted(set(rows))
         self.power, self.ground = supplies
         self.pattern, self.background = pattern, background
+        self.addressed = addressed or {}
         self.cells = find_cells(netlist, macro)
         rows_present = {cell.row for cell in self.cells if cell.row is not None}
         if missing := set(self.rows) - rows_present:
@@ -153,13 +164,88 @@ class ReadCut:
                 nodes[f"{cell.path}.{local}"] = int(self.level(cell, local) == self.power)
         return nodes
 
+    def row_gates(self, devices):
+        """{device path: port} of the row decoder and word-line driver devices of every row that is not kept."""
+        found = {}
+        for device in devices:
+            match = ROW_GATE.match(device.path)
+            if match and int(match[1]) in self.addressed and int(match[2]) not in self.rows:
+                found[device.path] = int(match[1])
+        return found
+
+    def port_levels(self, devices, port):
+        """{net: 0 or 1} of the port's address decoder while it decodes its address with the word lines off."""
+        prefix = PORT_ADDRESS.format(port=port)
+        inside = [device for device in devices if device.path.startswith(prefix)]
+        if not inside:
+            raise CutError(f"port {port} has no address decoder under {prefix}")
+        driven = {net for device in inside for net in (device.nodes[0], device.nodes[2])}
+        fixed = {}
+        for net in {device.nodes[1] for device in inside} - driven - {self.power, self.ground}:
+            if net == WORD_LINE_ENABLE.format(port=port):
+                fixed[net] = 0
+            elif match := re.fullmatch(ROW_ADDRESS.format(port=port), net):
+                fixed[net] = (self.addressed[port] >> int(match[1])) & 1
+            else:
+                raise CutError(f"port {port}: the address decoder's input {net} has no level")
+        levels = switch_levels(inside, fixed, self.power, self.ground)
+
+        # The decoder must select the addressed row alone
+        selected = sorted(int(net.rsplit("_", 1)[1]) for net, level in levels.items()
+                          if level and re.fullmatch(re.escape(DECODED.format(port=port, row="")) + r"\d+", net))
+        if len(selected) != 1 or selected[0] not in self.rows:
+            raise CutError(f"port {port}: address {self.addressed[port]} decodes to rows {selected}, not one kept row")
+        return levels
+
+    def fold_row_gates(self, devices, folded_cells):
+        """(Counter of merged device keys, devices left) with the row gates of unkept rows folded.
+
+        A net that a device outside the folded gates still touches (a predecode line, the word-line enable) stays,
+        so every folded gate keeps loading it. Every other net of a folded gate is tied to the level it holds while
+        the ports read their addresses, and a net that nothing drives there goes to ground with its neighbours.
+        """
+        gates = self.row_gates(devices)
+        if not gates:
+            return collections.Counter(), devices
+        levels = {}
+        for port in sorted(set(gates.values())):
+            levels[port] = self.port_levels(devices, port)
+        outside = set()
+        for device in devices:
+            if device.path in gates:
+                continue
+            mapping = folded_cells.get(device.path, {})
+            outside.update(mapping.get(node, node) for node in device.nodes)
+        merged, rest = collections.Counter(), []
+        for device in devices:
+            port = gates.get(device.path)
+            if port is None:
+                rest.append(device)
+                continue
+            nodes = []
+            for node in device.nodes:
+                if node in outside or node in (self.power, self.ground):
+                    nodes.append(node)
+                else:
+                    nodes.append(self.power if levels[port].get(node, 0) else self.ground)
+            merged[merge_key(device, nodes)] += device.multiplier
+        return merged, rest
+
     def build(self, compiler):
         """(netlist lines of the cut, report)."""
         by_path = {cell.path: cell for cell in self.cells}
         owner = re.compile(r"(.*)\.[^.]+$")
         kept_lines, merged = [], collections.Counter()
-        total = 0
-        for device in self.netlist.flatten(self.macro):
+        devices = list(self.netlist.flatten(self.macro))
+        folded_cells = {}
+        for device in devices:
+            cell = by_path.get(owner.match(device.path)[1])
+            if cell is not None and not self.kept(cell):
+                folded_cells[device.path] = self.fold_map(cell)
+        merged, devices_left = self.fold_row_gates(devices, folded_cells)
+        folded_row_gates = len(devices) - len(devices_left)
+        total = folded_row_gates
+        for device in devices_left:
             total += 1
             cell = by_path.get(owner.match(device.path)[1])
             if cell is None or self.kept(cell):
@@ -169,9 +255,7 @@ class ReadCut:
             drain, gate, source, body = (mapping.get(node, node) for node in device.nodes)
             if any(node.startswith(f"{cell.path}.") for node in (drain, gate, source, body)):
                 raise CutError(f"{device.path}: a net inside a folded cell is not tied")
-            drain, source = sorted((drain, source))
-            params = tuple(sorted((key, value) for key, value in device.params.items() if key != "m"))
-            merged[(device.model, params, drain, gate, source, body)] += device.multiplier
+            merged[merge_key(device, (drain, gate, source, body))] += device.multiplier
 
         merged_lines = []
         for number, ((model, params, drain, gate, source, body), count) in enumerate(sorted(merged.items())):
@@ -180,8 +264,59 @@ class ReadCut:
             macro=self.macro, rows=self.rows, devices_full=total, devices_cut=len(kept_lines) + len(merged_lines),
             kept_cells=sum(self.kept(cell) for cell in self.cells),
             folded_cells=sum(not self.kept(cell) for cell in self.cells),
-            merged_lines=len(merged_lines), background=self.background)
+            merged_lines=len(merged_lines), background=self.background, folded_row_gates=folded_row_gates)
         return kept_lines + merged_lines, report
+
+
+def merge_key(device, nodes):
+    """Devices of one model, size and terminal nets share a key; drain and source are interchangeable."""
+    drain, gate, source, body = nodes
+    drain, source = sorted((drain, source))
+    params = tuple(sorted((key, value) for key, value in device.params.items() if key != "m"))
+    return device.model, params, drain, gate, source, body
+
+
+def polarity(device):
+    """The gate level at which a device conducts: 1 for an n device, 0 for a p device."""
+    if "pfet" in device.model:
+        return 0
+    if "nfet" in device.model:
+        return 1
+    raise CutError(f"{device.path}: model {device.model} is neither an n nor a p device")
+
+
+def switch_levels(devices, fixed, power, ground):
+    """{net: 0 or 1} of static CMOS logic with its inputs fixed, from the devices that conduct.
+
+    An n device conducts with its gate at 1 and a p device with its gate at 0, and every net joined to a rail or
+    a fixed net through conducting devices takes that level. A conducting path between two levels is an error.
+    """
+    levels = dict(fixed) | {power: 1, ground: 0}
+    nets = {net for device in devices for net in device.nodes} | set(levels)
+    while True:
+        parent = {net: net for net in nets}
+
+        def find(net):
+            while parent[net] != net:
+                parent[net] = parent[parent[net]]
+                net = parent[net]
+            return net
+
+        for device in devices:
+            gate = levels.get(device.nodes[1])
+            if gate is None:
+                continue
+            if gate == polarity(device):
+                parent[find(device.nodes[0])] = find(device.nodes[2])
+        groups = {}
+        for net, level in levels.items():
+            groups.setdefault(find(net), set()).add(level)
+        if conflicts := [root for root, found in groups.items() if len(found) > 1]:
+            raise CutError(f"a conducting path joins both levels at {conflicts[0]}")
+        found = {net: next(iter(groups[find(net)])) for net in nets if find(net) in groups}
+        if found.keys() == levels.keys():
+            return levels
+        levels = found
 
 
 def node_name(net):
@@ -189,10 +324,10 @@ def node_name(net):
     return net.replace("#", "_h")
 
 
-def write_cut(netlist_path, macro, supplies, rows, pattern, compiler, out_path, background=0):
+def write_cut(netlist_path, macro, supplies, rows, pattern, compiler, out_path, background=0, addressed=None):
     """Write the cut as one flat subcircuit with its model cards, and a JSON report beside it."""
     netlist = Netlist.read(netlist_path)
-    cut = ReadCut(netlist, macro, supplies, rows, pattern, background)
+    cut = ReadCut(netlist, macro, supplies, rows, pattern, background, addressed)
     lines, report = cut.build(compiler)
     ports = netlist.subckt(macro).ports
     out_path = Path(out_path)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import time
 from pathlib import Path
 
 from . import capacitance
@@ -88,15 +89,25 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
 def characterize(macro, command, pending="signoff/pending", constraint_grid="full", reuse_constraints=False):
     """Measure every table of the macro at its corner and write its Liberty; returns (library, report)."""
     left_out = leave_out_rows(pending, macro.macro.name, macro.corner.name)
+    seconds, start = {}, time.monotonic()
+
+    def lap(stage):
+        nonlocal start
+        now = time.monotonic()
+        seconds[stage] = round(now - start, 1)
+        start = now
 
     # Read arcs on the read cut
     _, cut_report, columns = macro.make_cut()
     print(f"characterize: cut {cut_report.devices_full} kit devices to {cut_report.devices_cut} lines", flush=True)
+    lap("cut")
     tables, spread, runs = ReadArcs(macro).run(columns)
+    lap("read arcs")
 
     # Input capacitance on the same cut
     pin_capacitance = capacitance.measure(macro)
     capacitances = capacitance.bus_values(pin_capacitance)
+    lap("capacitance")
 
     # Search setup and hold on the capture cut, or take the search that drat constraints wrote
     constraints = Constraints(macro, constraint_grid)
@@ -107,11 +118,13 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     whole, by_bit, split = arcs_by_pin(constraint_tables, constraints.registers)
     print(f"characterize: setup and hold from {constraint_report['calls']} calls, {len(constraint_report['runs'])} "
           f"runs, {constraint_report['seconds']:.0f} s; written bit by bit: {', '.join(split) or 'none'}", flush=True)
+    lap("setup and hold")
 
     # Write the library and the report
     library = macro.library_path
     write_liberty(library_model(macro, tables, command, left_out, capacitances, (whole, by_bit),
                                 constraints.data_slews[-1]), library)
+    lap("library")
     report = {
         "macro": macro.macro.name, "corner": macro.corner.name, "cut": cut_report.as_dict(),
         "grid": dataclasses.asdict(macro.grid),
@@ -120,6 +133,7 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
         "capacitance": {"pins": pin_capacitance, "buses": capacitances},
         "constraints": {"grid": constraint_grid, "reused": reuse_constraints, "buses_by_bit": split,
                         "calls": constraint_report["calls"], "seconds": constraint_report["seconds"]},
+        "stage_seconds": seconds,
         "tables": {f"dout{port}/{kind}": table.values.tolist() for (port, kind), table in tables.items()},
         "spread": {f"dout{port}/{kind}/{slew}/{load}": list(value)
                    for (port, kind, slew, load), value in spread.items()},

@@ -164,8 +164,10 @@ class Macro:
         """Write the read cut with this corner's cards, and return it with the ports' column maps."""
         columns = self.columns()
         compiler = Compiler(self.corner.section, self.kit.root)
+        addressed = {port.number: port.address(0) for port in self.ports(columns)}
         cut, report = write_cut(self.netlist_path, self.macro.name, self.macro.supplies,
-                                sorted(set(self.rows.values())), self.pattern(columns), compiler, self.cut_path)
+                                sorted(set(self.rows.values())), self.pattern(columns), compiler, self.cut_path,
+                                addressed=addressed)
         return cut, report, columns
 
     @property

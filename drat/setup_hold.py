@@ -6,9 +6,14 @@ import json
 import time
 
 from .capture import PROBES, ConstraintError, Slot, judge
-from .constraints import BRACKETS_NS
+from .constraints import BRACKETS_NS, DECKS_PER_CHECK
 from .search import RESOLUTION_NS, SearchError, bisect, steps_for
 from .table import Table
+
+
+def split(slots, count=DECKS_PER_CHECK):
+    """Interleaved parts of a check's slots, one deck each, so that every deck carries fast and slow edges."""
+    return [slots[start::count] for start in range(count) if slots[start::count]]
 
 
 class SetupHold:
@@ -40,9 +45,11 @@ class SetupHold:
         return found
 
     def evaluate(self, settled, counter):
-        """The bisection's evaluate: a setup deck and a hold deck a round, each with both edges at every grid point.
+        """The bisection's evaluate: the setup probes and the hold probes of a round, both edges at every grid point,
+        each split over DECKS_PER_CHECK decks.
 
-        The grouping is fixed, so a machine with more cores gets the same decks and the same numbers.
+        The split is a constant, so a machine with more cores gets the same decks and the same numbers, and runs
+        more of them at once.
         """
         macro, constraints, capture = self.macro, self.constraints, self.capture
         registers = constraints.registers
@@ -56,13 +63,14 @@ class SetupHold:
                                            for register in registers})
                              for probe in PROBES if probe.check == check
                              for clock_slew in constraints.clock_slews for data_slew in constraints.data_slews]
-                    counter[0] += 1
-                    folder = self.folder / f"deck{counter[0]:03d}_{check}"
-                    text, names = capture.cut_deck(capture.stimulus(slots, constraints.period),
-                                                   f"{macro.macro.name} {macro.corner.name} {check} deck {counter[0]}",
-                                                   settled)
-                    decks.append((folder, text, names))
-                    plans.append((round_number, slots, names, folder))
+                    for part in split(slots):
+                        counter[0] += 1
+                        folder = self.folder / f"deck{counter[0]:03d}_{check}"
+                        text, names = capture.cut_deck(capture.stimulus(part, constraints.period),
+                                                       f"{macro.macro.name} {macro.corner.name} {check} deck "
+                                                       f"{counter[0]}", settled)
+                        decks.append((folder, text, names))
+                        plans.append((round_number, part, names, folder))
             results = [{} for _ in rounds]
             for (round_number, slots, names, folder), values in zip(plans, capture.run_decks(decks)):
                 for number, slot in enumerate(slots):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from drat.cut import CaptureCut, CutError, ReadCut, column_map, find_cells, write_cut
+from drat.cut import CaptureCut, CutError, ReadCut, column_map, find_cells, switch_levels, write_cut
 from drat.netlist import Device, Netlist
 
 CASES = Path(__file__).parent / "cases"
@@ -275,3 +275,90 @@ def test_macro_without_registers_fails():
 def test_clock_without_driver_fails():
     with pytest.raises(CutError, match="no driver"):
         capture("Xclkbuf clk0 clk_buf0 vccd1 vssd1 clock_driver", "").build(StubCompiler())
+
+
+# Fold of the row decoders and word-line drivers
+
+DECODER = CASES / "cut_decoder.sp"
+
+
+def decoder_cut(addressed=None, rows=(0, 3), old=None, new=""):
+    text = DECODER.read_text()
+    if old is not None:
+        assert old in text, f"{old!r} is not in {DECODER.name}"
+        text = text.replace(old, new, 1)
+    source = Netlist.parse(text, DECODER.name)
+    return ReadCut(source, "toy_decoder", SUPPLIES, rows, column_zero_holds_one,
+                   addressed={0: 6} if addressed is None else addressed)
+
+
+def test_row_gates_of_unkept_rows_fold():
+    lines, report = decoder_cut().build(StubCompiler())
+    names = [split(line)[0] for line in lines]
+    print("report", report.as_dict())
+    assert report.folded_row_gates == 2 * 12 and report.devices_full == 84
+    assert not any(".xdec_and_1." in name or ".xwl_driver_and2." in name for name in names)
+    for row in (0, 3):
+        assert f"xbank0.xport_address0.xrow_decoder.xdec_and_{row}.xnand.xnmos1" in names
+        assert f"xbank0.xport_address0.xwordline_driver.xwl_driver_and{row}.xinv.xpinv_pmos" in names
+
+
+def test_folded_gates_still_load_the_word_line_enable():
+    lines, _ = decoder_cut().build(StubCompiler())
+    folded = [split(line) for line in lines if line.startswith("Mfold")]
+    enable = [device for device in folded if device[2] == "wl_en0"]
+    print(enable)
+    # One p and one n device of each of the two folded drivers, channel shorted to its own rail
+    assert sorted((device[1], device[3], device[-1]) for device in enable) == [("vccd1", "vccd1", 2),
+                                                                              ("vssd1", "vssd1", 2)]
+
+
+def test_folded_gates_hold_the_levels_of_the_read():
+    lines, _ = decoder_cut().build(StubCompiler())
+    folded = {split(line)[1:5]: split(line)[-1] for line in lines if line.startswith("Mfold")}
+    # Row 1 decodes address bit 1 high: its top n device sits between its output and the inner node, both high
+    assert folded[("vccd1", "a0[1]", "vccd1", "vssd1")] == 1
+    # Row 2's lower n device conducts, so its inner node is low
+    assert folded[("vssd1", "a0[2]", "vssd1", "vssd1")] == 1
+    # No folded device joins the two rails through a gate that conducts while the ports read
+    for (drain, gate, source, _), count in folded.items():
+        if {drain, source} == set(SUPPLIES) and gate not in SUPPLIES:
+            assert gate.endswith("inbar_0") or gate.endswith("inbar_1"), gate
+
+
+def test_row_gates_stay_without_an_address():
+    lines, report = decoder_cut(addressed={}).build(StubCompiler())
+    assert report.folded_row_gates == 0
+    assert any(line.startswith("Mxbank0.xport_address0.xrow_decoder.xdec_and_1.") for line in lines)
+
+
+def test_address_of_an_unkept_row_fails():
+    with pytest.raises(CutError, match=r"decodes to rows \[1\], not one kept row"):
+        decoder_cut(addressed={0: 2}).build(StubCompiler())
+
+
+def test_decoder_input_without_a_level_fails():
+    cut = decoder_cut(old="Xpre_inv_1 addr_1 inbar_1 vdd gnd pinv", new="Xpre_inv_1 mode inbar_1 vdd gnd pinv")
+    with pytest.raises(CutError, match="input .*mode has no level"):
+        cut.build(StubCompiler())
+
+
+def nand2(a, b):
+    return [Device("p1", "sky130_fd_pr__pfet_01v8", ["z", a, "vdd", "vdd"], {}, 1),
+            Device("p2", "sky130_fd_pr__pfet_01v8", ["z", b, "vdd", "vdd"], {}, 1),
+            Device("n1", "sky130_fd_pr__nfet_01v8", ["z", a, "mid", "gnd"], {}, 1),
+            Device("n2", "sky130_fd_pr__nfet_01v8", ["mid", b, "gnd", "gnd"], {}, 1)]
+
+
+@pytest.mark.parametrize("a, b, z, mid", [(0, 0, 1, None), (1, 0, 1, 1), (0, 1, 1, 0), (1, 1, 0, 0)])
+def test_switch_levels_of_a_nand(a, b, z, mid):
+    levels = switch_levels(nand2("a", "b"), {"a": a, "b": b}, "vdd", "gnd")
+    assert levels["z"] == z and levels.get("mid") == mid
+
+
+def test_switch_levels_conflict_and_unknown_device_fail():
+    short = [Device("n", "sky130_fd_pr__nfet_01v8", ["vdd", "a", "gnd", "gnd"], {}, 1)]
+    with pytest.raises(CutError, match="both levels"):
+        switch_levels(short, {"a": 1}, "vdd", "gnd")
+    with pytest.raises(CutError, match="neither"):
+        switch_levels([Device("r", "res", ["vdd", "a", "gnd", "gnd"], {}, 1)], {"a": 1}, "vdd", "gnd")

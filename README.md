@@ -11,7 +11,7 @@ make characterize
 make test
 ```
 
-The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. On the machine this project is built on it took 38 minutes, most of it in the setup and hold search, which runs two decks at a time. The second runs the tests. Both create the virtual environment `.venv` on first use. `make characterize CORNER=ss_100C_1v60` and `make characterize CORNER=ff_n40C_1v95` write the slow and fast corners.
+The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. On the machine this project is built on it took 20 minutes on 8 cores (1,226 s: read arcs 354 s, capacitance 83 s, setup and hold 781 s), with one other run sharing the machine (`doc/budgets.rst`). The second runs the tests. Both create the virtual environment `.venv` on first use. `make characterize CORNER=ss_100C_1v60` and `make characterize CORNER=ff_n40C_1v95` write the slow and fast corners.
 
 ## Corners
 
@@ -46,6 +46,18 @@ The macro netlist is read by DRAT's own reader (`drat/netlist.py`), because spic
 A missing kit path, an unknown macro or corner, a garbled header, an ngspice error or a missing measurement ends the command with an error that names the cause (and the run folder), and no Liberty is written. Run folders are kept under `build/CORNER/runs/` with the deck and ngspice's log.
 
 Arcs whose model misses a bound are listed in `signoff/pending` under keys of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, and the writer leaves them out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access.
+
+## The read cut
+
+The read cut keeps whole what switches in a read of the kept rows (127 on port 0 and 0 on port 1): the control logic, clock drivers, registers, predecoders, precharge, column multiplexers, sense amplifiers, write drivers, the dummy rows on the replica word lines, and the cells, row decoders and word-line drivers of the kept rows. Every other bit cell is folded onto the supplies at its stored level, as is the row decoder and word-line driver of every other row on both ports. A folded gate keeps loading the nets that switch, because each device whose gate sits on a predecode line or on `wl_en` stays on that net. Its other nets are tied to the level that they hold while each port reads its kept row, found by a switch-level pass over the port's address decoder, which must select the kept row alone. Devices of one model, size and terminal nets are then merged into one line. The cut of the first macro holds 7,824 device lines (11,256 with the row gates whole). Its tables, stages and capacitances lie within 0.5 % or 1 ps of the cut with the row gates whole at every corner (`doc/budgets.rst`).
+
+The tied levels are those of the read decks, whose row addresses do not change. A stimulus that moves a port's address between its two kept rows (sign-off's vectors do) turns on 40 folded decoder devices on each port that join the two rails (a switch-level count on the first macro), which draws a supply current that the macro does not draw, although no node that switches moves with it. Energy and leakage must therefore not be measured on this cut with such a stimulus.
+
+## Cores and decks
+
+Each measurement splits its work into a fixed number of decks, a constant of the code: the read grid into two slew groups (`SLEW_GROUPS` in `drat/read_arcs.py`), the input pins into one capacitance deck, and each step of the setup and hold search into four decks for the setup probes and four for the hold probes (`DECKS_PER_CHECK` in `drat/constraints.py`, part of the search's fingerprint). The number of workers, the smaller of the cores this process may use and the free memory over one run's peak, decides only how many decks run at once, one run folder a worker and one thread a run. A machine with 8 cores and CI with 2 therefore write the same decks.
+
+`python scripts/benchmark.py corner --cores 8 --build DIR` times `make characterize` of one corner stage by stage, and `python scripts/benchmark.py sample --cores 2 --build DIR` times CI's characterisation of the three corners. Each prints every stage's time and the peak memory of its largest run, and writes them to `DIR/benchmark-KIND.json`. The figures of the last runs are in `doc/budgets.rst`.
 
 ## Setup and hold
 
