@@ -186,3 +186,18 @@ characterize``.
        (word line and access), +0.95 ps at ff
      - the folded runs of the rows above against CI on the commit "One macro-at-a-corner module ...",
        2026-12-24
+   * - compiled full macro, the constraint replay deck at ff on the split search (six 4 ns cycles)
+     - 3,945 s, processor time 3,870 s, 548 MB; 110 plus probes captured and 110 minus probes failed
+     - ``drat constraint-replay`` at ff, 2026-12-24, machine shared, committed as
+       ``reference/ff_n40C_1v95/constraint.json``
+   * - CI's characterisation of the three corners on 2 workers (committed searches placed, read arcs and
+       capacitance at each corner, the cut's replay deck of each corner beside the next corner)
+     - 2,460 s in all: read arcs 364 s at tt, 411 s at ss, 811 s at ff; capacitance 78 s, 81 s, 176 s; cut
+       7 s to 15 s; cut replay decks 688 s, 670 s, 493 s; 228 MB the largest run. The target of CI within
+       30 minutes on 2 cores is not met by this stage alone
+     - ``python scripts/benchmark.py sample --cores 2``, 2026-12-24, beside CI on two other cores
+   * - CI on a clean clone, three corners, pinned to two cores, with the characterisation benchmark on two
+       other cores
+     - install 30 s, test 54 s (744 passed, 4 expected failures), characterize 2,108 s, replay and sign-off
+       1,124 s (sign-off's fault entry 957 s), replay check 32 s, 3,348 s in all: within CI's 60 minutes
+     - CI on commit "Constraint replay at ff on the split search ...", 2026-12-24
