@@ -72,10 +72,6 @@ def rest_level(pin):
     return 1 if pin.startswith(REST_HIGH) else 0
 
 
-def deck_groups(pins, count=DECKS):
-    return [pins[start::count] for start in range(count) if pins[start::count]]
-
-
 def windows(pins):
     """Pins that move in the same window: every register input together, then each clock alone.
 
@@ -234,7 +230,7 @@ def measure(macro, cores=None):
 
     # Write one deck per pin group
     jobs = []
-    for index, group in enumerate(deck_groups(pins)):
+    for index, group in enumerate(ngspice.interleave(pins, DECKS)):
         title = f"{macro.macro.name} {macro.corner.name} input capacitance, {len(group)} pins"
         text, edges = ramp_deck(macro, group, storage, title)
         run_folder = ngspice.write_run(folder / f"deck{index}", text)

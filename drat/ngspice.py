@@ -98,6 +98,11 @@ def workers(peak_mb, cores=None):
     return max(1, min(cores, int(available // max(peak_mb, 1))))
 
 
+def interleave(items, count):
+    """items dealt in turn over count decks, so that every deck carries a share of each kind; empty decks dropped."""
+    return [items[start::count] for start in range(count) if items[start::count]]
+
+
 def run_all(jobs, peak_mb, cores=None):
     """jobs: [(folder, expected measures)]. Results in the same order; the first failure stops the step."""
     count = workers(peak_mb, cores)

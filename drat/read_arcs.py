@@ -8,7 +8,7 @@ from .measure import ARC_KINDS, MeasureError, check_levels
 from .stimulus import ReadStimulus
 from .table import Table
 
-# One transient a slew group; the groups run in parallel
+# One transient a slew group, interleaved so that every transient carries fast and slow edges
 SLEW_GROUPS = 2
 
 # Peak memory of one read-cut run of the grid
@@ -23,11 +23,6 @@ class ReadArcError(Exception):
     pass
 
 
-def slew_groups(slews, count=SLEW_GROUPS):
-    """Interleaved groups, so every transient carries fast and slow edges."""
-    return [slews[start::count] for start in range(count) if slews[start::count]]
-
-
 class ReadArcs:
     """Access and release delay and slew of both ports over the read grid, from the read cut."""
 
@@ -40,7 +35,7 @@ class ReadArcs:
         ports = macro.ports(columns)
         storage_lines = macro.storage_lines()
         jobs = []
-        for number, slews in enumerate(slew_groups(macro.grid.slews)):
+        for number, slews in enumerate(ngspice.interleave(macro.grid.slews, SLEW_GROUPS)):
             stimulus = ReadStimulus(ports, slews, macro.grid.loads, macro.corner.vdd, macro.levels(),
                                     period=PERIOD_NS, high=PERIOD_NS / 2, readback=True)
             title = f"{macro.macro.name} {macro.corner.name} slews {', '.join(map(str, slews))} ns"

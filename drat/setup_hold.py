@@ -5,15 +5,11 @@ import hashlib
 import json
 import time
 
+from . import ngspice
 from .capture import PROBES, ConstraintError, Slot, judge
 from .constraints import BRACKETS_NS, DECKS_PER_CHECK
 from .search import RESOLUTION_NS, SearchError, bisect, steps_for
 from .table import Table
-
-
-def split(slots, count=DECKS_PER_CHECK):
-    """Interleaved parts of a check's slots, one deck each, so that every deck carries fast and slow edges."""
-    return [slots[start::count] for start in range(count) if slots[start::count]]
 
 
 class SetupHold:
@@ -63,7 +59,7 @@ class SetupHold:
                                            for register in registers})
                              for probe in PROBES if probe.check == check
                              for clock_slew in constraints.clock_slews for data_slew in constraints.data_slews]
-                    for part in split(slots):
+                    for part in ngspice.interleave(slots, DECKS_PER_CHECK):
                         counter[0] += 1
                         folder = self.folder / f"deck{counter[0]:03d}_{check}"
                         text, names = capture.cut_deck(capture.stimulus(part, constraints.period),

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from drat import capacitance
-from drat.capacitance import (CapacitanceError, Edge, bus_values, check_ratio, check_tails, check_unit, deck_groups,
+from drat import capacitance, ngspice
+from drat.capacitance import (CapacitanceError, Edge, bus_values, check_ratio, check_tails, check_unit,
                               edge_values, input_pins, plan, ramp_deck)
 from drat.macro import Macro, pin_nodes
 from drat.ngspice import RunError, parse
@@ -33,7 +33,7 @@ def test_input_pins_leave_out_outputs_and_supplies(macro):
     assert len(pins) == 57
     assert {"clk0", "clk1", "csb0", "csb1", "web0", "addr1[7]", "din0[31]", "wmask0[0]"} <= set(pins)
     assert not [pin for pin in pins if pin.startswith("dout") or pin in ("vccd1", "vssd1")]
-    groups = deck_groups(pins)
+    groups = ngspice.interleave(pins, capacitance.DECKS)
     assert len(groups) == capacitance.DECKS
     assert sorted(pin for group in groups for pin in group) == sorted(pins)
 

@@ -10,7 +10,7 @@ from drat.capture import PROBES
 from drat.constraints import BRACKETS_NS, Constraints
 from drat.macro import Macro
 from drat.read_arcs import ReadArcs
-from drat.setup_hold import SetupHold, split
+from drat.setup_hold import SetupHold
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "tt_025C_1v80"
@@ -84,7 +84,7 @@ def test_two_and_eight_workers_write_the_same_decks(macro, monkeypatch):
 @pytest.mark.parametrize("count", [1, 3, 4, 7])
 def test_split_takes_every_slot_once(count):
     slots = list(range(18))
-    parts = split(slots, count)
+    parts = ngspice.interleave(slots, count)
     assert len(parts) == min(count, len(slots)) and sorted(sum(parts, [])) == slots
     assert max(map(len, parts)) - min(map(len, parts)) <= 1
     assert parts[0][:2] == [0, count]

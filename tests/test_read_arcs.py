@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from drat.macro import Macro
-from drat.ngspice import Result
-from drat.read_arcs import ReadArcError, ReadArcs, slew_groups
+from drat.ngspice import Result, interleave
+from drat.read_arcs import SLEW_GROUPS, ReadArcError, ReadArcs
 from drat.stimulus import Measure
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -19,8 +19,9 @@ def arcs():
 
 
 def test_slew_groups_interleave():
-    assert slew_groups([1, 2, 3, 4, 5]) == [[1, 3, 5], [2, 4]]
-    assert slew_groups([1]) == [[1]]
+    assert SLEW_GROUPS == 2
+    assert interleave([1, 2, 3, 4, 5], SLEW_GROUPS) == [[1, 3, 5], [2, 4]]
+    assert interleave([1], SLEW_GROUPS) == [[1]]
 
 
 def measured(arcs, values, kinds):
