@@ -1,6 +1,15 @@
 Read behaviour of sky130_sram_1kbyte_1rw1r_32x256_8
 ==================================================
 
+.. The tables between the comments "generated tables begin: CORNER" and "generated tables end" are written by
+   python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json
+   with a full and a cut file for each corner. The rest of this file is edited by hand.
+
+The tables of events below are laid out as ``python -m drat.behaviour`` writes them, but their numbers are still
+those of the runs of 2026-12-23 and 2026-12-24 named under each table, which a script outside the repository put
+into this file. The behaviour runs have not been repeated since the generator was added, so the generator has not
+yet written these tables.
+
 Read data appears on ``dout`` after the clock's falling edge, and ``dout`` returns to 0 after the next rising
 edge. DRAT therefore writes a falling_edge access arc (cell_rise, rise_transition) and a rising_edge release
 arc (cell_fall, fall_transition) on ``dout0`` and ``dout1``. The full macro and the read cut do the same
@@ -11,7 +20,7 @@ The runs
 
 The figures come from ``drat behaviour --netlist full`` and ``drat behaviour --netlist cut`` at
 ``tt_025C_1v80``, run on 2026-12-23 and 2026-12-24 on a machine shared with other runs (run folders
-``behaviour/full``, 3,199 s and 570 MB, and ``behaviour/cut``, 348 s and 148 MB). Each deck starts from an
+``behaviour/full`` and ``behaviour/cut``). Each deck starts from an
 operating point with every storage node held at its stored level, reads back the opposite word of the kept
 row, reads once with a 0.00125 ns clock slew and 1.7 fF on every ``dout`` bit, and then deselects both ports
 for a whole cycle. The clock period is 10 ns, and the transient setting is the corner's setting of the step
@@ -22,7 +31,9 @@ and ``dout[0]``, and writes them to ``behaviour.raw`` in the run folder. ``dout[
 Times are 50 % crossings after the clock edge named. The latch has resolved once ``dint`` and ``dint_bar`` are
 90 % of the supply apart.
 
-.. list-table:: Events of one read
+.. generated tables begin: tt_025C_1v80
+
+.. list-table:: Events of one read at tt_025C_1v80
    :header-rows: 1
 
    * - event
@@ -76,6 +87,10 @@ Times are 50 % crossings after the clock edge named. The latch has resolved once
      - 0.010
      - 0.010
 
+Values from ``build/tt_025C_1v80/behaviour/full.json`` (run time 3,199 s, peak memory 570 MB) and ``build/tt_025C_1v80/behaviour/cut.json`` (348 s, 148 MB).
+
+.. generated tables end
+
 Data ahead of the sense enable
 ------------------------------
 
@@ -101,8 +116,10 @@ At the slow and fast corners
 
 The same decks ran at ``ss_100C_1v60`` and ``ff_n40C_1v95`` on 2026-12-23 and 2026-12-24, each at its own
 supply and transient setting, on a machine shared with other runs (run folders ``behaviour/full`` and
-``behaviour/cut``: 2,618 s and 272 s at ss, 3,318 s and 358 s at ff, 570 MB and 148 MB). The full macro and
+``behaviour/cut``). The full macro and
 the read cut agree to within 0.3 ps and 0.3 mV at both corners.
+
+.. generated tables begin: ss_100C_1v60
 
 .. list-table:: Events of one read at ss_100C_1v60
    :header-rows: 1
@@ -158,6 +175,12 @@ the read cut agree to within 0.3 ps and 0.3 mV at both corners.
      - 0.023
      - 0.023
 
+Values from ``build/ss_100C_1v60/behaviour/full.json`` (run time 2,618 s, peak memory 570 MB) and ``build/ss_100C_1v60/behaviour/cut.json`` (272 s, 148 MB).
+
+.. generated tables end
+
+.. generated tables begin: ff_n40C_1v95
+
 .. list-table:: Events of one read at ff_n40C_1v95
    :header-rows: 1
 
@@ -211,6 +234,10 @@ the read cut agree to within 0.3 ps and 0.3 mV at both corners.
      - 0.094
      - 0.008
      - 0.008
+
+Values from ``build/ff_n40C_1v95/behaviour/full.json`` (run time 3,318 s, peak memory 570 MB) and ``build/ff_n40C_1v95/behaviour/cut.json`` (358 s, 148 MB).
+
+.. generated tables end
 
 At ss the word line rises 1.46 ns after the fall and ``dout`` crosses 1.72 ns (port 0) and 1.51 ns
 (port 1) before the sense enable, so the access arc there is again set by the word line and the bit line.

@@ -1,6 +1,9 @@
 """Read behaviour runs"""
 
 import json
+import math
+import sys
+from pathlib import Path
 
 from . import ngspice
 from .macro import INSTANCE, PERIOD_NS, MacroError
@@ -17,6 +20,23 @@ RESOLVED_SHARE = 0.9
 LINES = ("bl", "br", "cell_bl", "cell_br")
 EVENTS = ("wl_rise", "sen_rise", "dout_rise", "latch", "wl_fall", "sen_fall", "dout_min", "dout_end") + LINES
 LEVELS = ("dout_min", "dout_end") + LINES
+
+# Rows of the events table: label, event, and whether the row shows a split between two lines, printed as its size
+ROWS = (
+    ("word line rises, after the fall (ns)", "wl_rise", False),
+    ("``dout[0]`` rises, after the fall (ns)", "dout_rise", False),
+    ("``s_en`` rises, after the fall (ns)", "sen_rise", False),
+    ("latch resolved, after the fall (ns)", "latch", False),
+    ("sense-amplifier inputs apart as ``s_en`` rises (V)", "split", True),
+    ("bit lines of the read column apart as ``s_en`` rises (V)", "cell_split", True),
+    ("word line falls, after the next rise (ns)", "wl_fall", False),
+    ("``s_en`` falls, after the next rise (ns)", "sen_fall", False),
+    ("lowest ``dout[0]`` in the deselected cycle (V)", "dout_min", False),
+)
+NETLISTS = (("full", "full macro"), ("cut", "read cut"))
+
+BEGIN = ".. generated tables begin: "
+END = ".. generated tables end"
 
 
 class BehaviourError(Exception):
@@ -166,4 +186,135 @@ def events_of(values, port):
     found["dout_before_sense_enable"] = found["sen_rise"] - found["dout_rise"]
     found["sense_enable_to_latch"] = found["latch"] - found["sen_rise"]
     return found
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BehaviourError(f"{what} is {value!r}, not a finite number")
+    return value
+
+
+def load(path):
+    """Behaviour JSON of one run; a missing or garbled file is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BehaviourError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("events"), dict) or not isinstance(data.get("run"), dict):
+        raise BehaviourError(f"{path}: no events or run summary")
+    return data
+
+
+def corner_of(path):
+    """Corner of a run file at build/CORNER/behaviour/NAME.json."""
+    path = Path(path)
+    if path.parent.name != "behaviour" or not path.parent.parent.name:
+        raise BehaviourError(f"{path} does not lie in a folder build/CORNER/behaviour/")
+    return path.parent.parent.name
+
+
+def render_table(corner, runs):
+    """reStructuredText of the events table of one corner.
+
+    runs maps "full" and "cut" to (source, data), data being the JSON that Behaviour.simulate writes.
+    """
+    for kind, _ in NETLISTS:
+        if kind not in runs:
+            raise BehaviourError(f"{corner}: no {kind} run")
+
+    # Read the port numbers, which JSON keeps as strings
+    events = {}
+    for kind, _ in NETLISTS:
+        source, data = runs[kind]
+        try:
+            events[kind] = {int(port): found for port, found in data["events"].items()}
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise BehaviourError(f"{source}: events are not keyed by port number") from None
+    ports = sorted(set(events["full"]) | set(events["cut"]))
+
+    # Write the header, then one row an event
+    lines = [f".. list-table:: Events of one read at {corner}", "   :header-rows: 1", "", "   * - event"]
+    lines += [f"     - port {port}, {label}" for port in ports for _, label in NETLISTS]
+    for label, event, split in ROWS:
+        lines.append(f"   * - {label}")
+        for port in ports:
+            for kind, _ in NETLISTS:
+                source = runs[kind][0]
+                if port not in events[kind]:
+                    raise BehaviourError(f"{source}: no port {port}")
+                found = events[kind][port]
+                if not isinstance(found, dict) or event not in found:
+                    raise BehaviourError(f"{source}: port {port} has no event {event}")
+                value = number(found[event], f"{source}: {event} of port {port}")
+                lines.append(f"     - {abs(value) if split else value:.3f}")
+
+    # Name the run files with their time and peak memory
+    named = []
+    for kind, _ in NETLISTS:
+        source, data = runs[kind]
+        seconds = number(data["run"].get("seconds"), f"{source}: run time")
+        peak = number(data["run"].get("peak_mb"), f"{source}: peak memory")
+        named.append((source, f"{seconds:,.0f} s", f"{peak:,.0f} MB"))
+    (full, full_time, full_peak), (cut, cut_time, cut_peak) = named
+    lines += ["", f"Values from ``{full}`` (run time {full_time}, peak memory {full_peak}) "
+                  f"and ``{cut}`` ({cut_time}, {cut_peak})."]
+    return "\n".join(lines)
+
+
+def render_tables(corner_runs):
+    """{corner: table text} of {corner: runs}, runs as render_table takes them."""
+    return {corner: render_table(corner, runs) for corner, runs in corner_runs.items()}
+
+
+def fill(document, tables):
+    """The document with the text between each corner's markers replaced by its table.
+
+    Everything outside the markers is kept as it is. A corner without its begin and end markers is an error.
+    """
+    for corner, table in tables.items():
+        begin = BEGIN + corner + "\n"
+        start = document.find(begin)
+        if start < 0 or (start > 0 and document[start - 1] != "\n"):
+            raise BehaviourError(f"the document has no line {BEGIN + corner}")
+        if document.find(begin, start + len(begin)) >= 0:
+            raise BehaviourError(f"the document has the line {BEGIN + corner} twice")
+        start += len(begin)
+        stop = document.find("\n" + END + "\n", start - 1)
+        if stop < 0 or BEGIN in document[start:stop]:
+            raise BehaviourError(f"no line {END} closes {BEGIN + corner}")
+        document = document[:start] + "\n" + table + "\n" + document[stop:]
+    return document
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 3 or len(argv) % 2 == 0:
+        print("usage: python -m drat.behaviour DOC_RST FULL_JSON CUT_JSON [FULL_JSON CUT_JSON ...]\n"
+              "       each file at build/CORNER/behaviour/, a full and a cut run of one corner a pair", file=sys.stderr)
+        return 2
+    out = Path(argv[0])
+
+    # Read every pair, then change the document only if all of them render
+    try:
+        corner_runs = {}
+        for full, cut in zip(argv[1::2], argv[2::2]):
+            corner = corner_of(full)
+            if corner_of(cut) != corner:
+                raise BehaviourError(f"{full} and {cut} belong to different corners")
+            if corner in corner_runs:
+                raise BehaviourError(f"{corner} is given twice")
+            corner_runs[corner] = {"full": (full, load(full)), "cut": (cut, load(cut))}
+            print(f"drat.behaviour: {corner} from {full} and {cut}")
+        document = out.read_text()
+        text = fill(document, render_tables(corner_runs))
+    except (OSError, BehaviourError) as error:
+        print(f"drat.behaviour: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.behaviour: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
 

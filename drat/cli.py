@@ -14,6 +14,7 @@ from .constraint_replay import ConstraintReplay
 from .constraint_replay import check as check_constraint_replay
 from .cut import CutError
 from .flow import FlowError
+from .history import History, HistoryError
 from .header import HeaderError
 from .kit import KitError
 from .liberty import LibertyError
@@ -32,7 +33,7 @@ from .step_study import StepStudy, StudyError
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
-          LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError, RunError,
+          HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError, RunError,
           StudyError, TableError)
 
 
@@ -75,6 +76,15 @@ def main(argv=None):
     step_study = commands.add_parser("step-study", help="run the read cut's study deck under every transient setting "
                                                        "against the finest step")
     add_target(step_study)
+    history = commands.add_parser("history", help="read after and release into every earlier and later cycle, for "
+                                                  "the read-history study")
+    add_target(history)
+    history.add_argument("--netlist", choices=("full", "cut"), required=True)
+    history.add_argument("--decks", choices=("grid", "point"), default=None,
+                         help="the grid's decks (read cut only) or the decks of the full macro's point; "
+                              "default: point on the full macro, both on the cut")
+    history.add_argument("--cores", type=int, default=None, help="cores for this command's runs")
+    history.add_argument("--deck", type=int, default=None, help="run the deck with this index of the set alone")
     replay_check = commands.add_parser("replay-check", help="compare replay results with the Liberty tables and the cut")
     add_target(replay_check)
     replay_check.add_argument("--stages-only", action="store_true",
@@ -133,6 +143,14 @@ def main(argv=None):
                 print(f"step study: {entry['name']}: {entry['cpu_s']:.0f} s, {over} of {len(entry['rows'])} "
                       f"values over bound")
             print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
+        elif arguments.command == "history":
+            sets = [arguments.decks] if arguments.decks else (["point"] if arguments.netlist == "full" else ["grid", "point"])
+            if arguments.netlist == "full" and "grid" in sets:
+                raise HistoryError("the grid's decks run on the read cut alone")
+            if arguments.deck is not None and len(sets) != 1:
+                raise HistoryError("--deck needs --decks")
+            for which in sets:
+                print(f"drat: wrote {History(macro).run(arguments.netlist, which, arguments.cores, arguments.deck)}")
         elif arguments.command == "constraints":
             tables, report = SetupHold(Constraints(macro, arguments.constraint_grid)).run()
             print(f"drat: setup and hold of {len(report['registers'])} registers in {report['calls']} calls, "

@@ -228,10 +228,13 @@ class Macro:
         storage = json.loads(sidecar.read_text())["storage"]
         return [f"{card} v({INSTANCE}.{node})={level * self.corner.vdd:.6g}" for node, level in storage.items()]
 
-    def storage_holds(self, netlist_kind, columns):
-        """Switches that tie every storage node of the netlist to its stored rail for the operating point."""
+    def storage_holds(self, netlist_kind, columns, pattern=None):
+        """Switches that tie every storage node of the netlist to its stored rail for the operating point.
+
+        pattern ((row, column) -> bit) replaces the kept rows' pattern; the folded rows keep their level.
+        """
         cut = ReadCut(self.netlist, self.macro.name, self.macro.supplies, sorted(set(self.rows.values())),
-                      self.pattern(columns))
+                      pattern or self.pattern(columns))
         nodes = cut.all_storage_nodes() if netlist_kind == "full" else cut.storage_nodes()
         return hold_lines(nodes, self.macro.supplies)
 

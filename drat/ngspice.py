@@ -44,23 +44,28 @@ def write_run(folder, deck):
     return folder
 
 
-def parse(text, expected, folder):
-    """{name: value} of the expected measures; anything missing, failed or reported as an error fails the run."""
+def parse(text, expected, folder, tolerated=()):
+    """{name: value} of the expected measures; anything missing, failed or reported as an error fails the run.
+
+    A failed measure named in tolerated is left out of the values instead, for a study that reports it.
+    """
     failed = [match[1].lower() for match in map(FAILED.match, text.splitlines()) if match]
-    if failed:
-        raise RunError(f"{folder}: {len(failed)} measures failed, first {failed[0]}")
+    tolerated = {name.lower() for name in tolerated}
+    if stray := [name for name in failed if name not in tolerated]:
+        raise RunError(f"{folder}: {len(stray)} measures failed, first {stray[0]}")
     if error := ERRORS.search(text):
         raise RunError(f"{folder}: ngspice reported '{error[0].strip()}'")
     values = {}
     for line in text.splitlines():
         if found := MEASURE.match(line):
             values[found[1].lower()] = float(found[2])
-    if missing := [name for name in expected if name not in values]:
+    failed = set(failed)
+    if missing := [name for name in expected if name not in values and name not in failed]:
         raise RunError(f"{folder}: {len(missing)} measures missing, first {missing[0]}")
-    return {name: values[name] for name in expected}
+    return {name: values[name] for name in expected if name in values}
 
 
-def run(folder, expected):
+def run(folder, expected, tolerated=()):
     """Run deck.sp in its folder with one thread; return the measured values."""
     folder = Path(folder)
     if shutil.which("ngspice") is None:
@@ -77,7 +82,7 @@ def run(folder, expected):
     text = (folder / "run.log").read_text(errors="replace")
     if process.returncode != 0:
         raise RunError(f"{folder}: ngspice exited with {process.returncode}")
-    values = parse(text, [name.lower() for name in expected], folder)
+    values = parse(text, [name.lower() for name in expected], folder, tolerated)
     return Result(folder, values, seconds, usage.ru_maxrss / 1024, usage.ru_utime + usage.ru_stime)
 
 
@@ -103,12 +108,12 @@ def interleave(items, count):
     return [items[start::count] for start in range(count) if items[start::count]]
 
 
-def run_all(jobs, peak_mb, cores=None):
+def run_all(jobs, peak_mb, cores=None, tolerated=()):
     """jobs: [(folder, expected measures)]. Results in the same order; the first failure stops the step."""
     count = workers(peak_mb, cores)
     print(f"ngspice: {len(jobs)} runs on {count} workers", flush=True)
     with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        futures = [pool.submit(run, folder, expected) for folder, expected in jobs]
+        futures = [pool.submit(run, folder, expected, tolerated) for folder, expected in jobs]
         results = []
         for future in futures:
             result = future.result()

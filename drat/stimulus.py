@@ -78,6 +78,19 @@ def full_ramp(slew, lower, upper):
     return slew / ((upper - lower) / 100.0)
 
 
+def clock_points(edges, vdd, thresholds):
+    """PWL points of a clock with chamfered ramps through the edges, starting low."""
+    lower, upper = thresholds["slew_lower"], thresholds["slew_upper"]
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        ramp = full_ramp(edge.slew, lower, upper)
+        low, high = (0.0, vdd) if edge.rising else (vdd, 0.0)
+        start, end, cut = edge.time - ramp / 2, edge.time + ramp / 2, CHAMFER_SHARE * ramp
+        step = (high - low) * CHAMFER_SHARE
+        points += [(start - cut, low), (start + cut, low + step), (end - cut, high - step), (end + cut, high)]
+    return points
+
+
 def pwl(name, node, points):
     # Nine digits, because a chamfer of the 0.00125 ns clock ramp is 0.08 ps wide at tens of nanoseconds
     text = " ".join(f"{time:.9g}n {volts:.6g}" for time, volts in points)
@@ -138,15 +151,7 @@ class ReadStimulus:
         return self.cycle_start(len(self.slews) + 1)
 
     def clock_points(self):
-        lower, upper = self.thresholds["slew_lower"], self.thresholds["slew_upper"]
-        points = [(0.0, 0.0)]
-        for edge in self.edges:
-            ramp = full_ramp(edge.slew, lower, upper)
-            low, high = (0.0, self.vdd) if edge.rising else (self.vdd, 0.0)
-            start, end, cut = edge.time - ramp / 2, edge.time + ramp / 2, CHAMFER_SHARE * ramp
-            step = (high - low) * CHAMFER_SHARE
-            points += [(start - cut, low), (start + cut, low + step), (end - cut, high - step), (end + cut, high)]
-        return points
+        return clock_points(self.edges, self.vdd, self.thresholds)
 
     def input_points(self, levels):
         """PWL of an input that takes levels[k] for the command registered at cycle k's rising edge."""

@@ -15,7 +15,7 @@ FLOORS = {
     "capture": 3,
     "constraints": 4,
     "read_arcs": 5, "capacitance": 5, "setup_hold": 5, "constraint_replay": 5, "replay": 5, "behaviour": 5,
-    "step_study": 5,
+    "step_study": 5, "history": 5,
     "flow": 6,
     "cli": 7,
 }

@@ -1,0 +1,806 @@
+"""Read-history study"""
+
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import ngspice
+from .macro import PERIOD_NS, READ_DECK, MacroError, pin_nodes
+from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
+from .stimulus import FIRST_EDGE_NS, INPUT_RAMP_NS, Edge, Measure, clock_points, full_ramp, pwl
+
+# Cycles of port 0, one token a cycle: H and O read the port's kept row and the other kept row, W writes the
+# kept row with the word it holds, D deselects, and the digit is the column select. Port 1 runs the same
+# tokens on the other kept row, deselected where port 0 writes, so the two ports never share a row. The first
+# cycle is the history of the second, and the last releases the read before it; neither is measured.
+#
+# The grid chain puts every earlier and later cycle around a read of each word of the row.
+GRID_CHAIN = ("H1", "H0", "H0", "H1", "H1", "H0", "O0", "H1", "O1", "H0", "W0", "H1", "W1", "H0", "D", "H1",
+              "O0", "H0", "O1", "H1", "D", "H0", "W0", "H0", "W1", "H1", "W0")
+
+# The full macro runs word 0 alone, at one clock slew and three loads, in three short decks run side by side
+POINT = {"slew": 0.02, "loads": (0.004, 0.015, 0.06)}
+POINT_CHAINS = (("H0", "H0", "H1", "H0", "O0"),
+                ("O0", "H0", "O1", "H0", "W0"),
+                ("W0", "H0", "W1", "H0", "D", "H0", "H0"))
+
+# Latest access, slowest access slew, earliest release, fastest release slew
+PICK = {"access": max, "access_slew": max, "release": min, "release_slew": min}
+CASE_OF = {"access": "before", "access_slew": "before", "release": "after", "release_slew": "after"}
+KIND_NAMES = {"access": "access", "access_slew": "access slew", "release": "release", "release_slew": "release slew"}
+
+# A value measured past the next clock edge belongs to another cycle
+NO_CROSSING = "no crossing"
+LATE = "past the next clock edge"
+
+
+class HistoryError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Command:
+    kind: str  # read, write, deselect
+    row: int
+    select: int
+
+    def address(self, mux):
+        return self.row * mux + self.select
+
+
+@dataclasses.dataclass
+class HistoryMeasure(Measure):
+    word: int = None
+    before: str = None
+    after: str = None
+
+
+def study_pattern(rows, columns):
+    """Port 0's kept row holds the characterisation's pattern and port 1's kept row its inverse, so that each
+    port finds both levels in the other row's cells of its own columns."""
+    def stored(row, column):
+        bit, select = columns[column]
+        level = int((bit + select) % 2 == 0)
+        return level if row == rows[0] else 1 - level
+    return stored
+
+
+def commands(chain, port, home, other):
+    """[Command] of one port for a chain of tokens."""
+    found, previous = [], None
+    for token in chain:
+        if not token:
+            raise HistoryError("cycle token '' is none of H0, H1, O0, O1, W0, W1, D")
+        kind, select = token[0], int(token[1]) if len(token) > 1 else None
+        if kind not in "HOWD" or (kind != "D") != (select is not None) or select not in (None, 0, 1):
+            raise HistoryError(f"cycle token {token!r} is none of H0, H1, O0, O1, W0, W1, D")
+        if kind == "W" and not port.writes:
+            kind = "D"
+        if kind == "D":
+            last = previous or Command("read", home, 0)
+            command = Command("deselect", last.row, last.select)
+        else:
+            command = Command("write" if kind == "W" else "read", other if kind == "O" else home, select)
+        found.append(command)
+        previous = command
+    return found
+
+
+def case_before(previous, measured, home, stored_previous):
+    """The earlier cycle as the sense amplifier of a bit that reads 1 sees it."""
+    if previous.kind == "deselect":
+        return "deselected"
+    same = previous.select == measured.select
+    if previous.kind == "write":
+        return "write same word" if same else "write other word"
+    which = "same word" if same and previous.row == home else ("other word" if previous.row == home else "other row")
+    return f"read {which} ({'same' if same else 'other'} column holding {stored_previous})"
+
+
+def case_after(following, measured, home):
+    if following.kind == "deselect":
+        return "deselected"
+    same = following.select == measured.select
+    if following.kind == "write":
+        return "write same word" if same else "write other word"
+    if following.row == home:
+        return "read same word" if same else "read other word"
+    return f"read other row ({'same' if same else 'other'} column)"
+
+
+class HistoryStimulus:
+    """A chain of commands on both ports, every clock edge at one slew, a load a pair of dout bits."""
+
+    def __init__(self, ports, chain, slew, loads, vdd, thresholds, rows, stored, stages, period=PERIOD_NS,
+                 high=PERIOD_NS / 2):
+        if len(chain) < 3:
+            raise HistoryError("a chain needs a first cycle, a measured read and a last cycle")
+        if not loads or len(loads) * 2 > min(port.bits for port in ports):
+            raise HistoryError(f"{len(loads)} loads do not fit the dout bits of a port")
+        self.ports, self.chain, self.slew, self.loads = ports, tuple(chain), slew, tuple(loads)
+        self.vdd, self.thresholds, self.rows, self.stored = vdd, thresholds, rows, stored
+        self.stages, self.period, self.high = stages, period, high
+        if full_ramp(slew, thresholds["slew_lower"], thresholds["slew_upper"]) > min(high, period - high) / 2:
+            raise HistoryError(f"a {slew} ns clock ramp does not fit a {high} ns phase")
+        self.commands = {}
+        for port in ports:
+            home, other = rows[port.number], rows[1 - port.number]
+            self.commands[port.number] = commands(chain, port, home, other)
+        self.columns = {port.number: {value: column for column, value in port.column_map.items()} for port in ports}
+        self.edges = []
+        for cycle in range(len(chain)):
+            start = self.cycle_start(cycle)
+            self.edges += [Edge(start, slew, True), Edge(start + high, slew, False)]
+
+    def cycle_start(self, cycle):
+        return FIRST_EDGE_NS + cycle * self.period
+
+    @property
+    def stop(self):
+        """A whole cycle after the last release begins, because the slowest release ends past the falling edge."""
+        return self.cycle_start(len(self.chain))
+
+    def load_of(self, bit):
+        return self.loads[(bit // 2) % len(self.loads)]
+
+    def bit_level(self, port, row, select, bit):
+        return self.stored(row, self.columns[port.number][(bit, select)])
+
+    def word(self, port, command):
+        return [self.bit_level(port, command.row, command.select, bit) for bit in range(port.bits)]
+
+    def input_points(self, levels):
+        """PWL of an input that takes levels[k] for the command registered at cycle k's rising edge."""
+        points, previous = [(0.0, levels[0] * self.vdd)], levels[0]
+        for cycle, level in enumerate(levels):
+            change = self.cycle_start(cycle) - self.period / 4
+            if level != previous:
+                points += [(change, previous * self.vdd), (change + INPUT_RAMP_NS, level * self.vdd)]
+            previous = level
+        return points
+
+    def sources(self, nodes):
+        lines = []
+        for port in self.ports:
+            number, chain = port.number, self.commands[port.number]
+            mux = port.mux
+            lines.append(pwl(f"clk{number}", nodes[f"clk{number}"], clock_points(self.edges, self.vdd,
+                                                                                  self.thresholds)))
+            lines.append(pwl(f"csb{number}", nodes[f"csb{number}"],
+                             self.input_points([int(command.kind == "deselect") for command in chain])))
+            for bit in range(port.address_bits):
+                levels = [(command.address(mux) >> bit) & 1 for command in chain]
+                lines.append(pwl(f"addr{number}_{bit}", nodes[f"addr{number}[{bit}]"], self.input_points(levels)))
+            if not port.writes:
+                continue
+            lines.append(pwl(f"web{number}", nodes[f"web{number}"],
+                             self.input_points([int(command.kind != "write") for command in chain])))
+            # Data follows the last write, so it moves only where a write needs it
+            data, current = [], None
+            for command in chain:
+                if command.kind == "write" or current is None:
+                    current = self.word(port, Command("read", command.row, command.select))
+                data.append(current)
+            for bit in range(port.bits):
+                lines.append(pwl(f"din{number}_{bit}", nodes[f"din{number}[{bit}]"],
+                                 self.input_points([word[bit] for word in data])))
+            for pin, node in nodes.items():
+                if pin.startswith(f"wmask{number}["):
+                    lines.append(f"V{node} {node} 0 {self.vdd:.6g}")
+        return lines
+
+    def load_lines(self, nodes):
+        return [f"Cload_{port.number}_{bit} {nodes[f'dout{port.number}[{bit}]']} 0 {self.load_of(bit):.6g}p"
+                for port in self.ports for bit in range(port.bits)]
+
+    def measured(self, port, cycle):
+        """Whether a cycle of a port is a measured read of its kept row."""
+        command = self.commands[port.number][cycle]
+        return 0 < cycle < len(self.chain) - 1 and command.kind == "read" and command.row == self.rows[port.number]
+
+    def measures(self, nodes):
+        """(.measure lines, [HistoryMeasure]) of every read of every port."""
+        lower, upper = self.thresholds["slew_lower"], self.thresholds["slew_upper"]
+        ramp = full_ramp(self.slew, lower, upper)
+        half = self.vdd * self.thresholds["input"] / 100
+        output = self.vdd * self.thresholds["output"] / 100
+        low_volts, high_volts = self.vdd * lower / 100, self.vdd * upper / 100
+        lines, found = [], []
+        for port in self.ports:
+            number, chain = port.number, self.commands[port.number]
+            home = self.rows[number]
+            clock = f"v({nodes[f'clk{number}']})"
+            for cycle, command in enumerate(chain):
+                if command.kind != "read":
+                    continue
+                fall = self.cycle_start(cycle) + self.high
+                rise = self.cycle_start(cycle + 1)
+                fall_from, rise_from = fall - ramp / 2 - 0.01, rise - ramp / 2 - 0.01
+                word = self.word(port, command)
+
+                # Levels at the end of every read
+                for bit, level in enumerate(word):
+                    name = f"lv_p{number}_b{bit}_c{cycle}"
+                    lines.append(f".measure tran {name} FIND v({nodes[f'dout{number}[{bit}]']}) AT={rise_from:.6g}n")
+                    found.append(HistoryMeasure(name, "readback" if level else "low", number, bit, cycle, self.slew,
+                                                self.load_of(bit), level, command.select))
+                if not self.measured(port, cycle):
+                    continue
+
+                previous, following = chain[cycle - 1], chain[cycle + 1]
+                after = case_after(following, command, home)
+                if number in self.stages:
+                    for kind, prefix in (("word_line", "wl"), ("sense_enable", "sen")):
+                        name = f"{prefix}_p{number}_c{cycle}"
+                        lines.append(f".measure tran {name} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+                                     f"TARG v({self.stages[number][kind]}) VAL={self.vdd / 2:.6g} "
+                                     f"TD={fall_from:.6g}n RISE=1")
+                        found.append(HistoryMeasure(name, kind, number, None, cycle, self.slew, None, None,
+                                                    command.select, None, after))
+
+                # Arcs of every bit that reads 1
+                for bit, level in enumerate(word):
+                    if not level:
+                        continue
+                    stored_previous = (self.bit_level(port, previous.row, previous.select, bit)
+                                       if previous.kind == "read" else None)
+                    before = case_before(previous, command, home, stored_previous)
+                    dout = f"v({nodes[f'dout{number}[{bit}]']})"
+                    tag = f"p{number}_b{bit}_c{cycle}"
+                    lines += [
+                        f".measure tran acc_{tag} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
+                        f"TARG {dout} VAL={output:.6g} TD={fall_from:.6g}n RISE=1",
+                        f".measure tran accs_{tag} TRIG {dout} VAL={low_volts:.6g} TD={fall_from:.6g}n RISE=1 "
+                        f"TARG {dout} VAL={high_volts:.6g} TD={fall_from:.6g}n RISE=1",
+                        f".measure tran rel_{tag} TRIG {clock} VAL={half:.6g} TD={rise_from:.6g}n RISE=1 "
+                        f"TARG {dout} VAL={output:.6g} TD={rise_from:.6g}n FALL=1",
+                        f".measure tran rels_{tag} TRIG {dout} VAL={high_volts:.6g} TD={rise_from:.6g}n FALL=1 "
+                        f"TARG {dout} VAL={low_volts:.6g} TD={rise_from:.6g}n FALL=1",
+                    ]
+                    for kind, prefix in (("access", "acc"), ("access_slew", "accs"), ("release", "rel"),
+                                         ("release_slew", "rels")):
+                        found.append(HistoryMeasure(f"{prefix}_{tag}", kind, number, bit, cycle, self.slew,
+                                                    self.load_of(bit), None, command.select, before, after))
+                    if following.kind == "deselect":
+                        end = rise + self.high - ramp / 2 - 0.01
+                        lines.append(f".measure tran dl_{tag} FIND {dout} AT={end:.6g}n")
+                        found.append(HistoryMeasure(f"dl_{tag}", "deselect_level", number, bit, cycle, self.slew,
+                                                    self.load_of(bit), None, command.select, before, after))
+        return lines, found
+
+    def window(self, kind):
+        """The longest value of a kind that still belongs to its own cycle, ns."""
+        return self.period - self.high if kind.startswith("access") else self.period
+
+
+def status_of(value_ns, window_ns):
+    if value_ns is None:
+        return NO_CROSSING
+    if not 0 < value_ns < window_ns:
+        return LATE
+    return "ok"
+
+
+class History:
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "history"
+
+    def netlist(self, netlist_kind):
+        try:
+            return self.macro.netlist_of(netlist_kind)
+        except MacroError as error:
+            raise HistoryError(str(error)) from None
+
+    def plan(self, which):
+        """[(deck name, chain, slew, loads)] of the grid decks (one a clock slew) or the point decks."""
+        if which == "grid":
+            grid = self.macro.grid
+            return [(f"grid{number}", GRID_CHAIN, slew, tuple(grid.loads)) for number, slew in enumerate(grid.slews)]
+        if which == "point":
+            return [(f"point{number}", chain, POINT["slew"], POINT["loads"]) for number, chain in enumerate(POINT_CHAINS)]
+        raise HistoryError(f"unknown deck set {which}")
+
+    def decks(self, netlist_kind, which):
+        """[(deck name, deck text, stimulus, measures)] of one deck set on one netlist."""
+        macro = self.macro
+        netlist, _ = self.netlist(netlist_kind)
+        columns = macro.columns()
+        ports = macro.ports(columns)
+        stored = study_pattern(macro.rows, columns[0])
+        storage = macro.storage_holds(netlist_kind, columns, pattern=stored)
+        stages = macro.stage_nodes()
+        extra = [node for nodes in stages.values() for node in nodes.values()]
+        decks = []
+        for name, chain, slew, loads in self.plan(which):
+            stimulus = HistoryStimulus(ports, chain, slew, loads, macro.corner.vdd, macro.levels(), macro.rows,
+                                       stored, stages)
+            title = (f"{macro.macro.name} {macro.corner.name} read history on the {netlist_kind} netlist, "
+                     f"cycles {' '.join(chain)}, slew {slew:g} ns, loads {', '.join(f'{load:g}' for load in loads)} pF")
+            text, measures = self.deck_text(stimulus, netlist, storage, title, extra)
+            decks.append((name, text, stimulus, measures))
+        return decks
+
+    def deck_text(self, stimulus, netlist, storage, title, extra):
+        macro = self.macro
+        nodes = pin_nodes(macro.ports_list)
+        lines, measures = stimulus.measures(nodes)
+        saved = sorted({nodes[f"clk{port.number}"] for port in stimulus.ports}
+                       | {nodes[f"dout{port.number}[{bit}]"] for port in stimulus.ports for bit in range(port.bits)}
+                       | set(extra))
+        text = macro.render(
+            READ_DECK, netlist, title=title, sources="\n".join(stimulus.sources(nodes)),
+            loads="\n".join(stimulus.load_lines(nodes)), storage="\n".join(storage), measures="\n".join(lines),
+            options=macro.setting.options(), tran=macro.setting.tran(stimulus.stop),
+            saved=" ".join(f"v({node})" for node in saved))
+        return text, measures
+
+    def run(self, netlist_kind, which, cores=None, deck=None):
+        """Run one deck set on one netlist, or its deck with index deck alone, and write its values to
+        history/NETLIST_SET.json (NETLIST_SETINDEX.json for one deck)."""
+        macro = self.macro
+        decks = self.decks(netlist_kind, which)
+        if deck is not None:
+            if not 0 <= deck < len(decks):
+                raise HistoryError(f"the {which} set has no deck {deck}")
+            decks = [decks[deck]]
+        _, peak = self.netlist(netlist_kind)
+        jobs = [(ngspice.write_run(self.folder / netlist_kind / name, text), stimulus, measures)
+                for name, text, stimulus, measures in decks]
+        tolerated = [measure.name for _, _, measures in jobs for measure in measures if measure.kind in ARC_KINDS]
+        results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, _, measures in jobs], peak_mb=peak,
+                                  cores=cores, tolerated=tolerated)
+        values, runs = [], []
+        for (folder, stimulus, measures), result in zip(jobs, results):
+            try:
+                check_levels(result.values, measures, macro.corner.vdd)
+            except MeasureError as error:
+                raise HistoryError(f"{folder}: {error}") from None
+            for measure in measures:
+                if measure.kind in ("readback", "low"):
+                    continue
+                raw = result.values.get(measure.name.lower())
+                if measure.kind == "deselect_level":
+                    values.append(dataclasses.asdict(measure) | {"deck": folder.name, "volts": raw, "status": "ok"})
+                    continue
+                ns = None if raw is None else raw * 1e9
+                status = status_of(ns, stimulus.window(measure.kind)) if measure.kind in ARC_KINDS else "ok"
+                values.append(dataclasses.asdict(measure) | {"deck": folder.name, "ns": ns, "status": status})
+            runs.append(result.summary() | {"chain": list(stimulus.chain), "slew_ns": stimulus.slew,
+                                            "loads_pf": list(stimulus.loads),
+                                            "commands": {number: [dataclasses.asdict(command) for command in chain]
+                                                         for number, chain in stimulus.commands.items()}})
+        out = self.folder / f"{netlist_kind}_{which}{'' if deck is None else deck}.json"
+        out.write_text(json.dumps({"macro": macro.macro.name, "corner": macro.corner.name, "netlist": netlist_kind,
+                                   "decks": which, "setting": macro.setting.name, "rows": macro.rows,
+                                   "period_ns": PERIOD_NS, "runs": runs, "values": values}, indent=1))
+        return out
+
+
+# Analysis
+
+def number_or_none(value, where):
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HistoryError(f"{where}: {value!r} is not a time")
+    return value
+
+
+def cases_at_points(values, kinds=ARC_KINDS):
+    """{(port, kind, slew, load): {case: [ns or None]}} over the bits and both words measured at each point.
+
+    A value whose status is not ok enters as None, so that the pick knows the case was not decided there.
+    """
+    points = {}
+    for value in values:
+        kind = value.get("kind")
+        if kind not in kinds:
+            continue
+        try:
+            key = (value["port"], kind, value["slew"], value["load"])
+            case = value[CASE_OF[kind]]
+            status = value["status"]
+        except KeyError as error:
+            raise HistoryError(f"a study value has no {error}") from None
+        if not isinstance(case, str) or not case:
+            raise HistoryError(f"{key}: a study value names no case")
+        ns = number_or_none(value.get("ns"), key) if status == "ok" else None
+        if status == "ok" and ns is None:
+            raise HistoryError(f"{key}: a value marked ok holds no time")
+        points.setdefault(key, {}).setdefault(case, []).append(ns)
+    return points
+
+
+def pick(kind, cases):
+    """{"case", "value_ns", "undecided", "by_case"}: the case that sets the worst value of a kind at one point.
+
+    cases maps a case to its values there; a case with any undecided value makes the point undecided, and the
+    worst of the decided cases is still named.
+    """
+    if kind not in PICK:
+        raise HistoryError(f"no worst is defined for {kind}")
+    if not cases:
+        raise HistoryError(f"no case measured for {kind}")
+    by_case, undecided = {}, []
+    for case, found in sorted(cases.items()):
+        if not found:
+            raise HistoryError(f"case {case} holds no value")
+        if any(value is None for value in found):
+            undecided.append(case)
+        decided = [value for value in found if value is not None]
+        by_case[case] = PICK[kind](decided) if decided else None
+    decided = {case: value for case, value in by_case.items() if value is not None}
+    if not decided:
+        return {"case": None, "value_ns": None, "undecided": undecided, "by_case": by_case}
+    chosen = PICK[kind](decided, key=lambda case: decided[case])
+    return {"case": chosen, "value_ns": decided[chosen], "undecided": undecided, "by_case": by_case}
+
+
+def worst_cases(values, expected_cases=None):
+    """{(port, kind, slew, load): pick} over every point; expected_cases ({kind: set}) must all be present."""
+    found = {}
+    for key, cases in sorted(cases_at_points(values).items()):
+        if expected_cases is not None:
+            missing = set(expected_cases[(key[0], key[1])]) - set(cases)
+            if missing:
+                raise HistoryError(f"port {key[0]} {key[1]} at {key[2]} ns, {key[3]} pF misses case {sorted(missing)[0]}")
+        found[key] = pick(key[1], cases)
+    return found
+
+
+def carried(picks):
+    """{(port, kind): sorted cases that set the worst value at one point or more}."""
+    found = {}
+    for (port, kind, _, _), chosen in picks.items():
+        names = found.setdefault((port, kind), set())
+        if chosen["case"] is not None:
+            names.add(chosen["case"])
+    return {key: sorted(names) for key, names in sorted(found.items())}
+
+
+def case_sets(values):
+    """{(port, kind): set of cases} that a run measured, for the check that every point holds all of them."""
+    found = {}
+    for value in values:
+        if value.get("kind") in ARC_KINDS:
+            found.setdefault((value["port"], value["kind"]), set()).add(value[CASE_OF[value["kind"]]])
+    return found
+
+
+# Cycle tokens of each case, for a port's kept-row read of select s: H and O read the kept and the other row,
+# W writes the kept row, D deselects
+CODES = {
+    "read same word (same column holding 1)": "SW", "read same word": "SW",
+    "read other word (other column holding 0)": "OW", "read other word": "OW",
+    "read other row (same column holding 0)": "RS", "read other row (same column)": "RS",
+    "read other row (other column holding 1)": "RO", "read other row (other column)": "RO",
+    "write same word": "WS", "write other word": "WO", "deselected": "D",
+}
+TOKENS = {"SW": ("H", 0), "OW": ("H", 1), "RS": ("O", 0), "RO": ("O", 1), "WS": ("W", 0), "WO": ("W", 1),
+          "D": ("D", None)}
+TODAY = {"before": "read other word (other column holding 0)", "after": "read other word"}
+
+
+def code(case):
+    try:
+        return CODES[case]
+    except KeyError:
+        raise HistoryError(f"case {case!r} has no code") from None
+
+
+def token(case, select):
+    letter, offset = TOKENS[code(case)]
+    return letter if offset is None else f"{letter}{(select + offset) % 2}"
+
+
+def needed_edges(before, after):
+    """{(earlier token, later token)} that a chain must hold so that each read of either word of the kept row
+    follows every carried earlier case and releases into every carried later case."""
+    edges = set()
+    for select in (0, 1):
+        read = f"H{select}"
+        edges |= {(token(case, select), read) for case in before}
+        edges |= {(read, token(case, select)) for case in after}
+    return edges
+
+
+def shortest_chain(edges):
+    """A chain of tokens that holds every edge, built greedily: take an open edge from the last token where there
+    is one, preferring one whose end opens another; else step to the start of an open edge."""
+    if not edges:
+        raise HistoryError("no case to carry")
+    open_edges = set(edges)
+    chain = [sorted(open_edges)[0][0]]
+    while open_edges:
+        last = chain[-1]
+        leaving = sorted(edge for edge in open_edges if edge[0] == last)
+        if leaving:
+            edge = max(leaving, key=lambda item: sum(other[0] == item[1] for other in open_edges if other != item))
+            open_edges.discard(edge)
+            chain.append(edge[1])
+        else:
+            chain.append(sorted(open_edges)[0][0])
+    # A read that ends the chain still needs a later cycle to release into
+    if chain[-1].startswith("H"):
+        chain.append(chain[-2] if len(chain) > 1 else chain[-1])
+    return chain
+
+
+def settle_times(values):
+    """{"high_ns", "low_ns"}: the slowest release to the lower slew threshold and the slowest access to the upper,
+    over every decided value of a run, taken as the 50 % time plus half the 10 % to 90 % slew."""
+    slowest = {"release": 0.0, "access": 0.0}
+    pairs = {}
+    for value in values:
+        if value.get("kind") in ARC_KINDS and value.get("status") == "ok":
+            arc = "access" if value["kind"].startswith("access") else "release"
+            key = (value["deck"], value["port"], value["bit"], value["cycle"], arc)
+            pairs.setdefault(key, {})["slew" if value["kind"].endswith("slew") else "delay"] = value["ns"]
+    for (_, _, _, _, arc), pair in pairs.items():
+        if "delay" in pair and "slew" in pair:
+            slowest[arc] = max(slowest[arc], pair["delay"] + pair["slew"] / 2)
+    if not all(slowest.values()):
+        raise HistoryError("no access or release settled in the runs")
+    return {"high_ns": slowest["release"], "low_ns": slowest["access"]}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        data["values"], data["corner"], data["netlist"], data["runs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise HistoryError(f"{path}: unreadable study results ({error})") from None
+    return data
+
+
+# Report
+
+CORNER_ORDER = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CASE_ROWS = (("SW", "a read of the same word", "a read of the same word"),
+             ("OW", "a read of the other word of the row (other column holding 0)", "a read of the other word"),
+             ("RS", "a read of the other row through the same column, holding 0", "a read of the other row through "
+                                                                                  "the same column"),
+             ("RO", "a read of the other row through the other column, holding 1", "a read of the other row through "
+                                                                                   "the other column"),
+             ("WS", "a write of the same word", "a write of the same word"),
+             ("WO", "a write of the other word", "a write of the other word"),
+             ("D", "a deselected cycle", "a deselected cycle"))
+
+# Read decks of one corner in CI run in two slew groups on two cores, the larger group setting the time
+CI_SLEW_GROUPS = 2
+CI_CORES = 2
+
+
+def list_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def extremes(values, kind, port):
+    """{(case, load): worst value or None} of one kind and port, over bits and words."""
+    found = {}
+    for (number, name, _, load), cases in cases_at_points(values, (kind,)).items():
+        if number != port or name != kind:
+            continue
+        for case, items in cases.items():
+            decided = [item for item in items if item is not None]
+            found[(code(case), load)] = PICK[kind](decided) if len(decided) == len(items) else None
+    return found
+
+
+def cost_per_ns(report):
+    """Processor seconds per simulated ns over a report's decks, the operating point included."""
+    seconds = sum(run["cpu_seconds"] for run in report["runs"])
+    simulated = sum(FIRST_EDGE_NS + len(run["chain"]) * report["period_ns"] for run in report["runs"])
+    return seconds / simulated
+
+
+def ceil_half(value):
+    return math.ceil(value * 2) / 2
+
+
+def render(reports, sources):
+    """reStructuredText of the study from its result files."""
+    found = {}
+    for report, source in zip(reports, sources):
+        key = (report["corner"], report["netlist"], report["decks"])
+        if key in found:
+            # Decks of one set run as separate commands
+            merged, names = found[key]
+            merged = dict(merged, runs=merged["runs"] + report["runs"], values=merged["values"] + report["values"])
+            found[key] = (merged, f"{names}, {source}")
+        else:
+            found[key] = (report, str(source))
+    corners = [corner for corner in CORNER_ORDER if any(key[0] == corner for key in found)]
+    corners += sorted({key[0] for key in found} - set(corners))
+    lines = ["Read history", "============", "",
+             "A read's access depends on what the sense amplifier of each bit saw in the cycle before, and its "
+             "release on the cycle that the next rising edge starts. This study reads a 1 on every measured bit "
+             "after each kind of earlier cycle and releases it into each kind of later cycle, on the read cut at "
+             "every point of the read grid and on the full macro at one point, with the transient setting of "
+             "``drat/numerics.py`` at each corner and the read decks' 10 ns period with the clock high for 5 ns. "
+             "It is run by ``drat history --netlist cut`` and ``drat history --netlist full``, and this file is "
+             "written from their results by ``python -m drat.history``.", "",
+             "Port 0's kept row (127) holds the characterisation's pattern, a 1 on bit b at column select s where "
+             "b + s is even, and port 1's kept row (0) holds its inverse. Each port reads its own kept row as the "
+             "measured word and the other kept row as the other row, so a bit that reads 1 finds a 0 in the other "
+             "row's cell of the same column and a 1 in its cell of the other column. The two ports never address "
+             "one row in the same cycle. Port 1 cannot write, and it is deselected where port 0 writes. A write "
+             "stores the word that the row already holds. The earlier cycle is named as the sense amplifier of a "
+             "bit that reads 1 sees it, and the later cycle by what the port does in it.", ""]
+    lines += list_table("Cases", ["code", "earlier cycle (access)", "later cycle (release)"],
+                        [list(row) for row in CASE_ROWS])
+    lines += ["Today's read tables read each word after a read of the other word and release it into a read of "
+              "the other word (OW in both columns). The grid decks run one chain of 27 cycles at each clock slew "
+              "of the grid with every load of the grid on pairs of ``dout`` bits. The point decks run three "
+              "short chains of word 0 at a 0.02 ns clock slew with 0.004, 0.015 and 0.06 pF, on both netlists. "
+              "A value that never crosses its threshold, or crosses it past the next clock edge, is not "
+              "decided, and a point where a case is not decided names it.", ""]
+
+    # Runs
+    rows = []
+    for corner in corners:
+        for netlist in ("cut", "full"):
+            for decks in ("grid", "point"):
+                if (corner, netlist, decks) not in found:
+                    continue
+                report, source = found[(corner, netlist, decks)]
+                for run in report["runs"]:
+                    rows.append([corner, netlist, Path(run["folder"]).name, " ".join(run["chain"]),
+                                 f"{run['slew_ns']:g}", f"{run.get('cpu_seconds', run['seconds']):.0f}",
+                                 f"{run['peak_mb']:.0f}"])
+    lines += ["The runs", "--------", "",
+              "Processor times come from runs that shared the machine's cores with other runs.", ""]
+    lines += list_table("Study runs", ["corner", "netlist", "run folder", "cycles", "clock slew (ns)",
+                                       "processor time (s)", "peak memory (MB)"], rows)
+    lines += ["Result files: " + ", ".join(f"``{name}``" for _, source in sorted(found.values(),
+                                                                                  key=lambda item: item[1])
+                                           for name in source.split(", ")) + ".", ""]
+
+    summary = {}
+    for corner in corners:
+        lines += [corner, "-" * len(corner), ""]
+        point = {netlist: found.get((corner, netlist, "point")) for netlist in ("full", "cut")}
+        lines += point_section(corner, point)
+        grid = found.get((corner, "cut", "grid"))
+        if grid is None:
+            lines += ["The grid decks did not run at this corner.", ""]
+            continue
+        report, source = grid
+        picks = worst_cases(report["values"], case_sets(report["values"]))
+        summary[corner] = (report, picks)
+        lines += grid_section(corner, report, source, picks)
+    lines += carried_section(summary)
+    return "\n".join(lines) + "\n"
+
+
+def point_section(corner, point):
+    lines = ["At the full macro's point", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    full, cut = point["full"], point["cut"]
+    if cut is None:
+        return lines + ["The point decks did not run at this corner.", ""]
+    if full is None:
+        lines += ["The point decks ran on the read cut alone at this corner; the full macro's runs were not made.", ""]
+    lines += [f"Worst value over the bits of each case, full macro (``{full[1]}``) and read cut minus full macro "
+              f"(``{cut[1]}``)." if full else f"Worst value over the bits of each case on the read cut (``{cut[1]}``).",
+              ""]
+    for port in (0, 1):
+        for kinds in (("access", "access_slew"), ("release", "release_slew")):
+            cut_values = {kind: extremes(cut[0]["values"], kind, port) for kind in kinds}
+            full_values = {kind: extremes(full[0]["values"], kind, port) for kind in kinds} if full else None
+            header = ["case", "load (pF)"]
+            for kind in kinds:
+                header += [f"{KIND_NAMES[kind]} (ns)"] + (["cut - full (ps)"] if full else [])
+            rows = []
+            for case, load in sorted(cut_values[kinds[0]], key=lambda item: ([row[0] for row in CASE_ROWS].index(
+                    item[0]), item[1])):
+                row = [case, f"{load:g}"]
+                for kind in kinds:
+                    mine = cut_values[kind].get((case, load))
+                    if full:
+                        theirs = full_values[kind].get((case, load))
+                        row.append("not decided" if theirs is None else f"{theirs:.4f}")
+                        row.append("-" if mine is None or theirs is None else f"{(mine - theirs) * 1000:+.1f}")
+                    else:
+                        row.append("not decided" if mine is None else f"{mine:.4f}")
+                rows.append(row)
+            title = f"Port {port}, {' and '.join(KIND_NAMES[kind] for kind in kinds)} at {corner}"
+            lines += list_table(title, header, rows)
+    return lines
+
+
+def grid_section(corner, report, source, picks):
+    grid_slews = sorted({key[2] for key in picks})
+    grid_loads = sorted({key[3] for key in picks})
+    lines = ["Over the grid", "~~~~~~~~~~~~~", "",
+             f"Each cell names the case that sets the worst value at that point on the read cut and its difference "
+             f"from today's case (OW) there in ps (``{source}``). A cell that names cases as not decided holds a "
+             f"case that did not cross its threshold within its cycle.", ""]
+    for port in (0, 1):
+        for kind in ARC_KINDS:
+            rows = []
+            for slew in grid_slews:
+                row = [f"{slew:g}"]
+                for load in grid_loads:
+                    chosen = picks[(port, kind, slew, load)]
+                    today = chosen["by_case"].get(TODAY[CASE_OF[kind]])
+                    text = "-" if chosen["case"] is None else code(chosen["case"])
+                    if chosen["case"] is not None and today is not None:
+                        text += f" {(chosen['value_ns'] - today) * 1000:+.1f}"
+                    if chosen["undecided"]:
+                        text += " (not decided: " + ", ".join(code(case) for case in chosen["undecided"]) + ")"
+                    row.append(text)
+                rows.append(row)
+            rule = {"access": "latest", "access_slew": "slowest", "release": "earliest", "release_slew": "fastest"}
+            title = f"Port {port}, {rule[kind]} {KIND_NAMES[kind]} at {corner}, clock slew (ns) by load (pF)"
+            lines += list_table(title, ["slew"] + [f"{load:g}" for load in grid_loads], rows)
+    return lines
+
+
+def carried_section(summary):
+    lines = ["Cases carried", "-------------", "",
+             "A case that sets a worst value at any grid point is carried. Each table will hold, at every point, "
+             "the latest access with the slowest access slew and the earliest release with the fastest release "
+             "slew over the carried cases of both words of the row, because a register that captures ``dout`` "
+             "needs the latest arrival for setup and the earliest loss of data for hold.", ""]
+    rows, projections = [], []
+    for corner, (report, picks) in summary.items():
+        cases = carried(picks)
+        for port in (0, 1):
+            before = sorted({case for kind in ("access", "access_slew") for case in cases[(port, kind)]})
+            after = sorted({case for kind in ("release", "release_slew") for case in cases[(port, kind)]})
+            rows.append([corner, str(port), ", ".join(code(case) for case in before) or "-",
+                         ", ".join(code(case) for case in after) or "-"])
+        before = {case for port in (0, 1) for kind in ("access", "access_slew") for case in cases[(port, kind)]}
+        after = {case for port in (0, 1) for kind in ("release", "release_slew") for case in cases[(port, kind)]}
+        chain = shortest_chain(needed_edges(sorted(before), sorted(after)))
+        settle = settle_times(report["values"])
+        high, low = ceil_half(settle["high_ns"]), ceil_half(settle["low_ns"])
+        slews = len({run["slew_ns"] for run in report["runs"]})
+        per_ns = cost_per_ns(report)
+        largest_group = math.ceil(slews / CI_SLEW_GROUPS)
+        stage = largest_group * (FIRST_EDGE_NS + len(chain) * (high + low)) * per_ns
+        projections.append([corner, str(len(chain)), " ".join(chain), f"{settle['high_ns']:.2f}",
+                            f"{settle['low_ns']:.2f}", f"{high:g} + {low:g}", f"{per_ns:.1f}", f"{stage:.0f}"])
+    lines += list_table("Carried cases (codes of the Cases table)", ["corner", "port", "earlier cycles (access)",
+                                                                      "later cycles (release)"], rows)
+    lines += ["Projected read stage", "~~~~~~~~~~~~~~~~~~~~", "",
+              "The bits of one cycle share its earlier and later cycle, so a chain must hold each carried earlier "
+              "case before a read of each word and each carried later case after it. The chain below is built "
+              "greedily from the carried cases of both ports (port 1 deselected where port 0 writes). The clock's "
+              "high time is the slowest release to the lower slew threshold and its low time the slowest access to "
+              "the upper threshold, each the 50 % time plus half the slew over every value that the grid decks "
+              "decided, rounded up to 0.5 ns. The read stage of CI is projected for one corner on two cores, with "
+              "the grid's clock slews in two decks as today, at the processor time per simulated ns of the study's "
+              "grid decks (the operating point included).", ""]
+    lines += list_table("Cycles a point needs and the projected read stage",
+                        ["corner", "cycles", "chain", "slowest release to 10 % (ns)", "slowest access to 90 % (ns)",
+                         "high + low (ns)", "processor s per ns", "projected stage (s)"], projections)
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m drat.history STUDY_JSON... OUT_RST", file=sys.stderr)
+        return 2
+    sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
+    try:
+        text = render([load(source) for source in sources], sources)
+    except HistoryError as error:
+        print(f"drat.history: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.history: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
