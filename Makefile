@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study behaviour reference reuse-reference test signoff
+.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -64,6 +64,11 @@ reuse-reference: $(STAMP)
 # The read cut's study deck under every transient setting against the finest step
 step-study: $(STAMP)
 	$(PYTHON) -m drat.cli step-study $(TARGET)
+
+# Reads after and releases into every earlier and later cycle, on the read cut's grid and at the full macro's point
+history: $(STAMP)
+	$(PYTHON) -m drat.cli history --netlist cut $(TARGET)
+	$(PYTHON) -m drat.cli history --netlist full $(TARGET)
 
 # One read with the read path saved, on both netlists, for the read-behaviour report
 behaviour: $(STAMP)

@@ -10,9 +10,11 @@ holds it, where there is one) and the test or run that covers it. A row marked
 ``signoff/pending`` until it is built. The second review gives no severities,
 so S1 to S4 are rated high, medium or low here. The fourth table holds the
 findings of the *Design review of the DRAT architecture*, section Review of
-the third turn's changes, as each part that they concern is built. The last
-table holds D1 to D12, the findings of a review of the module layout, made
-before the layout was changed.
+the third turn's changes, as each part that they concern is built. The
+table D1 to D12 holds the findings of a review of the module layout, made
+before the layout was changed. The last table holds T6 to T11, from the same
+review's section Review of the fourth turn's changes: T6 is the finding of a
+probe of the read cut, T7 to T11 are the review's own.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -514,3 +516,97 @@ before the layout was changed.
        so every command fails at once at a corner without one.
      - ``tests/test_numerics.py`` (no macro at a corner without a setting).
 
+
+.. list-table:: Review of the fourth turn's changes, T6 to T11
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T6
+     - The read arcs follow the reads around the measured one
+     - At ff, a read after a read of the same word instead of the other
+       word runs up to 259 ps (12.9 %) earlier with an access slew up to
+       97 ps slower, and the two words of the row release 33 ps
+       (``dout0``) and 85 ps (``dout1``) apart. Today's release table takes
+       whichever word a clock slew falls on in its deck, and the replay
+       reads the same sequence, so it sees none of this.
+     - serious
+     - The read-history study (``drat history``) reads each word of the
+       kept row after every kind of earlier cycle and releases it into
+       every kind of later cycle, on the read cut at every grid point and
+       on the full macro at one point, and names the case that sets each
+       worst value. The tables and the replay under that rule are not built
+       yet (the next issue), and the pending row ``split:read-tables/*``
+       holds the figures until then.
+     - ``doc/read_history.rst`` (the study's runs);
+       ``tests/test_history.py``. Not built yet: tables and replay over
+       the carried cases.
+   * - T7
+     - Sign-off's vectors and the timed paths read in other histories
+     - Sign-off's vectors write the kept rows and read them back, and the
+       timed-path design reads whatever its stimulus reads. A read after a
+       same-word read runs up to 12.9 % early against a latest-access
+       table, so direct runs and the 10 % path gate fail on a table that
+       is right for setup.
+     - serious
+     - Each library will name the history that each arc stands for, and
+       the Verilog model's vectors and the timed-path stimuli read in that
+       history. The study covers a read after a write (of the same and of
+       the other word) and after a deselected cycle, and a release into
+       each.
+     - The study's cases (``tests/test_history.py`` checks that the grid
+       chain holds every case around both words of both ports). Not built
+       yet: the test of the sign-off vectors' history, with the Verilog
+       model.
+   * - T8
+     - More cases, and a slow release at ss, against CI's time
+     - Both words under each case need many more measured transitions a
+       point than the five of today, and at ss the release into 0.06 pF
+       crosses 50 % 5.3 ns after the rising edge, past the falling edge of
+       a 10 ns period with a 50 % duty cycle.
+     - serious
+     - The study reports how many cycles a point needs to carry every
+       carried case, the clock's high time from the slowest release and its
+       low time from the slowest access at each corner, and a projected CI
+       read stage. The tables issue budgets the filed issues with it.
+     - ``doc/read_history.rst``, section Projected read stage. Not built
+       yet: CI's stage times with the cases (the tables issue).
+   * - T9
+     - A case that the cut cannot run
+     - A case that sets a worst value and needs a row or pattern that the
+       cut does not keep would stay listed while the tables and the replay
+       use the cut's cases, so an optimistic arc would stay in the library.
+     - serious
+     - The study stores the inverse of port 0's pattern in port 1's kept
+       row, so each port finds both levels in the other kept row's cells
+       of its own columns, and every case runs on the cut without a new
+       kept row. The point decks run the same chains on both netlists, so
+       each case of the cut stands beside the full macro.
+     - ``doc/read_history.rst`` (cases the cut runs, cut against full
+       macro per case).
+   * - T10
+     - An off-grid constraint point fixed at today's grids
+     - Fixed at today's grids, the point lies between 0.005 and 0.04 ns at
+       ss and in CI's tt library, so the last interval, where the ss hold
+       search still failed at +0.704 ns, is never replayed.
+     - serious
+     - The off-grid point lies in the last interval of both axes of each
+       corner's own constraint grid, and CI's tt library takes the
+       committed full-grid search.
+     - Not built yet (the setup and hold step issue).
+   * - T11
+     - Cases chosen at one clock slew
+     - At ff, ``dout1``'s same-word release is 9.9 ps later than today's
+       at some clock slews and 32 to 35 ps earlier at others, so a study
+       at one slew would drop a case that wins elsewhere.
+     - serious
+     - On the cut every case runs at every grid point, and a case that sets
+       a worst value at any point is carried. The full macro runs every case
+       at one point of each corner.
+     - ``doc/read_history.rst`` (the case that sets each worst value at
+       every grid point); ``tests/test_history.py`` (the picks).

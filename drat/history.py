@@ -407,6 +407,9 @@ def cases_at_points(values, kinds=ARC_KINDS):
             raise HistoryError(f"a study value has no {error}") from None
         if not isinstance(case, str) or not case:
             raise HistoryError(f"{key}: a study value names no case")
+        # The release arc stands for a selected next cycle (when !csbN); a deselected one is reported apart
+        if CASE_OF[kind] == "after" and case == "deselected":
+            continue
         ns = number_or_none(value.get("ns"), key) if status == "ok" else None
         if status == "ok" and ns is None:
             raise HistoryError(f"{key}: a value marked ok holds no time")
@@ -466,7 +469,22 @@ def case_sets(values):
     found = {}
     for value in values:
         if value.get("kind") in ARC_KINDS:
-            found.setdefault((value["port"], value["kind"]), set()).add(value[CASE_OF[value["kind"]]])
+            case = value[CASE_OF[value["kind"]]]
+            if not (CASE_OF[value["kind"]] == "after" and case == "deselected"):
+                found.setdefault((value["port"], value["kind"]), set()).add(case)
+    return found
+
+
+def deselect_levels(values):
+    """{port: (lowest, highest)} dout level, V, at the end of the high phase of a deselected cycle after a read."""
+    found = {}
+    for value in values:
+        if value.get("kind") == "deselect_level":
+            volts = number_or_none(value.get("volts"), "deselect level")
+            if volts is None:
+                raise HistoryError(f"port {value['port']}: a deselect level holds no value")
+            low, high = found.get(value["port"], (volts, volts))
+            found[value["port"]] = (min(low, volts), max(high, volts))
     return found
 
 
@@ -664,11 +682,13 @@ def render(reports, sources):
                                                                                   key=lambda item: item[1])
                                            for name in source.split(", ")) + ".", ""]
 
-    summary = {}
+    summary, compared = {}, {}
     for corner in corners:
         lines += [corner, "-" * len(corner), ""]
         point = {netlist: found.get((corner, netlist, "point")) for netlist in ("full", "cut")}
         lines += point_section(corner, point)
+        if point["full"] and point["cut"]:
+            compared[corner] = cut_against_full(point)
         grid = found.get((corner, "cut", "grid"))
         if grid is None:
             lines += ["The grid decks did not run at this corner.", ""]
@@ -677,7 +697,15 @@ def render(reports, sources):
         picks = worst_cases(report["values"], case_sets(report["values"]))
         summary[corner] = (report, picks)
         lines += grid_section(corner, report, source, picks)
+        levels = deselect_levels(report["values"])
+        lines += ["In a deselected cycle that keeps the address of the read before it, ``dout`` holds the read "
+                  "word instead of releasing it: at the end of that cycle's high phase the bits that read 1 sit "
+                  "between " + " and ".join(f"{low:.3f} and {high:.3f} V on port {port}"
+                                           for port, (low, high) in sorted(levels.items()))
+                  + " (grid decks, every clock slew and load). The release tables stand for a selected next "
+                  "cycle, so this case is left out of their picks.", ""]
     lines += carried_section(summary)
+    lines += cut_section(compared, corners)
     return "\n".join(lines) + "\n"
 
 
@@ -741,7 +769,62 @@ def grid_section(corner, report, source, picks):
             rule = {"access": "latest", "access_slew": "slowest", "release": "earliest", "release_slew": "fastest"}
             title = f"Port {port}, {rule[kind]} {KIND_NAMES[kind]} at {corner}, clock slew (ns) by load (pF)"
             lines += list_table(title, ["slew"] + [f"{load:g}" for load in grid_loads], rows)
+    lines += ["Each case against today's over every grid point, as the smallest and the largest difference in ps "
+              "of its worst value over the bits and both words (not decided where a point leaves it open):", ""]
+    for port in (0, 1):
+        ranges = {kind: against_today(picks, port, kind) for kind in ARC_KINDS}
+        rows = []
+        for case in [row[0] for row in CASE_ROWS]:
+            if not any(case in ranges[kind] for kind in ARC_KINDS):
+                continue
+            row = [case]
+            for kind in ARC_KINDS:
+                if case not in ranges[kind]:
+                    row.append("-")
+                elif ranges[kind][case] is None:
+                    row.append("not decided")
+                else:
+                    low, high = ranges[kind][case]
+                    row.append(f"{low:+.1f} to {high:+.1f}")
+            rows.append(row)
+        lines += list_table(f"Port {port}, each case minus today's case at {corner} (ps)",
+                            ["case"] + [KIND_NAMES[kind] for kind in ARC_KINDS], rows)
     return lines
+
+
+def against_today(picks, port, kind):
+    """{case code: (smallest, largest) difference from today's case in ps over the grid, or None if a point
+    leaves it or today's case not decided}."""
+    found = {}
+    for (number, name, _, _), chosen in picks.items():
+        if number != port or name != kind:
+            continue
+        today = chosen["by_case"].get(TODAY[CASE_OF[kind]])
+        for case, value in chosen["by_case"].items():
+            key = code(case)
+            if key in found and found[key] is None:
+                continue
+            if value is None or today is None or case in chosen["undecided"]:
+                found[key] = None
+                continue
+            difference = (value - today) * 1000
+            low, high = found.get(key, (difference, difference))
+            found[key] = (min(low, difference), max(high, difference))
+    return found
+
+
+def cut_against_full(point):
+    """{case code: largest |cut - full| in ps} over both ports, every kind and load of the point decks."""
+    full, cut = point["full"], point["cut"]
+    found = {}
+    for port in (0, 1):
+        for kind in ARC_KINDS:
+            theirs, mine = extremes(full[0]["values"], kind, port), extremes(cut[0]["values"], kind, port)
+            for key, value in theirs.items():
+                if value is None or mine.get(key) is None:
+                    continue
+                found[key[0]] = max(found.get(key[0], 0.0), abs(mine[key] - value) * 1000)
+    return found
 
 
 def carried_section(summary):
@@ -769,8 +852,12 @@ def carried_section(summary):
         stage = largest_group * (FIRST_EDGE_NS + len(chain) * (high + low)) * per_ns
         projections.append([corner, str(len(chain)), " ".join(chain), f"{settle['high_ns']:.2f}",
                             f"{settle['low_ns']:.2f}", f"{high:g} + {low:g}", f"{per_ns:.1f}", f"{stage:.0f}"])
-    lines += list_table("Carried cases (codes of the Cases table)", ["corner", "port", "earlier cycles (access)",
-                                                                      "later cycles (release)"], rows)
+    lines += ["The history that each arc will stand for is the set of carried cases of its port at the "
+              "corner, on both words of the row: the access arc (falling_edge, cell_rise and rise_transition) over "
+              "the earlier cycles, the release arc (rising_edge, cell_fall and fall_transition) over the later "
+              "cycles in which the port is selected.", ""]
+    lines += list_table("The history each arc stands for (codes of the Cases table)",
+                        ["corner", "port", "earlier cycles (access)", "later cycles (release)"], rows)
     lines += ["Projected read stage", "~~~~~~~~~~~~~~~~~~~~", "",
               "The bits of one cycle share its earlier and later cycle, so a chain must hold each carried earlier "
               "case before a read of each word and each carried later case after it. The chain below is built "
@@ -784,6 +871,23 @@ def carried_section(summary):
                         ["corner", "cycles", "chain", "slowest release to 10 % (ns)", "slowest access to 90 % (ns)",
                          "high + low (ns)", "processor s per ns", "projected stage (s)"], projections)
     return lines
+
+
+def cut_section(compared, corners):
+    lines = ["Cases the cut runs", "------------------", "",
+             "Both kept rows are whole on both ports of the read cut, and the study's pattern gives each port both "
+             "levels in the other kept row, so the cut runs every case and no case needs a new kept row. A read of "
+             "the other kept row turns on folded decoder devices of the port, whose current flows between tied "
+             "rails. The point decks run the same chains on both netlists, and the largest difference of the cut "
+             "from the full macro of each case, over both ports, the four kinds and the three loads, is:", ""]
+    if not compared:
+        return lines + ["No corner has the full macro's point decks yet, so no case of the cut stands beside the "
+                        "full macro.", ""]
+    codes = [row[0] for row in CASE_ROWS]
+    rows = [[code_name] + [f"{compared[corner][code_name]:.1f}" if code_name in compared.get(corner, {}) else
+                           "not run" for corner in corners] for code_name in codes
+            if any(code_name in values for values in compared.values())]
+    return lines + list_table("Largest difference of the cut from the full macro (ps)", ["case"] + corners, rows)
 
 
 def main(argv=None):

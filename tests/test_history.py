@@ -250,3 +250,12 @@ def test_report_from_files_and_a_garbled_file_fails(tmp_path):
     assert main([str(tmp_path / "missing.json"), str(out)]) == 1
     with pytest.raises(HistoryError):
         load(garbled)
+
+
+def test_release_into_a_deselected_cycle_is_left_out_of_the_pick():
+    values = [value("read other word", 1.0, kind="release"), value("deselected", None, kind="release",
+                                                                  status=LATE)]
+    picks = worst_cases(values, case_sets(values))
+    print(picks)
+    assert picks[(0, "release", 0.02, 0.004)]["case"] == "read other word"
+    assert not picks[(0, "release", 0.02, 0.004)]["undecided"]

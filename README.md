@@ -118,6 +118,26 @@ A port's `dout` rises to the read word after the clock's falling edge and return
 
 In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`. The tables of events are then written into the document by `python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json`, which takes a full and a cut file for each corner and leaves the prose as it is.
 
+## Read history
+
+Today's read tables read each word of the kept row after a read of the other word and release it into a read of the other word. The access and the release of a read depend on the cycles around it, so `drat history` reads each word after every kind of earlier cycle and releases it into every kind of later cycle:
+
+| earlier cycle (access) | later cycle (release) |
+| --- | --- |
+| a read of the same word | a read of the same word |
+| a read of the other word of the row | a read of the other word |
+| a read of the other kept row through the same column, holding the opposite level | a read of the other kept row through the same column |
+| a read of the other kept row through the other column, holding the same level | a read of the other kept row through the other column |
+| a write of the same word, or of the other word | a write of the same word, or of the other word |
+| a deselected cycle | a deselected cycle |
+
+```
+make history CORNER=ff_n40C_1v95
+python -m drat.history build/*/history/*.json doc/read_history.rst
+```
+
+`drat history --netlist cut` runs one chain of 27 cycles at each clock slew of the grid, with every load of the grid on pairs of `dout` bits, and three short chains at the full macro's point (0.02 ns, 0.004, 0.015 and 0.06 pF). `drat history --netlist full` runs those three chains on the full macro, about 1.5 to 2.3 hours of one core each. `--decks grid|point` and `--deck N` run one set or one deck. The study stores the inverse of port 0's pattern in port 1's kept row, so each port finds both levels in the other kept row's cells of its own columns and every case runs on the read cut. Moving a port's address to the other kept row turns on folded decoder devices (section The read cut), whose current flows between tied rails. The point decks run the same chains on both netlists, so the report shows each case of the cut beside the full macro. A value that crosses no threshold, or crosses it past the next clock edge, is reported as not decided and never as a number. The study changes no deck of the characterisation or the replay. Its results are in `doc/read_history.rst`.
+
 ## Code layout
 
 The package `drat/` is built in floors, and a module imports only modules on lower floors. The helpers of the first floor may import each other, without a loop. `tests/test_layout.py` holds the floor of every module and fails on an import that runs up or sideways, on an import inside a function and on a module that has no floor.
@@ -128,7 +148,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | 2 | `macro` | the macro at a corner (`Macro`): kit, corner, headers, read grid, netlists and the read cut, kept rows, column maps, pin nodes, the instance line, storage lines and holds, and deck text from a template in `drat/decks/` |
 | 3 | `capture` | the capture cut, its stimulus and the judgement of one probe |
 | 4 | `constraints` | the setup and hold grid of a corner, the search's fingerprint and results (`constraints.json`) and the Liberty arcs made from them |
-| 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `replay`, `behaviour`, `step_study` | one module a measurement or check: read arcs, input capacitance, the setup and hold search, the constraint replay, the read replay, the read-behaviour runs and the step study |
+| 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `replay`, `behaviour`, `step_study`, `history` | one module a measurement or check: read arcs, input capacitance, the setup and hold search, the constraint replay, the read replay, the read-behaviour runs, the step study and the read-history study |
 | 6 | `flow` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints |
 | 7 | `cli` | the `drat` command |
 
@@ -143,6 +163,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
 | `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
+| `doc/read_history.rst` | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
 | `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the full-macro replay at each corner: each point, the table's value, the full macro's value and the error |
 | `doc/capacitance.rst` | input capacitance and its second-method check |
 | `doc/constraints.rst` | setup and hold: criterion, capture cut, search, grid, constraint replay and figures |
