@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import ngspice
 from .macro import PERIOD_NS, READ_DECK, MacroError, pin_nodes
-from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
+from .measure import ARC_KINDS, LOW_SHARE, MeasureError, check_levels
 from .stimulus import FIRST_EDGE_NS, INPUT_RAMP_NS, Edge, Measure, clock_points, full_ramp, pwl
 
 # Cycles of port 0, one token a cycle: H and O read the port's kept row and the other kept row, W writes the
@@ -224,7 +224,7 @@ class HistoryStimulus:
                 for bit, level in enumerate(word):
                     name = f"lv_p{number}_b{bit}_c{cycle}"
                     lines.append(f".measure tran {name} FIND v({nodes[f'dout{number}[{bit}]']}) AT={rise_from:.6g}n")
-                    found.append(HistoryMeasure(name, "readback" if level else "low", number, bit, cycle, self.slew,
+                    found.append(HistoryMeasure(name, "risen" if level else "low", number, bit, cycle, self.slew,
                                                 self.load_of(bit), level, command.select))
                 if not self.measured(port, cycle):
                     continue
@@ -273,6 +273,23 @@ class HistoryStimulus:
     def window(self, kind):
         """The longest value of a kind that still belongs to its own cycle, ns."""
         return self.period - self.high if kind.startswith("access") else self.period
+
+
+def check_risen(values, measures, vdd):
+    """Fail on a bit that reads 1 and has not left the 0 band by the end of its read.
+
+    A slow access at ss (2.0 ns clock slew, 0.0525 pF) is still rising there, so only a bit that stays where a
+    stored 0 leaves it shows a lost word.
+    """
+    for measure in measures:
+        if measure.kind != "risen":
+            continue
+        name = measure.name.lower()
+        if name not in values:
+            raise MeasureError(f"no sample {measure.name}")
+        if values[name] <= LOW_SHARE * vdd:
+            raise MeasureError(f"dout{measure.port}[{measure.bit}] stayed at {values[name]:.3f} V in cycle "
+                               f"{measure.cycle}, where the read word holds 1")
 
 
 def status_of(value_ns, window_ns):
@@ -356,10 +373,11 @@ class History:
         for (folder, stimulus, measures), result in zip(jobs, results):
             try:
                 check_levels(result.values, measures, macro.corner.vdd)
+                check_risen(result.values, measures, macro.corner.vdd)
             except MeasureError as error:
                 raise HistoryError(f"{folder}: {error}") from None
             for measure in measures:
-                if measure.kind in ("readback", "low"):
+                if measure.kind in ("risen", "low"):
                     continue
                 raw = result.values.get(measure.name.lower())
                 if measure.kind == "deselect_level":
@@ -375,6 +393,7 @@ class History:
         out = self.folder / f"{netlist_kind}_{which}{'' if deck is None else deck}.json"
         out.write_text(json.dumps({"macro": macro.macro.name, "corner": macro.corner.name, "netlist": netlist_kind,
                                    "decks": which, "setting": macro.setting.name, "rows": macro.rows,
+                                   "grid": {"slews": macro.grid.slews, "loads": macro.grid.loads},
                                    "period_ns": PERIOD_NS, "runs": runs, "values": values}, indent=1))
         return out
 
@@ -613,6 +632,11 @@ def extremes(values, kind, port):
     return found
 
 
+def in_order(cases):
+    codes = {code(case) for case in cases}
+    return [row[0] for row in CASE_ROWS if row[0] in codes]
+
+
 def cost_per_ns(report):
     """Processor seconds per simulated ns over a report's decks, the operating point included."""
     seconds = sum(run["cpu_seconds"] for run in report["runs"])
@@ -632,7 +656,8 @@ def render(reports, sources):
         if key in found:
             # Decks of one set run as separate commands
             merged, names = found[key]
-            merged = dict(merged, runs=merged["runs"] + report["runs"], values=merged["values"] + report["values"])
+            merged = dict(merged, runs=merged["runs"] + report["runs"], values=merged["values"] + report["values"],
+                          grid=merged.get("grid") or report.get("grid"))
             found[key] = (merged, f"{names}, {source}")
         else:
             found[key] = (report, str(source))
@@ -700,8 +725,9 @@ def render(reports, sources):
         levels = deselect_levels(report["values"])
         lines += ["In a deselected cycle that keeps the address of the read before it, ``dout`` holds the read "
                   "word instead of releasing it: at the end of that cycle's high phase the bits that read 1 sit "
-                  "between " + " and ".join(f"{low:.3f} and {high:.3f} V on port {port}"
-                                           for port, (low, high) in sorted(levels.items()))
+                  "at " + " and ".join((f"{low:.3f} V" if round(low, 3) == round(high, 3) else
+                                        f"{low:.3f} to {high:.3f} V") + f" on port {port}"
+                                       for port, (low, high) in sorted(levels.items()))
                   + " (grid decks, every clock slew and load). The release tables stand for a selected next "
                   "cycle, so this case is left out of their picks.", ""]
     lines += carried_section(summary)
@@ -839,14 +865,13 @@ def carried_section(summary):
         for port in (0, 1):
             before = sorted({case for kind in ("access", "access_slew") for case in cases[(port, kind)]})
             after = sorted({case for kind in ("release", "release_slew") for case in cases[(port, kind)]})
-            rows.append([corner, str(port), ", ".join(code(case) for case in before) or "-",
-                         ", ".join(code(case) for case in after) or "-"])
+            rows.append([corner, str(port), ", ".join(in_order(before)) or "-", ", ".join(in_order(after)) or "-"])
         before = {case for port in (0, 1) for kind in ("access", "access_slew") for case in cases[(port, kind)]}
         after = {case for port in (0, 1) for kind in ("release", "release_slew") for case in cases[(port, kind)]}
         chain = shortest_chain(needed_edges(sorted(before), sorted(after)))
         settle = settle_times(report["values"])
         high, low = ceil_half(settle["high_ns"]), ceil_half(settle["low_ns"])
-        slews = len({run["slew_ns"] for run in report["runs"]})
+        slews = len(report["grid"]["slews"]) if report.get("grid") else len({run["slew_ns"] for run in report["runs"]})
         per_ns = cost_per_ns(report)
         largest_group = math.ceil(slews / CI_SLEW_GROUPS)
         stage = largest_group * (FIRST_EDGE_NS + len(chain) * (high + low)) * per_ns
@@ -866,7 +891,11 @@ def carried_section(summary):
               "the upper threshold, each the 50 % time plus half the slew over every value that the grid decks "
               "decided, rounded up to 0.5 ns. The read stage of CI is projected for one corner on two cores, with "
               "the grid's clock slews in two decks as today, at the processor time per simulated ns of the study's "
-              "grid decks (the operating point included).", ""]
+              "grid decks (the operating point included). The chain is one that carries every case, not the shortest "
+              "possible, so the cycles are an upper bound.", ""]
+    if projections:
+        total = sum(float(row[-1]) for row in projections)
+        projections.append(["all corners", "", "", "", "", "", "", f"{total:.0f}"])
     lines += list_table("Cycles a point needs and the projected read stage",
                         ["corner", "cycles", "chain", "slowest release to 10 % (ns)", "slowest access to 90 % (ns)",
                          "high + low (ns)", "processor s per ns", "projected stage (s)"], projections)

@@ -6,8 +6,9 @@ import math
 import pytest
 
 from drat import ngspice
+from drat.measure import MeasureError
 from drat.history import (GRID_CHAIN, LATE, NO_CROSSING, POINT_CHAINS, TODAY, Command, HistoryError,
-                          HistoryStimulus, case_after, case_before, carried, case_sets, commands, load, main,
+                          HistoryStimulus, case_after, case_before, carried, case_sets, check_risen, commands, load, main,
                           needed_edges, pick, render, settle_times, shortest_chain, status_of, study_pattern,
                           worst_cases)
 from drat.stimulus import Port
@@ -259,3 +260,16 @@ def test_release_into_a_deselected_cycle_is_left_out_of_the_pick():
     print(picks)
     assert picks[(0, "release", 0.02, 0.004)]["case"] == "read other word"
     assert not picks[(0, "release", 0.02, 0.004)]["undecided"]
+
+
+def test_a_one_that_stays_in_the_zero_band_fails_and_a_slow_one_passes():
+    _, measures = stimulus(("H1", "H0", "H1")).measures(nodes())
+    risen = [measure for measure in measures if measure.kind == "risen"]
+    values = {measure.name.lower(): 0.5 for measure in risen}
+    check_risen(values, measures, 1.8)
+    values[risen[0].name.lower()] = 0.179
+    with pytest.raises(MeasureError, match="stayed at 0.179 V"):
+        check_risen(values, measures, 1.8)
+    del values[risen[0].name.lower()]
+    with pytest.raises(MeasureError, match="no sample"):
+        check_risen(values, measures, 1.8)
