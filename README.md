@@ -93,7 +93,7 @@ Every read deck of a corner (characterisation, replay on both netlists, behaviou
 | ss_100C_1v60 | gear, 0.01 ns step limit | 2.9 times |
 | ff_n40C_1v95 | gear, 0.0075 ns step limit | 1.5 times |
 
-Each setting is the cheapest one at which every arc and stage value of the read cut's study deck lies within 1 % or 2 ps of a run at a 0.005 ns step limit, and that run agrees with one at the same step and a tenfold tighter `reltol`. The replay shares the step with the tables, so it cannot see a step error, and the study is the only check of it. At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, `dout0`'s arcs at ff were left out of the ff library for this reason. At the chosen settings they pass the replay and are written, and the read cut's stages of port 1 at ff agree with the full macro within 0.1 ps, where they differed by up to 55 ps at 0.05 ns. `make step-study CORNER=...` runs the study again, and `doc/step_study.rst` holds its figures.
+Each setting is the cheapest one at which every arc and stage value of the read cut's study deck lies within 1 % or 2 ps of a run at a 0.005 ns step limit, and that run agrees with one at the same step and a tenfold tighter `reltol`. The replay shares the step with the tables, so it cannot see a step error, and the study is the only check of it. At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, `dout0`'s arcs at ff were left out of the ff library for this reason. At the chosen settings they pass the replay, but the read-history study then left them out again, because a release into a write comes 22 to 29 % earlier than the table (section Read history and the pending list), and the read cut's stages of port 1 at ff agree with the full macro within 0.1 ps, where they differed by up to 55 ps at 0.05 ns. `make step-study CORNER=...` runs the study again, and `doc/step_study.rst` holds its figures.
 
 The clock ramps of the read decks have chamfered corners (5 % of the ramp on either side of each corner, below the lower and above the upper slew threshold), because with sharp corners runs at a 0.01 ns step limit stopped with ngspice's 'Timestep too small' at the end of a 2 ns clock fall. The slew between the thresholds and the 50 % point are those of the straight ramp.
 
