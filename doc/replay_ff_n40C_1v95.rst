@@ -5,8 +5,10 @@ DRAT's tables come from the read cut. The replay runs the same read cycle on the
 
 The figures come from ``build/ff_n40C_1v95/replay/report.json``, written by ``drat replay-check`` after the ``drat replay`` runs on both netlists (full-macro runs replay0 (7134 s, 573 MB), committed under reference/ by ``drat reference --macro sky130_sram_1kbyte_1rw1r_32x256_8 --corner ff_n40C_1v95 --constraint-grid full --results full.json``). This file is written by ``python -m drat.replay``.
 
-Arcs
-----
+Arcs left out
+-------------
+
+The library of this corner is written without the arcs dout0/falling_edge, dout0/rising_edge, dout1/falling_edge, dout1/rising_edge, which stand on the pending list. Their reference below is the table that DRAT measured and left out, and a point over its bound fails nothing.
 
 .. list-table::
    :header-rows: 1
@@ -17,25 +19,25 @@ Arcs
      - worst error (ps)
      - worst point
    * - clock fall to dout rise (falling_edge cell_rise)
-     - 64
-     - 0
-     - +11.6
-     - ``replay0/access/p0[1]/slew1.2/load0.004``
+     - 128
+     - 20
+     - +137.6
+     - ``replay0/access/p1[2]/slew0.15/load0.015``
    * - dout rise slew (falling_edge rise_transition)
-     - 64
+     - 128
      - 0
-     - -1.5
-     - ``replay0/access_slew/p0[3]/slew0.7/load0.015``
+     - -2.1
+     - ``replay0/access_slew/p1[5]/slew1.2/load0.06``
    * - clock rise to dout fall (rising_edge cell_fall)
-     - 64
+     - 128
      - 0
-     - +15.7
-     - ``replay0/release/p0[1]/slew1.2/load0.004``
+     - -37.2
+     - ``replay0/release/p1[0]/slew0.15/load0.004``
    * - dout fall slew (rising_edge fall_transition)
-     - 64
+     - 128
      - 0
-     - -0.4
-     - ``replay0/release_slew/p0[0]/slew0.15/load0.004``
+     - -3.0
+     - ``replay0/release_slew/p1[0]/slew0.15/load0.004``
 
 Clock fall to dout rise (falling_edge cell_rise)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -55,104 +57,6 @@ Clock fall to dout rise (falling_edge cell_rise)
    ``replay0/access/p0/slew0.7/load0.004``, 6, 1.5129, 1.5240, +11.1, +0.7 %
    ``replay0/access/p0/slew0.7/load0.015``, 5, 1.7824, 1.7828, +0.3, +0.0 %
    ``replay0/access/p0/slew0.7/load0.06``, 5, 2.1977, 2.2013, +3.6, +0.2 %
-
-Dout rise slew (falling_edge rise_transition)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, table (ns), full macro (ns), error (ps), error
-
-   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.9299, 0.9301, +0.2, +0.0 %
-   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.2 %
-   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
-   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.9300, 0.9301, +0.1, +0.0 %
-   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.2 %
-   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
-   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.9299, 0.9301, +0.1, +0.0 %
-   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.1 %
-   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
-   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.9300, 0.9301, +0.1, +0.0 %
-   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 0.9284, 0.9269, -1.5, -0.2 %
-   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
-
-Clock rise to dout fall (rising_edge cell_fall)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, table (ns), full macro (ns), error (ps), error
-
-   ``replay0/release/p0/slew0.02/load0.004``, 6, 1.2979, 1.2918, -6.0, -0.5 %
-   ``replay0/release/p0/slew0.02/load0.015``, 5, 1.3918, 1.3857, -6.1, -0.4 %
-   ``replay0/release/p0/slew0.02/load0.06``, 5, 1.6920, 1.6863, -5.6, -0.3 %
-   ``replay0/release/p0/slew1.2/load0.004``, 6, 1.2781, 1.2938, +15.7, +1.2 %
-   ``replay0/release/p0/slew1.2/load0.015``, 5, 1.3721, 1.3878, +15.8, +1.1 %
-   ``replay0/release/p0/slew1.2/load0.06``, 5, 1.6722, 1.6883, +16.0, +1.0 %
-   ``replay0/release/p0/slew0.15/load0.004``, 6, 1.3127, 1.3012, -11.5, -0.9 %
-   ``replay0/release/p0/slew0.15/load0.015``, 5, 1.4067, 1.3951, -11.6, -0.8 %
-   ``replay0/release/p0/slew0.15/load0.06``, 5, 1.7068, 1.6957, -11.1, -0.6 %
-   ``replay0/release/p0/slew0.7/load0.004``, 6, 1.2997, 1.3104, +10.7, +0.8 %
-   ``replay0/release/p0/slew0.7/load0.015``, 5, 1.3937, 1.4044, +10.7, +0.8 %
-   ``replay0/release/p0/slew0.7/load0.06``, 5, 1.6938, 1.7049, +11.0, +0.7 %
-
-Dout fall slew (rising_edge fall_transition)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, table (ns), full macro (ns), error (ps), error
-
-   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.1413, 0.1411, -0.2, -0.1 %
-   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 0.2693, 0.2694, +0.1, +0.0 %
-   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 0.7682, 0.7689, +0.7, +0.1 %
-   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.1413, 0.1416, +0.3, +0.2 %
-   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 0.2693, 0.2698, +0.5, +0.2 %
-   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 0.7682, 0.7693, +1.1, +0.1 %
-   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.1416, 0.1412, -0.4, -0.3 %
-   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 0.2696, 0.2693, -0.3, -0.1 %
-   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 0.7685, 0.7689, +0.4, +0.1 %
-   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.1415, 0.1417, +0.1, +0.1 %
-   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 0.2695, 0.2698, +0.3, +0.1 %
-   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 0.7684, 0.7693, +1.0, +0.1 %
-
-Arcs left out
--------------
-
-The library of this corner is written without the arcs dout1/falling_edge, dout1/rising_edge, which stand on the pending list. Their reference below is the table that DRAT measured and left out, and a point over its bound fails nothing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - class
-     - points
-     - over bound
-     - worst error (ps)
-     - worst point
-   * - clock fall to dout rise (falling_edge cell_rise)
-     - 64
-     - 20
-     - +137.6
-     - ``replay0/access/p1[2]/slew0.15/load0.015``
-   * - dout rise slew (falling_edge rise_transition)
-     - 64
-     - 0
-     - -2.1
-     - ``replay0/access_slew/p1[5]/slew1.2/load0.06``
-   * - clock rise to dout fall (rising_edge cell_fall)
-     - 64
-     - 0
-     - -37.2
-     - ``replay0/release/p1[0]/slew0.15/load0.004``
-   * - dout fall slew (rising_edge fall_transition)
-     - 64
-     - 0
-     - -3.0
-     - ``replay0/release_slew/p1[0]/slew0.15/load0.004``
-
-Clock fall to dout rise (falling_edge cell_rise)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, table (ns), full macro (ns), error (ps), error
-
    ``replay0/access/p1/slew0.02/load0.004``, 6, 1.7079, 1.7064, -1.5, -0.1 %
    ``replay0/access/p1/slew0.02/load0.015``, 5, 1.9475, 2.0809, +133.5, +6.9 % (over bound)
    ``replay0/access/p1/slew0.02/load0.06``, 5, 2.2222, 2.2197, -2.5, -0.1 %
@@ -172,6 +76,18 @@ Dout rise slew (falling_edge rise_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
+   ``replay0/access_slew/p0/slew0.02/load0.004``, 6, 0.9299, 0.9301, +0.2, +0.0 %
+   ``replay0/access_slew/p0/slew0.02/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.2 %
+   ``replay0/access_slew/p0/slew0.02/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew1.2/load0.004``, 6, 0.9300, 0.9301, +0.1, +0.0 %
+   ``replay0/access_slew/p0/slew1.2/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.2 %
+   ``replay0/access_slew/p0/slew1.2/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew0.15/load0.004``, 6, 0.9299, 0.9301, +0.1, +0.0 %
+   ``replay0/access_slew/p0/slew0.15/load0.015``, 5, 0.9284, 0.9270, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew0.15/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
+   ``replay0/access_slew/p0/slew0.7/load0.004``, 6, 0.9300, 0.9301, +0.1, +0.0 %
+   ``replay0/access_slew/p0/slew0.7/load0.015``, 5, 0.9284, 0.9269, -1.5, -0.2 %
+   ``replay0/access_slew/p0/slew0.7/load0.06``, 5, 1.0890, 1.0876, -1.4, -0.1 %
    ``replay0/access_slew/p1/slew0.02/load0.004``, 6, 0.8364, 0.8365, +0.1, +0.0 %
    ``replay0/access_slew/p1/slew0.02/load0.015``, 5, 0.8369, 0.8357, -1.2, -0.1 %
    ``replay0/access_slew/p1/slew0.02/load0.06``, 5, 0.9949, 0.9930, -1.9, -0.2 %
@@ -191,6 +107,18 @@ Clock rise to dout fall (rising_edge cell_fall)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
+   ``replay0/release/p0/slew0.02/load0.004``, 6, 1.2979, 1.2918, -6.0, -0.5 %
+   ``replay0/release/p0/slew0.02/load0.015``, 5, 1.3918, 1.3857, -6.1, -0.4 %
+   ``replay0/release/p0/slew0.02/load0.06``, 5, 1.6920, 1.6863, -5.6, -0.3 %
+   ``replay0/release/p0/slew1.2/load0.004``, 6, 1.2781, 1.2938, +15.7, +1.2 %
+   ``replay0/release/p0/slew1.2/load0.015``, 5, 1.3721, 1.3878, +15.8, +1.1 %
+   ``replay0/release/p0/slew1.2/load0.06``, 5, 1.6722, 1.6883, +16.0, +1.0 %
+   ``replay0/release/p0/slew0.15/load0.004``, 6, 1.3127, 1.3012, -11.5, -0.9 %
+   ``replay0/release/p0/slew0.15/load0.015``, 5, 1.4067, 1.3951, -11.6, -0.8 %
+   ``replay0/release/p0/slew0.15/load0.06``, 5, 1.7068, 1.6957, -11.1, -0.6 %
+   ``replay0/release/p0/slew0.7/load0.004``, 6, 1.2997, 1.3104, +10.7, +0.8 %
+   ``replay0/release/p0/slew0.7/load0.015``, 5, 1.3937, 1.4044, +10.7, +0.8 %
+   ``replay0/release/p0/slew0.7/load0.06``, 5, 1.6938, 1.7049, +11.0, +0.7 %
    ``replay0/release/p1/slew0.02/load0.004``, 6, 1.2225, 1.2055, -17.1, -1.4 %
    ``replay0/release/p1/slew0.02/load0.015``, 5, 1.3150, 1.2976, -17.4, -1.3 %
    ``replay0/release/p1/slew0.02/load0.06``, 5, 1.6144, 1.5972, -17.2, -1.1 %
@@ -210,6 +138,18 @@ Dout fall slew (rising_edge fall_transition)
 .. csv-table::
    :header: point, bits, table (ns), full macro (ns), error (ps), error
 
+   ``replay0/release_slew/p0/slew0.02/load0.004``, 6, 0.1413, 0.1411, -0.2, -0.1 %
+   ``replay0/release_slew/p0/slew0.02/load0.015``, 5, 0.2693, 0.2694, +0.1, +0.0 %
+   ``replay0/release_slew/p0/slew0.02/load0.06``, 5, 0.7682, 0.7689, +0.7, +0.1 %
+   ``replay0/release_slew/p0/slew1.2/load0.004``, 6, 0.1413, 0.1416, +0.3, +0.2 %
+   ``replay0/release_slew/p0/slew1.2/load0.015``, 5, 0.2693, 0.2698, +0.5, +0.2 %
+   ``replay0/release_slew/p0/slew1.2/load0.06``, 5, 0.7682, 0.7693, +1.1, +0.1 %
+   ``replay0/release_slew/p0/slew0.15/load0.004``, 6, 0.1416, 0.1412, -0.4, -0.3 %
+   ``replay0/release_slew/p0/slew0.15/load0.015``, 5, 0.2696, 0.2693, -0.3, -0.1 %
+   ``replay0/release_slew/p0/slew0.15/load0.06``, 5, 0.7685, 0.7689, +0.4, +0.1 %
+   ``replay0/release_slew/p0/slew0.7/load0.004``, 6, 0.1415, 0.1417, +0.1, +0.1 %
+   ``replay0/release_slew/p0/slew0.7/load0.015``, 5, 0.2695, 0.2698, +0.3, +0.1 %
+   ``replay0/release_slew/p0/slew0.7/load0.06``, 5, 0.7684, 0.7693, +1.0, +0.1 %
    ``replay0/release_slew/p1/slew0.02/load0.004``, 6, 0.1354, 0.1341, -1.4, -1.0 %
    ``replay0/release_slew/p1/slew0.02/load0.015``, 5, 0.2631, 0.2618, -1.3, -0.5 %
    ``replay0/release_slew/p1/slew0.02/load0.06``, 5, 0.7666, 0.7664, -0.2, -0.0 %
@@ -223,8 +163,8 @@ Dout fall slew (rising_edge fall_transition)
    ``replay0/release_slew/p1/slew0.7/load0.015``, 5, 0.2642, 0.2651, +0.9, +0.3 %
    ``replay0/release_slew/p1/slew0.7/load0.06``, 5, 0.7676, 0.7693, +1.6, +0.2 %
 
-Stages
-------
+Stages of left-out ports
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -235,20 +175,20 @@ Stages
      - worst error (ps)
      - worst point
    * - clock fall to word line rise
-     - 4
+     - 8
      - 0
      - +0.9
-     - ``replay0/word_line/p0/slew0.02/loadNone``
+     - ``replay0/word_line/p1/slew0.02/loadNone``
    * - clock fall to sense enable rise
-     - 4
+     - 8
      - 0
      - +1.0
      - ``replay0/sense_enable/p0/slew0.15/loadNone``
    * - sense enable rise to dout rise
-     - 64
+     - 128
      - 0
-     - -0.1
-     - ``replay0/sense_to_dout/p0[3]/slew1.2/load0.015``
+     - +0.1
+     - ``replay0/sense_to_dout/p1[2]/slew0.15/load0.015``
 
 Clock fall to word line rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -260,6 +200,10 @@ Clock fall to word line rise
    ``replay0/word_line/p0/slew1.2/loadNone``, 1, 0.8800, 0.8809, +0.9, +0.1 %
    ``replay0/word_line/p0/slew0.15/loadNone``, 1, 0.7609, 0.7618, +0.9, +0.1 %
    ``replay0/word_line/p0/slew0.7/loadNone``, 1, 0.8284, 0.8293, +0.9, +0.1 %
+   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 0.7106, 0.7115, +0.9, +0.1 %
+   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 0.8567, 0.8576, +0.9, +0.1 %
+   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 0.7377, 0.7387, +0.9, +0.1 %
+   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 0.8043, 0.8052, +0.9, +0.1 %
 
 Clock fall to sense enable rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,6 +215,10 @@ Clock fall to sense enable rise
    ``replay0/sense_enable/p0/slew1.2/loadNone``, 1, 2.1179, 2.1190, +1.0, +0.0 %
    ``replay0/sense_enable/p0/slew0.15/loadNone``, 1, 1.9989, 1.9999, +1.0, +0.1 %
    ``replay0/sense_enable/p0/slew0.7/loadNone``, 1, 2.0663, 2.0674, +1.0, +0.0 %
+   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 2.0575, 2.0585, +1.0, +0.0 %
+   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 2.2037, 2.2047, +1.0, +0.0 %
+   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 2.0847, 2.0856, +0.9, +0.0 %
+   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 2.1513, 2.1522, +1.0, +0.0 %
 
 Sense enable rise to dout rise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -290,62 +238,6 @@ Sense enable rise to dout rise
    ``replay0/sense_to_dout/p0/slew0.7/load0.004``, 6, -0.5424, -0.5425, -0.1, +0.0 %
    ``replay0/sense_to_dout/p0/slew0.7/load0.015``, 5, -0.2836, -0.2836, -0.0, +0.0 %
    ``replay0/sense_to_dout/p0/slew0.7/load0.06``, 5, 0.1349, 0.1349, -0.0, -0.0 %
-
-Stages of left-out ports
-------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - class
-     - points
-     - over bound
-     - worst error (ps)
-     - worst point
-   * - clock fall to word line rise
-     - 4
-     - 0
-     - +0.9
-     - ``replay0/word_line/p1/slew0.02/loadNone``
-   * - clock fall to sense enable rise
-     - 4
-     - 0
-     - +1.0
-     - ``replay0/sense_enable/p1/slew0.02/loadNone``
-   * - sense enable rise to dout rise
-     - 64
-     - 0
-     - +0.1
-     - ``replay0/sense_to_dout/p1[2]/slew0.15/load0.015``
-
-Clock fall to word line rise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, full macro (ns), read cut (ns), error (ps), error
-
-   ``replay0/word_line/p1/slew0.02/loadNone``, 1, 0.7106, 0.7115, +0.9, +0.1 %
-   ``replay0/word_line/p1/slew1.2/loadNone``, 1, 0.8567, 0.8576, +0.9, +0.1 %
-   ``replay0/word_line/p1/slew0.15/loadNone``, 1, 0.7377, 0.7387, +0.9, +0.1 %
-   ``replay0/word_line/p1/slew0.7/loadNone``, 1, 0.8043, 0.8052, +0.9, +0.1 %
-
-Clock fall to sense enable rise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, full macro (ns), read cut (ns), error (ps), error
-
-   ``replay0/sense_enable/p1/slew0.02/loadNone``, 1, 2.0575, 2.0585, +1.0, +0.0 %
-   ``replay0/sense_enable/p1/slew1.2/loadNone``, 1, 2.2037, 2.2047, +1.0, +0.0 %
-   ``replay0/sense_enable/p1/slew0.15/loadNone``, 1, 2.0847, 2.0856, +0.9, +0.0 %
-   ``replay0/sense_enable/p1/slew0.7/loadNone``, 1, 2.1513, 2.1522, +1.0, +0.0 %
-
-Sense enable rise to dout rise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. csv-table::
-   :header: point, bits, full macro (ns), read cut (ns), error (ps), error
-
    ``replay0/sense_to_dout/p1/slew0.02/load0.004``, 6, -0.3511, -0.3511, +0.0, -0.0 %
    ``replay0/sense_to_dout/p1/slew0.02/load0.015``, 5, 0.0234, 0.0234, -0.0, -0.0 %
    ``replay0/sense_to_dout/p1/slew0.02/load0.06``, 5, 0.1621, 0.1621, +0.0, +0.0 %

@@ -116,7 +116,7 @@ The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd
 
 A port's `dout` rises to the read word after the clock's falling edge and returns to 0 after the next rising edge, so the word is valid from the access time after the fall until the release time after the following rise. The access arc is measured on a read that follows a read of the opposite word in the same row. The release arc is measured with the port selected in the cycle that the rising edge starts, and the written arc carries `when : "!csb0"` (`!csb1` on port 1). The library's comment states both conditions.
 
-In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`. The tables of events are then written into the document by `python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json`, which takes a full and a cut file for each corner and leaves the prose as it is.
+In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. Both runs change the column select in the deselected cycle. Where the deselected cycle keeps the address of the read before it, both ports hold the read word at the full supply to the end of that cycle's high phase (read-history study, read cut, every corner). The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`. The tables of events are then written into the document by `python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json`, which takes a full and a cut file for each corner and leaves the prose as it is.
 
 ## Read history
 
