@@ -760,7 +760,10 @@ def point_section(corner, point):
                     mine = cut_values[kind].get((case, load))
                     if full:
                         theirs = full_values[kind].get((case, load))
-                        row.append("not decided" if theirs is None else f"{theirs:.4f}")
+                        if (case, load) not in full_values[kind]:
+                            row.append("not run")
+                        else:
+                            row.append("not decided" if theirs is None else f"{theirs:.4f}")
                         row.append("-" if mine is None or theirs is None else f"{(mine - theirs) * 1000:+.1f}")
                     else:
                         row.append("not decided" if mine is None else f"{mine:.4f}")
