@@ -198,6 +198,8 @@ class HistoryStimulus:
     def measured(self, port, cycle):
         """Whether a cycle of a port is a measured read of its kept row."""
         command = self.commands[port.number][cycle]
+        if follows_operating_point(cycle, self.commands[port.number][cycle - 1].kind == "deselect"):
+            return False
         return 0 < cycle < len(self.chain) - 1 and command.kind == "read" and command.row == self.rows[port.number]
 
     def measures(self, nodes):
@@ -273,6 +275,13 @@ class HistoryStimulus:
     def window(self, kind):
         """The longest value of a kind that still belongs to its own cycle, ns."""
         return self.period - self.high if kind.startswith("access") else self.period
+
+
+def follows_operating_point(cycle, after_deselect):
+    """Whether a read's history is the operating point rather than a cycle: a read in the second cycle after a
+    deselected first one. On port 1 such a read differed between the cut and the full macro by up to 405 ps at
+    ss, while the same read after a deselected cycle that follows a read agreed within 2 ps."""
+    return cycle == 1 and after_deselect
 
 
 def check_risen(values, measures, vdd):
@@ -429,6 +438,8 @@ def cases_at_points(values, kinds=ARC_KINDS):
         # The release arc stands for a selected next cycle (when !csbN); a deselected one is reported apart
         if CASE_OF[kind] == "after" and case == "deselected":
             continue
+        if value.get("before") == "deselected" and follows_operating_point(value.get("cycle"), True):
+            continue
         ns = number_or_none(value.get("ns"), key) if status == "ok" else None
         if status == "ok" and ns is None:
             raise HistoryError(f"{key}: a value marked ok holds no time")
@@ -488,6 +499,8 @@ def case_sets(values):
     found = {}
     for value in values:
         if value.get("kind") in ARC_KINDS:
+            if value.get("before") == "deselected" and follows_operating_point(value.get("cycle"), True):
+                continue
             case = value[CASE_OF[value["kind"]]]
             if not (CASE_OF[value["kind"]] == "after" and case == "deselected"):
                 found.setdefault((value["port"], value["kind"]), set()).add(case)

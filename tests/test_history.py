@@ -162,7 +162,7 @@ def test_undecided_case_is_named_and_never_dropped():
 def value(case, ns, kind="access", port=0, slew=0.02, load=0.004, status="ok"):
     key = "before" if kind.startswith("access") else "after"
     return {"kind": kind, "port": port, "slew": slew, "load": load, key: case, "ns": ns, "status": status,
-            "deck": "grid0", "bit": 0, "cycle": 1}
+            "deck": "grid0", "bit": 0, "cycle": 3}
 
 
 def test_case_missing_at_one_point_fails():
@@ -273,3 +273,15 @@ def test_a_one_that_stays_in_the_zero_band_fails_and_a_slow_one_passes():
     del values[risen[0].name.lower()]
     with pytest.raises(MeasureError, match="no sample"):
         check_risen(values, measures, 1.8)
+
+
+def test_a_read_after_a_deselected_first_cycle_is_not_a_case():
+    _, measures = stimulus(("W0", "H0", "W1", "H0", "H0")).measures(nodes())
+    port_one = sorted({measure.cycle for measure in measures if measure.port == 1 and measure.kind == "access"})
+    port_zero = sorted({measure.cycle for measure in measures if measure.port == 0 and measure.kind == "access"})
+    print(port_zero, port_one)
+    assert port_zero == [1, 3] and port_one == [3]
+    stale = dict(value("deselected", 2.5), cycle=1)
+    kept = dict(value("deselected", 2.2), cycle=3)
+    picks = worst_cases([stale, kept])
+    assert picks[(0, "access", 0.02, 0.004)]["value_ns"] == 2.2
