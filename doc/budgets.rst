@@ -201,3 +201,23 @@ characterize``.
      - install 30 s, test 54 s (744 passed, 4 expected failures), characterize 2,108 s, replay and sign-off
        1,124 s (sign-off's fault entry 957 s), replay check 32 s, 3,348 s in all: within CI's 60 minutes
      - CI on commit "Constraint replay at ff on the split search ...", 2026-12-24
+   * - read-history study, read cut, one grid deck (27 cycles, 272 ns, one clock slew, eight loads)
+     - 1,742 s to 2,324 s wall, processor time 1,692 s to 2,301 s (tt 2,105 to 2,301 s, ss 1,692 to
+       1,900 s, ff 2,065 to 2,276 s), 149 MB; five decks a corner
+     - ``drat history --netlist cut --decks grid --deck N`` at each corner, 2026-12-24, with eight to ten
+       runs sharing the machine's eight cores
+   * - read-history study, read cut, the full macro's point decks (5, 5 and 7 cycles)
+     - 403 s to 635 s wall, processor time 362 s to 582 s, 152 MB
+     - ``drat history --netlist cut --decks point`` at each corner, 2026-12-24, nine runs on eight cores
+   * - read-history study, compiled full macro, the point decks (52, 52 and 72 ns)
+     - tt 6,961, 6,911 and 8,849 s wall (processor 5,978, 5,902 and 7,894 s); ss 5,916, 5,300 and
+       7,577 s (4,943, 5,221 and 6,633 s); ff 6,907, 6,979 and 9,049 s (5,958, 6,037 and 8,065 s);
+       574 MB
+     - ``drat history --netlist full --decks point --deck N`` at each corner, 2026-12-24, with eight to
+       ten runs sharing the machine's eight cores
+   * - CI on a clean clone, three corners, unpinned, with eight read-history runs sharing the machine's
+       eight cores
+     - install 50 s, test 59 s (787 passed, 4 expected failures), characterize 2,322 s, replay and
+       sign-off 1,153 s (sign-off's fault entry 1,046 s), replay check 31 s, 3,615 s in all
+     - CI on commit "ff dout0 read arcs left out ...", 2026-12-24
+

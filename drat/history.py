@@ -573,6 +573,10 @@ def shortest_chain(edges):
             chain.append(edge[1])
         else:
             chain.append(sorted(open_edges)[0][0])
+    # A read after a deselected first cycle carries the operating point's history, so a read goes first
+    if chain[0] == "D":
+        chain.insert(0, "H1")
+
     # A read that ends the chain still needs a later cycle to release into
     if chain[-1].startswith("H"):
         chain.append(chain[-2] if len(chain) > 1 else chain[-1])

@@ -285,3 +285,9 @@ def test_a_read_after_a_deselected_first_cycle_is_not_a_case():
     kept = dict(value("deselected", 2.2), cycle=3)
     picks = worst_cases([stale, kept])
     assert picks[(0, "access", 0.02, 0.004)]["value_ns"] == 2.2
+
+
+def test_chain_never_starts_with_a_deselected_cycle():
+    chain = shortest_chain({("D", "H0"), ("H0", "D")})
+    print(chain)
+    assert chain[0] != "D" and ("D", "H0") in set(zip(chain, chain[1:]))
