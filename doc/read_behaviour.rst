@@ -3,7 +3,7 @@ Read behaviour of sky130_sram_1kbyte_1rw1r_32x256_8
 
 .. The tables between the comments "generated tables begin: CORNER" and "generated tables end" are written by
    python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json
-   with a full and a cut file for each corner. The rest of this file is edited by hand.
+   with a full and a cut file for each corner. The rest of this file is not generated.
 
 The tables of events below are laid out as ``python -m drat.behaviour`` writes them, but their numbers are still
 those of the runs of 2026-12-23 and 2026-12-24 named under each table, which a script outside the repository put

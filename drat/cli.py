@@ -33,8 +33,8 @@ from .step_study import StepStudy, StudyError
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
-          HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError, RunError,
-          StudyError, TableError)
+          HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
+          RunError, StudyError, TableError)
 
 
 def add_target(parser):

@@ -7,9 +7,9 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .macro import PERIOD_NS, READ_DECK, MacroError, pin_nodes
+from .macro import PERIOD_NS, MacroError
 from .measure import ARC_KINDS, LOW_SHARE, MeasureError, check_levels
-from .stimulus import FIRST_EDGE_NS, INPUT_RAMP_NS, Edge, Measure, clock_points, full_ramp, pwl
+from .stimulus import FIRST_EDGE_NS, Edge, Measure, clock_points, full_ramp, input_points, pwl
 
 # Cycles of port 0, one token a cycle: H and O read the port's kept row and the other kept row, W writes the
 # kept row with the word it holds, D deselects, and the digit is the column select. Port 1 runs the same
@@ -152,14 +152,7 @@ class HistoryStimulus:
         return [self.bit_level(port, command.row, command.select, bit) for bit in range(port.bits)]
 
     def input_points(self, levels):
-        """PWL of an input that takes levels[k] for the command registered at cycle k's rising edge."""
-        points, previous = [(0.0, levels[0] * self.vdd)], levels[0]
-        for cycle, level in enumerate(levels):
-            change = self.cycle_start(cycle) - self.period / 4
-            if level != previous:
-                points += [(change, previous * self.vdd), (change + INPUT_RAMP_NS, level * self.vdd)]
-            previous = level
-        return points
+        return input_points(levels, [self.cycle_start(cycle) for cycle in range(len(levels))], self.period, self.vdd)
 
     def sources(self, nodes):
         lines = []
@@ -345,23 +338,9 @@ class History:
                                        stored, stages)
             title = (f"{macro.macro.name} {macro.corner.name} read history on the {netlist_kind} netlist, "
                      f"cycles {' '.join(chain)}, slew {slew:g} ns, loads {', '.join(f'{load:g}' for load in loads)} pF")
-            text, measures = self.deck_text(stimulus, netlist, storage, title, extra)
+            text, measures = macro.read_deck(stimulus, netlist, storage, title, extra_saved=extra)
             decks.append((name, text, stimulus, measures))
         return decks
-
-    def deck_text(self, stimulus, netlist, storage, title, extra):
-        macro = self.macro
-        nodes = pin_nodes(macro.ports_list)
-        lines, measures = stimulus.measures(nodes)
-        saved = sorted({nodes[f"clk{port.number}"] for port in stimulus.ports}
-                       | {nodes[f"dout{port.number}[{bit}]"] for port in stimulus.ports for bit in range(port.bits)}
-                       | set(extra))
-        text = macro.render(
-            READ_DECK, netlist, title=title, sources="\n".join(stimulus.sources(nodes)),
-            loads="\n".join(stimulus.load_lines(nodes)), storage="\n".join(storage), measures="\n".join(lines),
-            options=macro.setting.options(), tran=macro.setting.tran(stimulus.stop),
-            saved=" ".join(f"v({node})" for node in saved))
-        return text, measures
 
     def run(self, netlist_kind, which, cores=None, deck=None):
         """Run one deck set on one netlist, or its deck with index deck alone, and write its values to
@@ -417,6 +396,15 @@ def number_or_none(value, where):
     return value
 
 
+def counted(value):
+    """Whether a study value stands for a case of its table: not a release into a deselected cycle, which the
+    release arc (when !csbN) does not cover, and not a read whose history is the operating point."""
+    kind = value.get("kind")
+    if CASE_OF[kind] == "after" and value.get("after") == "deselected":
+        return False
+    return not (value.get("before") == "deselected" and follows_operating_point(value.get("cycle"), True))
+
+
 def cases_at_points(values, kinds=ARC_KINDS):
     """{(port, kind, slew, load): {case: [ns or None]}} over the bits and both words measured at each point.
 
@@ -435,10 +423,7 @@ def cases_at_points(values, kinds=ARC_KINDS):
             raise HistoryError(f"a study value has no {error}") from None
         if not isinstance(case, str) or not case:
             raise HistoryError(f"{key}: a study value names no case")
-        # The release arc stands for a selected next cycle (when !csbN); a deselected one is reported apart
-        if CASE_OF[kind] == "after" and case == "deselected":
-            continue
-        if value.get("before") == "deselected" and follows_operating_point(value.get("cycle"), True):
+        if not counted(value):
             continue
         ns = number_or_none(value.get("ns"), key) if status == "ok" else None
         if status == "ok" and ns is None:
@@ -498,12 +483,8 @@ def case_sets(values):
     """{(port, kind): set of cases} that a run measured, for the check that every point holds all of them."""
     found = {}
     for value in values:
-        if value.get("kind") in ARC_KINDS:
-            if value.get("before") == "deselected" and follows_operating_point(value.get("cycle"), True):
-                continue
-            case = value[CASE_OF[value["kind"]]]
-            if not (CASE_OF[value["kind"]] == "after" and case == "deselected"):
-                found.setdefault((value["port"], value["kind"]), set()).add(case)
+        if value.get("kind") in ARC_KINDS and counted(value):
+            found.setdefault((value["port"], value["kind"]), set()).add(value[CASE_OF[value["kind"]]])
     return found
 
 

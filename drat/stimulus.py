@@ -91,6 +91,18 @@ def clock_points(edges, vdd, thresholds):
     return points
 
 
+def input_points(levels, starts, period, vdd):
+    """PWL of an input that takes levels[k] for the command registered at the rising edge starts[k], each change a
+    quarter period ahead of its edge."""
+    points, previous = [(0.0, levels[0] * vdd)], levels[0]
+    for start, level in zip(starts, levels):
+        change = start - period / 4
+        if level != previous:
+            points += [(change, previous * vdd), (change + INPUT_RAMP_NS, level * vdd)]
+        previous = level
+    return points
+
+
 def pwl(name, node, points):
     # Nine digits, because a chamfer of the 0.00125 ns clock ramp is 0.08 ps wide at tens of nanoseconds
     text = " ".join(f"{time:.9g}n {volts:.6g}" for time, volts in points)
@@ -155,13 +167,8 @@ class ReadStimulus:
 
     def input_points(self, levels):
         """PWL of an input that takes levels[k] for the command registered at cycle k's rising edge."""
-        points, previous = [(0.0, levels[0] * self.vdd)], levels[0]
-        for cycle, level in zip(range(-self.lead, len(self.slews) + TAIL_CYCLES), levels):
-            change = self.cycle_start(cycle) - self.period / 4
-            if level != previous:
-                points += [(change, previous * self.vdd), (change + INPUT_RAMP_NS, level * self.vdd)]
-            previous = level
-        return points
+        starts = [self.cycle_start(cycle) for cycle in range(-self.lead, len(self.slews) + TAIL_CYCLES)]
+        return input_points(levels, starts, self.period, self.vdd)
 
     def commands(self, port):
         """[(csb, address)] for every cycle from the first idle one."""
