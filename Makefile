@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference test signoff
+.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -26,6 +26,13 @@ constraints: $(STAMP)
 
 characterize-rest: $(STAMP)
 	$(PYTHON) -m drat.cli characterize $(TARGET) --constraint-grid $(CONSTRAINT_GRID) --reuse-constraints
+
+# CI's read stage: the committed read tables, with the first piece of the decks of SAMPLE_SLEWS run again against
+# them
+SAMPLE_SLEWS ?= 0.04
+characterize-sample: $(STAMP)
+	$(PYTHON) -m drat.cli characterize $(TARGET) --constraint-grid $(CONSTRAINT_GRID) --reuse-constraints --reuse-read \
+		--sample-slews $(SAMPLE_SLEWS)
 
 cut: $(STAMP)
 	$(PYTHON) -m drat.cli cut $(TARGET)
@@ -46,14 +53,16 @@ replay-check: $(STAMP)
 constraint-replay: $(STAMP)
 	$(PYTHON) -m drat.cli constraint-replay $(TARGET) --constraint-grid $(CONSTRAINT_GRID)
 
-# Cut against the full macro only, on the full-macro results already written by make replay
+# Cut against the full macro only, on the full-macro results already written by make replay, for the stages of the
+# first FIRST_SLEWS measured cycles, which the cut's deck runs with the same history before it stops
+FIRST_SLEWS ?= 1
 stage-replay: $(STAMP)
-	$(PYTHON) -m drat.cli replay --netlist cut $(TARGET)
-	$(PYTHON) -m drat.cli replay-check --stages-only $(TARGET)
+	$(PYTHON) -m drat.cli replay --netlist cut $(TARGET) --first-slews $(FIRST_SLEWS)
+	$(PYTHON) -m drat.cli replay-check --stages-only $(TARGET) --first-slews $(FIRST_SLEWS)
 
 # The full-macro runs and the search of a corner, committed under reference/CORNER with the fingerprints of
 # their decks; RESULTS=full.json takes the full-macro read deck alone
-RESULTS ?= full.json constraint.json constraints.json
+RESULTS ?= full.json constraint.json constraints.json read.json
 reference: $(STAMP)
 	$(PYTHON) -m drat.cli reference $(TARGET) --constraint-grid $(CONSTRAINT_GRID) --results $(RESULTS)
 

@@ -14,7 +14,11 @@ the third turn's changes, as each part that they concern is built. The
 table D1 to D12 holds the findings of a review of the module layout, made
 before the layout was changed. The last table holds T6 to T11, from the same
 review's section Review of the fourth turn's changes: T6 is the finding of a
-probe of the read cut, T7 to T11 are the review's own.
+probe of the read cut, T7 to T11 are the review's own. H1 to H7 come from a
+review of the read tables over the carried histories, made with the change in
+progress by a reviewer with no part in it, who read the issue, the
+architecture and the changed modules and worked each case with the project's
+functions.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -610,3 +614,100 @@ probe of the read cut, T7 to T11 are the review's own.
        at one point of each corner.
      - ``doc/read_history.rst`` (the case that sets each worst value at
        every grid point); ``tests/test_history.py`` (the picks).
+
+.. list-table:: Review of the read tables over carried histories, H1 to H7
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - H1
+     - A text substitution broke the Makefile
+     - The ``replay-cut`` target was overwritten by a second copy of
+       ``characterize-sample``, and ``make -n`` stopped with "missing
+       separator" on every target, ``make test`` included.
+     - serious
+     - ``replay-cut`` restored and the copy removed.
+     - ``make -n`` on every target of ``.PHONY`` before the commit.
+   * - H2
+     - Cases beyond the carried ones set table values that the library's
+       comment does not name
+     - At tt the chain also measures port 0's access after a read of the
+       same word and its release into four reads, which the pick keeps;
+       a release table of 0.5 ns from a read of the same word stood under
+       a comment that named a write of the same word alone. A case
+       measured on one word only would also have passed.
+     - serious
+     - The opening comment names the cases of ``read.json`` that the
+       tables hold, not the carried list. A carried case must be measured
+       on both words at every point, and a case that some point lacks
+       fails.
+     - ``tests/test_flow.py`` (comment names the cases handed in);
+       ``tests/test_read_arcs.py`` (carried case on one word, a case at one
+       point only, an extra case at every point).
+   * - H3
+     - A writing port that carries a deselected cycle got no D token
+     - With port 0 carrying WS and D before, a write before the read was
+       taken for D, as it is for port 1, and the chain missed case D of
+       word 0 on port 0.
+     - low (no corner carries D on port 0)
+     - A write stands for D only on a port that cannot write.
+     - ``tests/test_read_arcs.py`` (writing port with D; 300 seeded draws of
+       carried cases, each must build and cover every case).
+   * - H4
+     - The committed tables could go stale or disagree with their cases
+     - The fingerprint covers the deck texts and the cut, so a change of
+       the pick left old tables passing; a hand-edited table that
+       disagreed with its cases passed; the sample check compared the
+       worst of each case and ignored what the sample lacked. Neither the
+       ngspice version nor the content of the kit's model file is in the
+       fingerprint.
+     - serious
+     - ``characterize --reuse-read`` recomputes every table value and its
+       case from the committed cases with the current pick and requires
+       exact agreement. The sample compares every arc value of its piece
+       with the value of the same measure in the committed deck. The
+       fingerprint's coverage of the ngspice version and the model file is
+       not changed here, and every committed reference shares it.
+     - ``tests/test_read_arcs.py`` (a table that is not the worst of its
+       cases, a wrong case name, a missing case or table; sample values
+       just inside and past the bound, an unknown measure or deck).
+   * - H5
+     - The ss phases rested on decided values, and the start of an
+       access was not checked
+     - At ss the study left the releases into a read of a 1 undecided at
+       0.1 pF, and the slowest decided release reaches 10 % of VDD at
+       9.73 ns with a 0.73 slew tail, 0.27 ns short of a 10 ns high
+       time. An access after an unchecked release could start from a
+       level above 10 %.
+     - serious
+     - Each phase is the slowest 50 % time plus the whole slew, which
+       bounds a monotonic edge, rounded up to 0.5 ns, with 0.5 ns more on
+       each phase at ss (11.5 and 8.5 ns). Each measured access must start
+       below 10 % of VDD before its falling ramp.
+     - ``tests/test_read_arcs.py`` (start level just under and just over the
+       threshold); the characterisation runs of this change at every
+       corner.
+   * - H6
+     - CI cannot simulate every case
+     - The case decks of the grid take about 24,900 s of processor time on
+       the read cut over three corners, and even one clock slew's whole
+       deck at each corner leaves CI above 60 minutes on two cores.
+     - serious
+     - CI takes the tables from ``reference/CORNER/read.json`` by
+       fingerprint and simulates the first piece (at most 100 ns) of the
+       0.04 ns deck at each corner, whose every arc value must agree with
+       the committed deck's. The pending list names the sample.
+     - ``.ci/run``; ``tests/test_read_arcs.py`` (sample checks).
+   * - H7
+     - The code D merges the reads before the deselected cycle
+     - At ss port 1's access slew after a deselected cycle differs by up
+       to 440 ps between a read of the same word and of the other word
+       before it. The tt and ff chains hold the second alone.
+     - medium (that case sets no worst value in the study)
+     - Not fixed: listed on the pending list.
+     - ``tests/test_read_arcs.py`` (expected failures at tt and ff).

@@ -14,6 +14,7 @@ from .constraint_replay import ConstraintReplay
 from .constraint_replay import check as check_constraint_replay
 from .cut import CutError
 from .flow import FlowError
+from .chain import ChainError
 from .history import History, HistoryError
 from .header import HeaderError
 from .kit import KitError
@@ -32,7 +33,7 @@ from .setup_hold import SetupHold
 from .step_study import StepStudy, StudyError
 from .table import TableError
 
-ERRORS = (BehaviourError, CapacitanceError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
+ERRORS = (BehaviourError, CapacitanceError, ChainError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
           HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
           RunError, StudyError, TableError)
 
@@ -56,6 +57,12 @@ def main(argv=None):
                               help="slews of the setup and hold tables: the full grid, or the kit's indices alone")
     characterize.add_argument("--reuse-constraints", action="store_true",
                               help="take setup and hold from the search that drat constraints wrote")
+    characterize.add_argument("--reuse-read", action="store_true",
+                              help="take the read tables from the read.json that drat reference --place put in the "
+                                   "build, whose fingerprint must be this build's decks")
+    characterize.add_argument("--sample-slews", type=float, nargs="*", default=(),
+                              help="with --reuse-read, run the read decks of these clock slews and fail where they "
+                                   "differ from read.json")
     constraints = commands.add_parser("constraints", help="search setup and hold on the capture cut")
     add_target(constraints)
     constraints.add_argument("--constraint-grid", choices=("full", "kit"), default="full")
@@ -73,6 +80,14 @@ def main(argv=None):
     replay.add_argument("--netlist", choices=("full", "cut"), required=True)
     replay.add_argument("--kit-point", action="store_true",
                         help="run one full-macro deck at a grid point of the kit's table instead")
+    replay.add_argument("--first-slews", type=int, default=None,
+                        help="stop the read cut's deck after this many measured cycles (stage replay of the fault "
+                             "entry)")
+    replay.add_argument("--cases", action="store_true",
+                        help="run the case replay: the read tables' chain at every replay slew, in pieces")
+    replay.add_argument("--piece", type=int, default=None, help="with --cases, run the deck with this index alone")
+    replay.add_argument("--merge", action="store_true",
+                        help="with --cases, join the results of single pieces into cases_NETLIST.json")
     step_study = commands.add_parser("step-study", help="run the read cut's study deck under every transient setting "
                                                        "against the finest step")
     add_target(step_study)
@@ -89,6 +104,10 @@ def main(argv=None):
     add_target(replay_check)
     replay_check.add_argument("--stages-only", action="store_true",
                               help="compare only the cut's stages with the full macro's")
+    replay_check.add_argument("--first-slews", type=int, default=None,
+                              help="with --stages-only, compare the stages of this many first measured cycles")
+    replay_check.add_argument("--pending", default="signoff/pending",
+                              help="pending list whose replay-cases: row holds the case replay back")
     constraint_replay = commands.add_parser(
         "constraint-replay", help="run every register's data edge at its written setup and hold plus and minus "
                                   "20 ps on the full macro")
@@ -117,8 +136,11 @@ def main(argv=None):
     try:
         macro = Macro(arguments.macro, arguments.corner, arguments.build, arguments.kit)
         if arguments.command == "characterize":
+            if arguments.sample_slews and not arguments.reuse_read:
+                raise FlowError("--sample-slews needs --reuse-read")
             library, report = flow.characterize(macro, command, arguments.pending, arguments.constraint_grid,
-                                                arguments.reuse_constraints)
+                                                arguments.reuse_constraints, arguments.reuse_read,
+                                                tuple(arguments.sample_slews))
             print(f"drat: wrote {library}")
         elif arguments.command == "cut":
             _, report, _ = macro.make_cut()
@@ -135,7 +157,15 @@ def main(argv=None):
         elif arguments.command == "behaviour":
             print(f"drat: wrote {Behaviour(macro).simulate(arguments.netlist)}")
         elif arguments.command == "replay":
-            print(f"drat: wrote {Replay(macro).simulate(arguments.netlist, arguments.kit_point)}")
+            replayer = Replay(macro)
+            if arguments.merge:
+                if not arguments.cases:
+                    raise ReplayError("--merge needs --cases")
+                print(f"drat: wrote {replayer.merge_cases(arguments.netlist)}")
+            elif arguments.cases:
+                print(f"drat: wrote {replayer.simulate_cases(arguments.netlist, arguments.piece)}")
+            else:
+                print(f"drat: wrote {replayer.simulate(arguments.netlist, arguments.kit_point, arguments.first_slews)}")
         elif arguments.command == "step-study":
             report, out = StepStudy(macro).run()
             for entry in report["settings"]:
@@ -174,7 +204,8 @@ def main(argv=None):
                 return 1
             print("drat: constraint replay passed")
         else:
-            passed, report = check(Replay(macro), stages_only=arguments.stages_only)
+            passed, report = check(Replay(macro), stages_only=arguments.stages_only, pending=arguments.pending,
+                                   first_slews=arguments.first_slews)
             if not arguments.stages_only:
                 constraint_passed, _ = check_constraint_replay(macro, macro.library_path)
                 passed = passed and constraint_passed

@@ -8,10 +8,12 @@ from pathlib import Path
 from . import capacitance
 from .constraint_replay import ConstraintReplay
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
-from .read_arcs import READ_ARCS, ReadArcs
+from .read_arcs import CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed
+from .reference import ReferenceError, verify
 from .replay import Replay
 from .constraints import Constraints, arcs_by_pin
 from .setup_hold import SetupHold
+from .table import Table
 
 
 class FlowError(Exception):
@@ -37,7 +39,18 @@ def leave_out_rows(pending_path, cell, corner):
     return found
 
 
-def library_model(macro, tables, command, left_out, capacitances, constraints=None, data_limit=None):
+def history_notes(pin, port, cases):
+    """Opening-comment lines that name the read histories an arc pair stands for."""
+    def names(codes):
+        return "; ".join(CASE_NAMES[case] for case in codes)
+    return [f"{pin} falling_edge: the latest access and the slowest rise_transition over every bit of both words "
+            f"of the row, each read after each of: {names(cases['before'])}.",
+            f"{pin} rising_edge: the earliest release and the fastest fall_transition over the same reads, each "
+            f"released into each of: {names(cases['after'])} (when !csb{port}). After a deselected cycle dout is "
+            f"not modelled."]
+
+
+def library_model(macro, tables, command, left_out, capacitances, constraints=None, data_limit=None, history=None):
     """The library of one macro at one corner from its measured tables.
 
     constraints: ({pin: [TimingArc]}, {bus: {bit: [TimingArc]}}) of the setup and hold arcs. data_limit is the
@@ -70,10 +83,9 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
                     if timing_type == "rising_edge":
                         arc.when, arc.sdf_cond = f"!csb{port}", f"csb{port} == 1'b0"
                     pin.arcs.append(arc)
-                notes += [f"{info.name} falling_edge: measured on a read that follows a read of the "
-                          f"opposite word in the same row.",
-                          f"{info.name} rising_edge: measured with the port selected in the next cycle "
-                          f"(when !csb{port}). After a deselected cycle dout is not modelled."]
+                if history is None or port not in history:
+                    raise FlowError(f"no read history named for {info.name}")
+                notes += history_notes(info.name, port, history[port])
         if info.name.startswith("din"):
             port = int(info.name[-1])
             pin.memory_write = (f"addr{port}", f"clk{port}")
@@ -86,8 +98,13 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
                         corner=macro.corner, header=header, pins=pins, command=command, notes=notes)
 
 
-def characterize(macro, command, pending="signoff/pending", constraint_grid="full", reuse_constraints=False):
-    """Measure every table of the macro at its corner and write its Liberty; returns (library, report)."""
+def characterize(macro, command, pending="signoff/pending", constraint_grid="full", reuse_constraints=False,
+                 reuse_read=False, sample_slews=()):
+    """Measure every table of the macro at its corner and write its Liberty; returns (library, report).
+
+    With reuse_read the read tables come from the read.json that drat reference placed, whose fingerprint must be
+    this build's decks, and only the decks of sample_slews run, each of whose values must agree with it.
+    """
     left_out = leave_out_rows(pending, macro.macro.name, macro.corner.name)
     seconds, start = {}, time.monotonic()
 
@@ -101,7 +118,39 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     _, cut_report, columns = macro.make_cut()
     print(f"characterize: cut {cut_report.devices_full} kit devices to {cut_report.devices_cut} lines", flush=True)
     lap("cut")
-    tables, spread, runs = ReadArcs(macro).run(columns)
+    reader = ReadArcs(macro)
+    history = carried(macro.corner.name, macro.ports(columns))
+    read_path = macro.folder / "read.json"
+    if reuse_read:
+        read = load_read(read_path)
+        try:
+            verify(read.get("fingerprint"), reader.fingerprint(columns), read_path)
+            rows, cases, chosen = read["tables"], read["cases"], read["chosen"]
+            check_committed(rows, cases, chosen, reader.expected(columns))
+        except (ReferenceError, ReadArcError) as error:
+            raise FlowError(str(error)) from None
+        runs = []
+        if sample_slews:
+            misses, runs = reader.run_sample(columns, list(sample_slews), read["values"])
+            if misses:
+                raise FlowError(f"{len(misses)} sample values differ from {read_path}, first {misses[0]}")
+            print(f"characterize: the first piece of the decks at {', '.join(f'{slew:g}' for slew in sample_slews)} "
+                  f"ns agrees with {read_path}", flush=True)
+        tables = {(int(key[4]), key.split("/")[1]): Table(macro.grid.slews, macro.grid.loads, values)
+                  for key, values in rows.items()}
+    else:
+        found, by_case, picked, values, runs, fingerprint = reader.run(columns)
+        tables = {key: Table(macro.grid.slews, macro.grid.loads, table) for key, table in found.items()}
+        rows = {f"dout{port}/{kind}": table for (port, kind), table in found.items()}
+        cases = {f"dout{port}/{kind}": table for (port, kind), table in by_case.items()}
+        chosen = {f"dout{port}/{kind}": table for (port, kind), table in picked.items()}
+        read_path.write_text(json.dumps({
+            "macro": macro.macro.name, "corner": macro.corner.name, "fingerprint": fingerprint,
+            "grid": dataclasses.asdict(macro.grid), "phases_ns": list(macro.phases),
+            "history": {str(port): cases_of for port, cases_of in history.items()}, "runs": runs,
+            "tables": rows, "cases": cases, "chosen": chosen,
+            "values": {deck: {name: round(value, 7) for name, value in found_values.items()}
+                       for deck, found_values in values.items()}}, indent=1) + "\n")
     lap("read arcs")
 
     # Input capacitance on the same cut
@@ -121,25 +170,44 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     lap("setup and hold")
 
     # Write the library and the report
+    order = list(CASE_NAMES)
+    measured = {port: {side: sorted(cases[f"dout{port}/{kind}"], key=order.index)
+                       for side, kind in (("before", "access"), ("after", "release"))} for port in history}
     library = macro.library_path
     write_liberty(library_model(macro, tables, command, left_out, capacitances, (whole, by_bit),
-                                constraints.data_slews[-1]), library)
+                                constraints.data_slews[-1], measured), library)
     lap("library")
     report = {
         "macro": macro.macro.name, "corner": macro.corner.name, "cut": cut_report.as_dict(),
-        "grid": dataclasses.asdict(macro.grid),
+        "grid": dataclasses.asdict(macro.grid), "phases_ns": list(macro.phases),
+        "history": {str(port): {"carried": cases_of, "measured": measured[port]} for port, cases_of in history.items()},
+        "read": {"reused": reuse_read, "sample_slews": list(sample_slews)},
         "runs": runs,
         "left_out": {"/".join(key): reason for key, reason in left_out.items()},
         "capacitance": {"pins": pin_capacitance, "buses": capacitances},
         "constraints": {"grid": constraint_grid, "reused": reuse_constraints, "buses_by_bit": split,
                         "calls": constraint_report["calls"], "seconds": constraint_report["seconds"]},
         "stage_seconds": seconds,
-        "tables": {f"dout{port}/{kind}": table.values.tolist() for (port, kind), table in tables.items()},
-        "spread": {f"dout{port}/{kind}/{slew}/{load}": list(value)
-                   for (port, kind, slew, load), value in spread.items()},
+        "tables": rows, "cases": cases, "chosen": chosen,
     }
     (macro.folder / "characterize.json").write_text(json.dumps(report, indent=1, default=float))
     return library, report
+
+
+def load_read(path):
+    """The read tables that a characterisation or a committed reference wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no read results at {path}; run drat characterize, or place the reference first")
+    try:
+        data = json.loads(path.read_text())
+        for key in ("fingerprint", "tables", "cases", "chosen", "values"):
+            data[key]
+        if not all(isinstance(data[key], dict) for key in ("tables", "cases", "chosen", "values")):
+            raise TypeError("a table group is not a mapping")
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: unreadable read results ({error})") from None
+    return data
 
 
 def reference_fingerprint(macro, grid, name):
@@ -152,4 +220,9 @@ def reference_fingerprint(macro, grid, name):
         return constraints.fingerprint()
     if name == "constraint.json":
         return ConstraintReplay(Constraints(macro, grid)).fingerprint()
+    if name == "cases_full.json":
+        return Replay(macro).case_fingerprint("full")
+    if name == "read.json":
+        _, _, columns = macro.make_cut()
+        return ReadArcs(macro).fingerprint(columns)
     raise FlowError(f"unknown result {name}")

@@ -7,9 +7,12 @@ import sys
 from pathlib import Path
 
 from . import ngspice
+from .chain import (CODES, TOKENS, TODAY, ChainStimulus, Command, case_after, case_before, check_risen, code, commands,
+                    follows_operating_point, needed_edges, study_pattern, token)
+from .chain import ChainError as HistoryError
 from .macro import PERIOD_NS, MacroError
-from .measure import ARC_KINDS, LOW_SHARE, MeasureError, check_levels
-from .stimulus import FIRST_EDGE_NS, Edge, Measure, clock_points, full_ramp, input_points, pwl
+from .measure import ARC_KINDS, MeasureError, check_levels
+from .stimulus import FIRST_EDGE_NS
 
 # Cycles of port 0, one token a cycle: H and O read the port's kept row and the other kept row, W writes the
 # kept row with the word it holds, D deselects, and the digit is the column select. Port 1 runs the same
@@ -34,264 +37,6 @@ KIND_NAMES = {"access": "access", "access_slew": "access slew", "release": "rele
 # A value measured past the next clock edge belongs to another cycle
 NO_CROSSING = "no crossing"
 LATE = "past the next clock edge"
-
-
-class HistoryError(Exception):
-    pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Command:
-    kind: str  # read, write, deselect
-    row: int
-    select: int
-
-    def address(self, mux):
-        return self.row * mux + self.select
-
-
-@dataclasses.dataclass
-class HistoryMeasure(Measure):
-    word: int = None
-    before: str = None
-    after: str = None
-
-
-def study_pattern(rows, columns):
-    """Port 0's kept row holds the characterisation's pattern and port 1's kept row its inverse, so that each
-    port finds both levels in the other row's cells of its own columns."""
-    def stored(row, column):
-        bit, select = columns[column]
-        level = int((bit + select) % 2 == 0)
-        return level if row == rows[0] else 1 - level
-    return stored
-
-
-def commands(chain, port, home, other):
-    """[Command] of one port for a chain of tokens."""
-    found, previous = [], None
-    for token in chain:
-        if not token:
-            raise HistoryError("cycle token '' is none of H0, H1, O0, O1, W0, W1, D")
-        kind, select = token[0], int(token[1]) if len(token) > 1 else None
-        if kind not in "HOWD" or (kind != "D") != (select is not None) or select not in (None, 0, 1):
-            raise HistoryError(f"cycle token {token!r} is none of H0, H1, O0, O1, W0, W1, D")
-        if kind == "W" and not port.writes:
-            kind = "D"
-        if kind == "D":
-            last = previous or Command("read", home, 0)
-            command = Command("deselect", last.row, last.select)
-        else:
-            command = Command("write" if kind == "W" else "read", other if kind == "O" else home, select)
-        found.append(command)
-        previous = command
-    return found
-
-
-def case_before(previous, measured, home, stored_previous):
-    """The earlier cycle as the sense amplifier of a bit that reads 1 sees it."""
-    if previous.kind == "deselect":
-        return "deselected"
-    same = previous.select == measured.select
-    if previous.kind == "write":
-        return "write same word" if same else "write other word"
-    which = "same word" if same and previous.row == home else ("other word" if previous.row == home else "other row")
-    return f"read {which} ({'same' if same else 'other'} column holding {stored_previous})"
-
-
-def case_after(following, measured, home):
-    if following.kind == "deselect":
-        return "deselected"
-    same = following.select == measured.select
-    if following.kind == "write":
-        return "write same word" if same else "write other word"
-    if following.row == home:
-        return "read same word" if same else "read other word"
-    return f"read other row ({'same' if same else 'other'} column)"
-
-
-class HistoryStimulus:
-    """A chain of commands on both ports, every clock edge at one slew, a load a pair of dout bits."""
-
-    def __init__(self, ports, chain, slew, loads, vdd, thresholds, rows, stored, stages, period=PERIOD_NS,
-                 high=PERIOD_NS / 2):
-        if len(chain) < 3:
-            raise HistoryError("a chain needs a first cycle, a measured read and a last cycle")
-        if not loads or len(loads) * 2 > min(port.bits for port in ports):
-            raise HistoryError(f"{len(loads)} loads do not fit the dout bits of a port")
-        self.ports, self.chain, self.slew, self.loads = ports, tuple(chain), slew, tuple(loads)
-        self.vdd, self.thresholds, self.rows, self.stored = vdd, thresholds, rows, stored
-        self.stages, self.period, self.high = stages, period, high
-        if full_ramp(slew, thresholds["slew_lower"], thresholds["slew_upper"]) > min(high, period - high) / 2:
-            raise HistoryError(f"a {slew} ns clock ramp does not fit a {high} ns phase")
-        self.commands = {}
-        for port in ports:
-            home, other = rows[port.number], rows[1 - port.number]
-            self.commands[port.number] = commands(chain, port, home, other)
-        self.columns = {port.number: {value: column for column, value in port.column_map.items()} for port in ports}
-        self.edges = []
-        for cycle in range(len(chain)):
-            start = self.cycle_start(cycle)
-            self.edges += [Edge(start, slew, True), Edge(start + high, slew, False)]
-
-    def cycle_start(self, cycle):
-        return FIRST_EDGE_NS + cycle * self.period
-
-    @property
-    def stop(self):
-        """A whole cycle after the last release begins, because the slowest release ends past the falling edge."""
-        return self.cycle_start(len(self.chain))
-
-    def load_of(self, bit):
-        return self.loads[(bit // 2) % len(self.loads)]
-
-    def bit_level(self, port, row, select, bit):
-        return self.stored(row, self.columns[port.number][(bit, select)])
-
-    def word(self, port, command):
-        return [self.bit_level(port, command.row, command.select, bit) for bit in range(port.bits)]
-
-    def input_points(self, levels):
-        return input_points(levels, [self.cycle_start(cycle) for cycle in range(len(levels))], self.period, self.vdd)
-
-    def sources(self, nodes):
-        lines = []
-        for port in self.ports:
-            number, chain = port.number, self.commands[port.number]
-            mux = port.mux
-            lines.append(pwl(f"clk{number}", nodes[f"clk{number}"], clock_points(self.edges, self.vdd,
-                                                                                  self.thresholds)))
-            lines.append(pwl(f"csb{number}", nodes[f"csb{number}"],
-                             self.input_points([int(command.kind == "deselect") for command in chain])))
-            for bit in range(port.address_bits):
-                levels = [(command.address(mux) >> bit) & 1 for command in chain]
-                lines.append(pwl(f"addr{number}_{bit}", nodes[f"addr{number}[{bit}]"], self.input_points(levels)))
-            if not port.writes:
-                continue
-            lines.append(pwl(f"web{number}", nodes[f"web{number}"],
-                             self.input_points([int(command.kind != "write") for command in chain])))
-            # Data follows the last write, so it moves only where a write needs it
-            data, current = [], None
-            for command in chain:
-                if command.kind == "write" or current is None:
-                    current = self.word(port, Command("read", command.row, command.select))
-                data.append(current)
-            for bit in range(port.bits):
-                lines.append(pwl(f"din{number}_{bit}", nodes[f"din{number}[{bit}]"],
-                                 self.input_points([word[bit] for word in data])))
-            for pin, node in nodes.items():
-                if pin.startswith(f"wmask{number}["):
-                    lines.append(f"V{node} {node} 0 {self.vdd:.6g}")
-        return lines
-
-    def load_lines(self, nodes):
-        return [f"Cload_{port.number}_{bit} {nodes[f'dout{port.number}[{bit}]']} 0 {self.load_of(bit):.6g}p"
-                for port in self.ports for bit in range(port.bits)]
-
-    def measured(self, port, cycle):
-        """Whether a cycle of a port is a measured read of its kept row."""
-        command = self.commands[port.number][cycle]
-        if follows_operating_point(cycle, self.commands[port.number][cycle - 1].kind == "deselect"):
-            return False
-        return 0 < cycle < len(self.chain) - 1 and command.kind == "read" and command.row == self.rows[port.number]
-
-    def measures(self, nodes):
-        """(.measure lines, [HistoryMeasure]) of every read of every port."""
-        lower, upper = self.thresholds["slew_lower"], self.thresholds["slew_upper"]
-        ramp = full_ramp(self.slew, lower, upper)
-        half = self.vdd * self.thresholds["input"] / 100
-        output = self.vdd * self.thresholds["output"] / 100
-        low_volts, high_volts = self.vdd * lower / 100, self.vdd * upper / 100
-        lines, found = [], []
-        for port in self.ports:
-            number, chain = port.number, self.commands[port.number]
-            home = self.rows[number]
-            clock = f"v({nodes[f'clk{number}']})"
-            for cycle, command in enumerate(chain):
-                if command.kind != "read":
-                    continue
-                fall = self.cycle_start(cycle) + self.high
-                rise = self.cycle_start(cycle + 1)
-                fall_from, rise_from = fall - ramp / 2 - 0.01, rise - ramp / 2 - 0.01
-                word = self.word(port, command)
-
-                # Levels at the end of every read
-                for bit, level in enumerate(word):
-                    name = f"lv_p{number}_b{bit}_c{cycle}"
-                    lines.append(f".measure tran {name} FIND v({nodes[f'dout{number}[{bit}]']}) AT={rise_from:.6g}n")
-                    found.append(HistoryMeasure(name, "risen" if level else "low", number, bit, cycle, self.slew,
-                                                self.load_of(bit), level, command.select))
-                if not self.measured(port, cycle):
-                    continue
-
-                previous, following = chain[cycle - 1], chain[cycle + 1]
-                after = case_after(following, command, home)
-                if number in self.stages:
-                    for kind, prefix in (("word_line", "wl"), ("sense_enable", "sen")):
-                        name = f"{prefix}_p{number}_c{cycle}"
-                        lines.append(f".measure tran {name} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
-                                     f"TARG v({self.stages[number][kind]}) VAL={self.vdd / 2:.6g} "
-                                     f"TD={fall_from:.6g}n RISE=1")
-                        found.append(HistoryMeasure(name, kind, number, None, cycle, self.slew, None, None,
-                                                    command.select, None, after))
-
-                # Arcs of every bit that reads 1
-                for bit, level in enumerate(word):
-                    if not level:
-                        continue
-                    stored_previous = (self.bit_level(port, previous.row, previous.select, bit)
-                                       if previous.kind == "read" else None)
-                    before = case_before(previous, command, home, stored_previous)
-                    dout = f"v({nodes[f'dout{number}[{bit}]']})"
-                    tag = f"p{number}_b{bit}_c{cycle}"
-                    lines += [
-                        f".measure tran acc_{tag} TRIG {clock} VAL={half:.6g} TD={fall_from:.6g}n FALL=1 "
-                        f"TARG {dout} VAL={output:.6g} TD={fall_from:.6g}n RISE=1",
-                        f".measure tran accs_{tag} TRIG {dout} VAL={low_volts:.6g} TD={fall_from:.6g}n RISE=1 "
-                        f"TARG {dout} VAL={high_volts:.6g} TD={fall_from:.6g}n RISE=1",
-                        f".measure tran rel_{tag} TRIG {clock} VAL={half:.6g} TD={rise_from:.6g}n RISE=1 "
-                        f"TARG {dout} VAL={output:.6g} TD={rise_from:.6g}n FALL=1",
-                        f".measure tran rels_{tag} TRIG {dout} VAL={high_volts:.6g} TD={rise_from:.6g}n FALL=1 "
-                        f"TARG {dout} VAL={low_volts:.6g} TD={rise_from:.6g}n FALL=1",
-                    ]
-                    for kind, prefix in (("access", "acc"), ("access_slew", "accs"), ("release", "rel"),
-                                         ("release_slew", "rels")):
-                        found.append(HistoryMeasure(f"{prefix}_{tag}", kind, number, bit, cycle, self.slew,
-                                                    self.load_of(bit), None, command.select, before, after))
-                    if following.kind == "deselect":
-                        end = rise + self.high - ramp / 2 - 0.01
-                        lines.append(f".measure tran dl_{tag} FIND {dout} AT={end:.6g}n")
-                        found.append(HistoryMeasure(f"dl_{tag}", "deselect_level", number, bit, cycle, self.slew,
-                                                    self.load_of(bit), None, command.select, before, after))
-        return lines, found
-
-    def window(self, kind):
-        """The longest value of a kind that still belongs to its own cycle, ns."""
-        return self.period - self.high if kind.startswith("access") else self.period
-
-
-def follows_operating_point(cycle, after_deselect):
-    """Whether a read's history is the operating point rather than a cycle: a read in the second cycle after a
-    deselected first one. On port 1 such a read differed between the cut and the full macro by up to 405 ps at
-    ss, while the same read after a deselected cycle that follows a read agreed within 2 ps."""
-    return cycle == 1 and after_deselect
-
-
-def check_risen(values, measures, vdd):
-    """Fail on a bit that reads 1 and has not left the 0 band by the end of its read.
-
-    A slow access at ss (2.0 ns clock slew, 0.0525 pF) is still rising there, so only a bit that stays where a
-    stored 0 leaves it shows a lost word.
-    """
-    for measure in measures:
-        if measure.kind != "risen":
-            continue
-        name = measure.name.lower()
-        if name not in values:
-            raise MeasureError(f"no sample {measure.name}")
-        if values[name] <= LOW_SHARE * vdd:
-            raise MeasureError(f"dout{measure.port}[{measure.bit}] stayed at {values[name]:.3f} V in cycle "
-                               f"{measure.cycle}, where the read word holds 1")
 
 
 def status_of(value_ns, window_ns):
@@ -334,8 +79,8 @@ class History:
         extra = [node for nodes in stages.values() for node in nodes.values()]
         decks = []
         for name, chain, slew, loads in self.plan(which):
-            stimulus = HistoryStimulus(ports, chain, slew, loads, macro.corner.vdd, macro.levels(), macro.rows,
-                                       stored, stages)
+            stimulus = ChainStimulus(ports, chain, slew, loads, macro.corner.vdd, macro.levels(), macro.rows,
+                                     stored, stages, period=PERIOD_NS, high=PERIOD_NS / 2)
             title = (f"{macro.macro.name} {macro.corner.name} read history on the {netlist_kind} netlist, "
                      f"cycles {' '.join(chain)}, slew {slew:g} ns, loads {', '.join(f'{load:g}' for load in loads)} pF")
             text, measures = macro.read_deck(stimulus, netlist, storage, title, extra_saved=extra)
@@ -499,43 +244,6 @@ def deselect_levels(values):
             low, high = found.get(value["port"], (volts, volts))
             found[value["port"]] = (min(low, volts), max(high, volts))
     return found
-
-
-# Cycle tokens of each case, for a port's kept-row read of select s: H and O read the kept and the other row,
-# W writes the kept row, D deselects
-CODES = {
-    "read same word (same column holding 1)": "SW", "read same word": "SW",
-    "read other word (other column holding 0)": "OW", "read other word": "OW",
-    "read other row (same column holding 0)": "RS", "read other row (same column)": "RS",
-    "read other row (other column holding 1)": "RO", "read other row (other column)": "RO",
-    "write same word": "WS", "write other word": "WO", "deselected": "D",
-}
-TOKENS = {"SW": ("H", 0), "OW": ("H", 1), "RS": ("O", 0), "RO": ("O", 1), "WS": ("W", 0), "WO": ("W", 1),
-          "D": ("D", None)}
-TODAY = {"before": "read other word (other column holding 0)", "after": "read other word"}
-
-
-def code(case):
-    try:
-        return CODES[case]
-    except KeyError:
-        raise HistoryError(f"case {case!r} has no code") from None
-
-
-def token(case, select):
-    letter, offset = TOKENS[code(case)]
-    return letter if offset is None else f"{letter}{(select + offset) % 2}"
-
-
-def needed_edges(before, after):
-    """{(earlier token, later token)} that a chain must hold so that each read of either word of the kept row
-    follows every carried earlier case and releases into every carried later case."""
-    edges = set()
-    for select in (0, 1):
-        read = f"H{select}"
-        edges |= {(token(case, select), read) for case in before}
-        edges |= {(read, token(case, select)) for case in after}
-    return edges
 
 
 def shortest_chain(edges):

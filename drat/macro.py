@@ -20,6 +20,13 @@ INSTANCE = "xsram"
 # Period of every read cycle, with the clock high for half of it
 PERIOD_NS = 10.0
 
+# Clock high and low time of the read tables' decks at each corner, from the read-history study's grid decks
+# (2026-12-24): the slowest release and the slowest access, each as its 50 % time plus its whole slew, which bounds
+# the time at which a monotonic edge passes the slew threshold, rounded up to 0.5 ns. At ss 0.5 ns more goes on
+# each, because the study's 5 ns high time left the releases into a read of a 1 and the accesses after them
+# undecided at 0.1 pF.
+CLOCK_PHASES_NS = {"tt_025C_1v80": (6.0, 5.0), "ss_100C_1v60": (11.5, 8.5), "ff_n40C_1v95": (3.5, 4.0)}
+
 # Grid points added to the kit's own indices, toward what a placed design sees. The loads between the
 # kit's own halve each interval on a log scale, because the access slew bends with load and a linear
 # interpolation over the kit's intervals missed the full macro by up to 16 %.
@@ -112,6 +119,13 @@ class Macro:
             self.setting = read_setting(self.corner.name)
         except NumericsError as error:
             raise MacroError(str(error)) from None
+
+    @property
+    def phases(self):
+        """(high, low) clock time of the read tables' decks at this corner, ns."""
+        if self.corner.name not in CLOCK_PHASES_NS:
+            raise MacroError(f"no clock phases for corner {self.corner.name}; set them from its read-history study")
+        return CLOCK_PHASES_NS[self.corner.name]
 
     @property
     def folder(self):

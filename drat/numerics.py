@@ -7,6 +7,10 @@ class NumericsError(Exception):
     pass
 
 
+# Every arc and stage value of a setting must lie this close to the finest run, the larger of the two
+STEP_SHARE = 0.01
+STEP_FLOOR_NS = 0.002
+
 # ngspice's own defaults
 RELTOL = 1e-3
 TRTOL = 7.0

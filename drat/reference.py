@@ -15,6 +15,8 @@ FILES = {
     "full.json": ("replay/full.json", "replay/full"),
     "constraint.json": ("replay/constraint.json", "replay"),
     "constraints.json": ("constraints.json", None),
+    "read.json": ("read.json", None),
+    "cases_full.json": ("replay/cases_full.json", None),
 }
 
 
@@ -80,9 +82,9 @@ def write(macro, fingerprint_of, out, command, names=tuple(FILES)):
         fingerprint = fingerprint_of(name)
         if "fingerprint" in data:
             verify(data["fingerprint"], fingerprint, path)
-        elif name == "constraints.json":
-            # The search's constants are part of its fingerprint and of no deck
-            raise ReferenceError(f"{path} carries no fingerprint; run the search again")
+        elif name in ("constraints.json", "read.json", "cases_full.json"):
+            # These results always carry the fingerprint of what made them
+            raise ReferenceError(f"{path} carries no fingerprint; run its step again")
         elif ran(macro, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:
             raise ReferenceError(f"the decks that made {path} are not the ones this build would run")
         data["fingerprint"] = fingerprint

@@ -8,10 +8,12 @@ import sys
 from pathlib import Path
 
 from . import ngspice
+from .chain import ChainError, ChainStimulus, check_risen, code, pieces, study_pattern
 from .macro import PERIOD_NS, MacroError, kit_grid
 from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
+from .read_arcs import PIECE_NS, SIDE, ReadArcs, check_settled, pick_table
 from .reference import ReferenceError, files_digest, text_digest, verify
-from .stimulus import ReadStimulus
+from .stimulus import FIRST_EDGE_NS, ReadStimulus
 from .table import Table
 
 # Fixed replay points, none on the grid. The deck carries its slews as cycles and its loads on groups of
@@ -32,6 +34,15 @@ BOUND_FLOOR_NS = 0.002
 
 class ReplayError(Exception):
     pass
+
+
+def first_points(first_slews=None):
+    """The replay decks, or with first_slews the deck cut after that many measured cycles."""
+    if first_slews is None:
+        return DECKS
+    if len(DECKS) != 1 or not 0 < first_slews <= len(DECKS[0]["slews"]):
+        raise ReplayError(f"the replay deck has no first {first_slews} slews")
+    return ({"slews": DECKS[0]["slews"][:first_slews], "loads": DECKS[0]["loads"]},)
 
 
 def bound(reference):
@@ -98,6 +109,107 @@ class Replay:
             decks.append((f"{prefix}{number}", deck, measures))
         return decks
 
+    def case_decks(self, netlist_kind, netlist, columns):
+        """[(run name, deck text, measures)] of the case replay: the tables' chain at every replay slew, in pieces."""
+        macro = self.macro
+        reader = ReadArcs(macro)
+        chain = reader.chain(columns)
+        high, low = macro.phases
+        longest = int((PIECE_NS - FIRST_EDGE_NS) // (high + low))
+        ports = macro.ports(columns)
+        stored = study_pattern(macro.rows, columns[0])
+        storage = macro.storage_holds(netlist_kind, columns, pattern=stored)
+        decks = []
+        for point in DECKS:
+            for slew_number, slew in enumerate(point["slews"]):
+                for piece_number, piece in enumerate(pieces(chain, longest)):
+                    try:
+                        stimulus = ChainStimulus(ports, piece, slew, point["loads"], macro.corner.vdd, macro.levels(),
+                                                 macro.rows, stored, {}, period=high + low, high=high, settle=True)
+                    except ChainError as error:
+                        raise ReplayError(str(error)) from None
+                    title = (f"{macro.macro.name} {macro.corner.name} case replay on the {netlist_kind} netlist, "
+                             f"clock slew {slew:g} ns, loads {', '.join(f'{load:g}' for load in point['loads'])} "
+                             f"pF, cycles {' '.join(piece)}")
+                    text, measures = macro.read_deck(stimulus, netlist, storage, title)
+                    decks.append((f"cases{slew_number}_{piece_number}", text, measures))
+        return decks
+
+    def case_fingerprint(self, netlist_kind, columns=None, decks=None):
+        macro = self.macro
+        netlist, _ = self.netlist(netlist_kind)
+        if decks is None:
+            decks = self.case_decks(netlist_kind, netlist, columns or macro.columns())
+        files = macro.full_files if netlist_kind == "full" else [netlist]
+        return {"decks": [text_digest(text, macro) for _, text, _ in decks], "netlist": files_digest(files, macro)}
+
+    def simulate_cases(self, netlist_kind, piece=None):
+        """Run the case replay on one netlist, or its deck with index piece alone, and write cases_NETLIST.json
+        (cases_NETLIST_PIECE.json for one deck, which drat replay-merge joins)."""
+        macro = self.macro
+        columns = macro.columns()
+        netlist, peak = self.netlist(netlist_kind)
+        decks = self.case_decks(netlist_kind, netlist, columns)
+        fingerprint = self.case_fingerprint(netlist_kind, decks=decks)
+        chosen = decks
+        if piece is not None:
+            if not 0 <= piece < len(decks):
+                raise ReplayError(f"the case replay has no deck {piece}")
+            chosen = [decks[piece]]
+        jobs = [(ngspice.write_run(self.folder / f"cases_{netlist_kind}" / name, text), measures)
+                for name, text, measures in chosen]
+        tolerated = [m.name for _, measures in jobs for m in measures if m.kind in ARC_KINDS]
+        results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs], peak_mb=peak,
+                                  tolerated=tolerated)
+        values = []
+        for (folder, measures), result in zip(jobs, results):
+            try:
+                check_levels(result.values, measures, macro.corner.vdd)
+                check_risen(result.values, measures, macro.corner.vdd)
+                check_settled(result.values, measures, macro.corner.vdd, macro.levels())
+            except MeasureError as error:
+                raise ReplayError(f"{folder}: {error}") from None
+            for measure in measures:
+                if measure.kind not in ARC_KINDS:
+                    continue
+                case = code(measure.before if SIDE[measure.kind] == "before" else measure.after)
+                if SIDE[measure.kind] == "after" and case == "D":
+                    continue
+                raw = result.values.get(measure.name.lower())
+                if raw is None or raw <= 0:
+                    raise ReplayError(f"{folder}: the {measure.kind} of dout{measure.port}[{measure.bit}] in cycle "
+                                      f"{measure.cycle} (case {case}) has no positive time")
+                values.append({"deck": folder.name, "name": measure.name, "kind": measure.kind, "port": measure.port,
+                               "bit": measure.bit, "slew": measure.slew, "load": measure.load, "word": measure.word,
+                               "case": case, "ns": raw * 1e9})
+        suffix = "" if piece is None else f"_{piece}"
+        out = self.folder / f"cases_{netlist_kind}{suffix}.json"
+        out.write_text(json.dumps({"netlist": str(netlist), "fingerprint": fingerprint,
+                                   "decks": [name for name, _, _ in chosen], "all_decks": [name for name, _, _ in decks],
+                                   "runs": [result.summary() for result in results], "values": values}, indent=1))
+        return out
+
+    def merge_cases(self, netlist_kind):
+        """Join the case replay results of single pieces into cases_NETLIST.json; every piece must be there."""
+        decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], self.macro.columns())
+        fingerprint = self.case_fingerprint(netlist_kind, decks=decks)
+        names = [name for name, _, _ in decks]
+        merged = {"netlist": None, "fingerprint": fingerprint, "decks": [], "all_decks": names, "runs": [],
+                  "values": []}
+        for piece in range(len(decks)):
+            data, values = load(self.folder / f"cases_{netlist_kind}_{piece}.json")
+            try:
+                verify(data.get("fingerprint"), fingerprint, self.folder / f"cases_{netlist_kind}_{piece}.json")
+            except ReferenceError as error:
+                raise ReplayError(str(error)) from None
+            merged["netlist"] = data["netlist"]
+            merged["decks"] += data["decks"]
+            merged["runs"] += data["runs"]
+            merged["values"] += values
+        out = self.folder / f"cases_{netlist_kind}.json"
+        out.write_text(json.dumps(merged, indent=1))
+        return out
+
     def fingerprint(self, netlist_kind, columns=None, decks=None):
         """Digests of the replay decks on a netlist and of the netlist's files, as this build writes them."""
         macro = self.macro
@@ -107,23 +219,30 @@ class Replay:
         files = macro.full_files if netlist_kind == "full" else [netlist]
         return {"decks": [text_digest(text, macro) for _, text, _ in decks], "netlist": files_digest(files, macro)}
 
-    def current_fingerprints(self):
+    def current_fingerprints(self, first_slews=None):
         """{netlist kind: fingerprint} of the replay decks that this build writes."""
-        columns = self.macro.columns()
-        return {kind: self.fingerprint(kind, columns) for kind in ("full", "cut")}
+        macro = self.macro
+        columns = macro.columns()
+        cut, _ = self.netlist("cut")
+        return {"full": self.fingerprint("full", columns),
+                "cut": self.fingerprint("cut", columns, self.decks("cut", cut, columns, first_points(first_slews)))}
 
-    def simulate(self, netlist_kind, kit_point=False):
+    def simulate(self, netlist_kind, kit_point=False, first_slews=None):
         """Run the replay decks on the full macro or the read cut, and write their values to a JSON file.
 
         With kit_point, one full-macro deck runs at a grid point of the kit's own table instead, for the kit
-        comparison report, and its values go to kit_point.json.
+        comparison report, and its values go to kit_point.json. With first_slews, the cut's deck stops after that
+        many measured cycles, whose stages drat replay-check --first-slews compares with the same cycles of the
+        full macro's deck.
         """
         macro = self.macro
         columns = macro.columns()
         if kit_point and netlist_kind != "full":
             raise ReplayError("the kit point runs on the full macro only")
+        if first_slews and netlist_kind != "cut":
+            raise ReplayError("only the read cut's deck stops after its first slews")
         netlist, peak = self.netlist(netlist_kind)
-        points = (self.kit_point(),) if kit_point else DECKS
+        points = (self.kit_point(),) if kit_point else first_points(first_slews)
         decks = self.decks(netlist_kind, netlist, columns, points, "kit" if kit_point else "replay")
         fingerprint = self.fingerprint(netlist_kind, decks=decks)
         jobs = [(ngspice.write_run(self.folder / netlist_kind / name, text), measures) for name, text, measures in decks]
@@ -234,34 +353,111 @@ def summary(classes):
     return rows
 
 
-def check(replay, stages_only=False):
-    """(passed, report path): arcs of the full macro against the tables, stages of the cut against the full macro."""
+def pending_reason(path, key):
+    """The reason of the pending row key, or None where the list holds no such row."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReplayError(f"no pending list at {path}")
+    for line in path.read_text().splitlines():
+        name, _, reason = line.strip().partition(" ")
+        if name == key:
+            return reason.strip()
+    return None
+
+
+def case_points(values):
+    """{(port, kind, slew, load): {case: [ns]}} over the bits and words of a case replay."""
+    points = {}
+    for value in values:
+        try:
+            key = (value["port"], value["kind"], value["slew"], value["load"])
+            case, ns = value["case"], value["ns"]
+        except (KeyError, TypeError) as error:
+            raise ReplayError(f"a case replay value has no {error}") from None
+        if value["kind"] not in ARC_KINDS or not isinstance(ns, (int, float)) or isinstance(ns, bool) or ns <= 0:
+            raise ReplayError(f"{key}: case {case} holds no arc time ({ns!r})")
+        points.setdefault(key, {}).setdefault(case, []).append(ns)
+    if not points:
+        raise ReplayError("the case replay holds no value")
+    return points
+
+
+def compare_cases(values, tables):
+    """({kind: [Compared]} of the worst value over every case at each point against the table's value there,
+    [each case's own worst value and error at each point])."""
+    worst_values, rows = [], []
+    for (port, kind, slew, load), by_case in sorted(case_points(values).items()):
+        value, chosen, by_worst = pick_table(kind, by_case)
+        worst_values.append({"deck": "cases", "kind": kind, "port": port, "bit": None, "slew": slew, "load": load,
+                             "ns": value})
+        table = tables.get((port, kind))
+        if table is None:
+            raise ReplayError(f"no table of {kind} on port {port}")
+        reference = table.lookup(slew, load).value
+        for case, found in sorted(by_worst.items()):
+            rows.append({"kind": kind, "port": port, "slew": slew, "load": load, "case": case, "full_ns": found,
+                         "table_ns": reference, "error_ns": found - reference, "sets_worst": case == chosen})
+    return compare_arcs(worst_values, tables), rows
+
+
+def load_cases(replay):
+    """The full macro's case replay, whole and made by this build's decks."""
+    path = replay.folder / "cases_full.json"
+    data, values = load(path)
+    try:
+        verify(data.get("fingerprint"), replay.case_fingerprint("full"), path)
+    except ReferenceError as error:
+        raise ReplayError(str(error)) from None
+    if sorted(data.get("decks", [])) != sorted(data.get("all_decks", [None])):
+        raise ReplayError(f"{path} holds {len(data.get('decks', []))} of {len(data.get('all_decks', []))} decks")
+    return data, values
+
+
+def check(replay, stages_only=False, pending="signoff/pending", first_slews=None):
+    """(passed, report path): the worst case of the full macro's case replay against the tables, and the stages of
+    the cut against the full macro.
+
+    first_slews compares only the stages of that many first measured cycles, which the cut's shortened deck ran
+    with the same history as the full macro's deck.
+    """
     folder = replay.folder
+    if first_slews and not stages_only:
+        raise ReplayError("the first slews alone give stages only")
     full_data, full_values = load(folder / "full.json")
     cut_data, cut_values = load(folder / "cut.json")
+    if first_slews:
+        full_values = [value for value in full_values if value.get("cycle", 0) < first_slews]
     # The full-macro results can come from a committed reference, so both must be this build's decks
-    fingerprints = replay.current_fingerprints()
+    fingerprints = replay.current_fingerprints(first_slews) if first_slews else replay.current_fingerprints()
     for kind, data in (("full", full_data), ("cut", cut_data)):
         try:
             verify(data.get("fingerprint"), fingerprints[kind], folder / f"{kind}.json")
         except ReferenceError as error:
             raise ReplayError(str(error)) from None
     classes = {"stages": compare_stages(full_values, cut_values)}
-    left_out = {}
+    left_out, arcs_pending, case_errors, case_runs = {}, None, [], []
     if not stages_only:
         characterization = folder.parent / "characterize.json"
         if not characterization.is_file():
             raise ReplayError(f"no characterisation results at {characterization}")
         characterized = json.loads(characterization.read_text())
         left_out = characterized.get("left_out", {})
-        classes["arcs"], classes["arcs_left_out"] = split_left_out(
-            compare_arcs(full_values, tables_from(characterized)), left_out)
+        macro = replay.macro
+        arcs_pending = pending_reason(pending, f"replay-cases:{macro.macro.name}/{macro.corner.name}")
+        if arcs_pending is None:
+            cases_data, cases_values = load_cases(replay)
+            compared, case_errors = compare_cases(cases_values, tables_from(characterized))
+            classes["arcs"], classes["arcs_left_out"] = split_left_out(compared, left_out)
+            case_runs = cases_data["runs"]
+        else:
+            print(f"replay: arcs not compared, the pending list holds the case replay: {arcs_pending}", flush=True)
         # The stages of a port whose access arc is left out model nothing in the library; --stages-only
         # still judges every stage, for the fault entry
         classes["stages"], classes["stages_left_out"] = split_left_out(classes["stages"], left_out,
                                                                        timing="falling_edge")
-    report = {"corner": folder.parent.name, "full_runs": full_data["runs"],
-              "full_written_by": full_data.get("written_by"), "left_out": left_out, "stages_only": stages_only}
+    report = {"corner": folder.parent.name, "full_runs": full_data["runs"], "case_runs": case_runs,
+              "full_written_by": full_data.get("written_by"), "left_out": left_out, "stages_only": stages_only,
+              "arcs_pending": arcs_pending, "case_errors": case_errors}
     passed = True
     for group, by_kind in classes.items():
         by_kind = {kind: items for kind, items in by_kind.items() if items}

@@ -9,11 +9,9 @@ from . import ngspice
 from .macro import CUT_PEAK_MB, PERIOD_NS, MacroError
 from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
 from .numerics import CANDIDATES, FINEST, FINEST_CHECK, READ_SETTINGS
+from .numerics import STEP_FLOOR_NS as FLOOR_NS
+from .numerics import STEP_SHARE as SHARE
 from .stimulus import ReadStimulus
-
-# Every arc and stage value of a setting must lie this close to the finest run, the larger of the two
-SHARE = 0.01
-FLOOR_NS = 0.002
 
 # The access tables bend near this load, where dout's slow ramp meets the latch
 BEND_PF = 0.015

@@ -18,7 +18,7 @@ def checks(monkeypatch, tmp_path):
     monkeypatch.setattr(cli, "Macro", lambda *arguments: macro)
     monkeypatch.setattr(cli, "Replay", lambda macro: "replay")
 
-    def read(replay, stages_only=False):
+    def read(replay, stages_only=False, pending=None, first_slews=None):
         state["calls"].append("read stages" if stages_only else "read")
         return state["read"], tmp_path / "report.json"
 

@@ -50,12 +50,13 @@ def written(macro, cores, monkeypatch):
     monkeypatch.setattr(ngspice, "write_run", lambda folder, text: decks.setdefault(Path(folder).name, text)
                         and Path(folder))
 
-    def run_all(jobs, peak_mb, cores=None):
+    def run_all(jobs, peak_mb, cores=None, tolerated=()):
         counts.append(ngspice.workers(peak_mb, cores))
         raise Stop()
 
     monkeypatch.setattr(ngspice, "run_all", run_all)
-    ReadArcs(macro).decks(macro.columns())
+    with pytest.raises(Stop):
+        ReadArcs(macro).run(macro.columns())
     with pytest.raises(Stop):
         capacitance.measure(macro)
     constraints = Constraints(macro, "kit")
@@ -79,6 +80,8 @@ def test_two_and_eight_workers_write_the_same_decks(macro, monkeypatch):
     assert two_fingerprint == eight_fingerprint
     assert two_fingerprint["search"]["decks_per_check"] == 4
     assert len([name for name in two if name.endswith(("_setup", "_hold"))]) == 2 * 4
+    # One read deck a clock slew of the grid, whatever the workers
+    assert len([name for name in two if name.startswith("read")]) == len(macro.grid.slews)
 
 
 @pytest.mark.parametrize("count", [1, 3, 4, 7])

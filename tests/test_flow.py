@@ -44,6 +44,9 @@ def fake_tables(grid):
     return tables
 
 
+HISTORY = {0: {"before": ["RS", "WO"], "after": ["WS"]}, 1: {"before": ["RO", "D"], "after": ["SW", "OW"]}}
+
+
 # Unequal rise and fall on every input pin and bus of the macro header
 def fake_capacitances(macro):
     return {info.name: {"rise": 0.005, "fall": 0.003} for info in macro.header.pins
@@ -51,7 +54,7 @@ def fake_capacitances(macro):
 
 
 def test_input_pins_carry_capacitance(macro):
-    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro))
+    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro), history=HISTORY)
     pins = {pin.name: pin for pin in model.pins}
     print({name: (pin.rise_capacitance, pin.fall_capacitance) for name, pin in pins.items()})
     assert (pins["addr0"].rise_capacitance, pins["addr0"].fall_capacitance) == (0.005, 0.003)
@@ -63,7 +66,7 @@ def test_input_pin_without_capacitance_fails(macro):
     capacitances = fake_capacitances(macro)
     del capacitances["wmask0"]
     with pytest.raises(FlowError, match="no capacitance of input pin wmask0"):
-        library_model(macro, fake_tables(macro.grid), "drat test", {}, capacitances)
+        library_model(macro, fake_tables(macro.grid), "drat test", {}, capacitances, history=HISTORY)
 
 
 def arcs_of(model, pin):
@@ -72,14 +75,19 @@ def arcs_of(model, pin):
 
 def test_both_read_arcs_or_neither(macro):
     tables = fake_tables(macro.grid)
-    whole = library_model(macro, tables, "drat test", {}, fake_capacitances(macro))
+    whole = library_model(macro, tables, "drat test", {}, fake_capacitances(macro), history=HISTORY)
     assert arcs_of(whole, "dout0") == ["falling_edge", "rising_edge"]
     release = next(pin for pin in whole.pins if pin.name == "dout1").arcs[1]
     assert (release.when, release.sdf_cond) == ("!csb1", "csb1 == 1'b0")
     assert len(whole.notes) == 4 and "(when !csb1)" in whole.notes[3]
+    assert "read after each of: a read of the other kept row through the same column; a write of the other word" \
+        in whole.notes[0]
+    assert "released into each of: a read of the same word; a read of the other word of the row" in whole.notes[3]
+    with pytest.raises(FlowError, match="no read history named for dout0"):
+        library_model(macro, tables, "drat test", {}, fake_capacitances(macro))
     for dropped in ("falling_edge", "rising_edge"):
         model = library_model(macro, tables, "drat test", {("dout0", dropped): "missed"},
-                                    fake_capacitances(macro))
+                              fake_capacitances(macro), history=HISTORY)
         print("left out", dropped, "->", arcs_of(model, "dout0"), arcs_of(model, "dout1"))
         assert arcs_of(model, "dout0") == []
         assert arcs_of(model, "dout1") == ["falling_edge", "rising_edge"]

@@ -7,10 +7,10 @@ import pytest
 
 from drat import ngspice
 from drat.measure import MeasureError
-from drat.history import (GRID_CHAIN, LATE, NO_CROSSING, POINT_CHAINS, TODAY, Command, HistoryError,
-                          HistoryStimulus, case_after, case_before, carried, case_sets, check_risen, commands, load, main,
-                          needed_edges, pick, render, settle_times, shortest_chain, status_of, study_pattern,
-                          worst_cases)
+from drat.chain import ChainStimulus
+from drat.history import (GRID_CHAIN, LATE, NO_CROSSING, POINT_CHAINS, TODAY, Command, HistoryError, case_after,
+                          case_before, carried, case_sets, check_risen, commands, load, main, needed_edges, pick,
+                          render, settle_times, shortest_chain, status_of, study_pattern, worst_cases)
 from drat.stimulus import Port
 
 THRESHOLDS = {"input": 50.0, "output": 50.0, "slew_lower": 10.0, "slew_upper": 90.0}
@@ -24,7 +24,8 @@ def ports():
 
 def stimulus(chain=GRID_CHAIN, loads=(0.004, 0.015)):
     stages = {port: {"word_line": f"wl{port}", "sense_enable": f"sen{port}"} for port in (0, 1)}
-    return HistoryStimulus(ports(), chain, 0.02, loads, 1.8, THRESHOLDS, ROWS, study_pattern(ROWS, COLUMNS), stages)
+    return ChainStimulus(ports(), chain, 0.02, loads, 1.8, THRESHOLDS, ROWS, study_pattern(ROWS, COLUMNS), stages,
+                         period=10.0, high=5.0)
 
 
 def nodes():
@@ -132,7 +133,11 @@ def test_short_chain_and_slow_ramp_fail():
     with pytest.raises(HistoryError, match="a first cycle"):
         stimulus(("H0", "H0"))
     with pytest.raises(HistoryError, match="does not fit"):
-        HistoryStimulus(ports(), GRID_CHAIN, 3.0, (0.004,), 1.8, THRESHOLDS, ROWS, study_pattern(ROWS, COLUMNS), {})
+        ChainStimulus(ports(), GRID_CHAIN, 3.7, (0.004,), 1.8, THRESHOLDS, ROWS, study_pattern(ROWS, COLUMNS), {},
+                      period=10.0, high=5.0)
+    # A 3.6 ns slew ramps over 4.95 ns with its chamfers, which just fits the 5 ns phase
+    ChainStimulus(ports(), GRID_CHAIN, 3.6, (0.004,), 1.8, THRESHOLDS, ROWS, study_pattern(ROWS, COLUMNS), {},
+                  period=10.0, high=5.0)
 
 
 def test_status_just_inside_and_past_the_window():

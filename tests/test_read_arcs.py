@@ -1,16 +1,21 @@
-"""Read-arc tests without ngspice"""
+"""Read tables over the carried read histories, without ngspice"""
 
+import json
 from pathlib import Path
 
 import pytest
 
+from drat import ngspice
+from drat.chain import ChainError, ChainMeasure, chain_cases, chain_for, code
 from drat.macro import Macro
-from drat.ngspice import Result, interleave
-from drat.read_arcs import SLEW_GROUPS, ReadArcError, ReadArcs
-from drat.stimulus import Measure
+from drat.measure import ARC_KINDS, MeasureError
+from drat.ngspice import Result
+from drat.read_arcs import (CARRIED, PICK, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
+                            pick_table, sample_misses)
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
-CORNER = "tt_025C_1v80"
+CORNER = "ff_n40C_1v95"
+THRESHOLDS = {"input": 50.0, "output": 50.0, "slew_lower": 10.0, "slew_upper": 90.0}
 
 
 @pytest.fixture(scope="module")
@@ -18,52 +23,296 @@ def arcs():
     return ReadArcs(Macro(MACRO, CORNER, build="build/test_read_arcs"))
 
 
-def test_slew_groups_interleave():
-    assert SLEW_GROUPS == 2
-    assert interleave([1, 2, 3, 4, 5], SLEW_GROUPS) == [[1, 3, 5], [2, 4]]
-    assert interleave([1], SLEW_GROUPS) == [[1]]
+@pytest.fixture(scope="module")
+def columns(arcs):
+    return arcs.macro.columns()
 
 
-def measured(arcs, values, kinds):
-    """One job whose measures hold the given values, on every grid point of port 0 and 1."""
-    measures, numbers = [], {}
+# Chains
+
+@pytest.mark.parametrize("corner", sorted(CARRIED))
+def test_chain_carries_every_case_on_both_words(corner):
+    cases = {port: dict(CARRIED[corner][port], writes=port == 0) for port in (0, 1)}
+    chain = chain_for(cases)
+    print(corner, len(chain), " ".join(chain))
+    assert chain[0][0] == "O" and chain[-1][0] != "H"
     for port in (0, 1):
-        for slew in arcs.macro.grid.slews:
-            for load in arcs.macro.grid.loads:
-                for kind in kinds:
-                    name = f"{kind}_{port}_{slew}_{load}"
-                    measures.append(Measure(name, kind, port, 0, 0, slew, load))
-                    numbers[name] = values.get(kind, 1e-9)
-    return [(Path("run"), list(numbers), measures)], [Result(Path("run"), numbers, 1.0, 1.0)]
+        before, after = chain_cases(chain, port == 0)
+        assert {(case, word) for case in cases[port]["before"] for word in (0, 1)} <= before
+        assert {(case, word) for case in cases[port]["after"] for word in (0, 1)} <= after
 
 
-KINDS = ("access", "access_slew", "release", "release_slew")
+def test_deck_measures_name_the_cases_that_the_chain_holds(arcs, columns):
+    chain = arcs.chain(columns)
+    _, stimulus = arcs.stimuli(columns, slews=[0.04])[0]
+    _, measures = stimulus.measures({pin: pin for pin in arcs.macro.ports_list} |
+                                    {f"dout{port}[{bit}]": f"d{port}_{bit}" for port in (0, 1) for bit in range(32)})
+    for port in (0, 1):
+        before, after = chain_cases(chain, port == 0)
+        seen_before = {(code(m.before), m.word) for m in measures if m.port == port and m.kind == "access"}
+        seen_after = {(code(m.after), m.word) for m in measures if m.port == port and m.kind == "release"}
+        print(port, sorted(seen_before), sorted(seen_after))
+        assert seen_before == before
+        assert seen_after - {("D", 0), ("D", 1)} == after
 
 
-def test_tables_from_measures(arcs):
-    jobs, results = measured(arcs, {"access": 1.5e-9}, KINDS + ("low",))
-    tables, spread = arcs.tables(jobs, results)
-    assert tables[(0, "access")].values[0][0] == pytest.approx(1.5)
+def test_writing_port_that_carries_a_deselected_cycle_gets_one():
+    chain = chain_for({0: {"before": ("WS", "D"), "after": ("OW",), "writes": True}})
+    print(" ".join(chain))
+    before, _ = chain_cases(chain, True)
+    assert {("D", 0), ("D", 1), ("WS", 0), ("WS", 1)} <= before
 
 
-def test_bit_that_must_read_zero_rises(arcs):
-    jobs, results = measured(arcs, {"low": 0.1 * 1.8 + 0.001}, KINDS + ("low",))
-    with pytest.raises(ReadArcError, match="must read 0"):
-        arcs.tables(jobs, results)
+def test_every_seeded_draw_of_carried_cases_builds_a_chain():
+    import random
+    draw = random.Random(28)
+    codes_before, codes_after = ("SW", "OW", "RS", "RO", "WS", "WO", "D"), ("SW", "OW", "RS", "RO", "WS", "WO")
+    for _ in range(300):
+        carried = {}
+        for port, writes in ((0, True), (1, False)):
+            before = [case for case in codes_before if draw.random() < 0.4 and (writes or case[0] != "W")]
+            after = [case for case in codes_after if draw.random() < 0.4 and (writes or case[0] != "W")]
+            carried[port] = {"before": tuple(before or ["OW"]), "after": tuple(after or ["OW"]), "writes": writes}
+        chain = chain_for(carried)
+        for port in (0, 1):
+            before, after = chain_cases(chain, port == 0)
+            assert {(case, word) for case in carried[port]["before"] for word in (0, 1)} <= before
 
 
-def test_bit_just_under_low_limit_passes(arcs):
-    jobs, results = measured(arcs, {"low": 0.1 * 1.8 - 0.001}, KINDS + ("low",))
-    arcs.tables(jobs, results)
+MISS_D = pytest.mark.xfail(reason="listed miss: the code D stands for a deselected cycle whatever port 1 read before "
+                                  "it, and the study saw the access slew after D move by up to 440 ps at ss with that "
+                                  "read; the chains of tt and ff hold D after a read of the other word only",
+                           strict=True)
 
 
-def test_missing_grid_point_is_an_error(arcs):
-    jobs, results = measured(arcs, {}, ("access", "access_slew", "release"))
-    with pytest.raises(ReadArcError, match="no release_slew sample"):
-        arcs.tables(jobs, results)
+@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=MISS_D), "ss_100C_1v60",
+                                    pytest.param("ff_n40C_1v95", marks=MISS_D)])
+def test_deselected_history_holds_both_reads_before_it(corner):
+    cases = {port: dict(CARRIED[corner][port], writes=port == 0) for port in (0, 1)}
+    chain = chain_for(cases)
+    found = set()
+    for cycle in range(2, len(chain) - 1):
+        if chain[cycle][0] == "H" and chain[cycle - 1][0] in "WD" and chain[cycle - 2][0] == "H":
+            found.add(chain[cycle - 2] == chain[cycle])
+    print(corner, " ".join(chain), found)
+    assert found == {True, False}
 
 
-def test_negative_time_is_an_error(arcs):
-    jobs, results = measured(arcs, {"release": -1e-12}, KINDS)
-    with pytest.raises(ReadArcError, match="not a positive time"):
-        arcs.tables(jobs, results)
+def test_write_case_on_the_read_port_and_release_into_deselect_fail():
+    with pytest.raises(ChainError, match="cannot write"):
+        chain_for({1: {"before": ("WS",), "after": ("OW",), "writes": False}})
+    with pytest.raises(ChainError, match="no case"):
+        chain_for({0: {"before": ("OW",), "after": ("D",), "writes": True}})
+
+
+def test_phases_fit_the_slowest_clock_ramp(arcs, columns):
+    stimuli = arcs.stimuli(columns)
+    assert [stimulus.slew for _, stimulus in stimuli] == arcs.macro.grid.slews
+    assert stimuli[-1][1].period == sum(arcs.macro.phases)
+
+
+# Picks
+
+@pytest.mark.parametrize("kind", ARC_KINDS)
+def test_each_pick_in_both_orders(kind):
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        value, case, worst = pick_table(kind, {"RS": [first, 1.5], "WO": [second]})
+        expected = PICK[kind](first, second, 1.5)
+        print(kind, first, second, value, case)
+        assert value == expected
+        assert worst["RS"] == PICK[kind](first, 1.5)
+        assert case == ("WO" if expected == second else "RS")
+
+
+def points(values, cases=("RS", "WO")):
+    return {(0, "access", slew, load): {case: [values.get((slew, load, case), 1.0)] for case in cases}
+            for slew in (0.1, 0.2) for load in (0.01, 0.02)}
+
+
+def test_tables_take_the_worst_case_at_each_point():
+    samples = points({(0.2, 0.02, "WO"): 3.0, (0.1, 0.01, "RS"): 2.0})
+    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+    assert tables[(0, "access")] == [[2.0, 1.0], [1.0, 3.0]]
+    assert cases[(0, "access")]["WO"] == [[1.0, 1.0], [1.0, 3.0]]
+    assert chosen[(0, "access")][0][0] == "RS" and chosen[(0, "access")][1][1] == "WO"
+
+
+def test_case_missing_at_a_point_fails():
+    samples = points({})
+    del samples[(0, "access", 0.2, 0.01)]["WO"]
+    with pytest.raises(ReadArcError, match="misses case WO"):
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+
+
+def test_case_measured_at_one_point_only_fails():
+    samples = points({})
+    samples[(0, "access", 0.1, 0.02)]["D"] = [1.0]
+    with pytest.raises(ReadArcError, match="holds case D"):
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+    # At the first point alone
+    samples = points({})
+    samples[(0, "access", 0.1, 0.01)]["D"] = [1.0]
+    with pytest.raises(ReadArcError, match="misses case D"):
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+
+
+def test_a_case_beyond_the_carried_ones_at_every_point_enters_the_table():
+    samples = points({(0.1, 0.01, "OW"): 5.0}, cases=("RS", "WO", "OW"))
+    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+    assert tables[(0, "access")][0][0] == 5.0 and chosen[(0, "access")][0][0] == "OW"
+    assert sorted(cases[(0, "access")]) == ["OW", "RS", "WO"]
+
+
+def test_point_missing_and_case_without_values_fail():
+    samples = points({})
+    del samples[(0, "access", 0.2, 0.02)]
+    with pytest.raises(ReadArcError, match="misses case RS"):
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+    with pytest.raises(ReadArcError, match="holds no value"):
+        pick_table("release", {"WS": []})
+
+
+# Settle check
+
+def settle(kind, level):
+    measure = ChainMeasure("acs_p0_b0_c3", kind, 0, 0, 3, 0.04, 0.015, None, 0, "read other row (same column "
+                           "holding 0)", "write same word")
+    check_settled({"acs_p0_b0_c3": level}, [measure], 1.8, THRESHOLDS)
+
+
+def test_settle_just_inside_and_just_past_each_threshold():
+    settle("access_start", 0.1 * 1.8 - 0.001)
+    with pytest.raises(MeasureError, match="starts from 0.181 V"):
+        settle("access_start", 0.1 * 1.8 + 0.001)
+    settle("access_settle", 0.9 * 1.8 + 0.001)
+    settle("release_settle", 0.1 * 1.8 - 0.001)
+    with pytest.raises(MeasureError, match="access of dout0.0. in cycle 3 .case RS"):
+        settle("access_settle", 0.9 * 1.8 - 0.001)
+    with pytest.raises(MeasureError, match="release of dout0.0. in cycle 3 .case WS"):
+        settle("release_settle", 0.1 * 1.8 + 0.001)
+    with pytest.raises(MeasureError, match="no sample"):
+        check_settled({}, [ChainMeasure("acs_x", "access_settle", 0, 0, 3, 0.04, 0.015)], 1.8, THRESHOLDS)
+
+
+def test_carried_case_on_one_word_only_fails(arcs, columns):
+    def measure(word, case):
+        return ChainMeasure(f"acc_{word}_{case}", "access", 0, word, 1, 0.04, 0.0138, None, word, case, "write same word")
+    case_names = {"RS": "read other row (same column holding 0)", "WO": "write other word",
+                  "RO": "read other row (other column holding 1)"}
+    measures = [measure(word, case_names[case]) for case in ("RS", "RO", "WO") for word in (0, 1)][:-1]
+    jobs = [(Path("read2"), [m.name for m in measures], measures)]
+    values = {"read2": {m.name: 1.0 for m in measures}}
+    with pytest.raises(ReadArcError, match="case WO on words .0., not on both words"):
+        arcs.samples(jobs, values, columns)
+    measures.append(measure(1, case_names["WO"]))
+    values["read2"][measures[-1].name] = 1.0
+    arcs.samples([(Path("read2"), [m.name for m in measures], measures)], values, columns)
+
+
+# Sample against committed values
+
+def sample_jobs():
+    return [(Path("runs/sample2"), [], [])]
+
+
+def test_sample_within_and_past_the_step_bound():
+    committed = {"read2": {"acc_p0_b0_c1": 1.0, "acc_p0_b0_c2": 0.1}}
+    assert sample_misses({"sample2": {"acc_p0_b0_c1": 1.0099}}, committed, sample_jobs(), ["read2"]) == []
+    misses = sample_misses({"sample2": {"acc_p0_b0_c1": 0.9899}}, committed, sample_jobs(), ["read2"])
+    print(misses)
+    assert len(misses) == 1 and misses[0].startswith("read2 acc_p0_b0_c1: 0.98990 ns")
+    # The floor of 2 ps holds for short values
+    assert sample_misses({"sample2": {"acc_p0_b0_c2": 0.1019}}, committed, sample_jobs(), ["read2"]) == []
+    assert sample_misses({"sample2": {"acc_p0_b0_c2": 0.1021}}, committed, sample_jobs(), ["read2"]) != []
+
+
+def test_sample_of_an_unknown_measure_deck_or_nothing_fails():
+    committed = {"read2": {"acc_p0_b0_c1": 1.0}}
+    with pytest.raises(ReadArcError, match="holds no acc_p0_b9_c1"):
+        sample_misses({"sample2": {"acc_p0_b9_c1": 1.0}}, committed, sample_jobs(), ["read2"])
+    with pytest.raises(ReadArcError, match="no deck read3"):
+        sample_misses({"sample2": {"acc_p0_b0_c1": 1.0}}, committed, sample_jobs(), ["read3"])
+    with pytest.raises(ReadArcError, match="measured nothing"):
+        sample_misses({}, committed, sample_jobs(), ["read2"])
+
+
+def test_committed_table_that_is_not_the_worst_of_its_cases_fails():
+    rows = {"dout0/release": [[1.0, 2.0]]}
+    cases = {"dout0/release": {"WS": [[1.0, 2.5]], "SW": [[1.5, 2.0]]}}
+    chosen = {"dout0/release": [["WS", "SW"]]}
+    check_committed(rows, cases, chosen, {(0, "release"): ("WS",)})
+    with pytest.raises(ReadArcError, match="row 0, column 1"):
+        check_committed({"dout0/release": [[1.0, 2.5]]}, cases, chosen, {(0, "release"): ("WS",)})
+    with pytest.raises(ReadArcError, match="from case WS"):
+        check_committed(rows, cases, {"dout0/release": [["WS", "WS"]]}, {(0, "release"): ("WS",)})
+    with pytest.raises(ReadArcError, match="no case WO"):
+        check_committed(rows, cases, chosen, {(0, "release"): ("WS", "WO")})
+    with pytest.raises(ReadArcError, match="no table"):
+        check_committed(rows, cases, chosen, {(1, "release"): ("WS",)})
+
+
+# Decks and workers
+
+def fake_run(folder, expected, tolerated=()):
+    """Values that depend on the measure alone: levels that pass every check, times from the name."""
+    values = {}
+    for name in expected:
+        if name.startswith(("lv_", "dl_")):
+            values[name] = 0.0
+        elif name.startswith("acs_"):
+            values[name] = 1.95
+        elif name.startswith(("rls_", "ast_")):
+            values[name] = 0.0
+        else:
+            values[name] = (1 + sum(map(ord, name)) % 97) * 1e-11
+    return Result(Path(folder), values, 1.0, 1.0)
+
+
+def test_tables_are_the_same_on_two_and_eight_workers(arcs, columns, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    # Bits that read 1 in a read's level samples must have left the 0 band
+    monkeypatch.setattr("drat.read_arcs.check_risen", lambda values, measures, vdd: None)
+    found = {}
+    for cores in (2, 8):
+        monkeypatch.setattr(ngspice, "workers", lambda peak_mb, cores_given=None, cores=cores: cores)
+        decks = arcs.deck_texts(columns)
+        jobs = [(ngspice.write_run(Path("build/test_read_arcs") / f"w{cores}" / name, text),
+                 [m.name for m in measures], measures) for name, text, measures in decks]
+        results = arcs.simulate(jobs)
+        found[cores] = ([text for _, text, _ in decks], arcs.tables(jobs, results, columns))
+        print(cores, "workers:", len(decks), "decks")
+    assert found[2] == found[8]
+
+
+# Report
+
+def small_read():
+    tables = {f"dout{port}/{kind}": [[1.0, 1.2]] for port in (0, 1) for kind in ARC_KINDS}
+    cases = {key: {"RS": [[1.0, 1.1]], "WO": [[0.9, 1.2]]} for key in tables}
+    chosen = {key: [["RS", "WO"]] for key in tables}
+    return {"corner": "ff_n40C_1v95", "phases_ns": [3.5, 4.0], "grid": {"slews": [0.04], "loads": [0.01, 0.02]},
+            "runs": [{"folder": "build/ff/runs/read0", "seconds": 10.0, "cpu_seconds": 9.0, "peak_mb": 150}],
+            "history": {"0": {"before": ["RS", "WO"], "after": ["WS"]}, "1": {"before": ["RO"], "after": ["OW"]}},
+            "tables": tables, "cases": cases, "chosen": chosen}
+
+
+def test_report_names_each_value_with_its_case_and_each_case_against_the_table(tmp_path):
+    from drat.read_arcs import main
+    (tmp_path / "read.json").write_text(json.dumps(small_read()))
+    assert main([str(tmp_path / "read.json"), str(tmp_path / "out.rst")]) == 0
+    text = (tmp_path / "out.rst").read_text()
+    print(text[:1500])
+    assert "     - 1.2000 WO" in text and "The clock is high for 3.5 ns and low for 4 ns." in text
+    # RS lies 100 ps under the table at 0.02 pF, WO 100 ps under it at 0.01 pF
+    assert "   * - RS\n     - -100.0\n     - +0.0" in text and "   * - WO\n     - -100.0\n     - +0.0" in text
+
+
+def test_report_of_a_garbled_file_fails(tmp_path):
+    from drat.read_arcs import main
+    broken = small_read()
+    del broken["chosen"]
+    (tmp_path / "read.json").write_text(json.dumps(broken))
+    assert main([str(tmp_path / "read.json"), str(tmp_path / "out.rst")]) == 1
+    (tmp_path / "cut.json").write_text("{\"corner\": ")
+    assert main([str(tmp_path / "cut.json"), str(tmp_path / "out.rst")]) == 1
+    assert main([str(tmp_path / "out.rst")]) == 2

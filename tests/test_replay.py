@@ -5,8 +5,9 @@ import json
 import pytest
 
 from drat import replay
-from drat.replay import (BOUND_FLOOR_NS, Compared, ReplayError, bound, check, compare_arcs, compare_stages, load,
-                         tables_from, worst)
+from drat.chain import ChainError, pieces
+from drat.replay import (BOUND_FLOOR_NS, Compared, ReplayError, bound, case_points, check, compare_arcs,
+                         compare_cases, compare_stages, load, tables_from, worst)
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -22,9 +23,9 @@ def characterization():
     return {"grid": {"slews": SLEWS, "loads": LOADS}, "tables": tables}
 
 
-def value(kind, ns, slew=0.55, load=0.055, port=0, bit=3, name=None, deck="replay0"):
+def value(kind, ns, slew=0.55, load=0.055, port=0, bit=3, name=None, deck="replay0", case="RS"):
     return {"name": name or f"{kind}_{port}_{bit}", "kind": kind, "port": port, "bit": bit, "cycle": 0,
-            "slew": slew, "load": load, "expected": None, "ns": ns, "deck": deck}
+            "slew": slew, "load": load, "expected": None, "ns": ns, "deck": deck, "case": case}
 
 
 def expected_last_interval():
@@ -129,23 +130,43 @@ def test_missing_and_garbled_results(tmp_path):
 FINGERPRINTS = {"full": {"decks": ["f1"], "netlist": "f2"}, "cut": {"decks": ["c1"], "netlist": "c2"}}
 
 
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
 class FakeReplay:
     def __init__(self, folder, fingerprints=FINGERPRINTS):
         self.folder = folder
         self.fingerprints = fingerprints
+        self.macro = type("FakeMacro", (), {"macro": Named("cell"), "corner": Named("tt_025C_1v80")})()
 
     def current_fingerprints(self):
         return self.fingerprints
 
+    def case_fingerprint(self, netlist_kind):
+        return {"decks": ["x1", "x2"], "netlist": "f2"}
 
-def write_results(folder, full, cut, fingerprints=FINGERPRINTS):
+
+def write_results(folder, full, cut, fingerprints=FINGERPRINTS, pieces=("cases0_0", "cases0_1")):
+    """The stage replay's results, and the arc values of full as the full macro's case replay."""
     folder.mkdir(parents=True)
-    for kind, values in (("full", full), ("cut", cut)):
+    arcs = [entry for entry in full if entry["kind"] in ("access", "access_slew", "release", "release_slew")]
+    stages = [entry for entry in full if entry not in arcs]
+    for kind, values in (("full", stages), ("cut", cut)):
         data = {"runs": [], "values": values}
         if fingerprints.get(kind) is not None:
             data["fingerprint"] = fingerprints[kind]
         (folder / f"{kind}.json").write_text(json.dumps(data))
+    (folder / "cases_full.json").write_text(json.dumps({
+        "runs": [], "values": arcs, "fingerprint": {"decks": ["x1", "x2"], "netlist": "f2"}, "decks": list(pieces),
+        "all_decks": ["cases0_0", "cases0_1"]}))
     (folder.parent / "characterize.json").write_text(json.dumps(characterization()))
+    (folder.parent / "pending").write_text("")
+
+
+def checked(folder, **options):
+    return check(FakeReplay(folder), pending=folder.parent / "pending", **options)
 
 
 @pytest.mark.parametrize("kind, stored", [("full", None), ("full", {"decks": ["f1", "f3"], "netlist": "f2"}),
@@ -156,22 +177,22 @@ def test_results_of_another_deck_or_netlist_fail(tmp_path, kind, stored):
     write_results(tmp_path / "replay", [value("access", reference)] + stage_values(), stage_values(),
                   FINGERPRINTS | {kind: stored})
     with pytest.raises(ReplayError, match="fingerprint|another"):
-        check(FakeReplay(tmp_path / "replay"))
+        checked(tmp_path / "replay")
 
 
 def test_check_passes_and_fails(tmp_path):
     reference = expected_last_interval()
     arcs = [value("access", reference * 1.01)]
     write_results(tmp_path / "good" / "replay", arcs + stage_values(), stage_values(1.01))
-    passed, path = check(FakeReplay(tmp_path / "good" / "replay"))
+    passed, path = checked(tmp_path / "good" / "replay")
     report = json.loads(path.read_text())
     print("good", report["arcs"]["access"]["worst"])
     assert passed and report["arcs"]["access"]["failed"] == 0
 
     write_results(tmp_path / "bad" / "replay", arcs + stage_values(), stage_values(1.2))
-    passed, _ = check(FakeReplay(tmp_path / "bad" / "replay"))
+    passed, _ = checked(tmp_path / "bad" / "replay")
     assert not passed
-    passed, path = check(FakeReplay(tmp_path / "bad" / "replay"), stages_only=True)
+    passed, path = checked(tmp_path / "bad" / "replay", stages_only=True)
     assert not passed and path.name == "stages.json"
 
 
@@ -188,7 +209,7 @@ def test_fixed_points_lie_off_grid():
 def test_report_renders_every_point(tmp_path):
     reference = expected_last_interval()
     write_results(tmp_path / "replay", [value("access", reference * 1.01)] + stage_values(), stage_values(1.2))
-    check(FakeReplay(tmp_path / "replay"))
+    checked(tmp_path / "replay")
     report = json.loads((tmp_path / "replay" / "report.json").read_text())
     text = replay.render(report, "report.json")
     print(text)
@@ -197,23 +218,29 @@ def test_report_renders_every_point(tmp_path):
     assert "(over bound)" in text and "+1.0 %" in text
 
 
-def test_report_gives_worst_bit_of_each_point(tmp_path):
+def test_report_gives_worst_case_of_each_point(tmp_path):
     reference = expected_last_interval()
-    # Two bits at one point, the worse one second, and a bit at another point
-    arcs = [value("access", reference * 1.01, bit=2), value("access", reference * 0.97, bit=4),
-            value("access", 1.0, slew=0.055, load=0.0055, bit=4)]
+    # Two cases at one point, the later one second, and a case at another point
+    arcs = [value("access", reference * 0.97, bit=2, case="RS"), value("access", reference * 1.01, bit=4, case="WO"),
+            value("access", 1.0, slew=0.055, load=0.0055, bit=4, case="RS"),
+            value("access", 0.99, slew=0.055, load=0.0055, bit=4, case="WO")]
     write_results(tmp_path / "replay", arcs + stage_values(), stage_values())
-    check(FakeReplay(tmp_path / "replay"))
-    text = replay.render(json.loads((tmp_path / "replay" / "report.json").read_text()), "report.json")
-    rows = [line for line in text.splitlines() if line.startswith("   ``replay0/access/")]
+    checked(tmp_path / "replay")
+    report = json.loads((tmp_path / "replay" / "report.json").read_text())
+    text = replay.render(report, "report.json")
+    rows = [line for line in text.splitlines() if line.startswith("   ``cases/access/")]
     print("\n".join(rows))
     assert len(rows) == 2
-    assert rows[0].startswith("   ``replay0/access/p0/slew0.55/load0.055``, 2,") and rows[0].endswith("-3.0 %")
+    row = [line for line in rows if "slew0.55/" in line][0]
+    assert row.startswith("   ``cases/access/p0/slew0.55/load0.055``, 1,") and row.endswith("+1.0 %")
+    errors = {(row["slew"], row["case"]): row for row in report["case_errors"]}
+    assert errors[(0.55, "RS")]["error_ns"] == pytest.approx(-0.03 * reference)
+    assert errors[(0.55, "WO")]["sets_worst"] and not errors[(0.55, "RS")]["sets_worst"]
 
 
 def test_report_of_stages_only_is_refused(tmp_path):
     write_results(tmp_path / "replay", stage_values(), stage_values())
-    _, path = check(FakeReplay(tmp_path / "replay"), stages_only=True)
+    _, path = checked(tmp_path / "replay", stages_only=True)
     with pytest.raises(ReplayError, match="stages-only"):
         replay.render(json.loads(path.read_text()), path)
     assert replay.main([str(path), str(tmp_path / "out.rst")]) == 1
@@ -226,12 +253,61 @@ def test_left_out_arc_is_reported_and_fails_nothing(tmp_path):
     write_results(tmp_path / "replay", arcs + stage_values(), stage_values())
     characterized = characterization() | {"left_out": {"dout0/falling_edge": "misses"}}
     (tmp_path / "characterize.json").write_text(json.dumps(characterized))
-    passed, path = check(FakeReplay(tmp_path / "replay"))
+    passed, path = checked(tmp_path / "replay")
     report = json.loads(path.read_text())
     assert passed and report["arcs_left_out"]["access"]["failed"] == 1 and not report["arcs"]
     assert "Arcs left out" in replay.render(report, "report.json")
 
     characterized["left_out"] = {"dout1/falling_edge": "misses", "dout0/rising_edge": "misses"}
     (tmp_path / "characterize.json").write_text(json.dumps(characterized))
-    passed, _ = check(FakeReplay(tmp_path / "replay"))
+    passed, _ = checked(tmp_path / "replay")
     assert not passed
+
+
+@pytest.mark.parametrize("kind", ["release", "release_slew"])
+def test_case_replay_takes_the_earliest_release_in_both_orders(kind):
+    tables = tables_from(characterization())
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        compared, rows = compare_cases([value(kind, first, case="WS"), value(kind, second, case="SW")], tables)
+        assert compared[kind][0].value == 1.0
+        assert [row["case"] for row in rows if row["sets_worst"]] == ["WS" if first == 1.0 else "SW"]
+
+
+def test_garbled_or_empty_case_replay_fails():
+    with pytest.raises(ReplayError, match="no arc time"):
+        case_points([value("access", None)])
+    with pytest.raises(ReplayError, match="has no"):
+        case_points([{"kind": "access", "port": 0}])
+    with pytest.raises(ReplayError, match="holds no value"):
+        case_points([])
+
+
+def test_case_replay_of_some_pieces_fails(tmp_path):
+    write_results(tmp_path / "replay", [value("access", expected_last_interval())] + stage_values(), stage_values(),
+                  pieces=("cases0_0",))
+    with pytest.raises(ReplayError, match="holds 1 of 2 decks"):
+        checked(tmp_path / "replay")
+
+
+def test_pending_case_replay_skips_the_arcs_and_says_so(tmp_path):
+    write_results(tmp_path / "replay", [value("access", 9.0)] + stage_values(), stage_values())
+    (tmp_path / "pending").write_text("replay-cases:cell/tt_025C_1v80  not run yet\n")
+    passed, path = checked(tmp_path / "replay")
+    report = json.loads(path.read_text())
+    assert passed and report["arcs_pending"] == "not run yet" and "arcs" not in report
+
+
+def test_pieces_measure_every_read_once():
+    chain = ("O0", "H0", "H0", "H1", "W1", "H0", "W0", "H1", "O1", "H0", "O0")
+    for longest in (4, 5, 11):
+        found = pieces(chain, longest)
+        print(longest, found)
+        measured = [token for piece in found for token in piece[1:-1]]
+        assert measured == list(chain[1:-1])
+        assert all(len(piece) <= longest for piece in found)
+        assert all(piece[0][0] not in "WD" for piece in found)
+    with pytest.raises(ChainError, match="no measured read"):
+        pieces(chain, 2)
+    # A three-token piece would have to start at W1, after which port 1's read has the operating point's history
+    with pytest.raises(ChainError, match="can follow"):
+        pieces(chain, 3)

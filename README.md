@@ -55,7 +55,7 @@ The tied levels are those of the read decks, whose row addresses do not change. 
 
 ## Cores and decks
 
-Each measurement splits its work into a fixed number of decks, a constant of the code: the read grid into two slew groups (`SLEW_GROUPS` in `drat/read_arcs.py`), the input pins into one capacitance deck, and each step of the setup and hold search into four decks for the setup probes and four for the hold probes (`DECKS_PER_CHECK` in `drat/constraints.py`, part of the search's fingerprint). The number of workers, the smaller of the cores this process may use and the free memory over one run's peak, decides only how many decks run at once, one run folder a worker and one thread a run. A machine with 8 cores and CI with 2 therefore write the same decks.
+Each measurement splits its work into a fixed number of decks, a constant of the code: the read grid into one deck a clock slew (section Read tables), the input pins into one capacitance deck, and each step of the setup and hold search into four decks for the setup probes and four for the hold probes (`DECKS_PER_CHECK` in `drat/constraints.py`, part of the search's fingerprint). The number of workers, the smaller of the cores this process may use and the free memory over one run's peak, decides only how many decks run at once, one run folder a worker and one thread a run. A machine with 8 cores and CI with 2 therefore write the same decks.
 
 `python scripts/benchmark.py corner --cores 8 --build DIR` times `make characterize` of one corner stage by stage, and `python scripts/benchmark.py sample --cores 2 --build DIR` times CI's characterisation of the three corners. Each prints every stage's time and the peak memory of its largest run, and writes them to `DIR/benchmark-KIND.json`. The figures of the last runs are in `doc/budgets.rst`.
 
@@ -75,11 +75,11 @@ make replay
 
 This compiles the whole macro for the corner and runs one read deck on it and the same deck on the read cut (`drat replay --netlist full` and `--netlist cut`). Each deck starts from an operating point in which a switch ties every storage node to the rail of its stored level. The switches open 1 ps into the transient. Each deck then reads back a known word before the measured cycles, and a bit that reads back wrong fails the run. The decks run at a fixed list of clock slews and loads that lie off the characterisation grid in both axes, including the last interval of each.
 
-`drat replay-check` then holds every bit's access and release delay and slew on the full macro against the table's value at that point, and the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's. Each must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
+`drat replay-check` then holds the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's, and the arcs of the full macro's case replay against the tables. The case replay (`drat replay --netlist full --cases`) runs the corner's chain of the read tables at each replay clock slew with the replay loads, in pieces of at most 100 ns of simulated time that each start at a cycle that neither writes nor deselects, and `--piece N` runs one piece so that the pieces can share machines; `drat replay --netlist full --cases --merge` joins them. The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it against the table's bilinear value. Its report also gives each case's own value and error. Each comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where `signoff/pending` holds a `replay-cases:MACRO/CORNER` row, the case replay has not run at that corner, and the check says so and compares no arc. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
 
 `drat constraint-replay` runs one deck on the full macro in which every register's setup and hold are probed at the value written for it plus 20 ps, which must capture, and minus 20 ps, which must not. `drat replay-check` also requires that the constraint replay passed on the values that the written Liberty holds.
 
-`make stage-replay` runs only the read cut's decks and the stage comparison, against the full-macro results that `make replay` left in `build/`. Sign-off's fault entry uses it.
+`make stage-replay` runs only the read cut's deck and the stage comparison, against the full-macro results that `make replay` left in `build/`, for the first `FIRST_SLEWS` measured cycles (one by default): the cut's deck stops after them, and every input up to their stages is the same as in the full macro's deck. Sign-off's fault entry uses it.
 
 Every result file of a full-macro run and of the setup and hold search carries a fingerprint: the SHA-256 of each deck, with the build and kit folders replaced by placeholders, and of the netlist files that the deck includes. `drat replay-check` and `drat characterize --reuse-constraints` write the same decks again without running them and refuse a result whose fingerprint differs. `make reference CORNER=...` copies a corner's full-macro results and search, with their fingerprints and the command that wrote them, to `reference/CORNER/`, and `make reuse-reference CORNER=...` copies them back into `build/`. A change to a deck, a stimulus, a cut or the compiled netlist therefore fails the checks until `make replay-full`, `make constraints` and `make constraint-replay` have run again at that corner and `make reference` has been committed.
 
@@ -112,15 +112,31 @@ The simulation of the read cut (see the read-behaviour report in `doc/`) shows t
 
 The clock-slew index holds the kit's shipped indices, 0.3 ns, and the `sky130_fd_sc_hd` default maximum transition converted from its 20/80 thresholds to the macro's 10/90 thresholds (2.0 ns). The load index holds the kit's indices, a point in the middle of each of their intervals on a log scale (0.00345, 0.0138 and 0.0525 pF), and 0.1 pF. The middle points are there because the access slew bends with load, and a linear interpolation over the kit's intervals missed the full macro by up to 16 %. The last index of each is the pin's `max_transition` or `max_capacitance`.
 
+## Read tables
+
+A read's access depends on what the sense amplifier of each bit saw in the cycle before, and its release on what the port does in the cycle that the next rising edge starts (section Read history). Each table therefore holds, at every point, the latest access with the slowest access slew and the earliest release with the fastest release slew over every bit of both words of the row and every earlier and later cycle that the deck measures. A register that captures `dout` needs the latest arrival for its setup check and the earliest loss of data for its hold check, and a table of one history would be optimistic for both.
+
+The cycles that the decks must hold at a corner are the cases that the read-history study carried there: each case that set a worst value at a grid point, and at ss each case that the study's 5 ns high time left undecided (`CARRIED` in `drat/read_arcs.py`). `drat/chain.py` builds one chain of commands from them, an Euler walk over the pairs of cycles that the cases need, in which each port reads each word of its kept row after every carried earlier cycle and releases it into every carried later cycle. Port 1 is deselected where port 0 writes. The first cycle of a chain only sets the history of the second, and the last only releases the read before it. A chain also measures the cycles that link the needed pairs, and those cases enter the tables too. `drat/chain.py` checks that the chain holds every carried case on both words of each port, and `drat/read_arcs.py` checks it again on the measured values at every point.
+
+| corner | chain (tokens) | clock high (ns) | clock low (ns) |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | 17 | 6.0 | 5.0 |
+| ss_100C_1v60 | 21 | 11.5 | 8.5 |
+| ff_n40C_1v95 | 17 | 3.5 | 4.0 |
+
+Each clock slew of the grid runs the corner's chain as its own deck, with every clock edge at that slew and every load of the grid on pairs of `dout` bits, so the decks and the tables are the same on any number of workers. The clock's high time is set from the corner's slowest release and its low time from its slowest access in the study (`CLOCK_PHASES_NS` in `drat/macro.py`), so no corner and no phase pays for another. Every measured access must start below the lower slew threshold (10 % of VDD) before its falling clock ramp, and every measured edge must lie within the slew thresholds at the next clock edge's 50 % point. A run in which one does not fails, and the error names the bit, the cycle, the case, the clock slew and the load.
+
+The tables of the last runs, with the case that sets each value, are in `doc/read_tables.rst`. `characterize` writes `build/CORNER/read.json` with the tables, each case's own table beside them, the case that sets each value, every measured arc value by deck and the fingerprint of the decks and the cut. Each library's opening comment names the cases that its arcs stand for. `make reference CORNER=... RESULTS=read.json` commits the file to `reference/CORNER/`, and `make characterize-sample` writes the library from the committed tables after it has checked their fingerprint and that each table is the worst of its cases, and after it has run the first piece (at most 100 ns) of the chain at `SAMPLE_SLEWS` again and found every arc value within the step study's bound (1 % or 2 ps) of the committed one. CI does that at 0.04 ns at every corner, because the whole grid's decks take about 25,000 s of processor time over the three corners (`doc/budgets.rst`).
+
 ## When `dout` is valid
 
-A port's `dout` rises to the read word after the clock's falling edge and returns to 0 after the next rising edge, so the word is valid from the access time after the fall until the release time after the following rise. The access arc is measured on a read that follows a read of the opposite word in the same row. The release arc is measured with the port selected in the cycle that the rising edge starts, and the written arc carries `when : "!csb0"` (`!csb1` on port 1). The library's comment states both conditions.
+A port's `dout` rises to the read word after the clock's falling edge and returns to 0 after the next rising edge, so the word is valid from the access time after the fall until the release time after the following rise. The release arc is measured with the port selected in the cycle that the rising edge starts, and the written arc carries `when : "!csb0"` (`!csb1` on port 1). The library's comment names the earlier and later cycles that both arcs stand for.
 
 In a deselected cycle that follows a read, port 0's `dout` falls only to about 0.68 V and stays there, on the full macro as on the read cut. That is no valid logic level, so `dout0` must not be sampled in a deselected cycle. Port 1 returns to 0 V. Both runs change the column select in the deselected cycle. Where the deselected cycle keeps the address of the read before it, both ports hold the read word at the full supply to the end of that cycle's high phase (read-history study, read cut, every corner). The runs are in `doc/read_behaviour.rst`, which `make behaviour` reproduces after `make characterize`. The tables of events are then written into the document by `python -m drat.behaviour doc/read_behaviour.rst build/CORNER/behaviour/full.json build/CORNER/behaviour/cut.json`, which takes a full and a cut file for each corner and leaves the prose as it is.
 
 ## Read history
 
-Today's read tables read each word of the kept row after a read of the other word and release it into a read of the other word. The access and the release of a read depend on the cycles around it, so `drat history` reads each word after every kind of earlier cycle and releases it into every kind of later cycle:
+The access and the release of a read depend on the cycles around it, so `drat history` reads each word after every kind of earlier cycle and releases it into every kind of later cycle, and the read tables carry the cases that it finds (section Read tables):
 
 | earlier cycle (access) | later cycle (release) |
 | --- | --- |
@@ -136,7 +152,7 @@ make history CORNER=ff_n40C_1v95
 python -m drat.history build/*/history/*.json doc/read_history.rst
 ```
 
-`drat history --netlist cut` runs one chain of 27 cycles at each clock slew of the grid, with every load of the grid on pairs of `dout` bits, and three short chains at the full macro's point (0.02 ns, 0.004, 0.015 and 0.06 pF). `drat history --netlist full` runs those three chains on the full macro, about 1.5 to 2.3 hours of one core each. `--decks grid|point` and `--deck N` run one set or one deck. The study stores the inverse of port 0's pattern in port 1's kept row, so each port finds both levels in the other kept row's cells of its own columns and every case runs on the read cut. Moving a port's address to the other kept row turns on folded decoder devices (section The read cut), whose current flows between tied rails. The point decks run the same chains on both netlists, so the report shows each case of the cut beside the full macro. A value that crosses no threshold, or crosses it past the next clock edge, is reported as not decided and never as a number. The study changes no deck of the characterisation or the replay. Its results are in `doc/read_history.rst`.
+`drat history --netlist cut` runs one chain of 27 cycles at each clock slew of the grid, with every load of the grid on pairs of `dout` bits, and three short chains at the full macro's point (0.02 ns, 0.004, 0.015 and 0.06 pF). `drat history --netlist full` runs those three chains on the full macro, about 1.5 to 2.3 hours of one core each. `--decks grid|point` and `--deck N` run one set or one deck. The study stores the inverse of port 0's pattern in port 1's kept row, so each port finds both levels in the other kept row's cells of its own columns and every case runs on the read cut. Moving a port's address to the other kept row turns on folded decoder devices (section The read cut), whose current flows between tied rails. The point decks run the same chains on both netlists, so the report shows each case of the cut beside the full macro. A value that crosses no threshold, or crosses it past the next clock edge, is reported as not decided and never as a number. The study's decks keep the 10 ns period with the clock high for 5 ns that they ran at. Its results are in `doc/read_history.rst`.
 
 ## Code layout
 
@@ -144,13 +160,14 @@ The package `drat/` is built in floors, and a module imports only modules on low
 
 | floor | modules | content |
 | --- | --- | --- |
-| 1 | `kit`, `header`, `netlist`, `compile`, `cut`, `stimulus`, `ngspice`, `search`, `table`, `numerics`, `liberty`, `measure`, `reference`, `report` | readers of the kit, the compiler and cutter, the read stimulus, the batch runner, the bisection, NLDM tables, the transient settings, the Liberty writer and reader, level checks, fingerprints of decks and netlists, the kit comparison report |
+| 1 | `kit`, `header`, `netlist`, `compile`, `cut`, `stimulus`, `chain`, `ngspice`, `search`, `table`, `numerics`, `liberty`, `measure`, `reference`, `report` | readers of the kit, the compiler and cutter, the read stimulus, the read chains of both ports and the cases they hold, the batch runner, the bisection, NLDM tables, the transient settings, the Liberty writer and reader, level checks, fingerprints of decks and netlists, the kit comparison report |
 | 2 | `macro` | the macro at a corner (`Macro`): kit, corner, headers, read grid, netlists and the read cut, kept rows, column maps, pin nodes, the instance line, storage lines and holds, and deck text from a template in `drat/decks/` |
 | 3 | `capture` | the capture cut, its stimulus and the judgement of one probe |
 | 4 | `constraints` | the setup and hold grid of a corner, the search's fingerprint and results (`constraints.json`) and the Liberty arcs made from them |
-| 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `replay`, `behaviour`, `step_study`, `history` | one module a measurement or check: read arcs, input capacitance, the setup and hold search, the constraint replay, the read replay, the read-behaviour runs, the step study and the read-history study |
-| 6 | `flow` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints |
-| 7 | `cli` | the `drat` command |
+| 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `behaviour`, `step_study`, `history` | one module a measurement or check: read arcs over the carried read histories, input capacitance, the setup and hold search, the constraint replay, the read-behaviour runs, the step study and the read-history study |
+| 6 | `replay` | the read replay: the stages of the cut against the full macro, and the full macro's case replay under the read tables' rule |
+| 7 | `flow` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints |
+| 8 | `cli` | the `drat` command |
 
 `reference` computes and checks digests of the texts and files that it is handed and copies committed results, and it imports no measurement. A new measurement imports `macro` and the helpers, and `flow` runs it.
 
@@ -163,6 +180,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
 | `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
+| `doc/read_tables.rst` | the read tables of each corner with the case that sets each value, each case against the table, and the runs that made them (`python -m drat.read_arcs build/*/read.json doc/read_tables.rst`) |
 | `doc/read_history.rst` | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
 | `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the full-macro replay at each corner: each point, the table's value, the full macro's value and the error |
 | `doc/capacitance.rst` | input capacitance and its second-method check |
@@ -170,14 +188,16 @@ The package `drat/` is built in floors, and a module imports only modules on low
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners on the read cut, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
 
 | step | in CI | from `reference/CORNER/` |
 | --- | --- | --- |
-| read arcs and input capacitance on the read cut | simulated at every corner | |
-| read deck on the read cut, stage and arc comparisons | simulated and checked at every corner | |
+| read tables on the read cut | the first piece of the 0.04 ns deck simulated at every corner and held against the committed values, tables checked against their cases, fingerprint checked | every corner |
+| input capacitance on the read cut | simulated at every corner | |
+| stage replay deck on the read cut, stage comparison | simulated and checked at every corner | |
+| case replay on the full macro, arc comparison | fingerprint checked where committed | none yet (`replay-cases` rows) |
 | setup and hold search on the capture cut | written into the Liberty, fingerprint checked | tt and ss at the kit's indices, ff on the full grid |
 | read deck on the full macro | fingerprint checked | every corner |
 | constraint replay on the full macro | verdict and values checked against the Liberty, fingerprint checked | every corner |
 
-The full-macro decks and searches of three corners take more of ngspice's time than CI's 60 minutes on two cores hold (`doc/budgets.rst`), so CI holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
+The full-macro decks, the searches and the read tables' decks of three corners take more of ngspice's time than CI's 60 minutes on two cores hold (`doc/budgets.rst`), so CI holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
