@@ -459,33 +459,3 @@ def pieces(chain, longest):
         if end == len(chain) - 1:
             return found
         start = end - 1
-
-
-def bound(reference):
-    return max(BOUND_SHARE * abs(reference), BOUND_FLOOR_NS)
-
-
-@dataclasses.dataclass
-class Compared:
-    key: str
-    reference: float
-    value: float
-
-    @property
-    def error(self):
-        return self.value - self.reference
-
-    @property
-    def passed(self):
-        return abs(self.error) <= bound(self.reference)
-
-    def as_dict(self):
-        return {"key": self.key, "reference_ns": self.reference, "value_ns": self.value,
-                "error_ns": self.error, "bound_ns": bound(self.reference), "passed": self.passed}
-
-
-def worst(items):
-    """The item with the largest error relative to its bound; the first of equals."""
-    if not items:
-        raise ChainError("nothing to compare")
-    return max(items, key=lambda item: abs(item.error) / bound(item.reference))

@@ -8,12 +8,12 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .chain import ChainError, ChainStimulus, check_risen, code, pieces, study_pattern
+from .chain import ChainError, ChainStimulus, code, pieces, study_pattern
 from .macro import PERIOD_NS, MacroError, kit_grid
 from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
-from .read_arcs import PIECE_NS, SIDE, ReadArcs, check_settled, pick_table
+from .read_arcs import SIDE, ReadArcError, ReadArcs, pick_table
 from .reference import ReferenceError, files_digest, text_digest, verify
-from .stimulus import FIRST_EDGE_NS, ReadStimulus
+from .stimulus import ReadStimulus
 from .table import Table
 
 # Fixed replay points, none on the grid. The deck carries its slews as cycles and its loads on groups of
@@ -115,7 +115,7 @@ class Replay:
         reader = ReadArcs(macro)
         chain = reader.chain(columns)
         high, low = macro.phases
-        longest = int((PIECE_NS - FIRST_EDGE_NS) // (high + low))
+        longest = reader.piece_tokens()
         ports = macro.ports(columns)
         stored = study_pattern(macro.rows, columns[0])
         storage = macro.storage_holds(netlist_kind, columns, pattern=stored)
@@ -161,27 +161,19 @@ class Replay:
         tolerated = [m.name for _, measures in jobs for m in measures if m.kind in ARC_KINDS]
         results = ngspice.run_all([(folder, [m.name for m in measures]) for folder, measures in jobs], peak_mb=peak,
                                   tolerated=tolerated)
+        try:
+            measured = ReadArcs(macro).measured([(folder, None, measures) for folder, measures in jobs], results)
+        except ReadArcError as error:
+            raise ReplayError(str(error)) from None
         values = []
-        for (folder, measures), result in zip(jobs, results):
-            try:
-                check_levels(result.values, measures, macro.corner.vdd)
-                check_risen(result.values, measures, macro.corner.vdd)
-                check_settled(result.values, measures, macro.corner.vdd, macro.levels())
-            except MeasureError as error:
-                raise ReplayError(f"{folder}: {error}") from None
+        for folder, measures in jobs:
             for measure in measures:
-                if measure.kind not in ARC_KINDS:
+                if measure.name not in measured[folder.name]:
                     continue
                 case = code(measure.before if SIDE[measure.kind] == "before" else measure.after)
-                if SIDE[measure.kind] == "after" and case == "D":
-                    continue
-                raw = result.values.get(measure.name.lower())
-                if raw is None or raw <= 0:
-                    raise ReplayError(f"{folder}: the {measure.kind} of dout{measure.port}[{measure.bit}] in cycle "
-                                      f"{measure.cycle} (case {case}) has no positive time")
                 values.append({"deck": folder.name, "name": measure.name, "kind": measure.kind, "port": measure.port,
                                "bit": measure.bit, "slew": measure.slew, "load": measure.load, "word": measure.word,
-                               "case": case, "ns": raw * 1e9})
+                               "case": case, "ns": measured[folder.name][measure.name]})
         suffix = "" if piece is None else f"_{piece}"
         out = self.folder / f"cases_{netlist_kind}{suffix}.json"
         out.write_text(json.dumps({"netlist": str(netlist), "fingerprint": fingerprint,
