@@ -33,7 +33,7 @@ Port 0's kept row (127) holds the characterisation's pattern, a 1 on bit b at co
      - a deselected cycle
      - a deselected cycle
 
-Today's read tables read each word after a read of the other word and release it into a read of the other word (OW in both columns). The grid decks run one chain of 27 cycles at each clock slew of the grid with every load of the grid on pairs of ``dout`` bits. The point decks run three short chains of word 0 at a 0.02 ns clock slew with 0.004, 0.015 and 0.06 pF, on both netlists. A value that never crosses its threshold, or crosses it past the next clock edge, is not decided, and a point where a case is not decided names it.
+The read tables that the study was run against read each word after a read of the other word and released it into a read of the other word (OW in both columns). The grid decks run one chain of 27 cycles at each clock slew of the grid with every load of the grid on pairs of ``dout`` bits. The point decks run three short chains of word 0 at a 0.02 ns clock slew with 0.004, 0.015 and 0.06 pF, on both netlists. A value that never crosses its threshold, or crosses it past the next clock edge, is not decided, and a point where a case is not decided names it.
 
 The runs
 --------
@@ -731,7 +731,7 @@ Worst value over the bits of each case, full macro (``build/tt_025C_1v80/history
 Over the grid
 ~~~~~~~~~~~~~
 
-Each cell names the case that sets the worst value at that point on the read cut and its difference from today's case (OW) there in ps (``build/tt_025C_1v80/history/cut_grid0.json, build/tt_025C_1v80/history/cut_grid1.json, build/tt_025C_1v80/history/cut_grid2.json, build/tt_025C_1v80/history/cut_grid3.json, build/tt_025C_1v80/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
+Each cell names the case that sets the worst value at that point on the read cut and its difference from the earlier tables' case (OW) there in ps (``build/tt_025C_1v80/history/cut_grid0.json, build/tt_025C_1v80/history/cut_grid1.json, build/tt_025C_1v80/history/cut_grid2.json, build/tt_025C_1v80/history/cut_grid3.json, build/tt_025C_1v80/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
 
 .. list-table:: Port 0, latest access at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1149,9 +1149,9 @@ Each cell names the case that sets the worst value at that point on the read cut
      - SW -1.3
      - SW -0.8
 
-Each case against today's over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
+Each case against the earlier tables' case over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
 
-.. list-table:: Port 0, each case minus today's case at tt_025C_1v80 (ps)
+.. list-table:: Port 0, each case minus the earlier tables' case at tt_025C_1v80 (ps)
    :header-rows: 1
 
    * - case
@@ -1195,7 +1195,7 @@ Each case against today's over every grid point, as the smallest and the largest
      - -
      - -
 
-.. list-table:: Port 1, each case minus today's case at tt_025C_1v80 (ps)
+.. list-table:: Port 1, each case minus the earlier tables' case at tt_025C_1v80 (ps)
    :header-rows: 1
 
    * - case
@@ -1678,7 +1678,7 @@ Worst value over the bits of each case, full macro (``build/ss_100C_1v60/history
 Over the grid
 ~~~~~~~~~~~~~
 
-Each cell names the case that sets the worst value at that point on the read cut and its difference from today's case (OW) there in ps (``build/ss_100C_1v60/history/cut_grid0.json, build/ss_100C_1v60/history/cut_grid1.json, build/ss_100C_1v60/history/cut_grid2.json, build/ss_100C_1v60/history/cut_grid3.json, build/ss_100C_1v60/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
+Each cell names the case that sets the worst value at that point on the read cut and its difference from the earlier tables' case (OW) there in ps (``build/ss_100C_1v60/history/cut_grid0.json, build/ss_100C_1v60/history/cut_grid1.json, build/ss_100C_1v60/history/cut_grid2.json, build/ss_100C_1v60/history/cut_grid3.json, build/ss_100C_1v60/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
 
 .. list-table:: Port 0, latest access at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -2096,9 +2096,9 @@ Each cell names the case that sets the worst value at that point on the read cut
      - RS -10.1
      - OW +0.0 (not decided: RO, SW)
 
-Each case against today's over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
+Each case against the earlier tables' case over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
 
-.. list-table:: Port 0, each case minus today's case at ss_100C_1v60 (ps)
+.. list-table:: Port 0, each case minus the earlier tables' case at ss_100C_1v60 (ps)
    :header-rows: 1
 
    * - case
@@ -2142,7 +2142,7 @@ Each case against today's over every grid point, as the smallest and the largest
      - -
      - -
 
-.. list-table:: Port 1, each case minus today's case at ss_100C_1v60 (ps)
+.. list-table:: Port 1, each case minus the earlier tables' case at ss_100C_1v60 (ps)
    :header-rows: 1
 
    * - case
@@ -2625,7 +2625,7 @@ Worst value over the bits of each case, full macro (``build/ff_n40C_1v95/history
 Over the grid
 ~~~~~~~~~~~~~
 
-Each cell names the case that sets the worst value at that point on the read cut and its difference from today's case (OW) there in ps (``build/ff_n40C_1v95/history/cut_grid0.json, build/ff_n40C_1v95/history/cut_grid1.json, build/ff_n40C_1v95/history/cut_grid2.json, build/ff_n40C_1v95/history/cut_grid3.json, build/ff_n40C_1v95/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
+Each cell names the case that sets the worst value at that point on the read cut and its difference from the earlier tables' case (OW) there in ps (``build/ff_n40C_1v95/history/cut_grid0.json, build/ff_n40C_1v95/history/cut_grid1.json, build/ff_n40C_1v95/history/cut_grid2.json, build/ff_n40C_1v95/history/cut_grid3.json, build/ff_n40C_1v95/history/cut_grid4.json``). A cell that names cases as not decided holds a case that did not cross its threshold within its cycle.
 
 .. list-table:: Port 0, latest access at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -3043,9 +3043,9 @@ Each cell names the case that sets the worst value at that point on the read cut
      - SW -1.1
      - SW -0.8
 
-Each case against today's over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
+Each case against the earlier tables' case over every grid point, as the smallest and the largest difference in ps of its worst value over the bits and both words (not decided where a point leaves it open):
 
-.. list-table:: Port 0, each case minus today's case at ff_n40C_1v95 (ps)
+.. list-table:: Port 0, each case minus the earlier tables' case at ff_n40C_1v95 (ps)
    :header-rows: 1
 
    * - case
@@ -3089,7 +3089,7 @@ Each case against today's over every grid point, as the smallest and the largest
      - -
      - -
 
-.. list-table:: Port 1, each case minus today's case at ff_n40C_1v95 (ps)
+.. list-table:: Port 1, each case minus the earlier tables' case at ff_n40C_1v95 (ps)
    :header-rows: 1
 
    * - case
@@ -3128,41 +3128,55 @@ In a deselected cycle that keeps the address of the read before it, ``dout`` hol
 Cases carried
 -------------
 
-A case that sets a worst value at any grid point is carried. Each table will hold, at every point, the latest access with the slowest access slew and the earliest release with the fastest release slew over the carried cases of both words of the row, because a register that captures ``dout`` needs the latest arrival for setup and the earliest loss of data for hold.
+A case that sets a worst value at any grid point is carried. Each table holds, at every point, the latest access with the slowest access slew and the earliest release with the fastest release slew over the carried cases of both words of the row, because a register that captures ``dout`` needs the latest arrival for setup and the earliest loss of data for hold.
 
-The history that each arc will stand for is the set of carried cases of its port at the corner, on both words of the row: the access arc (falling_edge, cell_rise and rise_transition) over the earlier cycles, the release arc (rising_edge, cell_fall and fall_transition) over the later cycles in which the port is selected.
+The decks of each arc carry the cases of its port at the corner on both words of the row: the access arc (falling_edge, cell_rise and rise_transition) the earlier cycles, the release arc (rising_edge, cell_fall and fall_transition) the later cycles in which the port is selected. A case that a point left undecided can be the worst there, so the read tables carry it too.
 
-.. list-table:: The history each arc stands for (codes of the Cases table)
+.. list-table:: Cases carried and cases left undecided (codes of the Cases table)
    :header-rows: 1
 
    * - corner
      - port
      - earlier cycles (access)
      - later cycles (release)
+     - earlier cycles undecided somewhere
+     - later cycles undecided somewhere
    * - tt_025C_1v80
      - 0
      - OW, RS, RO, WO
      - WS
+     - -
+     - -
    * - tt_025C_1v80
      - 1
      - OW, RS, RO, D
      - SW, OW
+     - -
+     - -
    * - ss_100C_1v60
      - 0
      - OW, RS, WS
      - SW, OW, WS, WO
+     - SW, RO, WS
+     - SW, RO, WS
    * - ss_100C_1v60
      - 1
      - OW, RS, RO, D
      - SW, OW, RS, RO
+     - SW, RO, D
+     - SW, RO
    * - ff_n40C_1v95
      - 0
      - RS, RO, WO
      - WS
+     - -
+     - -
    * - ff_n40C_1v95
      - 1
      - RO, D
      - SW, OW
+     - -
+     - -
 
 Projected read stage
 ~~~~~~~~~~~~~~~~~~~~

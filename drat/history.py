@@ -386,7 +386,8 @@ def render(reports, sources):
              "bit that reads 1 sees it, and the later cycle by what the port does in it.", ""]
     lines += list_table("Cases", ["code", "earlier cycle (access)", "later cycle (release)"],
                         [list(row) for row in CASE_ROWS])
-    lines += ["Today's read tables read each word after a read of the other word and release it into a read of "
+    lines += ["The read tables that the study was run against read each word after a read of the other word and "
+              "released it into a read of "
               "the other word (OW in both columns). The grid decks run one chain of 27 cycles at each clock slew "
               "of the grid with every load of the grid on pairs of ``dout`` bits. The point decks run three "
               "short chains of word 0 at a 0.02 ns clock slew with 0.004, 0.015 and 0.06 pF, on both netlists. "
@@ -484,7 +485,7 @@ def grid_section(corner, report, source, picks):
     grid_loads = sorted({key[3] for key in picks})
     lines = ["Over the grid", "~~~~~~~~~~~~~", "",
              f"Each cell names the case that sets the worst value at that point on the read cut and its difference "
-             f"from today's case (OW) there in ps (``{source}``). A cell that names cases as not decided holds a "
+             f"from the earlier tables' case (OW) there in ps (``{source}``). A cell that names cases as not decided holds a "
              f"case that did not cross its threshold within its cycle.", ""]
     for port in (0, 1):
         for kind in ARC_KINDS:
@@ -504,7 +505,7 @@ def grid_section(corner, report, source, picks):
             rule = {"access": "latest", "access_slew": "slowest", "release": "earliest", "release_slew": "fastest"}
             title = f"Port {port}, {rule[kind]} {KIND_NAMES[kind]} at {corner}, clock slew (ns) by load (pF)"
             lines += list_table(title, ["slew"] + [f"{load:g}" for load in grid_loads], rows)
-    lines += ["Each case against today's over every grid point, as the smallest and the largest difference in ps "
+    lines += ["Each case against the earlier tables' case over every grid point, as the smallest and the largest difference in ps "
               "of its worst value over the bits and both words (not decided where a point leaves it open):", ""]
     for port in (0, 1):
         ranges = {kind: against_today(picks, port, kind) for kind in ARC_KINDS}
@@ -522,7 +523,7 @@ def grid_section(corner, report, source, picks):
                     low, high = ranges[kind][case]
                     row.append(f"{low:+.1f} to {high:+.1f}")
             rows.append(row)
-        lines += list_table(f"Port {port}, each case minus today's case at {corner} (ps)",
+        lines += list_table(f"Port {port}, each case minus the earlier tables' case at {corner} (ps)",
                             ["case"] + [KIND_NAMES[kind] for kind in ARC_KINDS], rows)
     return lines
 
@@ -564,7 +565,7 @@ def cut_against_full(point):
 
 def carried_section(summary):
     lines = ["Cases carried", "-------------", "",
-             "A case that sets a worst value at any grid point is carried. Each table will hold, at every point, "
+             "A case that sets a worst value at any grid point is carried. Each table holds, at every point, "
              "the latest access with the slowest access slew and the earliest release with the fastest release "
              "slew over the carried cases of both words of the row, because a register that captures ``dout`` "
              "needs the latest arrival for setup and the earliest loss of data for hold.", ""]
@@ -574,7 +575,12 @@ def carried_section(summary):
         for port in (0, 1):
             before = sorted({case for kind in ("access", "access_slew") for case in cases[(port, kind)]})
             after = sorted({case for kind in ("release", "release_slew") for case in cases[(port, kind)]})
-            rows.append([corner, str(port), ", ".join(in_order(before)) or "-", ", ".join(in_order(after)) or "-"])
+            open_before = sorted({case for key, chosen in picks.items() if key[0] == port and CASE_OF[key[1]] ==
+                                  "before" for case in chosen["undecided"]})
+            open_after = sorted({case for key, chosen in picks.items() if key[0] == port and CASE_OF[key[1]] ==
+                                 "after" for case in chosen["undecided"]})
+            rows.append([corner, str(port), ", ".join(in_order(before)) or "-", ", ".join(in_order(after)) or "-",
+                         ", ".join(in_order(open_before)) or "-", ", ".join(in_order(open_after)) or "-"])
         before = {case for port in (0, 1) for kind in ("access", "access_slew") for case in cases[(port, kind)]}
         after = {case for port in (0, 1) for kind in ("release", "release_slew") for case in cases[(port, kind)]}
         chain = shortest_chain(needed_edges(sorted(before), sorted(after)))
@@ -586,12 +592,13 @@ def carried_section(summary):
         stage = largest_group * (FIRST_EDGE_NS + len(chain) * (high + low)) * per_ns
         projections.append([corner, str(len(chain)), " ".join(chain), f"{settle['high_ns']:.2f}",
                             f"{settle['low_ns']:.2f}", f"{high:g} + {low:g}", f"{per_ns:.1f}", f"{stage:.0f}"])
-    lines += ["The history that each arc will stand for is the set of carried cases of its port at the "
-              "corner, on both words of the row: the access arc (falling_edge, cell_rise and rise_transition) over "
-              "the earlier cycles, the release arc (rising_edge, cell_fall and fall_transition) over the later "
-              "cycles in which the port is selected.", ""]
-    lines += list_table("The history each arc stands for (codes of the Cases table)",
-                        ["corner", "port", "earlier cycles (access)", "later cycles (release)"], rows)
+    lines += ["The decks of each arc carry the cases of its port at the corner on both words of the row: the "
+              "access arc (falling_edge, cell_rise and rise_transition) the earlier cycles, the release arc "
+              "(rising_edge, cell_fall and fall_transition) the later cycles in which the port is selected. A case "
+              "that a point left undecided can be the worst there, so the read tables carry it too.", ""]
+    lines += list_table("Cases carried and cases left undecided (codes of the Cases table)",
+                        ["corner", "port", "earlier cycles (access)", "later cycles (release)",
+                         "earlier cycles undecided somewhere", "later cycles undecided somewhere"], rows)
     lines += ["Projected read stage", "~~~~~~~~~~~~~~~~~~~~", "",
               "The bits of one cycle share its earlier and later cycle, so a chain must hold each carried earlier "
               "case before a read of each word and each carried later case after it. The chain below is built "

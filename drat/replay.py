@@ -497,10 +497,12 @@ def render(report, source):
              "DRAT's tables come from the read cut. The replay runs the same read cycle on the compiled full "
              "macro, which starts from an operating point with every storage node set to its stored level and "
              "reads back a known word before the measured cycle. Each point lies off the characterisation grid "
-             "in both axes. The error of an arc is the full macro's value less the table's bilinear value, and "
-             "the error of a stage is the read cut's value less the full macro's. The bound is 5 % of the "
-             "reference or 2 ps, whichever is larger. Each row below is one point of one port, and it gives the "
-             "bit whose error is largest against its bound.", "",
+             "in both axes. The arcs come from the case replay, which runs the read tables' chain, and the value "
+             "of an arc at a point is the worst over every bit, word and case, as in the tables. The stages come "
+             "from one read deck on each netlist. The error of an arc is the full macro's value less the table's "
+             "bilinear value, and the error of a stage is the read cut's value less the full macro's. The bound is "
+             "5 % of the reference or 2 ps, whichever is larger. Each row below is one point of one port, and a "
+             "row of stages gives the bit whose error is largest against its bound.", "",
              f"The figures come from ``{source}``, written by ``drat replay-check`` after the ``drat replay`` "
              f"runs on both netlists (full-macro runs {runs}"
              + (f", committed under reference/ by ``{report['full_written_by']}``" if report.get("full_written_by")
@@ -538,6 +540,19 @@ def render(report, source):
                 lines.append(f"   ``{point}``, {len(bits)}, {item.reference:.4f}, {item.value:.4f}, "
                              f"{item.error * 1000:+.1f}, {100 * share:+.1f} %{flag}")
             lines.append("")
+    if report.get("arcs_pending"):
+        lines += ["Arcs", "----", "", f"No arc was compared, because the pending list holds the case replay of this "
+                  f"corner: {report['arcs_pending']}", ""]
+    if report.get("case_errors"):
+        lines += ["Each case", "---------", "", "Each case's own worst value on the full macro at each point, "
+                  "against the table, and whether it sets the point's worst value.", "", ".. csv-table::",
+                  "   :header: arc, port, clock slew (ns), load (pF), case, full macro (ns), table (ns), "
+                  "error (ps), sets the worst", ""]
+        for row in report["case_errors"]:
+            lines.append(f"   {row['kind']}, {row['port']}, {row['slew']:g}, {row['load']:g}, {row['case']}, "
+                         f"{row['full_ns']:.4f}, {row['table_ns']:.4f}, {row['error_ns'] * 1000:+.1f}, "
+                         f"{'yes' if row['sets_worst'] else 'no'}")
+        lines.append("")
     return "\n".join(lines)
 
 

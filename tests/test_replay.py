@@ -233,6 +233,7 @@ def test_report_gives_worst_case_of_each_point(tmp_path):
     assert len(rows) == 2
     row = [line for line in rows if "slew0.55/" in line][0]
     assert row.startswith("   ``cases/access/p0/slew0.55/load0.055``, 1,") and row.endswith("+1.0 %")
+    assert "   access, 0, 0.55, 0.055, WO, " in text and text.count(", yes") == 2
     errors = {(row["slew"], row["case"]): row for row in report["case_errors"]}
     assert errors[(0.55, "RS")]["error_ns"] == pytest.approx(-0.03 * reference)
     assert errors[(0.55, "WO")]["sets_worst"] and not errors[(0.55, "RS")]["sets_worst"]
@@ -295,6 +296,7 @@ def test_pending_case_replay_skips_the_arcs_and_says_so(tmp_path):
     passed, path = checked(tmp_path / "replay")
     report = json.loads(path.read_text())
     assert passed and report["arcs_pending"] == "not run yet" and "arcs" not in report
+    assert "the pending list holds the case replay of this corner: not run yet" in replay.render(report, "r.json")
 
 
 def test_pieces_measure_every_read_once():
