@@ -340,8 +340,10 @@ def write_cut(netlist_path, macro, supplies, rows, pattern, compiler, out_path, 
     temporary = out_path.with_suffix(".tmp")
     temporary.write_text("\n".join(text))
     temporary.replace(out_path)
-    sidecar = out_path.with_suffix(".json")
+    # Replace both files whole, because CI reads a corner's cut in one process while another writes it again
+    sidecar = out_path.with_suffix(".json.tmp")
     sidecar.write_text(json.dumps(report.as_dict() | {"storage": {node_name(node): level for node, level in cut.storage_nodes().items()}}, indent=1))
+    sidecar.replace(out_path.with_suffix(".json"))
     return cut, report
 
 
