@@ -12,6 +12,9 @@ from pathlib import Path
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
+# The clock slew whose read deck CI samples
+SAMPLE_SLEW = "0.04"
+
 # The constraint grid of each corner's committed search, as CI reuses it
 SAMPLE_GRIDS = {"tt_025C_1v80": "kit", "ss_100C_1v60": "kit", "ff_n40C_1v95": "full"}
 
@@ -63,14 +66,14 @@ def corner_run(corner, build, log):
 
 
 def sample_run(build, log):
-    """CI's characterisation: committed references placed, the rest characterised, and the cut's replay deck of
-    each corner run beside the next corner."""
+    """CI's characterisation: committed references placed, the sample of the read tables and the rest
+    characterised, and the cut's replay deck of each corner run beside the next corner."""
     start, rows, replays = time.monotonic(), [], []
     for corner in CORNERS:
         run(drat("reference", "--place", "--corner", corner, build=build), log)
     for corner in CORNERS:
         run(drat("characterize", "--corner", corner, "--constraint-grid", SAMPLE_GRIDS[corner], "--reuse-constraints",
-                 build=build), log)
+                 "--reuse-read", "--sample-slews", SAMPLE_SLEW, build=build), log)
         rows += [(f"{corner} {stage}", seconds, megabytes) for stage, seconds, megabytes in stage_rows(build, corner)]
         out = open(Path(log).with_suffix(f".{corner}.log"), "w")
         replays.append((corner, time.monotonic(), subprocess.Popen(
