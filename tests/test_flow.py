@@ -1,5 +1,7 @@
 """Flow tests without ngspice"""
 
+import json
+
 import pytest
 
 from drat.flow import FlowError, leave_out_rows, library_model
@@ -92,3 +94,22 @@ def test_both_read_arcs_or_neither(macro):
         assert arcs_of(model, "dout0") == []
         assert arcs_of(model, "dout1") == ["falling_edge", "rising_edge"]
         assert [note.split()[0] for note in model.notes] == ["dout1", "dout1"]
+
+
+def test_missing_or_garbled_read_results_fail(tmp_path):
+    from drat.flow import load_read
+    with pytest.raises(FlowError, match="no read results"):
+        load_read(tmp_path / "read.json")
+    (tmp_path / "read.json").write_text("{\"tables\": ")
+    with pytest.raises(FlowError, match="unreadable"):
+        load_read(tmp_path / "read.json")
+    whole = {"fingerprint": {}, "tables": {}, "cases": {}, "chosen": {}, "values": {}}
+    for key in whole:
+        (tmp_path / "read.json").write_text(json.dumps({name: value for name, value in whole.items() if name != key}))
+        with pytest.raises(FlowError, match="unreadable"):
+            load_read(tmp_path / "read.json")
+    (tmp_path / "read.json").write_text(json.dumps(whole | {"cases": []}))
+    with pytest.raises(FlowError, match="not a mapping"):
+        load_read(tmp_path / "read.json")
+    (tmp_path / "read.json").write_text(json.dumps(whole))
+    assert load_read(tmp_path / "read.json")["tables"] == {}
