@@ -221,3 +221,13 @@ characterize``.
        sign-off 1,153 s (sign-off's fault entry 1,046 s), replay check 31 s, 3,615 s in all
      - CI on commit "ff dout0 read arcs left out ...", 2026-12-24
 
+   * - read cut at ff, one 42 ns history deck, with ngspice's own operating point and with
+       ``.option gminsteps=0``
+     - 320 s and 345 s wall, on two otherwise idle cores: source stepping saved nothing on this deck
+     - probe copies of ``history/cut/grid2`` cut to 42 ns, 2026-12-25
+   * - read cut at tt, the stage replay deck stopped after its first measured cycle (42 ns), for the
+       fault entry
+     - 249 s with the sense-amplifier fault patched in, with seventeen runs sharing the machine's eight
+       cores; its stages agree with the full macro's first cycle within 1.3 ps unpatched, and the patched
+       cut fails 10 of 32 sense-to-dout points (worst +13.9 ps on 0.164 ns)
+     - ``make stage-replay`` in a patched and an unpatched copy, 2026-12-25

@@ -230,9 +230,10 @@ class ChainStimulus:
                         found.append(ChainMeasure(f"{prefix}_{tag}", kind, number, bit, cycle, self.slew,
                                                   self.load_of(bit), None, command.select, before, after))
                     if self.settle:
-                        # Each edge must start from and end within the slew thresholds, the access before the
-                        # falling ramp and both at the next clock edge's 50 % point
-                        settles = [("access_start", "ast", fall_from), ("access_settle", "acs", rise)]
+                        # Each access must start, and each edge end, within the slew thresholds at a clock edge's
+                        # 50 % point: the access at its own falling edge and at the next rising edge, the release
+                        # at the next falling edge
+                        settles = [("access_start", "ast", fall), ("access_settle", "acs", rise)]
                         if following.kind != "deselect":
                             settles.append(("release_settle", "rls", rise + self.high))
                         for kind, prefix, at in settles:

@@ -57,8 +57,8 @@ def carried(corner, ports):
 
 
 def check_settled(values, measures, vdd, thresholds):
-    """Fail on a measured access that starts above the lower slew threshold, or an edge that is not within the slew
-    thresholds at the next clock edge's 50 % point."""
+    """Fail on a measured access that is above the lower slew threshold at its falling clock edge's 50 % point, or
+    on an edge that is not within the slew thresholds at the next clock edge's 50 % point."""
     lower, upper = vdd * thresholds["slew_lower"] / 100, vdd * thresholds["slew_upper"] / 100
     for measure in measures:
         if measure.kind not in ("access_start", "access_settle", "release_settle"):
@@ -73,7 +73,7 @@ def check_settled(values, measures, vdd, thresholds):
         where = (f"the {edge} of dout{measure.port}[{measure.bit}] in cycle {measure.cycle} (case {case}, "
                  f"{measure.slew:g} ns, {measure.load:g} pF)")
         if measure.kind == "access_start" and level > lower:
-            raise MeasureError(f"{where} starts from {level:.3f} V, above {lower:.3f} V")
+            raise MeasureError(f"{where} starts from {level:.3f} V at its falling clock edge, above {lower:.3f} V")
         if (rising and level < upper) or (measure.kind == "release_settle" and level > lower):
             raise MeasureError(f"{where} is at {level:.3f} V at the next clock edge, outside {lower:.3f} to "
                                f"{upper:.3f} V")
