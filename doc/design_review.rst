@@ -687,7 +687,8 @@ functions.
      - serious
      - Each phase is the slowest 50 % time plus the whole slew, which
        bounds a monotonic edge, rounded up to 0.5 ns, with 0.5 ns more on
-       each phase at ss (11.5 and 8.5 ns). Each measured access must start
+       each phase at ss (11.5 and 8.5 ns); tt has 6.0 and 5.5 ns, ff 3.5
+       and 4.0 ns. Each measured access must start
        below 10 % of VDD at its falling clock edge's 50 % point. A first
        run checked it at the start of the falling ramp, 1.26 ns earlier at a
        2.0 ns clock slew, where at ff a release into 0.1 pF still stood at

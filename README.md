@@ -120,11 +120,11 @@ The cycles that the decks must hold at a corner are the cases that the read-hist
 
 | corner | chain (tokens) | clock high (ns) | clock low (ns) |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | 17 | 6.0 | 5.0 |
+| tt_025C_1v80 | 17 | 6.0 | 5.5 |
 | ss_100C_1v60 | 21 | 11.5 | 8.5 |
 | ff_n40C_1v95 | 17 | 3.5 | 4.0 |
 
-Each clock slew of the grid runs the corner's chain as its own deck, with every clock edge at that slew and every load of the grid on pairs of `dout` bits, so the decks and the tables are the same on any number of workers. The clock's high time is set from the corner's slowest release and its low time from its slowest access in the study (`CLOCK_PHASES_NS` in `drat/macro.py`), so no corner and no phase pays for another. Every measured access must start below the lower slew threshold (10 % of VDD) at its falling clock edge's 50 % point, and every measured edge must lie within the slew thresholds at the next clock edge's 50 % point. A run in which one does not fails, and the error names the bit, the cycle, the case, the clock slew and the load.
+Each clock slew of the grid runs the corner's chain as its own deck, with every clock edge at that slew and every load of the grid on pairs of `dout` bits, so the decks and the tables are the same on any number of workers. The clock's high time is set from the corner's slowest release and its low time from its slowest access in the study (`CLOCK_PHASES_NS` in `drat/macro.py`), so no corner and no phase pays for another. At tt the low time has 0.5 ns more, because with 5.0 ns the deck at 0.3 ns stopped with ngspice's 'Timestep too small' at the start of a rising clock ramp. Every measured access must start below the lower slew threshold (10 % of VDD) at its falling clock edge's 50 % point, and every measured edge must lie within the slew thresholds at the next clock edge's 50 % point. A run in which one does not fails, and the error names the bit, the cycle, the case, the clock slew and the load.
 
 The tables of the last runs, with the case that sets each value, are in `doc/read_tables.rst`. `characterize` writes `build/CORNER/read.json` with the tables, each case's own table beside them, the case that sets each value, every measured arc value by deck and the fingerprint of the decks and the cut. Each library's opening comment names the cases that its arcs stand for. `make reference CORNER=... RESULTS=read.json` commits the file to `reference/CORNER/`, and `make characterize-sample` writes the library from the committed tables after it has checked their fingerprint and that each table is the worst of its cases, and after it has run the first piece (at most 100 ns) of the chain at `SAMPLE_SLEWS` again and found every arc value within the step study's bound (1 % or 2 ps) of the committed one. CI does that at 0.04 ns at every corner, because the whole grid's decks take about 25,000 s of processor time over the three corners (`doc/budgets.rst`).
 
