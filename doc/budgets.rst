@@ -231,3 +231,13 @@ characterize``.
        cores; its stages agree with the full macro's first cycle within 1.3 ps unpatched, and the patched
        cut fails 10 of 32 sense-to-dout points (worst +13.9 ps on 0.164 ns)
      - ``make stage-replay`` in a patched and an unpatched copy, 2026-12-25
+   * - read cut, the read tables' chain decks (one a clock slew, five a corner; 17 tokens at 7.5 ns at
+       ff, 129.5 ns; 21 tokens at 20 ns at ss, 422 ns)
+     - processor time 1,204 to 1,227 s a deck at ff and 2,306 to 2,377 s at ss; wall 2,332 to 2,366 s at
+       ff and 3,781 to 3,862 s at ss with fifteen runs sharing the machine's eight cores; 229 MB
+     - ``drat characterize --reuse-constraints`` at each corner, 2026-12-25 (run folders
+       ``runs/read0`` to ``runs/read4``, committed as ``reference/CORNER/read.json``)
+   * - read cut at ff, CI's sample: the first 13 tokens of the 0.04 ns chain (99.5 ns)
+     - 877 s wall with eleven runs sharing the machine's eight cores; its 992 arc values equal the
+       committed deck's within 0.0001 ps
+     - ``make characterize-sample`` in a copy of the repository, 2026-12-25

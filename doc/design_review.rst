@@ -18,7 +18,7 @@ probe of the read cut, T7 to T11 are the review's own. H1 to H7 come from a
 review of the read tables over the carried histories, made with the change in
 progress by a reviewer with no part in it, who read the issue, the
 architecture and the changed modules and worked each case with the project's
-functions.
+functions. H8 was found by the characterisation runs of that change.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -615,7 +615,7 @@ functions.
      - ``doc/read_history.rst`` (the case that sets each worst value at
        every grid point); ``tests/test_history.py`` (the picks).
 
-.. list-table:: Review of the read tables over carried histories, H1 to H7
+.. list-table:: Review of the read tables over carried histories, H1 to H8
    :header-rows: 1
    :widths: 5 15 25 8 27 20
 
@@ -687,8 +687,8 @@ functions.
      - serious
      - Each phase is the slowest 50 % time plus the whole slew, which
        bounds a monotonic edge, rounded up to 0.5 ns, with 0.5 ns more on
-       each phase at ss (11.5 and 8.5 ns); tt has 6.0 and 5.5 ns, ff 3.5
-       and 4.0 ns. Each measured access must start
+       each phase at ss (11.5 and 8.5 ns); tt has 6.5 and 5.5 ns (H8), ff
+       3.5 and 4.0 ns. Each measured access must start
        below 10 % of VDD at its falling clock edge's 50 % point. A first
        run checked it at the start of the falling ramp, 1.26 ns earlier at a
        2.0 ns clock slew, where at ff a release into 0.1 pF still stood at
@@ -715,3 +715,21 @@ functions.
      - medium (that case sets no worst value in the study)
      - Not fixed: listed on the pending list.
      - ``tests/test_read_arcs.py`` (expected failures at tt and ff).
+   * - H8
+     - An input change that meets the sense amplifier's firing
+     - Each input changes a quarter period ahead of the rising edge that
+       registers it, which with the per-corner phases falls inside the low
+       phase. At tt the deck at 0.3 ns stopped with 'Timestep too small' on
+       port 1's address source where the address changed 2.6 to 3.0 ns after
+       a falling edge, as the sense amplifier fires: with 6.0 and 5.0 ns,
+       6.0 and 5.5 ns (also with ``itl4=100``) and 6.0 and 6.0 ns. Found by
+       the characterisation runs of this change, not by the reviewer.
+     - serious
+     - tt runs at 6.5 and 5.5 ns, where the change comes 2.5 ns after the
+       falling edge and every deck finishes. The inputs still change inside
+       the access at every corner; moving them to a quiet point of the
+       cycle changes every deck and the committed tables, and is not done
+       here.
+     - The characterisation runs at tt (five decks); the closing note of
+       this change lists the open hazard.
+

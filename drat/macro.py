@@ -24,9 +24,10 @@ PERIOD_NS = 10.0
 # (2026-12-24): the slowest release and the slowest access, each as its 50 % time plus its whole slew, which bounds
 # the time at which a monotonic edge passes the slew threshold, rounded up to 0.5 ns. At ss 0.5 ns more goes on
 # each, because the study's 5 ns high time left the releases into a read of a 1 and the accesses after them
-# undecided at 0.1 pF. At tt the low time is 0.5 ns longer, because with 5.0 ns the deck at 0.3 ns stopped with
-# 'Timestep too small' on a port 1 address source at the start of a rising clock ramp, 67.79 ns in.
-CLOCK_PHASES_NS = {"tt_025C_1v80": (6.0, 5.5), "ss_100C_1v60": (11.5, 8.5), "ff_n40C_1v95": (3.5, 4.0)}
+# undecided at 0.1 pF. At tt each phase is 0.5 ns longer, because the deck at 0.3 ns stopped with 'Timestep too
+# small' on port 1's address source where the address changed 2.6 to 3.0 ns after a falling edge, as the sense
+# amplifier fires (6.0 ns with 5.0, 5.5 or 6.0 ns, and with itl4=100); with 6.5 and 5.5 ns it changes 2.5 ns after.
+CLOCK_PHASES_NS = {"tt_025C_1v80": (6.5, 5.5), "ss_100C_1v60": (11.5, 8.5), "ff_n40C_1v95": (3.5, 4.0)}
 
 # Grid points added to the kit's own indices, toward what a placed design sees. The loads between the
 # kit's own halve each interval on a log scale, because the access slew bends with load and a linear

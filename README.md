@@ -11,7 +11,7 @@ make characterize
 make test
 ```
 
-The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. On the machine this project is built on it took 20 minutes on 8 cores (1,226 s: read arcs 354 s, capacitance 83 s, setup and hold 781 s), with one other run sharing the machine (`doc/budgets.rst`). The second runs the tests. Both create the virtual environment `.venv` on first use. `make characterize CORNER=ss_100C_1v60` and `make characterize CORNER=ff_n40C_1v95` write the slow and fast corners.
+The first command writes the Liberty of `sky130_sram_1kbyte_1rw1r_32x256_8` at `tt_025C_1v80`, with the setup and hold tables on their full grid. The read tables run five decks, one a clock slew, of about 200 ns at tt, 420 ns at ss and 130 ns at ff. With the three corners' fifteen decks sharing 8 cores, the read stage took 2,367 s at ff and 3,863 s at ss; alone on 8 cores, the setup and hold search at tt took 781 s and the capacitance 83 s (`doc/budgets.rst`). The second runs the tests. Both create the virtual environment `.venv` on first use. `make characterize CORNER=ss_100C_1v60` and `make characterize CORNER=ff_n40C_1v95` write the slow and fast corners.
 
 ## Corners
 
@@ -120,11 +120,11 @@ The cycles that the decks must hold at a corner are the cases that the read-hist
 
 | corner | chain (tokens) | clock high (ns) | clock low (ns) |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | 17 | 6.0 | 5.5 |
+| tt_025C_1v80 | 17 | 6.5 | 5.5 |
 | ss_100C_1v60 | 21 | 11.5 | 8.5 |
 | ff_n40C_1v95 | 17 | 3.5 | 4.0 |
 
-Each clock slew of the grid runs the corner's chain as its own deck, with every clock edge at that slew and every load of the grid on pairs of `dout` bits, so the decks and the tables are the same on any number of workers. The clock's high time is set from the corner's slowest release and its low time from its slowest access in the study (`CLOCK_PHASES_NS` in `drat/macro.py`), so no corner and no phase pays for another. At tt the low time has 0.5 ns more, because with 5.0 ns the deck at 0.3 ns stopped with ngspice's 'Timestep too small' at the start of a rising clock ramp. Every measured access must start below the lower slew threshold (10 % of VDD) at its falling clock edge's 50 % point, and every measured edge must lie within the slew thresholds at the next clock edge's 50 % point. A run in which one does not fails, and the error names the bit, the cycle, the case, the clock slew and the load.
+Each clock slew of the grid runs the corner's chain as its own deck, with every clock edge at that slew and every load of the grid on pairs of `dout` bits, so the decks and the tables are the same on any number of workers. The clock's high time is set from the corner's slowest release and its low time from its slowest access in the study (`CLOCK_PHASES_NS` in `drat/macro.py`), so no corner and no phase pays for another. At tt each phase has 0.5 ns more, because the deck at 0.3 ns stopped with ngspice's 'Timestep too small' on port 1's address source wherever the address changed while the sense amplifier fired, 2.6 to 3.0 ns after the falling edge. Each input changes a quarter period ahead of the rising edge that registers it. Every measured access must start below the lower slew threshold (10 % of VDD) at its falling clock edge's 50 % point, and every measured edge must lie within the slew thresholds at the next clock edge's 50 % point. A run in which one does not fails, and the error names the bit, the cycle, the case, the clock slew and the load.
 
 The tables of the last runs, with the case that sets each value, are in `doc/read_tables.rst`. `characterize` writes `build/CORNER/read.json` with the tables, each case's own table beside them, the case that sets each value, every measured arc value by deck and the fingerprint of the decks and the cut. Each library's opening comment names the cases that its arcs stand for. `make reference CORNER=... RESULTS=read.json` commits the file to `reference/CORNER/`, and `make characterize-sample` writes the library from the committed tables after it has checked their fingerprint and that each table is the worst of its cases, and after it has run the first piece (at most 100 ns) of the chain at `SAMPLE_SLEWS` again and found every arc value within the step study's bound (1 % or 2 ps) of the committed one. CI does that at 0.04 ns at every corner, because the whole grid's decks take about 25,000 s of processor time over the three corners (`doc/budgets.rst`).
 
