@@ -241,3 +241,8 @@ characterize``.
      - 877 s wall with eleven runs sharing the machine's eight cores; its 992 arc values equal the
        committed deck's within 0.0001 ps
      - ``make characterize-sample`` in a copy of the repository, 2026-12-25
+   * - read cut at tt, the read tables' chain decks (17 tokens at 12 ns, 206 ns)
+     - processor time 1,491 to 1,551 s a deck, 228 MB, with the five decks and up to three other runs on
+       the machine's eight cores
+     - ``drat characterize --reuse-constraints`` at tt, 2026-12-25 (committed as
+       ``reference/tt_025C_1v80/read.json``)

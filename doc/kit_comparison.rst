@@ -1,7 +1,7 @@
 Kit comparison
 ==============
 
-The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``build/tt_025C_1v80/characterize.json`` (runs read0, read1). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
+The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``build/tt_025C_1v80/characterize.json`` (runs read0, read1, read2, read3, read4). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
 
 The rise transitions of the kit (2 to 16 ps) would need milliamperes from the 1.26 um output pfet, and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt library and stand on the pending list.
 
@@ -42,53 +42,53 @@ Median of the absolute error: 415 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 1.6847
-     - +397 %
+     - 1.6827
+     - +396 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 1.8956
+     - 1.8947
      - +415 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.5325
+     - 2.5304
      - +423 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.6852
+     - 1.6831
      - +397 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 1.8962
+     - 1.8952
      - +415 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.5330
+     - 2.5308
      - +423 %
    * - 0.04
      - 0.0017225
      - 0.3390
-     - 1.6947
-     - +400 %
+     - 1.6928
+     - +399 %
    * - 0.04
      - 0.00689
      - 0.3680
-     - 1.9056
+     - 1.9048
      - +418 %
    * - 0.04
      - 0.02756
      - 0.4840
-     - 2.5424
+     - 2.5405
      - +425 %
 
 dout0 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 24740 %.
+Median of the absolute error: 24781 %.
 
 .. list-table::
    :header-rows: 1
@@ -101,48 +101,48 @@ Median of the absolute error: 24740 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 0.7948
-     - +39641 %
+     - 0.7942
+     - +39609 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.2420
-     - +24739 %
+     - 1.2440
+     - +24781 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2590
-     - +7769 %
+     - 1.3760
+     - +8500 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 0.7950
-     - +39648 %
+     - 0.7942
+     - +39610 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.2420
-     - +24740 %
+     - 1.2441
+     - +24782 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2590
-     - +7769 %
+     - 1.3760
+     - +8500 %
    * - 0.04
      - 0.0017225
      - 0.0020
-     - 0.7949
-     - +39643 %
+     - 0.7942
+     - +39610 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.2420
-     - +24741 %
+     - 1.2441
+     - +24781 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.2591
-     - +7770 %
+     - 1.3760
+     - +8500 %
 
 dout1 falling_edge cell_rise
 ----------------------------
@@ -160,53 +160,53 @@ Median of the absolute error: 494 %.
    * - 0.00125
      - 0.0017225
      - 0.3390
-     - 1.9828
+     - 1.9822
      - +485 %
    * - 0.00125
      - 0.00689
      - 0.3680
-     - 2.2136
+     - 2.2149
      - +502 %
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.8736
+     - 2.8744
      - +494 %
    * - 0.005
      - 0.0017225
      - 0.3390
-     - 1.9833
+     - 1.9826
      - +485 %
    * - 0.005
      - 0.00689
      - 0.3680
-     - 2.2141
+     - 2.2154
      - +502 %
    * - 0.005
      - 0.02756
      - 0.4840
-     - 2.8741
+     - 2.8749
      - +494 %
    * - 0.04
      - 0.0017225
      - 0.3390
-     - 1.9929
+     - 1.9923
      - +488 %
    * - 0.04
      - 0.00689
      - 0.3680
-     - 2.2238
-     - +504 %
+     - 2.2250
+     - +505 %
    * - 0.04
      - 0.02756
      - 0.4840
-     - 2.8838
+     - 2.8845
      - +496 %
 
 dout1 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 22748 %.
+Median of the absolute error: 22791 %.
 
 .. list-table::
    :header-rows: 1
@@ -219,89 +219,45 @@ Median of the absolute error: 22748 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 1.1650
-     - +58150 %
+     - 1.1674
+     - +58268 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.1424
-     - +22748 %
+     - 1.1445
+     - +22791 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.1501
-     - +7088 %
+     - 1.2757
+     - +7873 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 1.1650
-     - +58152 %
+     - 1.1673
+     - +58267 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.1424
-     - +22748 %
+     - 1.1445
+     - +22791 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.1501
-     - +7088 %
+     - 1.2757
+     - +7873 %
    * - 0.04
      - 0.0017225
      - 0.0020
-     - 1.1651
-     - +58153 %
+     - 1.1675
+     - +58273 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.1423
-     - +22747 %
+     - 1.1446
+     - +22793 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.1500
-     - +7087 %
-
-Full macro at one point
------------------------
-
-One read deck on the compiled full macro runs at a grid point of the kit's tables, with every bit of both ports loaded alike. Its value is the mean over the bits that rise. Where it agrees with DRAT's value and not with the kit's, the difference lies in the kit's table and not in the read cut. The figures come from ``build/tt_025C_1v80/replay/kit_point.json``, written by ``drat replay --netlist full --kit-point`` (run kit0 (3373 s, 570 MB)).
-
-.. list-table::
-   :header-rows: 1
-
-   * - table
-     - clock slew (ns)
-     - load (pF)
-     - kit (ns)
-     - DRAT (ns)
-     - full macro (ns)
-     - bits
-   * - dout0 cell_rise
-     - 0.04
-     - 0.00689
-     - 0.3680
-     - 1.9056
-     - 1.9057
-     - 16
-   * - dout0 rise_transition
-     - 0.04
-     - 0.00689
-     - 0.0050
-     - 1.2420
-     - 1.2419
-     - 16
-   * - dout1 cell_rise
-     - 0.04
-     - 0.00689
-     - 0.3680
-     - 2.2238
-     - 2.2236
-     - 16
-   * - dout1 rise_transition
-     - 0.04
-     - 0.00689
-     - 0.0050
-     - 1.1423
-     - 1.1425
-     - 16
+     - 1.2757
+     - +7873 %
