@@ -182,7 +182,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
 | `doc/read_tables.rst` | the read tables of each corner with the case that sets each value, each case against the table, and the runs that made them (`python -m drat.read_arcs build/*/read.json doc/read_tables.rst`) |
 | `doc/read_history.rst` | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
-| `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the full-macro replay at each corner: each point, the table's value, the full macro's value and the error |
+| `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the replay at each corner from CI's run: the stages of the cut against the full macro, and the arcs of the case replay where it has run (none yet) |
 | `doc/capacitance.rst` | input capacitance and its second-method check |
 | `doc/constraints.rst` | setup and hold: criterion, capture cut, search, grid, constraint replay and figures |
 
