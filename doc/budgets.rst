@@ -249,6 +249,6 @@ characterize``.
    * - CI on a clean clone, three corners, pinned to two cores with the machine otherwise idle
      - install 34 s, test 57 s (834 passed, 6 expected failures), characterize 2,103 s (every corner's
        sample, capacitance and cut replay deck side by side: samples 1,829 s at tt, 1,309 s at ss,
-       1,875 s at ff; cut replay decks 1,523 s, 1,237 s, 1,540 s; capacitance 100 s at tt, 379 s at ff),
+       1,875 s at ff; cut replay decks 1,523 s, 1,237 s, 1,540 s; capacitance 100 s at tt, 379 s at ss, 175 s at ff),
        replay and sign-off 559 s (sign-off's fault entry 450 s), replay check 24 s, 2,777 s in all
      - CI on commit "Read tables of tt over the carried cases committed ...", 2026-12-25
