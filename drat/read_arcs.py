@@ -152,35 +152,37 @@ class ReadArcs:
                 found[(port, kind)] = tuple(cases[SIDE[kind]])
         return found
 
-    def stimuli(self, columns, slews=None, loads=None):
-        """[(deck name, ChainStimulus)], one a clock slew."""
+    def stimulus(self, columns, chain, slew, loads):
+        """The ChainStimulus of one chain at one clock slew, at this corner's clock phases, with the settle checks."""
         macro = self.macro
         high, low = macro.phases
-        ports = macro.ports(columns)
-        chain = self.chain(columns)
-        stored = study_pattern(macro.rows, columns[0])
-        found = []
-        for number, slew in enumerate(slews or macro.grid.slews):
-            try:
-                stimulus = ChainStimulus(ports, chain, slew, loads or macro.grid.loads, macro.corner.vdd,
-                                         macro.levels(), macro.rows, stored, {}, period=high + low, high=high,
-                                         settle=True)
-            except ChainError as error:
-                raise ReadArcError(str(error)) from None
-            found.append((f"read{number}", stimulus))
-        return found
+        try:
+            return ChainStimulus(macro.ports(columns), chain, slew, loads, macro.corner.vdd, macro.levels(),
+                                 macro.rows, study_pattern(macro.rows, columns[0]), {}, period=high + low, high=high,
+                                 settle=True)
+        except ChainError as error:
+            raise ReadArcError(str(error)) from None
 
-    def deck_texts(self, columns, slews=None, loads=None, prefix="read"):
-        """[(deck name, deck text, measures)] on the read cut, which must be written already."""
+    def storage(self, netlist_kind, columns):
+        """Storage holds of the chains' pattern on the read cut or the full macro."""
+        return self.macro.storage_holds(netlist_kind, columns, pattern=study_pattern(self.macro.rows, columns[0]))
+
+    def stimuli(self, columns):
+        """[(deck name, ChainStimulus)] of the grid, one a clock slew."""
+        chain = self.chain(columns)
+        return [(f"read{number}", self.stimulus(columns, chain, slew, self.macro.grid.loads))
+                for number, slew in enumerate(self.macro.grid.slews)]
+
+    def deck_texts(self, columns):
+        """[(deck name, deck text, measures)] of the grid on the read cut, which must be written already."""
         macro = self.macro
-        stored = study_pattern(macro.rows, columns[0])
-        storage = macro.storage_holds("cut", columns, pattern=stored)
+        storage = self.storage("cut", columns)
         decks = []
-        for name, stimulus in self.stimuli(columns, slews, loads):
+        for name, stimulus in self.stimuli(columns):
             title = (f"{macro.macro.name} {macro.corner.name} read tables, clock slew {stimulus.slew:g} ns, "
                      f"cycles {' '.join(stimulus.chain)}")
             text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title)
-            decks.append((name.replace("read", prefix, 1), text, measures))
+            decks.append((name, text, measures))
         return decks
 
     def piece_tokens(self):
@@ -276,23 +278,18 @@ class ReadArcs:
         grid = macro.grid
         if missing := [slew for slew in slews if slew not in grid.slews]:
             raise ReadArcError(f"sample clock slew {missing[0]} ns is not on the grid")
-        chain = self.chain(columns)
         try:
-            piece = pieces(chain, self.piece_tokens())[0]
+            piece = pieces(self.chain(columns), self.piece_tokens())[0]
         except ChainError as error:
             raise ReadArcError(str(error)) from None
-        high, low = macro.phases
-        ports = macro.ports(columns)
-        stored = study_pattern(macro.rows, columns[0])
-        storage = macro.storage_holds("cut", columns, pattern=stored)
+        storage = self.storage("cut", columns)
         jobs, grid_decks = [], []
         for slew in slews:
             number = grid.slews.index(slew)
-            stimulus = ChainStimulus(ports, piece, slew, grid.loads, macro.corner.vdd, macro.levels(), macro.rows,
-                                     stored, {}, period=high + low, high=high, settle=True)
             title = (f"{macro.macro.name} {macro.corner.name} read tables' sample, clock slew {slew:g} ns, cycles "
                      f"{' '.join(piece)}")
-            text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title)
+            text, measures = macro.read_deck(self.stimulus(columns, piece, slew, grid.loads), macro.cut_path, storage,
+                                             title)
             jobs.append((ngspice.write_run(macro.folder / "runs" / f"sample{number}", text),
                          [m.name for m in measures], measures))
             grid_decks.append(f"read{number}")

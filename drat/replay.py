@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import ngspice
-from .chain import ChainError, ChainStimulus, code, pieces, study_pattern
+from .chain import code, pieces
 from .macro import PERIOD_NS, MacroError, kit_grid
 from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
 from .read_arcs import SIDE, ReadArcError, ReadArcs, pick_table
@@ -113,20 +113,15 @@ class Replay:
         """[(run name, deck text, measures)] of the case replay: the tables' chain at every replay slew, in pieces."""
         macro = self.macro
         reader = ReadArcs(macro)
-        chain = reader.chain(columns)
-        high, low = macro.phases
-        longest = reader.piece_tokens()
-        ports = macro.ports(columns)
-        stored = study_pattern(macro.rows, columns[0])
-        storage = macro.storage_holds(netlist_kind, columns, pattern=stored)
+        chunks = pieces(reader.chain(columns), reader.piece_tokens())
+        storage = reader.storage(netlist_kind, columns)
         decks = []
         for point in DECKS:
             for slew_number, slew in enumerate(point["slews"]):
-                for piece_number, piece in enumerate(pieces(chain, longest)):
+                for piece_number, piece in enumerate(chunks):
                     try:
-                        stimulus = ChainStimulus(ports, piece, slew, point["loads"], macro.corner.vdd, macro.levels(),
-                                                 macro.rows, stored, {}, period=high + low, high=high, settle=True)
-                    except ChainError as error:
+                        stimulus = reader.stimulus(columns, piece, slew, point["loads"])
+                    except ReadArcError as error:
                         raise ReplayError(str(error)) from None
                     title = (f"{macro.macro.name} {macro.corner.name} case replay on the {netlist_kind} netlist, "
                              f"clock slew {slew:g} ns, loads {', '.join(f'{load:g}' for load in point['loads'])} "
@@ -136,12 +131,10 @@ class Replay:
         return decks
 
     def case_fingerprint(self, netlist_kind, columns=None, decks=None):
-        macro = self.macro
-        netlist, _ = self.netlist(netlist_kind)
+        """Digests of the case replay's decks on a netlist and of the netlist's files."""
         if decks is None:
-            decks = self.case_decks(netlist_kind, netlist, columns or macro.columns())
-        files = macro.full_files if netlist_kind == "full" else [netlist]
-        return {"decks": [text_digest(text, macro) for _, text, _ in decks], "netlist": files_digest(files, macro)}
+            decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], columns or self.macro.columns())
+        return self.fingerprint(netlist_kind, decks=decks)
 
     def simulate_cases(self, netlist_kind, piece=None):
         """Run the case replay on one netlist, or its deck with index piece alone, and write cases_NETLIST.json

@@ -44,7 +44,7 @@ def test_chain_carries_every_case_on_both_words(corner):
 
 def test_deck_measures_name_the_cases_that_the_chain_holds(arcs, columns):
     chain = arcs.chain(columns)
-    _, stimulus = arcs.stimuli(columns, slews=[0.04])[0]
+    _, stimulus = arcs.stimuli(columns)[2]
     _, measures = stimulus.measures({pin: pin for pin in arcs.macro.ports_list} |
                                     {f"dout{port}[{bit}]": f"d{port}_{bit}" for port in (0, 1) for bit in range(32)})
     for port in (0, 1):
