@@ -10,7 +10,7 @@ from .constraint_replay import ConstraintReplay
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
 from .read_arcs import CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed
 from .reference import ReferenceError, verify
-from .replay import Replay
+from .replay import Replay, tables_from
 from .constraints import Constraints, arcs_by_pin
 from .setup_hold import SetupHold
 from .table import Table
@@ -136,8 +136,7 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
                 raise FlowError(f"{len(misses)} sample values differ from {read_path}, first {misses[0]}")
             print(f"characterize: the first piece of the decks at {', '.join(f'{slew:g}' for slew in sample_slews)} "
                   f"ns agrees with {read_path}", flush=True)
-        tables = {(int(key[4]), key.split("/")[1]): Table(macro.grid.slews, macro.grid.loads, values)
-                  for key, values in rows.items()}
+        tables = tables_from({"grid": dataclasses.asdict(macro.grid), "tables": rows})
     else:
         found, by_case, picked, values, runs, fingerprint = reader.run(columns)
         tables = {key: Table(macro.grid.slews, macro.grid.loads, table) for key, table in found.items()}
