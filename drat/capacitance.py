@@ -7,6 +7,7 @@ import statistics
 
 from . import ngspice
 from .macro import DECKS, MacroError, pin_nodes
+from .numerics import NumericsError, capacitance_step
 
 DECK = DECKS / "capacitance.sp"
 
@@ -19,7 +20,6 @@ SETTLE_NS = 1.0
 TAIL_NS = 0.5
 TAIL_LIMIT = 0.01
 LEAD_NS = 1.0
-STEP_NS = 0.01
 
 # Pins are spread over this many decks, one ngspice run each
 DECKS = 1
@@ -151,14 +151,30 @@ def deck_text(macro, title, source_lines, storage, measures, analysis, saved, re
                         saved=" ".join(saved), results="\n".join(results))
 
 
-def ramp_deck(macro, moving, storage, title):
-    """(deck text, edges) of one transient that moves the given pins in turn."""
+def step_of(macro, step_ns=None):
+    """The corner's step limit, or step_ns for the capacitance study."""
+    if step_ns is not None:
+        if not step_ns > 0:
+            raise CapacitanceError(f"step limit {step_ns} ns is not positive")
+        return step_ns
+    try:
+        return capacitance_step(macro.corner.name)
+    except NumericsError as error:
+        raise CapacitanceError(str(error)) from None
+
+
+def ramp_deck(macro, moving, storage, title, step_ns=None):
+    """(deck text, edges) of one transient that moves the given pins in turn.
+
+    ngspice takes the print step as the step limit where .tran gives none.
+    """
+    step_ns = step_of(macro, step_ns)
     nodes = pin_nodes(macro.ports_list)
     pins = input_pins(macro.ports_list, macro.macro.supplies)
     edges = plan(moving, nodes)
     stop = max(edge.end for edge in edges)
     text = deck_text(macro, title, sources(pins, nodes, edges, macro.corner.vdd), storage,
-                     measure_lines(edges), f".tran {STEP_NS}n {stop:.6g}n",
+                     measure_lines(edges), f".tran {step_ns:g}n {stop:.6g}n",
                      sorted({f"v{edge.node}#branch" for edge in edges}))
     return text, edges
 
@@ -220,19 +236,23 @@ def check_unit(header):
         raise CapacitanceError(f"{header.path}: capacitive_load_unit is {unit}, not (1, pF)")
 
 
-def measure(macro, cores=None):
-    """Rise and fall capacitance in pF of every input pin, measured on the read cut."""
+def measure(macro, cores=None, step_ns=None, folder=None):
+    """Rise and fall capacitance in pF of every input pin, measured on the read cut.
+
+    step_ns and folder replace the corner's step limit and the build's folder, for the capacitance study alone.
+    """
     check_unit(macro.header)
     vdd = macro.corner.vdd
+    step_ns = step_of(macro, step_ns)
     storage = storage_lines(macro)
     pins = input_pins(macro.ports_list, macro.macro.supplies)
-    folder = macro.folder / "capacitance"
+    folder = folder or macro.folder / "capacitance"
 
     # Write one deck per pin group
     jobs = []
     for index, group in enumerate(ngspice.interleave(pins, DECKS)):
         title = f"{macro.macro.name} {macro.corner.name} input capacitance, {len(group)} pins"
-        text, edges = ramp_deck(macro, group, storage, title)
+        text, edges = ramp_deck(macro, group, storage, title, step_ns)
         run_folder = ngspice.write_run(folder / f"deck{index}", text)
         jobs.append((run_folder, measure_names(edges), edges))
 
@@ -249,7 +269,7 @@ def measure(macro, cores=None):
 
     report = {
         "macro": macro.macro.name, "corner": macro.corner.name, "unit": "pF",
-        "ramp_ns": RAMP_NS, "settle_ns": SETTLE_NS, "tail_ns": TAIL_NS, "step_ns": STEP_NS,
+        "ramp_ns": RAMP_NS, "settle_ns": SETTLE_NS, "tail_ns": TAIL_NS, "step_ns": step_ns,
         "pins": {pin: per_pin[pin] for pin in pins}, "buses": bus_values(per_pin),
         "tail_share": {pin: tails[pin] for pin in pins},
         "runs": [result.summary() for result in results],

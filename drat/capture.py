@@ -6,6 +6,7 @@ import re
 
 from . import ngspice
 from .compile import Compiler
+from .numerics import NumericsError, capture_setting
 from .cut import node_name, write_capture_cut
 from .macro import DECKS, INSTANCE, pin_nodes
 from .stimulus import StimulusError, full_ramp
@@ -17,12 +18,10 @@ MIN_PERIOD_NS = 4.0
 IDLE_CYCLES = 1
 IDLE_SLEW_NS = 0.05
 FIRST_EDGE_NS = 2.0
-STEP_NS = 0.05
 
-# Time steps may grow to MAX_STEP_NS between edges. Every ramp carries a PWL point each STEP_NS, because
-# ngspice steps at each point, and its truncation error control alone let a 2 ns clock ramp pass in
-# 0.5 ns steps, which delayed clock-to-Q by up to 418 ps.
-MAX_STEP_NS = 0.5
+# The step limit and the spacing of the ramps' PWL points are the corner's capture setting (drat/numerics.py).
+# Every ramp carries a PWL point each spacing, because ngspice steps at each point, and its truncation error
+# control alone let a 2 ns clock ramp pass in 0.5 ns steps, which delayed clock-to-Q by up to 418 ps.
 
 # The criterion: clock-to-Q more than 10 % over its settled value fails, as does a wrong captured value
 PUSHOUT = 1.10
@@ -107,7 +106,7 @@ def pwl(name, node, points):
     return f"V{name} {node} 0 PWL({text})"
 
 
-def ramp_points(middle, ramp, start, end, spacing=STEP_NS):
+def ramp_points(middle, ramp, start, end, spacing):
     """PWL points of a straight ramp centred on middle, with inner points on a common lattice of spacing.
 
     The lattice is shared by every source, so registers whose edges lie a few picoseconds apart add two
@@ -139,7 +138,10 @@ class CaptureStimulus:
     after it. Both clocks run together, so a port's registers see their own clock.
     """
 
-    def __init__(self, slots, registers, vdd, thresholds, period=PERIOD_NS, idle_cycles=IDLE_CYCLES):
+    def __init__(self, slots, registers, vdd, thresholds, spacing, period=PERIOD_NS, idle_cycles=IDLE_CYCLES):
+        if not spacing > 0:
+            raise StimulusError(f"ramp points each {spacing} ns")
+        self.spacing = spacing
         if not slots:
             raise StimulusError("a capture stimulus needs at least one slot")
         if slots[0].chained:
@@ -234,7 +236,7 @@ class CaptureStimulus:
         points = [(0.0, 0.0)]
         for edge, slew, up in self.clock_edges():
             low, high = (0.0, self.vdd) if up else (self.vdd, 0.0)
-            points += ramp_points(edge, self.ramp(slew), low, high)
+            points += ramp_points(edge, self.ramp(slew), low, high, self.spacing)
         return points
 
     def data_points(self, index):
@@ -242,7 +244,7 @@ class CaptureStimulus:
         level = self.slots[0].probes[index].preset
         points = [(0.0, level * self.vdd)]
         for time_ns, new, slew, _ in transitions:
-            points += ramp_points(time_ns, self.ramp(slew), level * self.vdd, new * self.vdd)
+            points += ramp_points(time_ns, self.ramp(slew), level * self.vdd, new * self.vdd, self.spacing)
             level = new
         return points
 
@@ -314,10 +316,17 @@ def bus_of(pin):
 
 
 class Capture:
-    """The capture cut of a macro at a corner, its registers, and capture decks on it or on the full macro."""
+    """The capture cut of a macro at a corner, its registers, and capture decks on it or on the full macro.
 
-    def __init__(self, macro):
+    Every deck takes the corner's capture setting; setting replaces it for the capture study alone.
+    """
+
+    def __init__(self, macro, setting=None):
         self.macro = macro
+        try:
+            self.setting = setting or capture_setting(macro.corner.name)
+        except NumericsError as error:
+            raise ConstraintError(str(error)) from None
         self.cut_path = macro.folder / f"{macro.macro.name}.capture.sp"
         self.registers, self.ports = None, None
         self.runs = []
@@ -337,18 +346,23 @@ class Capture:
 
     def stimulus(self, slots, period, idle_cycles=IDLE_CYCLES):
         macro = self.macro
-        return CaptureStimulus(slots, self.registers, macro.corner.vdd, macro.levels(), period, idle_cycles)
+        return CaptureStimulus(slots, self.registers, macro.corner.vdd, macro.levels(), self.setting.points_ns, period,
+                               idle_cycles)
 
     def deck(self, stimulus, netlist, ports, cell, title, settled=None):
         """(deck text, measure names) of a capture stimulus on netlist, whose subcircuit cell has ports."""
         nodes = pin_nodes(ports)
         clocks = sorted({register.clock for register in self.registers})
+        if stimulus.spacing != self.setting.points_ns:
+            raise ConstraintError(f"the stimulus has ramp points each {stimulus.spacing} ns, the setting "
+                                  f"{self.setting.name} each {self.setting.points_ns} ns")
         lines, names = stimulus.measures(nodes, settled)
         saved = [f"v({nodes[clock]})" for clock in clocks] + \
                 [f"v({INSTANCE}.{node_name(register.output)})" for register in self.registers]
         text = self.macro.render(DECK, netlist, self.macro.instance_line(ports, cell), title=title,
                                  sources="\n".join(stimulus.sources(nodes, clocks)), measures="\n".join(lines),
-                                 step=f"{STEP_NS}n", stop=f"{stimulus.stop:.6g}n", max_step=f"{MAX_STEP_NS}n",
+                                 options=self.setting.options(), step=f"{self.setting.points_ns:g}n",
+                                 stop=f"{stimulus.stop:.6g}n", max_step=f"{self.setting.max_step_ns:g}n",
                                  saved=" ".join(saved))
         return text, names
 

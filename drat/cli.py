@@ -6,7 +6,7 @@ import sys
 
 from . import flow
 from .behaviour import Behaviour, BehaviourError
-from .capacitance import CapacitanceError, bus_values, check_ratio, second_method
+from .capacitance import AC_PIN, CapacitanceError, bus_values, check_ratio, second_method
 from .capacitance import measure as measure_capacitance
 from .capture import ConstraintError
 from .compile import CompileError
@@ -30,11 +30,13 @@ from .reference import write as write_reference
 from .replay import Replay, ReplayError, check
 from .constraints import Constraints
 from .setup_hold import SetupHold
+from .capacitance_study import CapacitanceStudy, CapacitanceStudyError
+from .capture_study import CaptureStudy, CaptureStudyError
 from .step_study import StepStudy, StudyError
 from .table import TableError
 
-ERRORS = (BehaviourError, CapacitanceError, ChainError, CompileError, ConstraintError, CutError, FlowError, HeaderError, KitError,
-          HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
+ERRORS = (BehaviourError, CapacitanceError, CapacitanceStudyError, CaptureStudyError, ChainError, CompileError,
+          ConstraintError, CutError, FlowError, HeaderError, KitError, HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
           RunError, StudyError, TableError)
 
 
@@ -91,6 +93,18 @@ def main(argv=None):
     step_study = commands.add_parser("step-study", help="run the read cut's study deck under every transient setting "
                                                        "against the finest step")
     add_target(step_study)
+    capture_study = commands.add_parser("capture-study", help="run the capture cut's settled deck under every "
+                                                              "capture setting; with --search, the kit indices' "
+                                                              "search under the finest and the cheapest that agree")
+    add_target(capture_study)
+    capture_study.add_argument("--search", action="store_true",
+                               help="add the searches to the settled run's study.json")
+    capture_study.add_argument("--searches", type=int, default=None,
+                               help="with --search, search under at most this many candidates after the finest")
+    capacitance_study = commands.add_parser("capacitance-study", help="run the capacitance deck at every step "
+                                                                      "against the finest and one pin's "
+                                                                      "small-signal figure")
+    add_target(capacitance_study)
     history = commands.add_parser("history", help="read after and release into every earlier and later cycle, for "
                                                   "the read-history study")
     add_target(history)
@@ -173,6 +187,25 @@ def main(argv=None):
                 print(f"step study: {entry['name']}: {entry['cpu_s']:.0f} s, {over} of {len(entry['rows'])} "
                       f"values over bound")
             print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
+        elif arguments.command == "capture-study":
+            study = CaptureStudy(macro)
+            report, out = study.search_all(arguments.searches) if arguments.search else study.settle()
+            for entry in report["settings"]:
+                line = (f"capture study: {entry['name']}: settled {entry['settled']['cpu_s']:.0f} s, "
+                        f"{entry['settled']['over']} of {entry['settled']['points']} over bound")
+                if "search" in entry:
+                    line += (f"; search {entry['search']['cpu_s']:.0f} s, {entry['search']['over']} of "
+                             f"{entry['search']['points']} over bound")
+                print(line)
+            print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
+        elif arguments.command == "capacitance-study":
+            report, out = CapacitanceStudy(macro).run()
+            for entry in [report["finest"]] + report["settings"]:
+                print(f"capacitance study: {entry['step_ns']:g} ns: {entry['cpu_s']:.0f} s, {entry['over']} of "
+                      f"{entry['points']} over bound, worst {entry['worst']['error']:+.2%} "
+                      f"({entry['worst']['key']}), {AC_PIN} ramp over small-signal "
+                      f"{entry['second_method']['ratio']:.3f}")
+            print(f"drat: wrote {out}; chosen {report['chosen_ns']} ns, in use {report['in_use_ns']} ns")
         elif arguments.command == "history":
             sets = [arguments.decks] if arguments.decks else (["point"] if arguments.netlist == "full" else ["grid", "point"])
             if arguments.netlist == "full" and "grid" in sets:

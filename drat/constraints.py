@@ -7,7 +7,7 @@ from .capture import PROBES, Capture, ConstraintError, Register, Slot, bus_of, p
 from .header import max_clock_slew
 from .liberty import TimingArc
 from .reference import ReferenceError, files_digest, text_digest, verify
-from .search import RESOLUTION_NS
+from .search import RESOLUTION_NS, SearchError, searched_value
 from .table import Table
 
 # Every search starts from its check's bracket of data time against the clock edge, in the Liberty's sense
@@ -58,10 +58,10 @@ class Constraints:
     The search writes the results and the constraint replay and the flow read them, each through this class.
     """
 
-    def __init__(self, macro, grid="full"):
+    def __init__(self, macro, grid="full", setting=None, folder=None):
         self.macro = macro
-        self.capture = Capture(macro)
-        self.folder = macro.folder / "capture"
+        self.capture = Capture(macro, setting)
+        self.folder = folder or macro.folder / "capture"
         self.grid = grid
         self.clock_slews, self.data_slews = constraint_grid(macro.header, macro.cell_header, grid)
         self.period = period_for(self.clock_slews, self.data_slews, macro.levels(), BRACKET_ENDS_NS)
@@ -96,6 +96,9 @@ class Constraints:
 
     @property
     def report_path(self):
+        """constraints.json of the build, or of the capture study's folder where one is given."""
+        if self.folder != self.macro.folder / "capture":
+            return self.folder / "constraints.json"
         return self.macro.folder / "constraints.json"
 
     def load(self):
@@ -110,8 +113,9 @@ class Constraints:
             tables = {}
             for key, values in summary["tables"].items():
                 pin, timing_type, name = key.split("/")
+                values = [[searched_value(value) for value in row] for row in values]
                 tables[(pin, timing_type, name)] = Table(summary["clock_slews"], summary["data_slews"], values)
-        except (ValueError, KeyError, TypeError) as error:
+        except (ValueError, KeyError, TypeError, SearchError) as error:
             raise ConstraintError(f"{path}: unreadable constraint results ({error})") from None
         if grid != self.grid:
             raise ConstraintError(f"{path} holds the {grid} grid, not the {self.grid} grid")

@@ -95,7 +95,8 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
     if missing := (set(whole) | set(by_bit)) - {info.name for info in header.pins}:
         raise FlowError(f"constraint arcs for pins the macro lacks: {sorted(missing)}")
     return LibraryModel(name=f"{macro.macro.name}__{macro.corner.name}", cell=macro.macro.name,
-                        corner=macro.corner, header=header, pins=pins, command=command, notes=notes)
+                        corner=macro.corner, header=header, pins=pins, command=command, notes=notes,
+                        area=macro.kit.macro_area(macro.macro.name))
 
 
 def characterize(macro, command, pending="signoff/pending", constraint_grid="full", reuse_constraints=False,

@@ -1,6 +1,7 @@
 """PDK paths, macros and corners"""
 
 import dataclasses
+import decimal
 import os
 import re
 from pathlib import Path
@@ -44,6 +45,25 @@ CORNER_FILE = re.compile(r"(?P<corner>(?P<section>[a-z]+)_(?P<temperature>n?\d+)
                          r"(?P<volts>\d+)v(?P<hundredths>\d\d))(?P<variant>_\w+)?\.lib")
 MACRO_LIBRARY = re.compile(r"_(?P<section>[A-Z]+)_(?P<volts>\d+)p(?P<tenths>\d+)V_(?P<temperature>n?\d+)C\.lib")
 SECTION_LINE = re.compile(r"\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+def lef_area(text, name, where="LEF"):
+    """The macro's area in square microns from its LEF SIZE, exactly as the LEF's decimals give it."""
+    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise KitError(f"{where} holds no MACRO {name}")
+    sizes = LEF_SIZE.findall(match[1])
+    if len(sizes) != 1:
+        raise KitError(f"{where}: MACRO {name} gives {len(sizes)} SIZE statements, not one")
+    try:
+        width, height = (decimal.Decimal(value) for value in sizes[0])
+    except decimal.InvalidOperation:
+        raise KitError(f"{where}: SIZE {' BY '.join(sizes[0])} is not two numbers") from None
+    if not (width.is_finite() and height.is_finite() and width > 0 and height > 0):
+        raise KitError(f"{where}: SIZE {' BY '.join(sizes[0])} is not two positive lengths")
+    return format((width * height).normalize(), "f")
 
 
 def _listing(directory):
@@ -87,6 +107,12 @@ class Kit:
     def macro_liberty(self, name):
         self.macro(name)
         return _existing(self.macro_dir / "lib" / f"{name}_TT_1p8V_25C.lib", f"Liberty of {name}")
+
+    def macro_area(self, name):
+        """The macro's area in square microns, from the LEF SIZE, as a decimal string."""
+        self.macro(name)
+        path = _existing(self.macro_dir / "lef" / f"{name}.lef", f"LEF of {name}")
+        return lef_area(path.read_text(), name, path)
 
     def macro_libraries(self, name):
         """{path: (models section, vdd, temperature)} of every shipped Liberty file of the macro."""

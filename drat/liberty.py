@@ -98,6 +98,7 @@ class LibraryModel:
     command: str
     leakage_power: object = None
     notes: list = dataclasses.field(default_factory=list)
+    area: str = None
 
 
 def _number(value, what):
@@ -109,6 +110,43 @@ def _number(value, what):
     if not math.isfinite(value):
         raise LibertyError(f"{what}: {value} is not finite")
     return format(value, ".5g")
+
+
+def library_defaults(pins):
+    """[(default attribute, value)] that OpenSTA reads, from the cell's own pins.
+
+    A pin without a limit of its own is held to the tightest slew limit of any input, and loads its driver as the
+    heaviest input does. dout's own capacitance lies inside the access tables, which were measured with the load
+    outside the pin, so an output pin adds none. Each input counts as one fanout load.
+    """
+    inputs = [pin for pin in pins if pin.direction == "input"]
+    if not inputs:
+        raise LibertyError("the cell has no input pin to take defaults from")
+    limits = [pin.max_transition for pin in inputs if pin.max_transition is not None]
+    loads = [value for pin in inputs for value in (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance)
+             if value is not None]
+    if len(limits) != len(inputs):
+        raise LibertyError("an input pin has no max_transition, so no default_max_transition can be taken")
+    if not loads:
+        raise LibertyError("no input pin has a capacitance, so no default_input_pin_cap can be taken")
+    inouts = [value for pin in pins if pin.direction == "inout"
+              for value in (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) if value is not None]
+    return [("default_max_transition", _number(min(limits), "default_max_transition")),
+            ("default_input_pin_cap", _number(max(loads), "default_input_pin_cap")),
+            ("default_inout_pin_cap", _number(max(inouts or loads), "default_inout_pin_cap")),
+            ("default_output_pin_cap", "0"),
+            ("default_fanout_load", "1")]
+
+
+def _area(value):
+    """The area as the LEF gives it, every decimal kept."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LibertyError(f"area {value!r} is not a number") from None
+    if not (math.isfinite(number) and number > 0) or not re.fullmatch(r"\d+(\.\d+)?", str(value)):
+        raise LibertyError(f"area {value!r} is not a positive decimal number")
+    return str(value)
 
 
 def _attribute(source, name, what):
@@ -183,6 +221,8 @@ class _Writer:
         self.simple("temperature", temperature)
         self.close()
         self.simple("default_operating_conditions", corner_name)
+        for name, value in library_defaults(model.pins):
+            self.simple(name, value)
         for name, value in voltages:
             self.line(f"voltage_map ({name}, {value}) ;")
 
@@ -311,7 +351,7 @@ class _Writer:
         self.depth = 0
 
         self.open("cell", model.cell)
-        self.simple("area", _number(_attribute(header, "area", "header"), "area"))
+        self.simple("area", _area(model.area))
         self.simple("dont_use", "true")
         self.simple("dont_touch", "true")
         self.simple("interface_timing", "true")

@@ -86,9 +86,92 @@ READ_SETTINGS = {
 }
 
 
-def read_setting(corner):
+def chosen(settings, corner, what, study):
     try:
-        return READ_SETTINGS[corner]
+        return settings[corner]
     except KeyError:
-        raise NumericsError(f"no transient setting for corner {corner}; run the step study there "
-                            f"(drat step-study) and name its choice in drat/numerics.py") from None
+        raise NumericsError(f"no {what} for corner {corner}; run the {study.replace('-', ' ')} there "
+                            f"(drat {study}) and name its choice in drat/numerics.py") from None
+
+
+def read_setting(corner):
+    return chosen(READ_SETTINGS, corner, "transient setting", "step-study")
+
+
+@dataclasses.dataclass(frozen=True)
+class CaptureSetting(Setting):
+    """A read transient's setting with the spacing of the ramps' PWL points, for the capture decks.
+
+    ngspice steps at every PWL point, so a ramp's points set the step along it, while the step limit bounds the
+    step everywhere else. Where points_ns is not given it equals the step limit.
+    """
+
+    points_ns: float = None
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.points_ns is None:
+            object.__setattr__(self, "points_ns", self.max_step_ns)
+        if not 0 < self.points_ns <= self.max_step_ns:
+            raise NumericsError(f"ramp points each {self.points_ns} ns must be positive and no further apart than "
+                                f"the step limit {self.max_step_ns} ns")
+        if self.xmu != XMU:
+            raise NumericsError("the capture decks keep ngspice's xmu")
+
+    @property
+    def name(self):
+        text = super().name
+        if self.points_ns != self.max_step_ns:
+            text = text.replace(f"{self.max_step_ns:g} ns", f"{self.max_step_ns:g} ns points {self.points_ns:g} ns", 1)
+        return text
+
+    def options(self):
+        """The .option words after klu; ngspice's default tolerances are left unwritten."""
+        words = [f"method={self.method}"]
+        if self.reltol != RELTOL:
+            words.append(f"reltol={self.reltol:g}")
+        if self.trtol != TRTOL:
+            words.append(f"trtol={self.trtol:g}")
+        return " ".join(words)
+
+
+# The capture decks' setting before the capture study: ramp points each 0.05 ns and a 0.5 ns step limit
+CAPTURE_BEFORE_STUDY = CaptureSetting(0.5, points_ns=0.05)
+
+# The capture study's reference run, the settings it tries against it, and the reference's step at a tenfold
+# tighter reltol, which the reference must agree with
+CAPTURE_FINEST = CaptureSetting(0.0025)
+CAPTURE_CANDIDATES = (
+    CAPTURE_BEFORE_STUDY,
+    CaptureSetting(0.5, points_ns=0.05, trtol=1.0),
+    CaptureSetting(0.5, points_ns=0.01),
+    CaptureSetting(0.05), CaptureSetting(0.02), CaptureSetting(0.01), CaptureSetting(0.005),
+    CaptureSetting(0.02, reltol=1e-4), CaptureSetting(0.01, reltol=1e-4),
+    CaptureSetting(0.05, trtol=1.0), CaptureSetting(0.02, trtol=1.0),
+)
+CAPTURE_FINEST_CHECK = CaptureSetting(0.0025, reltol=1e-4)
+
+# The setting of every capture deck (setup and hold search, settled clock-to-Q, constraint replay) of a corner
+CAPTURE_SETTINGS = {
+    "tt_025C_1v80": CAPTURE_BEFORE_STUDY,
+    "ss_100C_1v60": CAPTURE_BEFORE_STUDY,
+    "ff_n40C_1v95": CAPTURE_BEFORE_STUDY,
+}
+
+
+def capture_setting(corner):
+    return chosen(CAPTURE_SETTINGS, corner, "capture setting", "capture-study")
+
+
+# The capacitance deck's step limit of a corner, and the steps that its study tries against the finest
+CAPACITANCE_STEPS_NS = {
+    "tt_025C_1v80": 0.01,
+    "ss_100C_1v60": 0.01,
+    "ff_n40C_1v95": 0.01,
+}
+CAPACITANCE_FINEST_NS = 0.0025
+CAPACITANCE_CANDIDATES_NS = (0.04, 0.02, 0.01, 0.005)
+
+
+def capacitance_step(corner):
+    return chosen(CAPACITANCE_STEPS_NS, corner, "capacitance step", "capacitance-study")

@@ -34,6 +34,14 @@ class Bracket:
             self.failing = time
 
 
+def searched_value(value, resolution=RESOLUTION_NS):
+    """A searched time as the tables hold it: every bracket end lies on a lattice of the resolution, so a value
+    within half of it of zero is zero, and what remains is the sum's rounding."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise SearchError(f"searched value {value!r} is not a number")
+    return 0.0 if abs(value) < resolution / 2 else float(value)
+
+
 def steps_for(width, resolution=RESOLUTION_NS):
     """Halvings that take a bracket of this width to the resolution."""
     if width <= 0 or resolution <= 0:

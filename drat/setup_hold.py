@@ -8,7 +8,7 @@ import time
 from . import ngspice
 from .capture import PROBES, ConstraintError, Slot, judge
 from .constraints import BRACKETS_NS, DECKS_PER_CHECK
-from .search import RESOLUTION_NS, SearchError, bisect, steps_for
+from .search import RESOLUTION_NS, SearchError, bisect, searched_value, steps_for
 from .table import Table
 
 
@@ -23,9 +23,13 @@ class SetupHold:
 
     def settled(self):
         """{(register, clock slew, edge): clock-to-Q ns}, with the data edge half a period before the clock."""
-        vdd = self.macro.corner.vdd
         slots, text, names = self.constraints.settled_deck()
         values, = self.capture.run_decks([(self.folder / "settled", text, names)])
+        return self.settled_from(slots, names, values)
+
+    def settled_from(self, slots, names, values):
+        """The settled clock-to-Q of each register from the settled deck's measured values."""
+        vdd = self.macro.corner.vdd
         found = {}
         for number, slot in enumerate(slots):
             for register in self.constraints.registers:
@@ -100,7 +104,7 @@ class SetupHold:
         tables = {}
         for register in registers:
             for probe in PROBES:
-                values = [[found[(probe.name, clock_slew, data_slew, register.index)].passing
+                values = [[searched_value(found[(probe.name, clock_slew, data_slew, register.index)].passing)
                            for data_slew in data_slews] for clock_slew in clock_slews]
                 tables[(register.pin, probe.timing_type, probe.table)] = Table(clock_slews, data_slews, values)
         summary = {"cut": report.as_dict(),

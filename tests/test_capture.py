@@ -10,6 +10,7 @@ from drat.constraints import BRACKET_ENDS_NS
 from drat.stimulus import StimulusError
 
 VDD = 1.8
+SPACING = 0.05
 LEVELS = {"input": 50.0, "output": 50.0, "slew_lower": 10.0, "slew_upper": 90.0}
 REGISTERS = [Register(0, "addr0[0]", "clk0", "a0[0]"), Register(1, "csb0", "clk0", "xcontrol0.qint")]
 SETUP_RISE, SETUP_FALL, HOLD_RISE, HOLD_FALL = PROBES
@@ -18,7 +19,7 @@ SETUP_RISE, SETUP_FALL, HOLD_RISE, HOLD_FALL = PROBES
 
 def stimulus(probe=SETUP_RISE, times=(0.2, -0.1), clock_slew=0.04, data_slew=0.3, period=10.0):
     slots = [Slot.uniform(probe, clock_slew, data_slew, dict(enumerate(times))) for _ in range(2)]
-    return CaptureStimulus(slots, REGISTERS, VDD, LEVELS, period=period)
+    return CaptureStimulus(slots, REGISTERS, VDD, LEVELS, SPACING, period=period)
 
 
 # Probes
@@ -73,13 +74,13 @@ def test_clock_ramp_longer_than_a_phase_fails():
 
 def test_slot_without_every_register_fails():
     with pytest.raises(StimulusError, match="every register"):
-        CaptureStimulus([Slot.uniform(SETUP_RISE, 0.04, 0.04, {0: 0.1})], REGISTERS, VDD, LEVELS)
+        CaptureStimulus([Slot.uniform(SETUP_RISE, 0.04, 0.04, {0: 0.1})], REGISTERS, VDD, LEVELS, SPACING)
 
 
 def test_chained_slot_uses_the_previous_capture_as_its_preset():
     times = {0: 0.1, 1: 0.1}
     slots = [Slot.uniform(SETUP_RISE, 0.04, 0.04, times), Slot.uniform(HOLD_RISE, 0.04, 0.04, times, chained=True)]
-    source = CaptureStimulus(slots, REGISTERS, VDD, LEVELS, period=4.0)
+    source = CaptureStimulus(slots, REGISTERS, VDD, LEVELS, SPACING, period=4.0)
     assert len(source.rising) == 1 + 2 + 1
     assert source.tested_edge(1) - source.tested_edge(0) == 4.0
     # Data rose for the setup probe, falls to the captured 0 half a period before the hold edge, then rises again
@@ -91,9 +92,9 @@ def test_chain_without_its_preset_fails():
     times = {0: 0.1, 1: 0.1}
     slots = [Slot.uniform(SETUP_RISE, 0.04, 0.04, times), Slot.uniform(HOLD_FALL, 0.04, 0.04, times, chained=True)]
     with pytest.raises(StimulusError, match="chained"):
-        CaptureStimulus(slots, REGISTERS, VDD, LEVELS, period=4.0)
+        CaptureStimulus(slots, REGISTERS, VDD, LEVELS, SPACING, period=4.0)
     with pytest.raises(StimulusError, match="first slot"):
-        CaptureStimulus(slots[1:], REGISTERS, VDD, LEVELS, period=4.0)
+        CaptureStimulus(slots[1:], REGISTERS, VDD, LEVELS, SPACING, period=4.0)
 
 
 def test_period_fits_the_bracket_and_the_slowest_ramps():
@@ -115,8 +116,8 @@ def test_samples_sit_at_pushout_times_settled_clock_to_q():
 
 
 def test_ramp_points_share_a_lattice():
-    first = ramp_points(10.0021, 0.375, 0.0, 1.8)
-    second = ramp_points(10.0037, 0.375, 0.0, 1.8)
+    first = ramp_points(10.0021, 0.375, 0.0, 1.8, SPACING)
+    second = ramp_points(10.0037, 0.375, 0.0, 1.8, SPACING)
     inner_first, inner_second = {point[0] for point in first[1:-1]}, {point[0] for point in second[1:-1]}
     assert inner_first == inner_second and len(inner_first) >= 6
     assert first[0][1] == 0.0 and first[-1][1] == 1.8

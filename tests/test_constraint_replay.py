@@ -8,7 +8,7 @@ from drat.capture import PROBES, CaptureStimulus, ConstraintError, Register, per
 from drat.constraint_replay import (REPLAY_POINT, ConstraintReplay, check_report, check_written, liberty_value,
                                     replay_edges, replay_verdicts)
 from drat.constraints import BRACKET_ENDS_NS, written_tables
-from test_capture import LEVELS, VDD
+from test_capture import LEVELS, SPACING, VDD
 from test_constraints import constant, registers_for, tables_for
 
 SETUP_RISE, SETUP_FALL, HOLD_RISE, HOLD_FALL = PROBES
@@ -139,7 +139,7 @@ def test_replay_deck_chains_its_runs_into_six_cycles():
     signed = ConstraintReplay.__new__(ConstraintReplay).slots(registers, tables)
     assert [(sign, slot.chained) for sign, slot in signed] == [("plus", False), ("plus", True), ("minus", True),
                                                               ("minus", False)]
-    source = CaptureStimulus([slot for _, slot in signed], registers, VDD, LEVELS, period=4.0, idle_cycles=0)
+    source = CaptureStimulus([slot for _, slot in signed], registers, VDD, LEVELS, SPACING, period=4.0, idle_cycles=0)
     assert len(source.rising) == 6
     value = liberty_value(tables, "csb0", "clk0", signed[0][1].probes[2], REPLAY_POINT)
     assert signed[0][1].times[2] == pytest.approx(value + 0.02) and signed[2][1].times[2] == pytest.approx(value - 0.02)

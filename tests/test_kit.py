@@ -2,7 +2,7 @@
 
 import pytest
 
-from drat.kit import MACROS, Corner, Kit, KitError
+from drat.kit import MACROS, Corner, Kit, KitError, lef_area
 
 CELL_LIBRARY_DIR = ("libs.ref", "sky130_fd_sc_hd", "lib")
 
@@ -193,3 +193,26 @@ def test_macro_library_with_unreadable_corner_fails(tmp_path):
     (folder / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1v8_25C.lib").write_text("")
     with pytest.raises(KitError, match="cannot read a corner"):
         small.macro_libraries("sky130_sram_1kbyte_1rw1r_32x256_8")
+
+
+# Macro area from the LEF
+
+LEF = """MACRO {name}
+   CLASS BLOCK ;
+   SIZE {size} ;
+END {name}
+"""
+
+
+def test_area_is_the_lef_size_with_every_decimal():
+    assert Kit().macro_area("sky130_sram_1kbyte_1rw1r_32x256_8") == "190712.55"
+    assert lef_area(LEF.format(name="m", size="479.78 BY 397.5"), "m") == "190712.55"
+    assert lef_area(LEF.format(name="m", size="400 BY 500"), "m") == "200000"
+
+
+@pytest.mark.parametrize("text", [LEF.format(name="other", size="1 BY 2"), LEF.format(name="m", size="1 BY x"),
+                                  LEF.format(name="m", size="0 BY 2"), LEF.format(name="m", size="1 BY 2 ;\n SIZE 3 BY 4"),
+                                  "MACRO m\nEND m\n"])
+def test_garbled_or_missing_lef_size_fails(text):
+    with pytest.raises(KitError):
+        print(lef_area(text, "m"))

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from drat.liberty import (LibertyError, LibraryModel, Pin, TimingArc, read_tables,
+from drat.liberty import (LibertyError, LibraryModel, Pin, TimingArc, library_defaults, read_tables,
                           write_liberty)
 from drat.table import Table
 
@@ -122,14 +122,14 @@ def make_model():
             max_transition=DATA_SLEWS[-1], arcs=[setup, hold]),
         Pin("dout0", "output", bus_type="data", max_capacitance=LOADS[-1],
             arcs=[access, release], memory_read="addr0"),
-        Pin("csb0", "input", rise_capacitance=0.00312345, fall_capacitance=0.00298765,
+        Pin("csb0", "input", rise_capacitance=0.00312345, fall_capacitance=0.00298765, max_transition=0.3,
             arcs=[TimingArc("clk0", "setup_rising", {
                 "rise_constraint": grid(SLEWS, DATA_SLEWS, 0.201234),
             })]),
     ]
     return LibraryModel(name=f"{CELL}__{CORNER}", cell=CELL,
                         corner=Corner(CORNER, "tt", 1.8, 25.0), header=make_header(),
-                        pins=pins, command=COMMAND, leakage_power=0.0123456,
+                        pins=pins, command=COMMAND, leakage_power=0.0123456, area="190712.55",
                         notes=["dout0 rising_edge is measured with the port selected in the next cycle"])
 
 
@@ -209,7 +209,8 @@ def test_library_header_and_cell(written):
     assert sorted(g.args[0] for g in library.get_groups("type")) == ["addr", "data"]
 
     cell = library.get_group("cell", CELL)
-    assert cell["area"] == pytest.approx(1234.6)
+    # The LEF's area, every decimal kept
+    assert "area : 190712.55 ;" in path.read_text()
     assert cell["dont_use"] == "true" and cell["dont_touch"] == "true"
     assert cell["interface_timing"] == "true"
     assert cell.get_group("memory")["word_width"] == 4
@@ -246,7 +247,7 @@ def test_pin_attributes(written):
 def test_write_port_and_leakage_states(tmp_path):
     model = make_model()
     model.header.bus_types["wide"] = BusType("wide", 6, 5, 0)
-    model.pins.append(Pin("din0", "input", bus_type="wide", capacitance=0.002,
+    model.pins.append(Pin("din0", "input", bus_type="wide", capacitance=0.002, max_transition=0.3,
                           memory_write=("addr0", "clk0")))
     model.leakage_power = {"csb0": 0.0011, "!csb0": 0.0022}
     cell = parse_liberty(write_liberty(model, tmp_path / "write.lib").read_text()).get_group("cell", CELL)
@@ -552,3 +553,45 @@ def test_bit_arcs_on_a_single_pin_fail(tmp_path):
     clock.bit_arcs = {0: []}
     with pytest.raises(LibertyError, match="no bus"):
         write_liberty(model, tmp_path / "bits.lib")
+
+
+# Defaults that OpenSTA reads
+
+def test_defaults_take_the_tightest_limit_and_the_heaviest_input_in_both_orders():
+    for first, second in ((0.3, 2.0), (2.0, 0.3)):
+        pins = [Pin("a", "input", capacitance=0.004, max_transition=first),
+                Pin("b", "input", rise_capacitance=0.006, fall_capacitance=0.005, max_transition=second),
+                Pin("q", "output", max_capacitance=0.1)]
+        found = dict(library_defaults(pins))
+        print(found)
+        assert found == {"default_max_transition": "0.3", "default_input_pin_cap": "0.006",
+                         "default_inout_pin_cap": "0.006", "default_output_pin_cap": "0",
+                         "default_fanout_load": "1"}
+        found = dict(library_defaults(pins[::-1]))
+        assert found["default_max_transition"] == "0.3" and found["default_input_pin_cap"] == "0.006"
+
+
+def test_defaults_without_a_limit_or_a_load_fail():
+    with pytest.raises(LibertyError, match="no max_transition"):
+        library_defaults([Pin("a", "input", capacitance=0.004, max_transition=0.3), Pin("b", "input", capacitance=0.004)])
+    with pytest.raises(LibertyError, match="no default_input_pin_cap"):
+        library_defaults([Pin("a", "input", max_transition=0.3)])
+    with pytest.raises(LibertyError, match="no input pin"):
+        library_defaults([Pin("q", "output")])
+
+
+def test_library_states_its_defaults(written):
+    _, path = written
+    library = parse_liberty(path.read_text())
+    print({name: library[name] for name in ("default_max_transition", "default_input_pin_cap")})
+    assert library["default_max_transition"] == pytest.approx(min(DATA_SLEWS[-1], SLEWS[-1], 0.3))
+    assert library["default_input_pin_cap"] == pytest.approx(0.0123456, rel=1e-4)
+    assert library["default_output_pin_cap"] == 0 and library["default_fanout_load"] == 1
+
+
+@pytest.mark.parametrize("area", [None, "1.9071e+05", "-5", "nan", "190712.55x"])
+def test_garbled_area_fails(tmp_path, area):
+    model = make_model()
+    model.area = area
+    with pytest.raises(LibertyError, match="area"):
+        write_liberty(model, tmp_path / "area.lib")

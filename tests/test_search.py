@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from drat.search import Bracket, SearchError, bisect, steps_for
+from drat.search import Bracket, SearchError, bisect, searched_value, steps_for
 
 
 def threshold_evaluator(thresholds, calls=None):
@@ -111,3 +113,18 @@ def test_bracket_narrows_toward_its_outcome():
     bracket.narrow(bracket.middle, False)
     assert (bracket.failing, bracket.passing) == (-1.0, 0.0)
 
+
+
+# Values as the tables hold them
+
+def test_rounding_about_zero_is_zero_just_inside_half_the_resolution():
+    assert searched_value(2.0817e-17) == 0.0 and searched_value(-2.0817e-17) == 0.0
+    assert searched_value(0.00049) == 0.0 and searched_value(-0.00049) == 0.0
+    assert searched_value(0.0005) == 0.0005 and searched_value(-0.0005) == -0.0005
+    assert searched_value(-0.187) == -0.187
+
+
+@pytest.mark.parametrize("garbled", [None, "0.001", math.nan, True])
+def test_garbled_searched_value_fails(garbled):
+    with pytest.raises(SearchError, match="not a number"):
+        searched_value(garbled)

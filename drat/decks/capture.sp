@@ -2,7 +2,7 @@
 .lib "$models" $section
 .include "$netlist"
 .temp $temperature
-.option klu method=gear
+.option klu $options
 
 * Supplies
 Vpower $power 0 $vdd

@@ -1,0 +1,294 @@
+"""Step study of the capture decks"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import capacitance_study, step_study
+from .capture import ConstraintError
+from .constraints import Constraints
+from .numerics import (CAPTURE_CANDIDATES, CAPTURE_FINEST, CAPTURE_FINEST_CHECK, CAPTURE_SETTINGS, STEP_FLOOR_NS,
+                       STEP_SHARE)
+from .setup_hold import SetupHold
+
+TITLE = ["Step study", "==========", "",
+         "Every deck that DRAT runs takes a transient setting that ``drat/numerics.py`` names for each corner, chosen "
+         "by the studies below against a finer step. This file is written by ``python -m drat.capture_study`` from "
+         "the reports named in each section. Processor times come from runs that shared the machine's cores with "
+         "other runs, so they compare settings of one corner and are no budget figure."]
+
+# A searched setup or hold value agrees with the finest search within this, twice the search's resolution
+SEARCH_AGREE_NS = 0.002
+
+
+class CaptureStudyError(Exception):
+    pass
+
+
+def settled_bound(reference):
+    return max(STEP_SHARE * abs(reference), STEP_FLOOR_NS)
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def compare_settled(reference, values):
+    """[{key, reference_ns, value_ns, error_ns, passed}] of every settled clock-to-Q; a key missing on either side,
+    or a value that is not a finite number, is an error."""
+    if not reference:
+        raise CaptureStudyError("the finest settled run holds no value")
+    if set(values) != set(reference):
+        missing = sorted(set(reference) ^ set(values))
+        raise CaptureStudyError(f"the settled runs hold different values, first {missing[0]}")
+    rows = []
+    for key in sorted(reference):
+        expected, found = reference[key], values[key]
+        if not (number(expected) and number(found)):
+            raise CaptureStudyError(f"{key}: {found!r} against {expected!r} is not a pair of numbers")
+        error = found - expected
+        rows.append({"key": key, "reference_ns": expected, "value_ns": found, "error_ns": error,
+                     "passed": abs(error) <= settled_bound(expected)})
+    return rows
+
+
+def compare_searched(reference, values):
+    """[{key, reference_ns, value_ns, error_ns, passed}] of every searched point of every table, keyed
+    pin/timing_type/table/row/column."""
+    if not reference:
+        raise CaptureStudyError("the finest search holds no table")
+    if set(values) != set(reference):
+        missing = sorted(set(reference) ^ set(values))
+        raise CaptureStudyError(f"the searches hold different tables, first {missing[0]}")
+    rows = []
+    for name in sorted(reference):
+        expected, found = reference[name], values[name]
+        shape = [len(row) for row in expected]
+        if [len(row) for row in found] != shape:
+            raise CaptureStudyError(f"{name}: the tables differ in shape")
+        for row_number, (expected_row, found_row) in enumerate(zip(expected, found)):
+            for column, (first, second) in enumerate(zip(expected_row, found_row)):
+                if not (number(first) and number(second)):
+                    raise CaptureStudyError(f"{name}: {second!r} against {first!r} is not a pair of numbers")
+                error = second - first
+                rows.append({"key": f"{name}/{row_number}/{column}", "reference_ns": first, "value_ns": second,
+                             "error_ns": error, "passed": abs(error) <= SEARCH_AGREE_NS * (1 + 1e-9)})
+    return rows
+
+
+def worst(rows, bound):
+    """The row with the largest error against its bound; the first of equals."""
+    if not rows:
+        raise CaptureStudyError("nothing to compare")
+    return max(rows, key=lambda row: abs(row["error_ns"]) / bound(row["reference_ns"]))
+
+
+def summary(rows, bound):
+    row = worst(rows, bound)
+    return {"points": len(rows), "over": sum(not item["passed"] for item in rows), "worst": row,
+            "passed": all(item["passed"] for item in rows)}
+
+
+def cost(entry, what):
+    value = entry.get(what, {}).get("cpu_s")
+    if not number(value) or value <= 0:
+        raise CaptureStudyError(f"setting {entry['name']} has no processor time for its {what} run")
+    return value
+
+
+def order_for_search(entries):
+    """The candidates whose settled run agrees, cheapest settled run first; of equal costs the first is taken."""
+    agreeing = [entry for entry in entries if entry["settled"]["passed"]]
+    return sorted(agreeing, key=lambda entry: cost(entry, "settled"))
+
+
+def choose(entries, finest_check):
+    """The cheapest setting, by the search's processor time, whose settled and searched values both agree with the
+    finest runs; None where none does or where the finest settled run does not agree with its tighter tolerance.
+    A candidate without a search is no choice."""
+    if not finest_check["settled"]["points"]:
+        raise CaptureStudyError("the check of the finest run compared nothing")
+    if not finest_check["settled"]["passed"]:
+        return None
+    passing = [entry for entry in entries
+               if entry["settled"]["passed"] and "search" in entry and entry["search"]["passed"]]
+    return min(passing, key=lambda entry: cost(entry, "search")) if passing else None
+
+
+def settled_runs(macro, settings, folder):
+    """[({register/slew/edge: ns}, run summary)] of the settled deck under each setting, run side by side."""
+    plans, decks = [], []
+    for setting in settings:
+        constraints = Constraints(macro, "kit", setting, folder / setting.label)
+        constraints.make_cut()
+        slots, text, names = constraints.settled_deck()
+        plans.append((constraints, slots, names))
+        decks.append((constraints.folder / "settled", text, names))
+    capture = plans[0][0].capture
+    found = []
+    for (constraints, slots, names), values, run in zip(plans, capture.run_decks(decks), capture.runs[-len(decks):]):
+        try:
+            settled = SetupHold(constraints).settled_from(slots, names, values)
+        except ConstraintError as error:
+            raise CaptureStudyError(f"{constraints.capture.setting.name}: {error}") from None
+        registers = constraints.registers
+        found.append(({f"{registers[index].pin}/{slew:g}/{edge}": value
+                       for (index, slew, edge), value in settled.items()}, run))
+    return found
+
+
+class CaptureStudy:
+    """The settled deck under every setting; then, in a second run, the kit indices' search under the finest setting
+    and under the candidates whose settled run agrees, cheapest first, until one search agrees. Each run writes
+    study.json."""
+
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "capture_study"
+        self.path = self.folder / "study.json"
+
+    def write(self, report):
+        chosen = choose(report["settings"], report["finest_check"])
+        report["chosen"] = chosen["name"] if chosen else None
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.path.write_text(json.dumps(report, indent=1))
+        return report, self.path
+
+    def settle(self):
+        """Run the settled deck under every setting and write the report without searches."""
+        macro = self.macro
+        settings = (CAPTURE_FINEST, CAPTURE_FINEST_CHECK) + CAPTURE_CANDIDATES
+        runs = settled_runs(macro, settings, self.folder / "settled")
+        (reference, finest_run), (check_values, check_run) = runs[:2]
+        rows = compare_settled(reference, check_values)
+        finest_check = {"name": CAPTURE_FINEST_CHECK.name, "setting": CAPTURE_FINEST_CHECK.as_dict(),
+                        "settled": summary(rows, settled_bound) | {"cpu_s": check_run["cpu_seconds"],
+                                                                   "run": check_run}}
+        entries = []
+        for setting, (values, run) in zip(CAPTURE_CANDIDATES, runs[2:]):
+            rows = compare_settled(reference, values)
+            entries.append({"name": setting.name, "setting": setting.as_dict(),
+                            "settled": summary(rows, settled_bound) | {"cpu_s": run["cpu_seconds"], "run": run}})
+        finest = {"name": CAPTURE_FINEST.name, "setting": CAPTURE_FINEST.as_dict(),
+                  "settled": {"cpu_s": finest_run["cpu_seconds"], "run": finest_run}}
+        return self.write({"study": "capture", "macro": macro.macro.name, "corner": macro.corner.name,
+                           "criterion": {"settled_share": STEP_SHARE, "settled_floor_ns": STEP_FLOOR_NS,
+                                         "searched_ns": SEARCH_AGREE_NS},
+                           "finest": finest, "finest_check": finest_check, "settings": entries,
+                           "in_use": CAPTURE_SETTINGS[macro.corner.name].name})
+
+    def search(self, setting):
+        constraints = Constraints(self.macro, "kit", setting, self.folder / "search" / setting.label)
+        try:
+            _, report = SetupHold(constraints).run()
+        except ConstraintError as error:
+            raise CaptureStudyError(f"{setting.name}: {error}") from None
+        cpu = sum(run["cpu_seconds"] for run in report["runs"])
+        return report["tables"], {"cpu_s": cpu, "runs": len(report["runs"]), "seconds": report["seconds"]}
+
+    def search_all(self, limit=None):
+        """Add the searches to the settled run's report, writing it after each search."""
+        try:
+            report = json.loads(self.path.read_text())
+            entries, finest = report["settings"], report["finest"]
+            passed = report["finest_check"]["settled"]["passed"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CaptureStudyError(f"{self.path}: no settled run to search after ({error})") from None
+        if [entry["name"] for entry in entries] != [setting.name for setting in CAPTURE_CANDIDATES]:
+            raise CaptureStudyError(f"{self.path} holds other settings than drat/numerics.py")
+        if not passed:
+            raise CaptureStudyError("the finest settled run misses its tighter tolerance, so no search can choose")
+        searched, finest["search"] = self.search(CAPTURE_FINEST)
+        self.write(report)
+        for entry in order_for_search(entries)[:limit]:
+            setting = next(item for item in CAPTURE_CANDIDATES if item.name == entry["name"])
+            tables, entry_cost = self.search(setting)
+            entry["search"] = summary(compare_searched(searched, tables), lambda reference: SEARCH_AGREE_NS) \
+                | entry_cost
+            self.write(report)
+            if entry["search"]["passed"]:
+                break
+        return self.write(report)
+
+
+def render(reports, sources):
+    """reStructuredText section of the capture study reports of several corners."""
+    lines = ["Capture decks", "-------------", "",
+             "The capture decks (settled clock-to-Q, the setup and hold search and the constraint replay) run with "
+             "the corner's capture setting in ``drat/numerics.py``: a step limit and the spacing of the PWL points "
+             "on every ramp, because ngspice steps at each point. The study runs the capture cut's settled deck "
+             "on the kit's indices under every setting below and compares each register's clock-to-Q with the run "
+             "at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger. The finest run must itself agree "
+             "with a run at its step and a tenfold tighter ``reltol``. The search on the kit's indices then runs "
+             "under the finest setting, and under the candidates whose settled run agrees, cheapest settled run "
+             "first, until one search gives every value within 2 ps of the finest search. That setting is chosen."]
+    for report, source in zip(reports, sources):
+        corner = report["corner"]
+        lines += ["", corner, "~" * len(corner), "",
+                  f"Run ``drat capture-study --corner {corner}`` ({source}), run folders under "
+                  f"``build/{corner}/capture_study/``.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - setting", "     - settled run (s)", "     - settled values over bound",
+                  "     - worst settled value against the finest run", "     - search (s)",
+                  "     - searched values over 2 ps"]
+        finest = report["finest"]
+        search = finest.get("search")
+        lines += [f"   * - {finest['name']}", f"     - {finest['settled']['cpu_s']:.0f}", "     - reference",
+                  "     - reference", f"     - {search['cpu_s']:.0f}" if search else "     - not run",
+                  "     - reference" if search else "     - not run"]
+        for entry in [report["finest_check"]] + report["settings"]:
+            settled = entry["settled"]
+            row = settled["worst"]
+            lines += [f"   * - {entry['name']}", f"     - {settled['cpu_s']:.0f}",
+                      f"     - {settled['over']} of {settled['points']}",
+                      f"     - {row['error_ns'] * 1000:+.1f} ps on {row['reference_ns']:.4f} ns (``{row['key']}``)"]
+            if "search" in entry:
+                found = entry["search"]
+                lines += [f"     - {found['cpu_s']:.0f}",
+                          f"     - {found['over']} of {found['points']}, worst "
+                          f"{found['worst']['error_ns'] * 1000:+.1f} ps"]
+            else:
+                lines += ["     - not run", "     - not run"]
+        chosen = report["chosen"]
+        lines += ["", (f"Chosen: {chosen}." if chosen else "No setting was chosen at this corner.")
+                  + f" In use when the study ran: {report['in_use']}."]
+    return "\n".join(lines)
+
+
+def write(sources):
+    """The whole study document from read, capture and capacitance study reports; each kind must be there."""
+    kinds = {"read": [], "capture": [], "capacitance": []}
+    for source in sources:
+        report = json.loads(Path(source).read_text())
+        kind = report.get("study", "read")
+        if kind not in kinds:
+            raise CaptureStudyError(f"{source}: unknown study {kind!r}")
+        kinds[kind].append((report, source))
+    if missing := [kind for kind, found in kinds.items() if not found]:
+        raise CaptureStudyError(f"no {' or '.join(missing)} study report among the sources")
+    parts = [("read", step_study.render), ("capture", render), ("capacitance", capacitance_study.render)]
+    sections = [writer([report for report, _ in kinds[kind]], [source for _, source in kinds[kind]])
+                for kind, writer in parts]
+    return "\n".join(TITLE) + "\n\n" + "\n\n".join(sections) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m drat.capture_study STUDY_JSON... OUT_RST", file=sys.stderr)
+        return 2
+    sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
+    try:
+        text = write(sources)
+    except (OSError, KeyError, ValueError, TypeError, CaptureStudyError, step_study.StudyError,
+            capacitance_study.CapacitanceStudyError) as error:
+        print(f"drat.capture_study: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.capture_study: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

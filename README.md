@@ -47,6 +47,19 @@ A missing kit path, an unknown macro or corner, a garbled header, an ngspice err
 
 Arcs whose model misses a bound are listed in `signoff/pending` under keys of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, and the writer leaves them out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access.
 
+## What the library states
+
+The cell's `area` is the product of the LEF's `SIZE`, with every decimal of the LEF kept (190712.55 square microns for the first macro). The library states the defaults that OpenSTA reads for a pin that has no value of its own, although every pin that DRAT writes has its own:
+
+| attribute | value |
+| --- | --- |
+| `default_max_transition` | the smallest `max_transition` of any input pin, so a pin without one is held to the slews that every table covers |
+| `default_input_pin_cap`, `default_inout_pin_cap` | the largest measured input capacitance (the macro has no inout pin) |
+| `default_output_pin_cap` | 0, because the access tables were measured with the load outside `dout`, so `dout`'s own capacitance lies inside them |
+| `default_fanout_load` | 1, each input counting as one load |
+
+`default_max_fanout` is not written, because `dout`'s limit is its `max_capacitance`, the last load of the access tables, and no run gives a fanout count. The wire-load defaults do not apply to a macro's library, the intrinsic delay and pin resistance defaults belong to the linear delay model and not to `table_lookup`, and no OCV derating is characterised. A setup or hold value within half the search's 1 ps resolution of zero is written as 0, because every probe time lies on a whole-picosecond lattice and what remains is rounding.
+
 ## The read cut
 
 The read cut keeps whole what switches in a read of the kept rows (127 on port 0 and 0 on port 1): the control logic, clock drivers, registers, predecoders, precharge, column multiplexers, sense amplifiers, write drivers, the dummy rows on the replica word lines, and the cells, row decoders and word-line drivers of the kept rows. Every other bit cell is folded onto the supplies at its stored level, as is the row decoder and word-line driver of every other row on both ports. A folded gate keeps loading the nets that switch, because each device whose gate sits on a predecode line or on `wl_en` stays on that net. Its other nets are tied to the level that they hold while each port reads its kept row, found by a switch-level pass over the port's address decoder, which must select the kept row alone. Devices of one model, size and terminal nets are then merged into one line. The cut of the first macro holds 7,824 device lines (11,256 with the row gates whole). Its tables, stages and capacitances lie within 0.5 % or 1 ps of the cut with the row gates whole at every corner (`doc/budgets.rst`).
@@ -96,6 +109,12 @@ Every read deck of a corner (characterisation, replay on both netlists, behaviou
 Each setting is the cheapest one at which every arc and stage value of the read cut's study deck lies within 1 % or 2 ps of a run at a 0.005 ns step limit, and that run agrees with one at the same step and a tenfold tighter `reltol`. The replay shares the step with the tables, so it cannot see a step error, and the study is the only check of it. At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, `dout0`'s arcs at ff were left out of the ff library for this reason. At the chosen settings they pass the replay, but the read-history study then left them out again, because a release into a write comes 22 to 29 % earlier than the table (section Read history and the pending list), and the read cut's stages of port 1 at ff agree with the full macro within 0.1 ps, where they differed by up to 55 ps at 0.05 ns. `make step-study CORNER=...` runs the study again, and `doc/step_study.rst` holds its figures.
 
 The clock ramps of the read decks have chamfered corners (5 % of the ramp on either side of each corner, below the lower and above the upper slew threshold), because with sharp corners runs at a 0.01 ns step limit stopped with ngspice's 'Timestep too small' at the end of a 2 ns clock fall. The slew between the thresholds and the 50 % point are those of the straight ramp.
+
+## Time step of the capture and capacitance decks
+
+Every capture deck of a corner (the settled clock-to-Q, the setup and hold search and the constraint replay) runs with the capture setting that `drat/numerics.py` names for that corner: a step limit, the spacing of the PWL points on every ramp (ngspice steps at each point) and the tolerances. A capture deck cannot be written for a corner without one. Every corner still runs the setting from before the study, a 0.5 ns step limit with ramp points each 0.05 ns, because the searches and constraint replays at a chosen setting have not run yet (pending row `numerics:capture-and-capacitance-step`).
+
+`drat capture-study --corner ...` runs the capture cut's settled deck on the kit's indices under every candidate setting and compares each register's clock-to-Q with the run at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger. The finest run must agree with one at its step and a tenfold tighter `reltol`. `drat capture-study --search --corner ...` then runs the search on the kit's indices under the finest setting and under the candidates whose settled run agreed, cheapest settled run first, until one gives every searched value within 2 ps of the finest search. `drat capacitance-study --corner ...` runs the capacitance deck at each step limit against a 0.0025 ns run, within 1 %, beside the small-signal figure of `addr0[0]`, which has no time step. `doc/step_study.rst` holds the figures of both studies beside those of the read decks.
 
 ## Input capacitance
 
@@ -165,8 +184,8 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | 3 | `capture` | the capture cut, its stimulus and the judgement of one probe |
 | 4 | `constraints` | the setup and hold grid of a corner, the search's fingerprint and results (`constraints.json`) and the Liberty arcs made from them |
 | 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `behaviour`, `step_study`, `history` | one module a measurement or check: read arcs over the carried read histories, input capacitance, the setup and hold search, the constraint replay, the read-behaviour runs, the step study and the read-history study |
-| 6 | `replay` | the read replay: the stages of the cut against the full macro, and the full macro's case replay under the read tables' rule |
-| 7 | `flow` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints |
+| 6 | `replay`, `capacitance_study` | the read replay: the stages of the cut against the full macro, and the full macro's case replay under the read tables' rule; the step study of the capacitance deck |
+| 7 | `flow`, `capture_study` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints; the step study of the capture decks, which also writes `doc/step_study.rst` from the reports of all three studies |
 | 8 | `cli` | the `drat` command |
 
 `reference` computes and checks digests of the texts and files that it is handed and copies committed results, and it imports no measurement. A new measurement imports `macro` and the helpers, and `flow` runs it.
@@ -179,7 +198,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | `doc/kit_comparison.rst` | the kit's tables at each corner, and its shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
-| `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
+| `doc/step_study.rst` | the step studies of the read, capture and capacitance decks at each corner and the settings they chose (`python -m drat.capture_study STUDY_JSON... doc/step_study.rst`) |
 | `doc/read_tables.rst` | the read tables of each corner with the case that sets each value, each case against the table, and the runs that made them (`python -m drat.read_arcs build/*/read.json doc/read_tables.rst`) |
 | `doc/read_history.rst` | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
 | `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the replay at each corner from CI's run: the stages of the cut against the full macro, and the arcs of the case replay where it has run (none yet) |
