@@ -6,10 +6,11 @@ import sys
 from pathlib import Path
 
 from . import capacitance_study, step_study
-from .capture import ConstraintError
+from .capture import PROBES, ConstraintError
 from .constraints import Constraints
 from .numerics import (CAPTURE_CANDIDATES, CAPTURE_FINEST, CAPTURE_FINEST_CHECK, CAPTURE_SETTINGS, STEP_FLOOR_NS,
                        STEP_SHARE)
+from .search import RESOLUTION_NS
 from .setup_hold import SetupHold
 
 TITLE = ["Step study", "==========", "",
@@ -53,28 +54,39 @@ def compare_settled(reference, values):
     return rows
 
 
-def compare_searched(reference, values):
-    """[{key, reference_ns, value_ns, error_ns, passed}] of every searched point of every table, keyed
-    pin/timing_type/table/row/column."""
-    if not reference:
-        raise CaptureStudyError("the finest search holds no table")
-    if set(values) != set(reference):
-        missing = sorted(set(reference) ^ set(values))
-        raise CaptureStudyError(f"the searches hold different tables, first {missing[0]}")
+def compare_at_finest(values, plus, minus):
+    """[{key, value_ns, plus_passed, minus_failed, passed}] of every probe that the candidate searched.
+
+    plus and minus hold the finest run's outcome of each probe at the candidate's value plus SEARCH_AGREE_NS and
+    minus SEARCH_AGREE_NS and one resolution step. Pass and fail are monotone in the data time and every probe
+    time lies on the search's lattice, so a probe that passes at the first and fails at the second has its finest
+    search value within SEARCH_AGREE_NS of the candidate's.
+    """
+    if not values:
+        raise CaptureStudyError("the candidate's search holds no value")
     rows = []
-    for name in sorted(reference):
-        expected, found = reference[name], values[name]
-        shape = [len(row) for row in expected]
-        if [len(row) for row in found] != shape:
-            raise CaptureStudyError(f"{name}: the tables differ in shape")
-        for row_number, (expected_row, found_row) in enumerate(zip(expected, found)):
-            for column, (first, second) in enumerate(zip(expected_row, found_row)):
-                if not (number(first) and number(second)):
-                    raise CaptureStudyError(f"{name}: {second!r} against {first!r} is not a pair of numbers")
-                error = second - first
-                rows.append({"key": f"{name}/{row_number}/{column}", "reference_ns": first, "value_ns": second,
-                             "error_ns": error, "passed": abs(error) <= SEARCH_AGREE_NS * (1 + 1e-9)})
+    for key in sorted(values):
+        if not number(values[key]):
+            raise CaptureStudyError(f"{key}: searched value {values[key]!r} is not a number")
+        outcomes = []
+        for name, results in (("plus", plus), ("minus", minus)):
+            if key not in results:
+                raise CaptureStudyError(f"{key}: the finest run has no {name} outcome")
+            if not isinstance(results[key], bool):
+                raise CaptureStudyError(f"{key}: the finest run's {name} outcome {results[key]!r} is not a pass "
+                                        f"or a fail")
+            outcomes.append(results[key])
+        rows.append({"key": key, "value_ns": values[key], "plus_passed": outcomes[0], "minus_failed": not outcomes[1],
+                     "passed": outcomes[0] and not outcomes[1]})
     return rows
+
+
+def bracket_summary(rows):
+    if not rows:
+        raise CaptureStudyError("nothing to compare")
+    misses = [row for row in rows if not row["passed"]]
+    return {"points": len(rows), "over": len(misses), "first_miss": misses[0] if misses else None,
+            "passed": not misses}
 
 
 def worst(rows, bound):
@@ -179,19 +191,42 @@ class CaptureStudy:
                            "in_use": CAPTURE_SETTINGS[macro.corner.name].name})
 
     def search(self, setting):
+        """({(probe, clock slew, data slew, register): ns}, cost) of the kit indices' search under a setting."""
         constraints = Constraints(self.macro, "kit", setting, self.folder / "search" / setting.label)
         try:
-            _, report = SetupHold(constraints).run()
+            tables, report = SetupHold(constraints).run()
         except ConstraintError as error:
             raise CaptureStudyError(f"{setting.name}: {error}") from None
+        values = {(probe.name, clock_slew, data_slew, register.index):
+                  tables[(register.pin, probe.timing_type, probe.table)].values[row][column]
+                  for register in constraints.registers for probe in PROBES
+                  for row, clock_slew in enumerate(constraints.clock_slews)
+                  for column, data_slew in enumerate(constraints.data_slews)}
         cpu = sum(run["cpu_seconds"] for run in report["runs"])
-        return report["tables"], {"cpu_s": cpu, "runs": len(report["runs"]), "seconds": report["seconds"]}
+        return values, {"cpu_s": cpu, "runs": len(report["runs"]), "seconds": report["seconds"]}
+
+    def check_at_finest(self, setting, values):
+        """(rows, cost) of one round of the search under the finest setting at the candidate's values plus 2 ps and
+        minus 3 ps."""
+        constraints = Constraints(self.macro, "kit", CAPTURE_FINEST, self.folder / "check" / setting.label)
+        constraints.make_cut()
+        searcher = SetupHold(constraints)
+        try:
+            settled = searcher.settled()
+            plus = {key: value + SEARCH_AGREE_NS for key, value in values.items()}
+            minus = {key: value - SEARCH_AGREE_NS - RESOLUTION_NS for key, value in values.items()}
+            results = searcher.evaluate(settled, [0])([plus, minus])
+        except ConstraintError as error:
+            raise CaptureStudyError(f"{setting.name} at the finest setting: {error}") from None
+        rows = compare_at_finest(values, *results)
+        cpu = sum(run["cpu_seconds"] for run in constraints.capture.runs)
+        return rows, cpu
 
     def search_all(self, limit=None):
-        """Add the searches to the settled run's report, writing it after each search."""
+        """Add the searches to the settled run's report, writing it after each candidate."""
         try:
             report = json.loads(self.path.read_text())
-            entries, finest = report["settings"], report["finest"]
+            entries = report["settings"]
             passed = report["finest_check"]["settled"]["passed"]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise CaptureStudyError(f"{self.path}: no settled run to search after ({error})") from None
@@ -199,13 +234,11 @@ class CaptureStudy:
             raise CaptureStudyError(f"{self.path} holds other settings than drat/numerics.py")
         if not passed:
             raise CaptureStudyError("the finest settled run misses its tighter tolerance, so no search can choose")
-        searched, finest["search"] = self.search(CAPTURE_FINEST)
-        self.write(report)
         for entry in order_for_search(entries)[:limit]:
             setting = next(item for item in CAPTURE_CANDIDATES if item.name == entry["name"])
-            tables, entry_cost = self.search(setting)
-            entry["search"] = summary(compare_searched(searched, tables), lambda reference: SEARCH_AGREE_NS) \
-                | entry_cost
+            values, entry_cost = self.search(setting)
+            rows, finest_cpu = self.check_at_finest(setting, values)
+            entry["search"] = bracket_summary(rows) | entry_cost | {"finest_cpu_s": finest_cpu}
             self.write(report)
             if entry["search"]["passed"]:
                 break
@@ -221,8 +254,11 @@ def render(reports, sources):
              "on the kit's indices under every setting below and compares each register's clock-to-Q with the run "
              "at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger. The finest run must itself agree "
              "with a run at its step and a tenfold tighter ``reltol``. The search on the kit's indices then runs "
-             "under the finest setting, and under the candidates whose settled run agrees, cheapest settled run "
-             "first, until one search gives every value within 2 ps of the finest search. That setting is chosen."]
+             "under the candidates whose settled run agrees, cheapest settled run first. The finest setting runs one "
+             "round of the search at each candidate's values plus 2 ps, which must pass, and minus 3 ps, which must "
+             "fail. Pass and fail are monotone in the data time and every probe time lies on the search's 1 ps "
+             "lattice, so that round places the finest search's value within 2 ps of the candidate's without the "
+             "finest search itself. The first candidate whose every value passes that round is chosen."]
     for report, source in zip(reports, sources):
         corner = report["corner"]
         lines += ["", corner, "~" * len(corner), "",
@@ -231,12 +267,10 @@ def render(reports, sources):
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - setting", "     - settled run (s)", "     - settled values over bound",
                   "     - worst settled value against the finest run", "     - search (s)",
-                  "     - searched values over 2 ps"]
+                  "     - searched values more than 2 ps from the finest run"]
         finest = report["finest"]
-        search = finest.get("search")
         lines += [f"   * - {finest['name']}", f"     - {finest['settled']['cpu_s']:.0f}", "     - reference",
-                  "     - reference", f"     - {search['cpu_s']:.0f}" if search else "     - not run",
-                  "     - reference" if search else "     - not run"]
+                  "     - reference", "     - not run", "     - reference"]
         for entry in [report["finest_check"]] + report["settings"]:
             settled = entry["settled"]
             row = settled["worst"]
@@ -245,9 +279,10 @@ def render(reports, sources):
                       f"     - {row['error_ns'] * 1000:+.1f} ps on {row['reference_ns']:.4f} ns (``{row['key']}``)"]
             if "search" in entry:
                 found = entry["search"]
-                lines += [f"     - {found['cpu_s']:.0f}",
-                          f"     - {found['over']} of {found['points']}, worst "
-                          f"{found['worst']['error_ns'] * 1000:+.1f} ps"]
+                miss = found["first_miss"]
+                lines += [f"     - {found['cpu_s']:.0f} (finest round {found['finest_cpu_s']:.0f})",
+                          f"     - {found['over']} of {found['points']}"
+                          + (f", first ``{miss['key']}``" if miss else "")]
             else:
                 lines += ["     - not run", "     - not run"]
         chosen = report["chosen"]

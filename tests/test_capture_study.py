@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from drat.capture_study import (SEARCH_AGREE_NS, CaptureStudyError, choose, compare_searched, compare_settled, main,
-                                order_for_search, render, settled_bound, summary)
+from drat.capture_study import (CaptureStudyError, bracket_summary, choose, compare_at_finest, compare_settled, main,
+                                order_for_search, render, settled_bound)
 
 
 def entry(name, settled_cpu, settled_passed, search_cpu=None, search_passed=None):
@@ -49,38 +49,30 @@ def test_settled_garbled_value_fails(garbled):
         compare_settled({"a/0.04/rise": 0.3}, {"a/0.04/rise": garbled})
 
 
-# Searched values: 2 ps
+# Searched values against one round at the finest setting
 
-def tables(value, corner=0.0):
-    return {"din0[0]/setup_rising/rise_constraint": [[0.01, 0.02], [0.03, value]],
-            "din0[0]/hold_rising/fall_constraint": [[corner, 0.05], [0.06, 0.07]]}
-
-
-def test_searched_just_inside_and_just_past():
-    inside = compare_searched(tables(0.04), tables(0.04 + SEARCH_AGREE_NS))
-    past = compare_searched(tables(0.04), tables(0.04 + SEARCH_AGREE_NS + 0.0001))
-    print(summary(inside, lambda reference: SEARCH_AGREE_NS), summary(past, lambda reference: SEARCH_AGREE_NS))
-    assert len(inside) == 8 and all(row["passed"] for row in inside)
-    assert [row["key"] for row in past if not row["passed"]] == ["din0[0]/setup_rising/rise_constraint/1/1"]
+def test_finest_round_passes_only_where_plus_passes_and_minus_fails():
+    values = {("setup_rise", 0.04, 0.04, 0): 0.1, ("hold_fall", 0.04, 0.04, 1): -0.05}
+    keys = sorted(values)
+    for plus, minus, agrees in ((True, False, True), (False, False, False), (True, True, False), (False, True, False)):
+        rows = compare_at_finest(values, {keys[0]: True, keys[1]: plus}, {keys[0]: False, keys[1]: minus})
+        found = bracket_summary(rows)
+        print(plus, minus, found)
+        assert found["passed"] is agrees and found["over"] == (0 if agrees else 1)
+        assert agrees or found["first_miss"]["key"] == keys[1]
 
 
-def test_searched_worst_in_both_orders():
-    for first, second in ((0.0015, -0.0035), (-0.0035, 0.0015)):
-        rows = compare_searched(tables(0.04), tables(0.04 + first, second))
-        found = summary(rows, lambda reference: SEARCH_AGREE_NS)
-        print(first, second, found["worst"])
-        assert found["worst"]["error_ns"] == pytest.approx(-0.0035) and found["over"] == 1
-
-
-def test_searched_other_tables_or_shape_fail():
-    with pytest.raises(CaptureStudyError, match="different tables"):
-        compare_searched(tables(0.04), {"din0[0]/setup_rising/rise_constraint": [[0.01, 0.02], [0.03, 0.04]]})
-    short = tables(0.04)
-    short["din0[0]/hold_rising/fall_constraint"] = [[0.0, 0.05]]
-    with pytest.raises(CaptureStudyError, match="differ in shape"):
-        compare_searched(tables(0.04), short)
-    with pytest.raises(CaptureStudyError, match="not a pair of numbers"):
-        compare_searched(tables(0.04), tables("0.04"))
+def test_finest_round_without_an_outcome_or_with_a_garbled_one_fails():
+    values = {("setup_rise", 0.04, 0.04, 0): 0.1}
+    key = next(iter(values))
+    with pytest.raises(CaptureStudyError, match="no minus outcome"):
+        compare_at_finest(values, {key: True}, {})
+    with pytest.raises(CaptureStudyError, match="not a pass or a fail"):
+        compare_at_finest(values, {key: "yes"}, {key: False})
+    with pytest.raises(CaptureStudyError, match="not a number"):
+        compare_at_finest({key: None}, {key: True}, {key: False})
+    with pytest.raises(CaptureStudyError, match="holds no value"):
+        compare_at_finest({}, {}, {})
 
 
 # Order of the searches and the choice
@@ -120,17 +112,15 @@ def test_missing_processor_time_fails():
 def capture_report():
     row = {"key": "din0[3]/0.04/rise", "reference_ns": 0.4123, "value_ns": 0.4212, "error_ns": 0.0089,
            "passed": False}
-    searched = {"key": "din0[0]/setup_rising/rise_constraint/2/2", "reference_ns": -0.1, "value_ns": -0.098,
-                "error_ns": 0.002, "passed": True}
     settled = {"cpu_s": 40.0, "points": 330, "over": 12, "worst": row, "passed": False}
     agreeing = {"cpu_s": 120.0, "points": 330, "over": 0, "worst": dict(row, error_ns=0.0007), "passed": True}
     return {"study": "capture", "corner": "tt_025C_1v80",
-            "finest": {"name": "gear 0.0025 ns", "settled": {"cpu_s": 239.0},
-                       "search": {"cpu_s": 18000.0}},
+            "finest": {"name": "gear 0.0025 ns", "settled": {"cpu_s": 239.0}},
             "finest_check": {"name": "gear 0.0025 ns reltol 0.0001", "settled": agreeing},
             "settings": [{"name": "gear 0.5 ns points 0.05 ns", "settled": settled},
                          {"name": "gear 0.005 ns", "settled": agreeing,
-                          "search": {"cpu_s": 9000.0, "points": 1980, "over": 0, "worst": searched, "passed": True}}],
+                          "search": {"cpu_s": 9000.0, "finest_cpu_s": 6500.0, "points": 1980, "over": 0,
+                                     "first_miss": None, "passed": True}}],
             "chosen": "gear 0.005 ns", "in_use": "gear 0.5 ns points 0.05 ns"}
 
 
@@ -139,7 +129,7 @@ def test_capture_section_names_its_run_worst_value_and_choice():
     print(text)
     assert "``drat capture-study --corner tt_025C_1v80`` (build/tt_025C_1v80/capture_study/study.json)" in text
     assert "+8.9 ps on 0.4123 ns (``din0[3]/0.04/rise``)" in text
-    assert "     - 0 of 1980, worst +2.0 ps" in text and "     - not run" in text
+    assert "     - 9000 (finest round 6500)" in text and "     - 0 of 1980" in text and "     - not run" in text
     assert "Chosen: gear 0.005 ns. In use when the study ran: gear 0.5 ns points 0.05 ns." in text
 
 
