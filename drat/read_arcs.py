@@ -14,8 +14,7 @@ from .stimulus import FIRST_EDGE_NS
 # Peak memory of one read-cut run of the grid
 PEAK_MB = 400
 
-# A chain that runs in pieces (the full macro's case replay, CI's sample) is cut into pieces of at most this much
-# simulated time, because one full-macro piece then takes about 11,500 s of processor time at 115 s a ns
+# CI's sample runs the first piece of a chain, of at most this much simulated time
 PIECE_NS = 100.0
 
 # Both dout arcs of a port at a corner stand or fall together
@@ -185,10 +184,10 @@ class ReadArcs:
             decks.append((name, text, measures))
         return decks
 
-    def piece_tokens(self):
-        """The most tokens of a chain piece at this corner's period."""
+    def piece_tokens(self, limit_ns=PIECE_NS):
+        """The most tokens of a chain piece of at most limit_ns at this corner's period."""
         high, low = self.macro.phases
-        return int((PIECE_NS - FIRST_EDGE_NS) // (high + low))
+        return int((limit_ns - FIRST_EDGE_NS) // (high + low))
 
     def measured(self, jobs, results):
         """{deck name: {measure name: ns}} of every counted arc value, after the level and settle checks."""

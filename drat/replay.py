@@ -27,6 +27,10 @@ DECKS = (
 # The kit grid point (clock slew index, load index) at which one full-macro run stands beside the kit's table
 KIT_POINT_INDEX = (2, 1)
 
+# The case replay's pieces hold at most this much simulated time, so that one full-macro piece takes under three
+# hours of processor time (about 110 s a ns at tt and ff, 89 s at ss) and ss's 20 ns period fits five cycles
+REPLAY_PIECE_NS = 106.0
+
 # Error bound of every arc and stage: a share of the reference value or an absolute floor, whichever is larger
 BOUND_SHARE = 0.05
 BOUND_FLOOR_NS = 0.002
@@ -113,7 +117,7 @@ class Replay:
         """[(run name, deck text, measures)] of the case replay: the tables' chain at every replay slew, in pieces."""
         macro = self.macro
         reader = ReadArcs(macro)
-        chunks = pieces(reader.chain(columns), reader.piece_tokens())
+        chunks = pieces(reader.chain(columns), reader.piece_tokens(REPLAY_PIECE_NS))
         storage = reader.storage(netlist_kind, columns)
         decks = []
         for point in DECKS:

@@ -6,8 +6,11 @@ import pytest
 
 from drat import replay
 from drat.chain import ChainError, pieces
+from drat.macro import Macro
+from drat.read_arcs import ReadArcs
 from drat.replay import (BOUND_FLOOR_NS, Compared, ReplayError, bound, case_points, check, compare_arcs,
                          compare_cases, compare_stages, load, tables_from, worst)
+from drat.stimulus import FIRST_EDGE_NS
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -313,3 +316,15 @@ def test_pieces_measure_every_read_once():
     # A three-token piece would have to start at W1, after which port 1's read has the operating point's history
     with pytest.raises(ChainError, match="can follow"):
         pieces(chain, 3)
+
+
+@pytest.mark.parametrize("corner, tokens", [("tt_025C_1v80", 8), ("ss_100C_1v60", 5), ("ff_n40C_1v95", 13)])
+def test_case_replay_pieces_fit_their_limit(tmp_path, corner, tokens):
+    reader = ReadArcs(Macro("sky130_sram_1kbyte_1rw1r_32x256_8", corner, build=str(tmp_path)))
+    period = sum(reader.macro.phases)
+    found = reader.piece_tokens(replay.REPLAY_PIECE_NS)
+    print(corner, period, found)
+    assert found == tokens
+    assert FIRST_EDGE_NS + found * period <= replay.REPLAY_PIECE_NS < FIRST_EDGE_NS + (found + 1) * period
+    # CI's sample keeps its own, shorter limit
+    assert reader.piece_tokens() <= found

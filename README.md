@@ -88,7 +88,7 @@ make replay
 
 This compiles the whole macro for the corner and runs one read deck on it and the same deck on the read cut (`drat replay --netlist full` and `--netlist cut`). Each deck starts from an operating point in which a switch ties every storage node to the rail of its stored level. The switches open 1 ps into the transient. Each deck then reads back a known word before the measured cycles, and a bit that reads back wrong fails the run. The decks run at a fixed list of clock slews and loads that lie off the characterisation grid in both axes, including the last interval of each.
 
-`drat replay-check` then holds the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's, and the arcs of the full macro's case replay against the tables. The case replay (`drat replay --netlist full --cases`) runs the corner's chain of the read tables at each replay clock slew with the replay loads, in pieces of at most 100 ns of simulated time that each start at a cycle that neither writes nor deselects, and `--piece N` runs one piece so that the pieces can share machines; `drat replay --netlist full --cases --merge` joins them. The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it against the table's bilinear value. Its report also gives each case's own value and error. Each comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where `signoff/pending` holds a `replay-cases:MACRO/CORNER` row, the case replay has not run at that corner, and the check says so and compares no arc. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
+`drat replay-check` then holds the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's, and the arcs of the full macro's case replay against the tables. The case replay (`drat replay --netlist full --cases`) runs the corner's chain of the read tables at each replay clock slew with the replay loads, in pieces of at most 106 ns of simulated time (five cycles of ss's 20 ns period) that each start at a cycle that neither writes nor deselects, and `--piece N` runs one piece so that the pieces can share machines; `drat replay --netlist full --cases --merge` joins them. The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it against the table's bilinear value. Its report also gives each case's own value and error. Each comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where `signoff/pending` holds a `replay-cases:MACRO/CORNER` row, the case replay has not run at that corner, and the check says so and compares no arc. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
 
 `drat constraint-replay` runs one deck on the full macro in which every register's setup and hold are probed at the value written for it plus 20 ps, which must capture, and minus 20 ps, which must not. `drat replay-check` also requires that the constraint replay passed on the values that the written Liberty holds.
 
