@@ -55,7 +55,7 @@ characterize``.
    * - read cut, characterisation at tt (two decks of 47 ns and 37 ns, no idle cycle)
      - 182 s and 142 s, 154 MB each
      - ``make characterize``, 2026-12-23 (run folders ``read0`` and ``read1``)
-   * - read cut, capacitance of 57 input pins in one 7.6 ns deck (0.01 ns step limit)
+   * - read cut, capacitance of 57 input pins in one 7.6 ns deck (0.01 ns step limit, the step before the capacitance study)
      - 120 s, 141 MB
      - ``drat capacitance`` (run folder ``deck0``)
    * - sign-off run on the read cut (8 items: liberty 6, logic 1, arcs 1)

@@ -11,7 +11,7 @@ carries the largest value of its bits.
 The address, data, mask and control pins move together in one window, because each drives only the input
 of its own register, which holds its output while the clock is low. Each clock moves alone in a window of
 its own. The charge over the last 0.5 ns of each window must stay under 1 % of the whole, or the run
-fails. The step limit is 0.01 ns.
+fails. The step limit is the corner's capacitance step in ``drat/numerics.py`` (0.005 ns at tt and ff, 0.01 ns at ss, chosen by the capacitance study in ``doc/capture_study.rst``).
 
 Figures at tt
 -------------

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import capacitance_study, step_study
+from . import capacitance_study
 from .capture import PROBES, ConstraintError
 from .constraints import Constraints
 from .numerics import (CAPTURE_CANDIDATES, CAPTURE_FINEST, CAPTURE_FINEST_CHECK, CAPTURE_SETTINGS, STEP_FLOOR_NS,
@@ -13,11 +13,12 @@ from .numerics import (CAPTURE_CANDIDATES, CAPTURE_FINEST, CAPTURE_FINEST_CHECK,
 from .search import RESOLUTION_NS
 from .setup_hold import SetupHold
 
-TITLE = ["Step study", "==========", "",
-         "Every deck that DRAT runs takes a transient setting that ``drat/numerics.py`` names for each corner, chosen "
-         "by the studies below against a finer step. This file is written by ``python -m drat.capture_study`` from "
-         "the reports named in each section. Processor times come from runs that shared the machine's cores with "
-         "other runs, so they compare settings of one corner and are no budget figure."]
+TITLE = ["Step study of the capture and capacitance decks", "===============================================", "",
+         "The capture and capacitance decks take a transient setting that ``drat/numerics.py`` names for each "
+         "corner, chosen by the studies below against a finer step, as the read decks' setting is chosen by the "
+         "study in ``doc/step_study.rst``. This file is written by ``python -m drat.capture_study`` from the reports "
+         "named in each section. Processor times come from runs that shared the machine's cores with other runs, "
+         "so they compare settings of one corner and are no budget figure."]
 
 # A searched setup or hold value agrees with the finest search within this, twice the search's resolution
 SEARCH_AGREE_NS = 0.002
@@ -270,7 +271,7 @@ def render(reports, sources):
                   "     - searched values more than 2 ps from the finest run"]
         finest = report["finest"]
         lines += [f"   * - {finest['name']}", f"     - {finest['settled']['cpu_s']:.0f}", "     - reference",
-                  "     - reference", "     - not run", "     - reference"]
+                  "     - reference", "     - the finest round of each candidate", "     - reference"]
         for entry in [report["finest_check"]] + report["settings"]:
             settled = entry["settled"]
             row = settled["worst"]
@@ -282,7 +283,8 @@ def render(reports, sources):
                 miss = found["first_miss"]
                 lines += [f"     - {found['cpu_s']:.0f} (finest round {found['finest_cpu_s']:.0f})",
                           f"     - {found['over']} of {found['points']}"
-                          + (f", first ``{miss['key']}``" if miss else "")]
+                          + (", first {} at {:g} ns clock slew and {:g} ns data slew, register {}".format(*miss["key"])
+                             if miss else "")]
             else:
                 lines += ["     - not run", "     - not run"]
         chosen = report["chosen"]
@@ -292,17 +294,17 @@ def render(reports, sources):
 
 
 def write(sources):
-    """The whole study document from read, capture and capacitance study reports; each kind must be there."""
-    kinds = {"read": [], "capture": [], "capacitance": []}
+    """The study document from capture and capacitance study reports; both kinds must be there."""
+    kinds = {"capture": [], "capacitance": []}
     for source in sources:
         report = json.loads(Path(source).read_text())
-        kind = report.get("study", "read")
+        kind = report.get("study")
         if kind not in kinds:
             raise CaptureStudyError(f"{source}: unknown study {kind!r}")
         kinds[kind].append((report, source))
     if missing := [kind for kind, found in kinds.items() if not found]:
         raise CaptureStudyError(f"no {' or '.join(missing)} study report among the sources")
-    parts = [("read", step_study.render), ("capture", render), ("capacitance", capacitance_study.render)]
+    parts = [("capture", render), ("capacitance", capacitance_study.render)]
     sections = [writer([report for report, _ in kinds[kind]], [source for _, source in kinds[kind]])
                 for kind, writer in parts]
     return "\n".join(TITLE) + "\n\n" + "\n\n".join(sections) + "\n"
@@ -316,7 +318,7 @@ def main(argv=None):
     sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
     try:
         text = write(sources)
-    except (OSError, KeyError, ValueError, TypeError, CaptureStudyError, step_study.StudyError,
+    except (OSError, KeyError, ValueError, TypeError, CaptureStudyError,
             capacitance_study.CapacitanceStudyError) as error:
         print(f"drat.capture_study: error: {error}", file=sys.stderr)
         return 1

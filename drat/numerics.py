@@ -163,11 +163,12 @@ def capture_setting(corner):
     return chosen(CAPTURE_SETTINGS, corner, "capture setting", "capture-study")
 
 
-# The capacitance deck's step limit of a corner, and the steps that its study tries against the finest
+# The capacitance deck's step limit of a corner, chosen by the capacitance study (doc/step_study.rst), and the
+# steps that the study tries against the finest
 CAPACITANCE_STEPS_NS = {
-    "tt_025C_1v80": 0.01,
+    "tt_025C_1v80": 0.005,
     "ss_100C_1v60": 0.01,
-    "ff_n40C_1v95": 0.01,
+    "ff_n40C_1v95": 0.005,
 }
 CAPACITANCE_FINEST_NS = 0.0025
 CAPACITANCE_CANDIDATES_NS = (0.04, 0.02, 0.01, 0.005)

@@ -2,6 +2,8 @@
 
 import json
 import math
+import sys
+from pathlib import Path
 
 from . import ngspice
 from .macro import CUT_PEAK_MB, PERIOD_NS, MacroError
@@ -168,7 +170,7 @@ KIND_NAMES = {"access": "access", "access_slew": "access slew", "release": "rele
 
 def render(reports, sources):
     """reStructuredText of the study reports of several corners."""
-    lines = ["Read decks", "----------", "",
+    lines = ["Step study", "==========", "",
              "The read decks of every corner run with one transient setting, which ``drat/numerics.py`` names "
              "for the corner. The study runs one read deck on the read cut with every setting below. Each arc "
              "value of every ``dout`` bit and each stage value is compared with the run at the finest step, a "
@@ -177,10 +179,13 @@ def render(reports, sources):
              "tighter ``reltol``. The cheapest setting that agrees is chosen, by ngspice's processor time, so "
              "the finest step is chosen where nothing cheaper agrees. The deck reads at the first and last clock "
              "slew of the grid and at 1.2 ns in its last interval, and at the first and last load, in the last "
-             "load interval, at the bend near 0.015 pF and at the grid points on both sides of it."]
+             "load interval, at the bend near 0.015 pF and at the grid points on both sides of it.", "",
+             "This file is written by ``python -m drat.step_study`` from the reports named in each section. "
+             "Processor times come from runs that shared the machine's cores with other runs, so they compare "
+             "settings of one corner and are no budget figure."]
     for report, source in zip(reports, sources):
         corner = report["corner"]
-        lines += ["", corner, "~" * len(corner), "",
+        lines += ["", corner, "-" * len(corner), "",
                   f"Run ``drat step-study --corner {corner}`` ({source}), run folders under "
                   f"``build/{corner}/step/``. Slews {', '.join(f'{s:g}' for s in report['points']['slews'])} ns, "
                   f"loads {', '.join(f'{l:g}' for l in report['points']['loads'])} pF.", "",
@@ -214,3 +219,24 @@ def render(reports, sources):
                              f"{row['error_ns'] * 1000:+.1f}, {row['reference_ns']:.4f}")
             lines.append("")
     return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m drat.step_study STUDY_JSON... OUT_RST", file=sys.stderr)
+        return 2
+    sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
+    try:
+        reports = [json.loads(source.read_text()) for source in sources]
+        text = render(reports, sources)
+    except (OSError, KeyError, ValueError, TypeError, StudyError) as error:
+        print(f"drat.step_study: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.step_study: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -5,8 +5,7 @@ import math
 import pytest
 
 from drat.macro import Grid
-from drat.capture_study import main
-from drat.step_study import StudyError, by_class, choose, compare, render, study_points, worst
+from drat.step_study import StudyError, by_class, choose, compare, main, render, study_points, worst
 
 GRID = Grid([0.00125, 0.005, 0.04, 0.3, 2.0], [0.0017225, 0.00345, 0.00689, 0.0138, 0.02756, 0.0525, 0.1])
 

@@ -88,7 +88,7 @@ make replay
 
 This compiles the whole macro for the corner and runs one read deck on it and the same deck on the read cut (`drat replay --netlist full` and `--netlist cut`). Each deck starts from an operating point in which a switch ties every storage node to the rail of its stored level. The switches open 1 ps into the transient. Each deck then reads back a known word before the measured cycles, and a bit that reads back wrong fails the run. The decks run at a fixed list of clock slews and loads that lie off the characterisation grid in both axes, including the last interval of each.
 
-`drat replay-check` then holds the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's, and the arcs of the full macro's case replay against the tables. The case replay (`drat replay --netlist full --cases`) runs the corner's chain of the read tables at each replay clock slew with the replay loads, in pieces of at most 106 ns of simulated time (five cycles of ss's 20 ns period) that each start at a cycle that neither writes nor deselects, and `--piece N` runs one piece so that the pieces can share machines; `drat replay --netlist full --cases --merge` joins them. The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it against the table's bilinear value. Its report also gives each case's own value and error. Each comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where `signoff/pending` holds a `replay-cases:MACRO/CORNER` row, the case replay has not run at that corner, and the check says so and compares no arc. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
+`drat replay-check` then holds the read cut's clock-to-word-line, clock-to-sense-enable and sense-enable-to-`dout` times against the full macro's, and the arcs of the full macro's case replay against the tables. The case replay (`drat replay --netlist full --cases`) runs the corner's chain of the read tables at each replay clock slew with the replay loads, in pieces of at most 106 ns of simulated time (five cycles of ss's 20 ns period) that each start at a cycle that neither writes nor deselects, and `--piece N` runs one piece so that the pieces can share machines; `drat replay --netlist full --cases --merge` joins them. The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it against the table's bilinear value. Its report also gives each case's own value and error. Each comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where `signoff/pending` holds a `replay-cases:MACRO/CORNER` row, the case replay has not run at that corner, and the check says so and compares no arc. The case replay has run at ff_n40C_1v95 alone (8 pieces, 63,650 s of processor time, 2026-12-25, committed as `reference/ff_n40C_1v95/cases_full.json`): every arc class of port 0 lies within 0.8 % of its table at all 12 replay points, so the ff library holds `dout0`'s arcs, and port 1's access misses at 0.015 pF (4 of 12 points, worst +6.8 %), so `dout1`'s arcs stay out. At tt and ss it has not run, and their rows give the projected cost. The points and errors of the last run are in `doc/replay.rst`, which `python -m drat.replay build/CORNER/replay/report.json doc/replay.rst` writes.
 
 `drat constraint-replay` runs one deck on the full macro in which every register's setup and hold are probed at the value written for it plus 20 ps, which must capture, and minus 20 ps, which must not. `drat replay-check` also requires that the constraint replay passed on the values that the written Liberty holds.
 
@@ -114,7 +114,7 @@ The clock ramps of the read decks have chamfered corners (5 % of the ramp on eit
 
 Every capture deck of a corner (the settled clock-to-Q, the setup and hold search and the constraint replay) runs with the capture setting that `drat/numerics.py` names for that corner: a step limit, the spacing of the PWL points on every ramp (ngspice steps at each point) and the tolerances. A capture deck cannot be written for a corner without one. Every corner still runs the setting from before the study, a 0.5 ns step limit with ramp points each 0.05 ns, because the searches and constraint replays at a chosen setting have not run yet (pending row `numerics:capture-and-capacitance-step`).
 
-`drat capture-study --corner ...` runs the capture cut's settled deck on the kit's indices under every candidate setting and compares each register's clock-to-Q with the run at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger. The finest run must agree with one at its step and a tenfold tighter `reltol`. `drat capture-study --search --corner ...` then runs the search on the kit's indices under the finest setting and under the candidates whose settled run agreed, cheapest settled run first, until one gives every searched value within 2 ps of the finest search. `drat capacitance-study --corner ...` runs the capacitance deck at each step limit against a 0.0025 ns run, within 1 %, beside the small-signal figure of `addr0[0]`, which has no time step. `doc/step_study.rst` holds the figures of both studies beside those of the read decks.
+`drat capture-study --corner ...` runs the capture cut's settled deck on the kit's indices under every candidate setting and compares each register's clock-to-Q with the run at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger. The finest run must agree with one at its step and a tenfold tighter `reltol`. `drat capture-study --search --corner ...` then runs the search on the kit's indices under the finest setting and under the candidates whose settled run agreed, cheapest settled run first, until one gives every searched value within 2 ps of the finest search. `drat capacitance-study --corner ...` runs the capacitance deck at each step limit against a 0.0025 ns run, within 1 %, beside the small-signal figure of `addr0[0]`, which has no time step. It chose 0.005 ns at tt and ff, where the 0.01 ns step limit used before left two clock pin values 1.3 % and 1.4 % off the finest run, and kept 0.01 ns at ss (runs of 2026-12-25, `doc/capture_study.rst`), and the capacitance decks run at those steps. `doc/capture_study.rst` holds the figures of both studies.
 
 ## Input capacitance
 
@@ -185,7 +185,7 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | 4 | `constraints` | the setup and hold grid of a corner, the search's fingerprint and results (`constraints.json`) and the Liberty arcs made from them |
 | 5 | `read_arcs`, `capacitance`, `setup_hold`, `constraint_replay`, `behaviour`, `step_study`, `history` | one module a measurement or check: read arcs over the carried read histories, input capacitance, the setup and hold search, the constraint replay, the read-behaviour runs, the step study and the read-history study |
 | 6 | `replay`, `capacitance_study` | the read replay: the stages of the cut against the full macro, and the full macro's case replay under the read tables' rule; the step study of the capacitance deck |
-| 7 | `flow`, `capture_study` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints; the step study of the capture decks, which also writes `doc/step_study.rst` from the reports of all three studies |
+| 7 | `flow`, `capture_study` | runs the measurements of a corner in order, writes its Liberty and `characterize.json`, and gives `drat reference` its fingerprints; the step study of the capture decks, which also writes `doc/capture_study.rst` from the reports of the capture and capacitance studies |
 | 8 | `cli` | the `drat` command |
 
 `reference` computes and checks digests of the texts and files that it is handed and copies committed results, and it imports no measurement. A new measurement imports `macro` and the helpers, and `flow` runs it.
@@ -198,7 +198,8 @@ The package `drat/` is built in floors, and a module imports only modules on low
 | `doc/kit_comparison.rst` | the kit's tables at each corner, and its shipped tt values beside this project's at the kit's grid points |
 | `doc/design_review.rst` | the project's table of the design review |
 | `doc/budgets.rst` | device counts, load times and run times measured here |
-| `doc/step_study.rst` | the step studies of the read, capture and capacitance decks at each corner and the settings they chose (`python -m drat.capture_study STUDY_JSON... doc/step_study.rst`) |
+| `doc/step_study.rst` | the step study of the read decks at each corner and the setting it chose |
+| `doc/capture_study.rst` | the step studies of the capture and capacitance decks at each corner and the settings they chose (`python -m drat.capture_study STUDY_JSON... doc/capture_study.rst`) |
 | `doc/read_tables.rst` | the read tables of each corner with the case that sets each value, each case against the table, and the runs that made them (`python -m drat.read_arcs build/*/read.json doc/read_tables.rst`) |
 | `doc/read_history.rst` | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
 | `doc/replay.rst`, `doc/replay_ss_100C_1v60.rst`, `doc/replay_ff_n40C_1v95.rst` | the replay at each corner from CI's run: the stages of the cut against the full macro, and the arcs of the case replay where it has run (none yet) |
