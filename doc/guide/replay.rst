@@ -1,0 +1,91 @@
+Replay on the full macro
+========================
+
+The tables come from the cuts, so DRAT checks the cuts against the macro they were cut from:
+
+.. code-block:: sh
+
+   make replay
+
+Stage replay
+------------
+
+``make replay`` compiles the whole macro for the corner and runs one read deck on it and the same deck on the
+read cut (``drat replay --netlist full`` and ``--netlist cut``). Each deck starts from an operating point in which
+a switch ties every storage node to the rail of its stored level. The switches open 1 ps into the transient. Each
+deck then reads back a known word before the measured cycles, and a bit that reads back wrong fails the run. The
+decks run at a fixed list of clock slews and loads that lie off the characterisation grid in both axes,
+including the last interval of each.
+
+``drat replay-check`` then holds the clock-to-word-line, clock-to-sense-enable and sense-enable-to-``dout``
+times of the read cut against those of the full macro.
+
+Case replay
+-----------
+
+``drat replay-check`` also holds the arcs of the full macro's case replay against the tables. The case replay
+(``drat replay --netlist full --cases``) runs the chain of the read tables of the corner at each replay clock slew
+with the replay loads. It runs in pieces of at most 106 ns of simulated time (five cycles of the 20 ns period of
+ss), each starting at a cycle that neither writes nor deselects. ``--piece N`` runs one piece, so that the pieces
+can share machines, and ``drat replay --netlist full --cases --merge`` joins them.
+
+The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it
+against the bilinear value of the table. Its report also gives the own value and error of each case. Each
+comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where
+``signoff/pending`` holds a ``replay-cases:MACRO/CORNER`` row, the case replay has not run at that corner, and the
+check says so and compares no arc.
+
+.. list-table:: Case replay by corner
+   :header-rows: 1
+
+   * - corner
+     - state
+   * - tt_025C_1v80
+     - not run, ``replay-cases`` row with the projected cost
+   * - ss_100C_1v60
+     - not run, ``replay-cases`` row with the projected cost
+   * - ff_n40C_1v95
+     - run in 8 pieces, 63,650 s of processor time, 2026-12-25, committed as
+       ``reference/ff_n40C_1v95/cases_full.json``
+
+At ff_n40C_1v95 every arc class of port 0 lies within 0.8 % of its table at all 12 replay points, so the ff
+library holds ``dout0``'s arcs. The access of port 1 misses at 0.015 pF (4 of 12 points, worst +6.8 %), so
+``dout1``'s arcs stay out.
+
+The points and errors of the last runs are in the reports
+`Replay on the full macro at tt_025C_1v80 <../replay.rst>`__,
+`at ss_100C_1v60 <../replay_ss_100C_1v60.rst>`__ and `at ff_n40C_1v95 <../replay_ff_n40C_1v95.rst>`__. Write a
+report from a run with:
+
+.. code-block:: sh
+
+   python -m drat.replay build/CORNER/replay/report.json doc/replay.rst
+
+Constraint replay
+-----------------
+
+``drat constraint-replay`` runs one deck on the full macro in which the setup and hold of every register are
+probed at the value written for it plus 20 ps, which must capture, and minus 20 ps, which must not.
+``drat replay-check`` also requires that the constraint replay passed on the values that the written Liberty holds.
+
+Stage replay of the first slews
+-------------------------------
+
+``make stage-replay`` runs only the deck of the read cut and the stage comparison, against the full-macro results
+that ``make replay`` left in ``build/``. It covers the first ``FIRST_SLEWS`` measured cycles (one by default). The
+deck of the cut stops after them, and every input up to their stages is the same as in the deck of the full
+macro. The fault entry of sign-off uses it.
+
+Fingerprints and committed results
+----------------------------------
+
+Every result file of a full-macro run and of the setup and hold search carries a fingerprint. It is the SHA-256 of
+each deck, with the build and kit folders replaced by placeholders, and of the netlist files that the deck
+includes. ``drat replay-check`` and ``drat characterize --reuse-constraints`` write the same decks again without
+running them and refuse a result whose fingerprint differs.
+
+``make reference CORNER=...`` copies the full-macro results and the search of a corner, with their fingerprints
+and the command that wrote them, to ``reference/CORNER/``. ``make reuse-reference CORNER=...`` copies them back
+into ``build/``. A change to a deck, a stimulus, a cut or the compiled netlist therefore fails the checks until
+``make replay-full``, ``make constraints`` and ``make constraint-replay`` have run again at that corner and
+``make reference`` has been committed.

@@ -1,0 +1,77 @@
+Time steps
+==========
+
+Read decks
+----------
+
+Every read deck of a corner runs with the transient setting that ``drat/numerics.py`` names for that corner. That
+covers characterisation, the replay on both netlists, the behaviour runs and the kit point. A deck cannot be
+written for a corner without a setting.
+
+.. list-table:: Transient settings of the read decks
+   :header-rows: 1
+
+   * - corner
+     - setting
+     - processor time of the study deck against the earlier 0.05 ns step limit
+   * - tt_025C_1v80
+     - gear, 0.0075 ns step limit
+     - 3.3 times
+   * - ss_100C_1v60
+     - gear, 0.01 ns step limit
+     - 2.9 times
+   * - ff_n40C_1v95
+     - gear, 0.0075 ns step limit
+     - 1.5 times
+
+Each setting is the cheapest one at which every arc and stage value of the study deck of the read cut lies
+within 1 % or 2 ps of a run at a 0.005 ns step limit. That run agrees with one at the same step and a tenfold
+tighter ``reltol``. The replay shares the step with the tables, so it cannot see a step error, and the study is
+the only check of it. Run it again with ``make step-study CORNER=...``. The figures are in the report
+`Step study <../step_study.rst>`__.
+
+At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and
+by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, ``dout0``'s arcs at ff were left out
+of the ff library for this reason. At the chosen settings they pass the replay, but the read-history study then
+left them out again, because a release into a write comes 22 to 29 % earlier than the table (chapter
+`Read behaviour and history <read_behaviour.rst>`__). The case replay on the full macro has since put them back
+(chapter `Replay on the full macro <replay.rst>`__). At the chosen settings the stages of port 1 on the read cut
+at ff agree with the full macro within 0.1 ps, where they differed by up to 55 ps at 0.05 ns.
+
+Clock ramps
+-----------
+
+The clock ramps of the read decks have chamfered corners, 5 % of the ramp on either side of each corner, below
+the lower and above the upper slew threshold. With sharp corners, runs at a 0.01 ns step limit stopped with
+ngspice's 'Timestep too small' at the end of a 2 ns clock fall. The slew between the thresholds and the 50 % point
+are those of the straight ramp.
+
+Capture and capacitance decks
+-----------------------------
+
+Every capture deck of a corner (the settled clock-to-Q, the setup and hold search and the constraint replay) runs
+with the capture setting that ``drat/numerics.py`` names for that corner. The setting holds a step limit, the
+spacing of the PWL points on every ramp (ngspice steps at each point) and the tolerances. A capture deck cannot be
+written for a corner without one. Every corner still runs the setting from before the study, a 0.5 ns step limit
+with ramp points each 0.05 ns, because the searches and constraint replays at a chosen setting have not run yet
+(pending row ``numerics:capture-step/*``).
+
+Three commands run the studies:
+
+``drat capture-study --corner ...``
+   runs the settled deck of the capture cut on the kit's indices under every candidate setting and compares the
+   clock-to-Q of each register with the run at a 0.0025 ns step limit, within 1 % or 2 ps, whichever is larger.
+   The finest run must agree with one at its step and a tenfold tighter ``reltol``.
+
+``drat capture-study --search --corner ...``
+   then runs the search on the kit's indices under the finest setting and under the candidates whose settled run
+   agreed, cheapest settled run first, until one gives every searched value within 2 ps of the finest search.
+
+``drat capacitance-study --corner ...``
+   runs the capacitance deck at each step limit against a 0.0025 ns run, within 1 %, beside the small-signal
+   figure of ``addr0[0]``, which has no time step.
+
+The capacitance study chose 0.005 ns at tt and ff, where the 0.01 ns step limit used before left two clock pin
+values 1.3 % and 1.4 % off the finest run, and it kept 0.01 ns at ss (runs of 2026-12-25). The capacitance decks
+run at those steps. The figures of both studies are in the report
+`Step study of the capture and capacitance decks <../capture_study.rst>`__.
