@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference test signoff
+.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference sample-check test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -83,6 +83,10 @@ history: $(STAMP)
 behaviour: $(STAMP)
 	$(PYTHON) -m drat.cli behaviour --netlist full $(TARGET)
 	$(PYTHON) -m drat.cli behaviour --netlist cut $(TARGET)
+
+# The written library against its committed sample in lib/, within 1 % or 2 ps
+sample-check: $(STAMP)
+	$(PYTHON) -m drat.cli sample-check $(TARGET)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,8 @@ from .reference import FILES, ReferenceError
 from .reference import place as place_reference
 from .reference import write as write_reference
 from .replay import Replay, ReplayError, check
+from .sample import SampleError
+from .sample import check as check_sample
 from .constraints import Constraints
 from .setup_hold import SetupHold
 from .capacitance_study import CapacitanceStudy, CapacitanceStudyError
@@ -37,7 +39,7 @@ from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CapacitanceStudyError, CaptureStudyError, ChainError, CompileError,
           ConstraintError, CutError, FlowError, HeaderError, KitError, HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
-          RunError, StudyError, TableError)
+          RunError, SampleError, StudyError, TableError)
 
 
 def add_target(parser):
@@ -135,6 +137,9 @@ def main(argv=None):
     reference.add_argument("--results", nargs="+", choices=tuple(FILES), default=tuple(FILES))
     reference.add_argument("--folder", default=None, help="default reference/CORNER")
     reference.add_argument("--place", action="store_true")
+    sample_check = commands.add_parser("sample-check", help="compare the written library with its committed sample")
+    add_target(sample_check)
+    sample_check.add_argument("--sample", default=None, help="default lib/MACRO__CORNER.lib")
     arguments = parser.parse_args(argv)
 
     # The command as a library or reference names it, without the build folder, which differs between clones
@@ -227,6 +232,10 @@ def main(argv=None):
                 fingerprint_of = lambda name: flow.reference_fingerprint(macro, arguments.constraint_grid, name)
                 for path in write_reference(macro, fingerprint_of, folder, command, arguments.results):
                     print(f"drat: wrote {path}")
+        elif arguments.command == "sample-check":
+            sample = arguments.sample or f"lib/{macro.library_path.name}"
+            check_sample(macro.library_path, sample)
+            print(f"drat: {macro.library_path} agrees with {sample}")
         elif arguments.command == "constraint-replay":
             report = ConstraintReplay(Constraints(macro, arguments.constraint_grid)).run()
             for key, row in report["classes"].items():

@@ -22,21 +22,70 @@ class FlowError(Exception):
 
 def leave_out_rows(pending_path, cell, corner):
     """Arcs that the pending list holds out of the library: {(pin, timing_type): reason}."""
-    path = Path(pending_path)
-    if not path.is_file():
-        raise FlowError(f"no pending list at {path}")
     prefix = f"arc:{cell}/{corner}/"
     found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
+    for key, reason in pending_rows(pending_path):
         if key.startswith(prefix):
             parts = key[len(prefix):].split("/")
             if len(parts) != 2:
-                raise FlowError(f"{path}: arc row {key} is not {prefix}PIN/TIMING_TYPE")
-            found[tuple(parts)] = reason.strip()
+                raise FlowError(f"{pending_path}: arc row {key} is not {prefix}PIN/TIMING_TYPE")
+            found[tuple(parts)] = reason
     return found
+
+
+# Table kinds that no library holds yet, each with the kind of its pending row
+UNBUILT_KINDS = (
+    ("min_pulse_width on clk0 and clk1", "pulse-width"),
+    ("minimum_period on clk0 and clk1", "minimum-period"),
+    ("internal_power", "energy"),
+    ("leakage_power", "leakage"),
+    ("the release of dout into a deselected cycle", "release-deselected"),
+)
+
+
+def pending_rows(pending_path):
+    """[(key, reason)] of the pending list, in its order."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise FlowError(f"no pending list at {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def first_clause(reason):
+    """The reason up to its first semicolon outside parentheses."""
+    depth = 0
+    for index, character in enumerate(reason):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if character == ";" and depth == 0:
+            return reason[:index].rstrip()
+    return reason
+
+
+def left_out_notes(pending_path, cell, corner, left_out, constraint_grid):
+    """Opening-comment lines that name each arc and table kind the library leaves out, with its pending row."""
+    rows = pending_rows(pending_path)
+    notes = [f"Left out: {pin} {timing_type} (pending arc:{cell}/{corner}/{pin}/{timing_type}): "
+             f"{first_clause(reason)}" for (pin, timing_type), reason in left_out.items()]
+    for kind, row in UNBUILT_KINDS:
+        keys = (f"{row}:{cell}/*", f"{row}:{cell}/{corner}")
+        found = [(key, reason) for key, reason in rows if key in keys]
+        if not found:
+            raise FlowError(f"{kind} is not written, and {pending_path} has no {keys[0]} row that says why")
+        notes.append(f"Left out: {kind} (pending {found[0][0]}): {first_clause(found[0][1])}")
+    if constraint_grid == "kit":
+        keys = (f"constraint-grid:{cell}/{corner}", f"ci-sample:constraint-grid/{corner}")
+        found = [(key, reason) for key, reason in rows if key in keys]
+        if not found:
+            raise FlowError(f"setup and hold at the kit's indices alone, and {pending_path} has no constraint-grid "
+                            f"row of {corner}")
+        notes.append(f"Left out: setup_rising and hold_rising past the kit's indices (pending {found[0][0]}): "
+                     f"{first_clause(found[0][1])}")
+    return notes
 
 
 def history_notes(pin, port, cases):
@@ -174,8 +223,10 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     measured = {port: {side: sorted(cases[f"dout{port}/{kind}"], key=order.index)
                        for side, kind in (("before", "access"), ("after", "release"))} for port in history}
     library = macro.library_path
-    write_liberty(library_model(macro, tables, command, left_out, capacitances, (whole, by_bit),
-                                constraints.data_slews[-1], measured), library)
+    model = library_model(macro, tables, command, left_out, capacitances, (whole, by_bit),
+                          constraints.data_slews[-1], measured)
+    model.notes += left_out_notes(pending, macro.macro.name, macro.corner.name, left_out, constraint_grid)
+    write_liberty(model, library)
     lap("library")
     report = {
         "macro": macro.macro.name, "corner": macro.corner.name, "cut": cut_report.as_dict(),

@@ -51,3 +51,17 @@ def test_macro_error_is_reported_and_fails(monkeypatch, capsys):
     monkeypatch.setattr(cli, "Macro", fail)
     assert cli.main(["cut"] + TARGET) == 1
     assert "drat: error: no read cut" in capsys.readouterr().err
+
+
+def test_sample_check_fails_on_a_difference(monkeypatch, tmp_path, capsys):
+    text = 'library (m__tt_025C_1v80) {\n  time_unit : "1ns" ;\n  nom_voltage : 1.8 ;\n}\n'
+    (tmp_path / "m.lib").write_text(text)
+    (tmp_path / "sample.lib").write_text(text.replace("1.8", "1.6"))
+    macro = SimpleNamespace(library_path=tmp_path / "m.lib")
+    monkeypatch.setattr(cli, "Macro", lambda *arguments: macro)
+    assert cli.main(["sample-check", "--sample", str(tmp_path / "sample.lib")] + TARGET) == 1
+    assert "nom_voltage is 1.8, the sample 1.6" in capsys.readouterr().err
+    (tmp_path / "sample.lib").write_text(text)
+    assert cli.main(["sample-check", "--sample", str(tmp_path / "sample.lib")] + TARGET) == 0
+    assert cli.main(["sample-check", "--sample", str(tmp_path / "none.lib")] + TARGET) == 1
+    assert "no sample at" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from drat.flow import FlowError, leave_out_rows, library_model
+from drat.flow import UNBUILT_KINDS, FlowError, first_clause, left_out_notes, leave_out_rows, library_model
 from drat.macro import Macro
 from drat.table import Table
 
@@ -113,3 +113,47 @@ def test_missing_or_garbled_read_results_fail(tmp_path):
         load_read(tmp_path / "read.json")
     (tmp_path / "read.json").write_text(json.dumps(whole))
     assert load_read(tmp_path / "read.json")["tables"] == {}
+
+
+def unbuilt_rows(skip=None):
+    return "".join(f"{row}:{MACRO}/*  not built yet: {kind}; each probe reads back both words\n"
+                   for kind, row in UNBUILT_KINDS if row != skip)
+
+
+def test_left_out_notes_name_each_row(tmp_path):
+    pending = tmp_path / "pending"
+    reason = "left out: the replay misses at 0.015 pF (worst +6.8 %; 4 of 12 points); tables over the cases"
+    pending.write_text(f"arc:{MACRO}/{CORNER}/dout1/falling_edge  {reason}\n" + unbuilt_rows()
+                       + f"ci-sample:constraint-grid/{CORNER}  CI takes the kit's indices alone; lib/ holds more\n")
+    left_out = leave_out_rows(pending, MACRO, CORNER)
+    notes = left_out_notes(pending, MACRO, CORNER, left_out, "kit")
+    for note in notes:
+        print(note)
+    assert notes[0] == (f"Left out: dout1 falling_edge (pending arc:{MACRO}/{CORNER}/dout1/falling_edge): left out: "
+                        "the replay misses at 0.015 pF (worst +6.8 %; 4 of 12 points)")
+    assert notes[1] == (f"Left out: min_pulse_width on clk0 and clk1 (pending pulse-width:{MACRO}/*): not built yet: "
+                        "min_pulse_width on clk0 and clk1")
+    assert len(notes) == 2 + len(UNBUILT_KINDS)
+    assert notes[-1].endswith(f"(pending ci-sample:constraint-grid/{CORNER}): CI takes the kit's indices alone")
+    assert len(left_out_notes(pending, MACRO, CORNER, left_out, "full")) == 1 + len(UNBUILT_KINDS)
+
+
+@pytest.mark.parametrize("skip", [row for _, row in UNBUILT_KINDS])
+def test_unbuilt_kind_without_row_fails(tmp_path, skip):
+    pending = tmp_path / "pending"
+    pending.write_text(unbuilt_rows(skip))
+    with pytest.raises(FlowError, match=f"has no {skip}:{MACRO}/\\* row"):
+        left_out_notes(pending, MACRO, CORNER, {}, "full")
+
+
+def test_kit_grid_without_row_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(unbuilt_rows() + f"constraint-grid:{MACRO}/ss_100C_1v60  another corner\n")
+    with pytest.raises(FlowError, match="no constraint-grid row of tt_025C_1v80"):
+        left_out_notes(pending, MACRO, CORNER, {}, "kit")
+
+
+def test_first_clause_keeps_parentheses_whole():
+    assert first_clause("left out: +415 % (doc; runs of 2026-12-25); the kit's access") == \
+        "left out: +415 % (doc; runs of 2026-12-25)"
+    assert first_clause("no semicolon at all") == "no semicolon at all"

@@ -10,7 +10,7 @@ PACKAGE = Path(__file__).parent.parent / "drat"
 # Each module may import modules on lower floors only; the helpers of floor 1 may import each other
 FLOORS = {
     "kit": 1, "header": 1, "netlist": 1, "compile": 1, "cut": 1, "stimulus": 1, "ngspice": 1, "search": 1,
-    "table": 1, "numerics": 1, "liberty": 1, "measure": 1, "reference": 1, "report": 1, "chain": 1,
+    "table": 1, "numerics": 1, "liberty": 1, "measure": 1, "reference": 1, "report": 1, "chain": 1, "sample": 1,
     "macro": 2,
     "capture": 3,
     "constraints": 4,
