@@ -8,7 +8,8 @@ from pathlib import Path
 from . import capacitance
 from .constraint_replay import ConstraintReplay
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
-from .read_arcs import CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed
+from .read_arcs import (CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed,
+                        reproducing_history)
 from .reference import ReferenceError, verify
 from .replay import Replay, tables_from
 from .constraints import Constraints, arcs_by_pin
@@ -88,15 +89,43 @@ def left_out_notes(pending_path, cell, corner, left_out, constraint_grid):
     return notes
 
 
-def history_notes(pin, port, cases):
-    """Opening-comment lines that name the read histories an arc pair stands for."""
-    def names(codes):
-        return "; ".join(CASE_NAMES[case] for case in codes)
-    return [f"{pin} falling_edge: the latest access and the slowest rise_transition over every bit of both words "
-            f"of the row, each read after each of: {names(cases['before'])}.",
-            f"{pin} rising_edge: the earliest release and the fastest fall_transition over the same reads, each "
-            f"released into each of: {names(cases['after'])} (when !csb{port}). After a deselected cycle dout is "
-            f"not modelled."]
+def read_history(rows, cases, chosen, port, grid):
+    """{"chosen": {kind: {case: points}}, "reproducing": {side: entry}} of one port's read arcs."""
+    counts = {}
+    for kind in ("access", "release"):
+        found = {}
+        for row in chosen[f"dout{port}/{kind}"]:
+            for case in row:
+                found[case] = found.get(case, 0) + 1
+        counts[kind] = found
+    try:
+        reproducing = reproducing_history(rows, cases, port, grid)
+    except ReadArcError as error:
+        raise FlowError(str(error)) from None
+    return {"chosen": counts, "reproducing": reproducing}
+
+
+def history_notes(pin, port, history):
+    """Opening-comment lines that name the read history each arc of a pin stands for."""
+    order = list(CASE_NAMES)
+    lines = []
+    for timing_type, kind, side, rule, transition in (
+            ("falling_edge", "access", "before", "the latest access", "rise_transition"),
+            ("rising_edge", "release", "after", "the earliest release", "fall_transition")):
+        counts = sorted(history["chosen"][kind].items(), key=lambda item: (-item[1], order.index(item[0])))
+        named = "; ".join(f"{CASE_NAMES[case]} ({case}) at {count} points" for case, count in counts)
+        entry = history["reproducing"][side]
+        cycle = "earlier" if side == "before" else "later"
+        run = "after" if side == "before" else "released into"
+        line = (f"{pin} {timing_type}: at each point the cell and {transition} tables come from the {cycle} cycle "
+                f"with {rule} over every bit of both words of the row, with that cycle's own {transition}: {named}. "
+                f"A read {run} {CASE_NAMES[entry['case']]} ({entry['case']}) gives both tables within 1 % or 2 ps "
+                f"at {entry['within']} of {entry['points']} points.")
+        if side == "after":
+            line += f" The release is measured with the port selected (when !csb{port}); after a deselected cycle " \
+                    f"dout is not modelled."
+        lines.append(line)
+    return lines
 
 
 def library_model(macro, tables, command, left_out, capacitances, constraints=None, data_limit=None, history=None):
@@ -222,16 +251,19 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     order = list(CASE_NAMES)
     measured = {port: {side: sorted(cases[f"dout{port}/{kind}"], key=order.index)
                        for side, kind in (("before", "access"), ("after", "release"))} for port in history}
+    grid = dataclasses.asdict(macro.grid)
+    histories = {port: read_history(rows, cases, chosen, port, grid) for port in history}
     library = macro.library_path
     model = library_model(macro, tables, command, left_out, capacitances, (whole, by_bit),
-                          constraints.data_slews[-1], measured)
+                          constraints.data_slews[-1], histories)
     model.notes += left_out_notes(pending, macro.macro.name, macro.corner.name, left_out, constraint_grid)
     write_liberty(model, library)
     lap("library")
     report = {
         "macro": macro.macro.name, "corner": macro.corner.name, "cut": cut_report.as_dict(),
         "grid": dataclasses.asdict(macro.grid), "phases_ns": list(macro.phases),
-        "history": {str(port): {"carried": cases_of, "measured": measured[port]} for port, cases_of in history.items()},
+        "history": {str(port): {"carried": cases_of, "measured": measured[port], "chosen": histories[port]["chosen"],
+                                "reproducing": histories[port]["reproducing"]} for port, cases_of in history.items()},
         "read": {"reused": reuse_read, "sample_slews": list(sample_slews)},
         "runs": runs,
         "left_out": {"/".join(key): reason for key, reason in left_out.items()},

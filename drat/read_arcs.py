@@ -22,9 +22,12 @@ READ_ARCS = (("falling_edge", "cell_rise", "rise_transition", "access", "access_
              ("rising_edge", "cell_fall", "fall_transition", "release", "release_slew"))
 
 # Latest access, slowest access slew, earliest release, fastest release slew: a register that captures dout needs
-# the latest arrival for setup and the earliest loss of data for hold
+# the latest arrival for setup and the earliest loss of data for hold. Within a case each value is the worst over
+# every bit and word; across cases the delay picks the case and the slew is that case's own
 PICK = {"access": max, "access_slew": max, "release": min, "release_slew": min}
 SIDE = {"access": "before", "access_slew": "before", "release": "after", "release_slew": "after"}
+ARC_PAIRS = (("access", "access_slew"), ("release", "release_slew"))
+SLEW_OF = dict(ARC_PAIRS)
 
 # The earlier cycles (access) and later cycles (release) that the read-history study carried at each corner: every
 # case that set a worst value at a grid point, and at ss also every case that its 10 ns period left undecided
@@ -93,37 +96,86 @@ def pick_table(kind, by_case):
     return worst[chosen], chosen, worst
 
 
+def pick_case(delay_kind, delays, slews):
+    """(case, delay, slew) at one point: the case with the latest access or the earliest release, with its own slew.
+
+    delays and slews map each case to its own worst value there. A tie on the delay goes to the case with the slower
+    access slew or the faster release slew, then to the first case in CASE_NAMES order.
+    """
+    slew_kind = SLEW_OF.get(delay_kind)
+    if slew_kind is None:
+        raise ReadArcError(f"{delay_kind} is no delay of a read arc")
+    if not delays:
+        raise ReadArcError(f"no case measured for {delay_kind}")
+    sign = 1 if PICK[delay_kind] is max else -1
+    order = list(CASE_NAMES)
+    ranked = sorted(delays, key=lambda case: (-sign * delays[case], -sign * slews.get(case, 0.0),
+                                              order.index(case) if case in order else len(order), case))
+    case = ranked[0]
+    if case not in slews:
+        raise ReadArcError(f"case {case} sets the {delay_kind} and has no {slew_kind}")
+    return case, delays[case], slews[case]
+
+
+def case_tables(samples, port, kind, slews, loads, wanted):
+    """{case: rows} of each case's own worst value at every point. A point may hold cases beyond the carried ones
+    that the chain measures too, but every point must hold the same cases."""
+    first = samples.get((port, kind, slews[0], loads[0]), {})
+    measured = sorted(set(first) | set(wanted))
+    by_case = {case: [] for case in measured}
+    for slew in slews:
+        row = {case: [] for case in measured}
+        for load in loads:
+            found = samples.get((port, kind, slew, load), {})
+            if missing := sorted(set(measured) - set(found)):
+                raise ReadArcError(f"port {port} {kind} at {slew} ns, {load} pF misses case {missing[0]}")
+            if extra := sorted(set(found) - set(measured)):
+                raise ReadArcError(f"port {port} {kind} at {slew} ns, {load} pF holds case {extra[0]}, which "
+                                   f"the other points lack")
+            _, _, worst = pick_table(kind, found)
+            for case in measured:
+                row[case].append(worst[case])
+        for case in measured:
+            by_case[case].append(row[case])
+    return by_case
+
+
+def pair_tables(delay_kind, delays, slews):
+    """(delay rows, slew rows, rows of the chosen case) of one arc from its cases' own tables {case: rows}."""
+    shape = {(len(rows), len(rows[0]) if rows else 0) for rows in list(delays.values()) + list(slews.values())}
+    if len(shape) != 1:
+        raise ReadArcError(f"the case tables of {delay_kind} and {SLEW_OF[delay_kind]} differ in shape")
+    count, width = shape.pop()
+    delay_rows, slew_rows, names = [], [], []
+    for row in range(count):
+        picks = [pick_case(delay_kind, {case: rows[row][column] for case, rows in delays.items()},
+                           {case: rows[row][column] for case, rows in slews.items()}) for column in range(width)]
+        names.append([case for case, _, _ in picks])
+        delay_rows.append([delay for _, delay, _ in picks])
+        slew_rows.append([slew for _, _, slew in picks])
+    return delay_rows, slew_rows, names
+
+
 def build_tables(samples, slews, loads, expected):
     """Tables over every point from samples {(port, kind, slew, load): {case: [ns]}}.
 
-    expected maps (port, kind) to the carried cases that every point must hold. A point may hold other cases that
-    the chain measures too, but every point of a table must hold the same cases. Returns ({(port, kind): rows},
-    {(port, kind): {case: rows}}, {(port, kind): rows of the case that sets each value}).
+    expected maps (port, kind) to the carried cases that every point must hold, for both kinds of an arc. At each
+    point both tables of an arc come from one case (pick_case). Returns ({(port, kind): rows}, {(port, kind):
+    {case: rows}}, {(port, kind): rows of the case that sets each value}).
     """
     tables, cases, chosen = {}, {}, {}
-    for (port, kind), wanted in sorted(expected.items()):
-        first = samples.get((port, kind, slews[0], loads[0]), {})
-        measured = sorted(set(first) | set(wanted))
-        rows, by_case, names = [], {case: [] for case in measured}, []
-        for slew in slews:
-            row, case_row, name_row = [], {case: [] for case in measured}, []
-            for load in loads:
-                found = samples.get((port, kind, slew, load), {})
-                if missing := sorted(set(measured) - set(found)):
-                    raise ReadArcError(f"port {port} {kind} at {slew} ns, {load} pF misses case {missing[0]}")
-                if extra := sorted(set(found) - set(measured)):
-                    raise ReadArcError(f"port {port} {kind} at {slew} ns, {load} pF holds case {extra[0]}, which "
-                                       f"the other points lack")
-                value, case, worst = pick_table(kind, found)
-                row.append(value)
-                name_row.append(case)
-                for name in measured:
-                    case_row[name].append(worst[name])
-            rows.append(row)
-            names.append(name_row)
-            for name in measured:
-                by_case[name].append(case_row[name])
-        tables[(port, kind)], cases[(port, kind)], chosen[(port, kind)] = rows, by_case, names
+    for port in sorted({port for port, _ in expected}):
+        for delay_kind, slew_kind in ARC_PAIRS:
+            if ((port, delay_kind) in expected) != ((port, slew_kind) in expected):
+                raise ReadArcError(f"port {port} expects {delay_kind} and {slew_kind} not together")
+            if (port, delay_kind) not in expected:
+                continue
+            for kind in (delay_kind, slew_kind):
+                cases[(port, kind)] = case_tables(samples, port, kind, slews, loads, expected[(port, kind)])
+            delay_rows, slew_rows, names = pair_tables(delay_kind, cases[(port, delay_kind)],
+                                                       cases[(port, slew_kind)])
+            tables[(port, delay_kind)], tables[(port, slew_kind)] = delay_rows, slew_rows
+            chosen[(port, delay_kind)], chosen[(port, slew_kind)] = names, [list(row) for row in names]
     if stray := sorted({key[:2] for key in samples} - set(expected)):
         raise ReadArcError(f"samples of port {stray[0][0]} {stray[0][1]}, which no table expects")
     return tables, cases, chosen
@@ -324,20 +376,87 @@ def sample_misses(found, committed, jobs, grid_decks):
 
 
 def check_committed(rows, cases, chosen, expected):
-    """Fail where a committed table is not the worst of its committed cases at a point, or names another case."""
+    """Fail where a committed table is not the one that its committed cases give under the one-case rule, or names
+    another case."""
     for (port, kind), wanted in expected.items():
         key = f"dout{port}/{kind}"
         if key not in rows or key not in cases or key not in chosen:
             raise ReadArcError(f"the committed read results hold no table of {key}")
         if missing := sorted(set(wanted) - set(cases[key])):
             raise ReadArcError(f"the committed {key} holds no case {missing[0]}")
-        for row, values in enumerate(rows[key]):
-            for column, value in enumerate(values):
-                found = {case: [grid[row][column]] for case, grid in cases[key].items()}
-                worst, case, _ = pick_table(kind, found)
-                if worst != value or chosen[key][row][column] != case:
-                    raise ReadArcError(f"the committed {key} holds {value} from case {chosen[key][row][column]} at "
-                                       f"row {row}, column {column}, where its cases give {worst} from case {case}")
+    for port in sorted({port for port, _ in expected}):
+        for delay_kind, slew_kind in ARC_PAIRS:
+            if (port, delay_kind) not in expected and (port, slew_kind) not in expected:
+                continue
+            keys = (f"dout{port}/{delay_kind}", f"dout{port}/{slew_kind}")
+            if any(key not in cases for key in keys):
+                raise ReadArcError(f"the committed read results hold no table of {keys[0]} or {keys[1]}")
+            found = pair_tables(delay_kind, cases[keys[0]], cases[keys[1]])
+            for key, table in zip(keys, found[:2]):
+                for row, values in enumerate(rows[key]):
+                    for column, value in enumerate(values):
+                        case = found[2][row][column]
+                        if table[row][column] != value or chosen[key][row][column] != case:
+                            raise ReadArcError(
+                                f"the committed {key} holds {value} from case {chosen[key][row][column]} at row "
+                                f"{row}, column {column}, where its cases give {table[row][column]} from case {case}")
+
+
+def rescore(read):
+    """A read.json's tables and chosen cases made again from its cases under the one-case rule."""
+    grid = read["grid"]
+    rows, chosen = dict(read["tables"]), dict(read["chosen"])
+    for key in read["cases"]:
+        pin, kind = key.split("/")
+        if kind not in SLEW_OF:
+            continue
+        slew_key = f"{pin}/{SLEW_OF[kind]}"
+        if slew_key not in read["cases"]:
+            raise ReadArcError(f"the read results hold {key} without {slew_key}")
+        delays, slews, names = pair_tables(kind, read["cases"][key], read["cases"][slew_key])
+        if (len(delays), len(delays[0])) != (len(grid["slews"]), len(grid["loads"])):
+            raise ReadArcError(f"the cases of {key} do not cover the grid")
+        rows[key], rows[slew_key] = delays, slews
+        chosen[key], chosen[slew_key] = names, [list(row) for row in names]
+    return dict(read, tables=rows, chosen=chosen)
+
+
+def reproducing_history(rows, cases, port, grid):
+    """{side: the case whose own tables give both tables of the arc within 1 % or 2 ps at the most grid points}.
+
+    Each entry holds the case, the points within the bound, the point and kind of its largest error against its
+    bound, and every point that it misses. A tie goes to the smaller worst error, then to CASE_NAMES order.
+    """
+    order = list(CASE_NAMES)
+    found = {}
+    for delay_kind, slew_kind in ARC_PAIRS:
+        keys = [f"dout{port}/{kind}" for kind in (delay_kind, slew_kind)]
+        if any(key not in rows or key not in cases for key in keys):
+            raise ReadArcError(f"the read results hold no tables of dout{port} {delay_kind}")
+        candidates = []
+        for case in sorted(cases[keys[0]], key=lambda name: (order.index(name) if name in order else len(order),
+                                                             name)):
+            if case not in cases[keys[1]]:
+                raise ReadArcError(f"case {case} of dout{port} has no {slew_kind}")
+            misses, worst = [], None
+            for row, slew in enumerate(grid["slews"]):
+                for column, load in enumerate(grid["loads"]):
+                    within = True
+                    for key, kind in zip(keys, (delay_kind, slew_kind)):
+                        table, value = rows[key][row][column], cases[key][case][row][column]
+                        share = abs(value - table) / max(STEP_SHARE * abs(table), STEP_FLOOR_NS)
+                        within = within and share <= 1
+                        if worst is None or share > worst["share"]:
+                            worst = {"share": share, "kind": kind, "slew": slew, "load": load,
+                                     "table_ns": table, "error_ns": value - table}
+                    if not within:
+                        misses.append([slew, load])
+            points = len(grid["slews"]) * len(grid["loads"])
+            candidates.append({"case": case, "points": points, "within": points - len(misses), "worst": worst,
+                               "misses": misses})
+        candidates.sort(key=lambda entry: (-entry["within"], entry["worst"]["share"]))
+        found[SIDE[delay_kind]] = candidates[0]
+    return found
 
 
 # Report
@@ -406,10 +525,34 @@ def render(reads, sources):
     return "\n".join(lines) + "\n"
 
 
+RESCORE_RULE = "one case a point: the latest access and the earliest release, each with its own case's slew"
+
+
+def rescore_files(paths):
+    """Rewrite each read.json's tables and chosen cases from its cases under the one-case rule."""
+    for path in paths:
+        read = json.loads(path.read_text())
+        found = rescore(read)
+        found["rule"] = RESCORE_RULE
+        path.write_text(json.dumps(found, indent=1) + "\n")
+        print(f"drat.read_arcs: rescored {path}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--rescore"]:
+        if len(argv) < 2:
+            print("usage: python -m drat.read_arcs --rescore READ_JSON...", file=sys.stderr)
+            return 2
+        try:
+            rescore_files([Path(path) for path in argv[1:]])
+        except (OSError, ValueError, KeyError, TypeError, IndexError, ReadArcError) as error:
+            print(f"drat.read_arcs: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) < 2:
         print("usage: python -m drat.read_arcs READ_JSON... OUT_RST", file=sys.stderr)
+        print("       python -m drat.read_arcs --rescore READ_JSON...", file=sys.stderr)
         return 2
     sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
     try:

@@ -11,7 +11,7 @@ from . import ngspice
 from .chain import code, pieces
 from .macro import PERIOD_NS, MacroError, kit_grid
 from .measure import ARC_KINDS, STAGE_KINDS, MeasureError, check_levels
-from .read_arcs import SIDE, ReadArcError, ReadArcs, pick_table
+from .read_arcs import SIDE, SLEW_OF, ReadArcError, ReadArcs, pick_case, pick_table
 from .reference import ReferenceError, files_digest, text_digest, verify
 from .stimulus import ReadStimulus
 from .table import Table
@@ -372,21 +372,41 @@ def case_points(values):
 
 
 def compare_cases(values, tables):
-    """({kind: [Compared]} of the worst value over every case at each point against the table's value there,
-    [each case's own worst value and error at each point])."""
-    worst_values, rows = [], []
-    for (port, kind, slew, load), by_case in sorted(case_points(values).items()):
-        value, chosen, by_worst = pick_table(kind, by_case)
-        worst_values.append({"deck": "cases", "kind": kind, "port": port, "bit": None, "slew": slew, "load": load,
-                             "ns": value})
-        table = tables.get((port, kind))
-        if table is None:
-            raise ReplayError(f"no table of {kind} on port {port}")
-        reference = table.lookup(slew, load).value
-        for case, found in sorted(by_worst.items()):
-            rows.append({"kind": kind, "port": port, "slew": slew, "load": load, "case": case, "full_ns": found,
-                         "table_ns": reference, "error_ns": found - reference, "sets_worst": case == chosen})
-    return compare_arcs(worst_values, tables), rows
+    """({kind: [Compared]} of the full macro's arcs under the tables' rule against the table's value at each point,
+    [each case's own worst value and error at each point]).
+
+    At each point and port the case with the latest access (earliest release) gives the arc's delay, and that
+    case's own slew gives its transition, as in the tables.
+    """
+    points = case_points(values)
+    own = {key: pick_table(key[1], by_case)[2] for key, by_case in points.items()}
+    picked, rows = [], []
+    for (port, kind, slew, load), by_case in sorted(own.items()):
+        if kind not in SLEW_OF:
+            continue
+        slew_key = (port, SLEW_OF[kind], slew, load)
+        if slew_key not in own:
+            raise ReplayError(f"port {port} at {slew} ns, {load} pF has {kind} and no {SLEW_OF[kind]}")
+        try:
+            case, delay, transition = pick_case(kind, by_case, own[slew_key])
+        except ReadArcError as error:
+            raise ReplayError(f"port {port} at {slew} ns, {load} pF: {error}") from None
+        for arc_kind, value in ((kind, delay), (SLEW_OF[kind], transition)):
+            picked.append({"deck": "cases", "kind": arc_kind, "port": port, "bit": None, "slew": slew, "load": load,
+                           "ns": value})
+            table = tables.get((port, arc_kind))
+            if table is None:
+                raise ReplayError(f"no table of {arc_kind} on port {port}")
+            reference = table.lookup(slew, load).value
+            for name, found in sorted(own[(port, arc_kind, slew, load)].items()):
+                rows.append({"kind": arc_kind, "port": port, "slew": slew, "load": load, "case": name,
+                             "full_ns": found, "table_ns": reference, "error_ns": found - reference,
+                             "sets_worst": name == case})
+    delays = {value: key for key, value in SLEW_OF.items()}
+    if lone := sorted(key for key in own if key[1] in delays and (key[0], delays[key[1]], *key[2:]) not in own):
+        raise ReplayError(f"port {lone[0][0]} at {lone[0][2]} ns, {lone[0][3]} pF has {lone[0][1]} and no "
+                          f"{delays[lone[0][1]]}")
+    return compare_arcs(picked, tables), rows
 
 
 def load_cases(replay):

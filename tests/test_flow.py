@@ -46,7 +46,12 @@ def fake_tables(grid):
     return tables
 
 
-HISTORY = {0: {"before": ["RS", "WO"], "after": ["WS"]}, 1: {"before": ["RO", "D"], "after": ["SW", "OW"]}}
+HISTORY = {0: {"chosen": {"access": {"WO": 5, "RS": 30}, "release": {"WS": 35}},
+              "reproducing": {"before": {"case": "RS", "within": 35, "points": 35},
+                              "after": {"case": "WS", "within": 35, "points": 35}}},
+           1: {"chosen": {"access": {"D": 35}, "release": {"SW": 10, "OW": 25}},
+               "reproducing": {"before": {"case": "D", "within": 35, "points": 35},
+                               "after": {"case": "OW", "within": 33, "points": 35}}}}
 
 
 # Unequal rise and fall on every input pin and bus of the macro header
@@ -81,10 +86,17 @@ def test_both_read_arcs_or_neither(macro):
     assert arcs_of(whole, "dout0") == ["falling_edge", "rising_edge"]
     release = next(pin for pin in whole.pins if pin.name == "dout1").arcs[1]
     assert (release.when, release.sdf_cond) == ("!csb1", "csb1 == 1'b0")
+    for note in whole.notes:
+        print(note)
     assert len(whole.notes) == 4 and "(when !csb1)" in whole.notes[3]
-    assert "read after each of: a read of the other kept row through the same column; a write of the other word" \
-        in whole.notes[0]
-    assert "released into each of: a read of the same word; a read of the other word of the row" in whole.notes[3]
+    assert ("dout0 falling_edge: at each point the cell and rise_transition tables come from the earlier cycle with "
+            "the latest access") in whole.notes[0]
+    assert ("own rise_transition: a read of the other kept row through the same column (RS) at 30 points; a write "
+            "of the other word (WO) at 5 points. A read after a read of the other kept row through the same column "
+            "(RS) gives both tables within 1 % or 2 ps at 35 of 35 points.") in whole.notes[0]
+    assert ("a read of the other word of the row (OW) at 25 points; a read of the same word (SW) at 10 points. A "
+            "read released into a read of the other word of the row (OW) gives both tables within 1 % or 2 ps at 33 "
+            "of 35 points.") in whole.notes[3]
     with pytest.raises(FlowError, match="no read history named for dout0"):
         library_model(macro, tables, "drat test", {}, fake_capacitances(macro))
     for dropped in ("falling_edge", "rising_edge"):

@@ -11,7 +11,7 @@ from drat.macro import Macro
 from drat.measure import ARC_KINDS, MeasureError
 from drat.ngspice import Result
 from drat.read_arcs import (CARRIED, PICK, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
-                            pick_table, sample_misses)
+                            pick_case, pick_table, reproducing_history, rescore, sample_misses)
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 CORNER = "ff_n40C_1v95"
@@ -124,42 +124,92 @@ def test_each_pick_in_both_orders(kind):
         assert case == ("WO" if expected == second else "RS")
 
 
-def points(values, cases=("RS", "WO")):
-    return {(0, "access", slew, load): {case: [values.get((slew, load, case), 1.0)] for case in cases}
-            for slew in (0.1, 0.2) for load in (0.01, 0.02)}
+EXPECTED = {(0, "access"): ("RS", "WO"), (0, "access_slew"): ("RS", "WO")}
 
 
-def test_tables_take_the_worst_case_at_each_point():
-    samples = points({(0.2, 0.02, "WO"): 3.0, (0.1, 0.01, "RS"): 2.0})
-    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+def points(values, cases=("RS", "WO"), slews=None):
+    """Samples of one port's access arc at four points: delays from values, slews from slews, 1.0 elsewhere."""
+    slews = slews or {}
+    found = {}
+    for slew in (0.1, 0.2):
+        for load in (0.01, 0.02):
+            found[(0, "access", slew, load)] = {case: [values.get((slew, load, case), 1.0)] for case in cases}
+            found[(0, "access_slew", slew, load)] = {case: [slews.get((slew, load, case), 1.0)] for case in cases}
+    return found
+
+
+def test_tables_take_the_latest_access_with_its_own_slew_at_each_point():
+    # RS is latest at (0.1, 0.01) with the faster slew there, WO latest at (0.2, 0.02)
+    samples = points({(0.2, 0.02, "WO"): 3.0, (0.1, 0.01, "RS"): 2.0},
+                     slews={(0.1, 0.01, "RS"): 0.4, (0.1, 0.01, "WO"): 0.9, (0.2, 0.02, "WO"): 0.7})
+    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
     assert tables[(0, "access")] == [[2.0, 1.0], [1.0, 3.0]]
+    assert tables[(0, "access_slew")] == [[0.4, 1.0], [1.0, 0.7]]
     assert cases[(0, "access")]["WO"] == [[1.0, 1.0], [1.0, 3.0]]
-    assert chosen[(0, "access")][0][0] == "RS" and chosen[(0, "access")][1][1] == "WO"
+    assert cases[(0, "access_slew")]["WO"] == [[0.9, 1.0], [1.0, 0.7]]
+    assert chosen[(0, "access")] == chosen[(0, "access_slew")] == [["RS", "RS"], ["RS", "WO"]]
+
+
+@pytest.mark.parametrize("delay_kind", ["access", "release"])
+def test_case_pick_in_both_orders(delay_kind):
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        case, delay, slew = pick_case(delay_kind, {"RS": first, "WO": second}, {"RS": 0.3, "WO": 0.6})
+        expected = PICK[delay_kind](first, second)
+        print(delay_kind, first, second, case, delay, slew)
+        assert delay == expected
+        assert case == ("RS" if expected == first else "WO")
+        assert slew == (0.3 if case == "RS" else 0.6)
+
+
+@pytest.mark.parametrize("delay_kind, slower", [("access", "WO"), ("release", "RS")])
+def test_tie_goes_to_the_worse_slew_then_to_case_order(delay_kind, slower):
+    # A tie on the access takes the slower slew, a tie on the release the faster one
+    for slews in ({"RS": 0.3, "WO": 0.6}, {"WO": 0.6, "RS": 0.3}):
+        assert pick_case(delay_kind, {"RS": 1.0, "WO": 1.0}, slews)[0] == slower
+    assert pick_case(delay_kind, {"WO": 1.0, "RS": 1.0}, {"WO": 0.5, "RS": 0.5})[0] == "RS"
+
+
+def test_chosen_case_without_a_slew_fails():
+    with pytest.raises(ReadArcError, match="case WO sets the access and has no access_slew"):
+        pick_case("access", {"RS": 1.0, "WO": 2.0}, {"RS": 0.5})
+    with pytest.raises(ReadArcError, match="no delay of a read arc"):
+        pick_case("access_slew", {"RS": 1.0}, {"RS": 1.0})
+    samples = points({(0.1, 0.01, "WO"): 2.0})
+    for key in [key for key in samples if key[1] == "access_slew"]:
+        del samples[key]["WO"]
+    with pytest.raises(ReadArcError, match="misses case WO"):
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
+
+
+def test_arc_with_one_table_expected_fails():
+    with pytest.raises(ReadArcError, match="expects access and access_slew not together"):
+        build_tables(points({}), [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
 
 
 def test_case_missing_at_a_point_fails():
     samples = points({})
     del samples[(0, "access", 0.2, 0.01)]["WO"]
     with pytest.raises(ReadArcError, match="misses case WO"):
-        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
 
 
 def test_case_measured_at_one_point_only_fails():
     samples = points({})
     samples[(0, "access", 0.1, 0.02)]["D"] = [1.0]
     with pytest.raises(ReadArcError, match="holds case D"):
-        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
     # At the first point alone
     samples = points({})
     samples[(0, "access", 0.1, 0.01)]["D"] = [1.0]
     with pytest.raises(ReadArcError, match="misses case D"):
-        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
 
 
 def test_a_case_beyond_the_carried_ones_at_every_point_enters_the_table():
-    samples = points({(0.1, 0.01, "OW"): 5.0}, cases=("RS", "WO", "OW"))
-    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+    samples = points({(0.1, 0.01, "OW"): 5.0}, cases=("RS", "WO", "OW"), slews={(0.1, 0.01, "OW"): 0.8})
+    tables, cases, chosen = build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
     assert tables[(0, "access")][0][0] == 5.0 and chosen[(0, "access")][0][0] == "OW"
+    assert tables[(0, "access_slew")][0][0] == 0.8
     assert sorted(cases[(0, "access")]) == ["OW", "RS", "WO"]
 
 
@@ -167,7 +217,7 @@ def test_point_missing_and_case_without_values_fail():
     samples = points({})
     del samples[(0, "access", 0.2, 0.02)]
     with pytest.raises(ReadArcError, match="misses case RS"):
-        build_tables(samples, [0.1, 0.2], [0.01, 0.02], {(0, "access"): ("RS", "WO")})
+        build_tables(samples, [0.1, 0.2], [0.01, 0.02], EXPECTED)
     with pytest.raises(ReadArcError, match="holds no value"):
         pick_table("release", {"WS": []})
 
@@ -236,19 +286,65 @@ def test_sample_of_an_unknown_measure_deck_or_nothing_fails():
         sample_misses({}, committed, sample_jobs(), ["read2"])
 
 
-def test_committed_table_that_is_not_the_worst_of_its_cases_fails():
-    rows = {"dout0/release": [[1.0, 2.0]]}
-    cases = {"dout0/release": {"WS": [[1.0, 2.5]], "SW": [[1.5, 2.0]]}}
-    chosen = {"dout0/release": [["WS", "SW"]]}
-    check_committed(rows, cases, chosen, {(0, "release"): ("WS",)})
+def committed():
+    rows = {"dout0/release": [[1.0, 2.0]], "dout0/release_slew": [[0.3, 0.5]]}
+    cases = {"dout0/release": {"WS": [[1.0, 2.5]], "SW": [[1.5, 2.0]]},
+             "dout0/release_slew": {"WS": [[0.3, 0.2]], "SW": [[0.4, 0.5]]}}
+    chosen = {key: [["WS", "SW"]] for key in rows}
+    return rows, cases, chosen
+
+
+RELEASE = {(0, "release"): ("WS",), (0, "release_slew"): ("WS",)}
+
+
+def test_committed_table_that_is_not_its_cases_under_the_rule_fails():
+    rows, cases, chosen = committed()
+    check_committed(rows, cases, chosen, RELEASE)
     with pytest.raises(ReadArcError, match="row 0, column 1"):
-        check_committed({"dout0/release": [[1.0, 2.5]]}, cases, chosen, {(0, "release"): ("WS",)})
+        check_committed(rows | {"dout0/release": [[1.0, 2.5]]}, cases, chosen, RELEASE)
+    # The fastest slew of any case at 0.02 pF, which the earliest release's case does not give
+    with pytest.raises(ReadArcError, match="dout0/release_slew holds 0.2 from case SW at row 0, column 1"):
+        check_committed(rows | {"dout0/release_slew": [[0.3, 0.2]]}, cases, chosen, RELEASE)
     with pytest.raises(ReadArcError, match="from case WS"):
-        check_committed(rows, cases, {"dout0/release": [["WS", "WS"]]}, {(0, "release"): ("WS",)})
+        check_committed(rows, cases, chosen | {"dout0/release": [["WS", "WS"]]}, RELEASE)
     with pytest.raises(ReadArcError, match="no case WO"):
-        check_committed(rows, cases, chosen, {(0, "release"): ("WS", "WO")})
+        check_committed(rows, cases, chosen, RELEASE | {(0, "release"): ("WS", "WO")})
     with pytest.raises(ReadArcError, match="no table"):
         check_committed(rows, cases, chosen, {(1, "release"): ("WS",)})
+
+
+def test_rescore_takes_both_tables_from_one_case():
+    rows, cases, chosen = committed()
+    read = {"grid": {"slews": [0.1], "loads": [0.01, 0.02]}, "cases": cases,
+            "tables": {"dout0/release": [[0.0, 0.0]], "dout0/release_slew": [[0.2, 0.2]]},
+            "chosen": {"dout0/release": [["SW", "SW"]], "dout0/release_slew": [["WS", "WS"]]}}
+    found = rescore(read)
+    assert found["tables"] == rows and found["chosen"] == chosen
+    del read["cases"]["dout0/release_slew"]
+    with pytest.raises(ReadArcError, match="without dout0/release_slew"):
+        rescore(read)
+
+
+def test_reproducing_history_counts_points_within_one_percent_or_two_picoseconds():
+    grid = {"slews": [0.1], "loads": [0.01, 0.02]}
+    rows = {"dout0/access": [[1.0, 2.0]], "dout0/access_slew": [[0.5, 0.5]],
+            "dout0/release": [[1.0, 1.0]], "dout0/release_slew": [[0.1, 0.1]]}
+    # RS just inside 1 % at both points, WO just past it at one; WS 2.01 ps off a slew whose 1 % is 1 ps
+    cases = {"dout0/access": {"RS": [[1.0099, 2.0]], "WO": [[1.0, 2.0201]]},
+             "dout0/access_slew": {"RS": [[0.5, 0.5049]], "WO": [[0.5, 0.5]]},
+             "dout0/release": {"WS": [[1.0, 1.0]]}, "dout0/release_slew": {"WS": [[0.1, 0.10201]]}}
+    found = reproducing_history(rows, cases, 0, grid)
+    print(found)
+    assert found["before"]["case"] == "RS" and found["before"]["within"] == 2
+    assert found["after"]["case"] == "WS" and found["after"]["within"] == 1
+    assert found["after"]["misses"] == [[0.1, 0.02]] and found["after"]["worst"]["kind"] == "release_slew"
+    # In the other order of the cases' errors WO wins
+    cases["dout0/access"] = {"RS": [[1.0, 2.0201]], "WO": [[1.0099, 2.0]]}
+    cases["dout0/access_slew"] = {"RS": [[0.5, 0.5]], "WO": [[0.5, 0.5049]]}
+    assert reproducing_history(rows, cases, 0, grid)["before"]["case"] == "WO"
+    del cases["dout0/access_slew"]["WO"]
+    with pytest.raises(ReadArcError, match="case WO of dout0 has no access_slew"):
+        reproducing_history(rows, cases, 0, grid)
 
 
 # Decks and workers

@@ -151,10 +151,22 @@ class FakeReplay:
         return {"decks": ["x1", "x2"], "netlist": "f2"}
 
 
+PAIRS = {"access": "access_slew", "access_slew": "access", "release": "release_slew", "release_slew": "release"}
+
+
+def paired(arcs):
+    """The arc values with the other kind of each arc added at the same time where the case has none there."""
+    have = {(entry["kind"], entry["port"], entry["slew"], entry["load"], entry["case"]) for entry in arcs}
+    added = [dict(entry, kind=PAIRS[entry["kind"]], name=f"pair_{entry['name']}") for entry in arcs
+             if (PAIRS[entry["kind"]], entry["port"], entry["slew"], entry["load"], entry["case"]) not in have]
+    return arcs + added
+
+
 def write_results(folder, full, cut, fingerprints=FINGERPRINTS, pieces=("cases0_0", "cases0_1")):
-    """The stage replay's results, and the arc values of full as the full macro's case replay."""
+    """The stage replay's results, and the arc values of full as the full macro's case replay, each arc's other
+    table at the same time where the values give none."""
     folder.mkdir(parents=True)
-    arcs = [entry for entry in full if entry["kind"] in ("access", "access_slew", "release", "release_slew")]
+    arcs = paired([entry for entry in full if entry["kind"] in ("access", "access_slew", "release", "release_slew")])
     stages = [entry for entry in full if entry not in arcs]
     for kind, values in (("full", stages), ("cut", cut)):
         data = {"runs": [], "values": values}
@@ -217,7 +229,8 @@ def test_report_renders_every_point(tmp_path):
     text = replay.render(report, "report.json")
     print(text)
     rows = [line for line in text.splitlines() if line.startswith("   ``")]
-    assert len(rows) == 4
+    # The access, its slew from the same case, and a row for each of the three stages
+    assert len(rows) == 5
     assert "(over bound)" in text and "+1.0 %" in text
 
 
@@ -236,7 +249,7 @@ def test_report_gives_worst_case_of_each_point(tmp_path):
     assert len(rows) == 2
     row = [line for line in rows if "slew0.55/" in line][0]
     assert row.startswith("   ``cases/access/p0/slew0.55/load0.055``, 1,") and row.endswith("+1.0 %")
-    assert "   access, 0, 0.55, 0.055, WO, " in text and text.count(", yes") == 2
+    assert "   access, 0, 0.55, 0.055, WO, " in text and text.count(", yes") == 4
     errors = {(row["slew"], row["case"]): row for row in report["case_errors"]}
     assert errors[(0.55, "RS")]["error_ns"] == pytest.approx(-0.03 * reference)
     assert errors[(0.55, "WO")]["sets_worst"] and not errors[(0.55, "RS")]["sets_worst"]
@@ -268,13 +281,37 @@ def test_left_out_arc_is_reported_and_fails_nothing(tmp_path):
     assert not passed
 
 
-@pytest.mark.parametrize("kind", ["release", "release_slew"])
-def test_case_replay_takes_the_earliest_release_in_both_orders(kind):
+def test_case_replay_takes_the_earliest_release_with_its_own_slew_in_both_orders():
     tables = tables_from(characterization())
     for first, second in ((1.0, 2.0), (2.0, 1.0)):
-        compared, rows = compare_cases([value(kind, first, case="WS"), value(kind, second, case="SW")], tables)
-        assert compared[kind][0].value == 1.0
-        assert [row["case"] for row in rows if row["sets_worst"]] == ["WS" if first == 1.0 else "SW"]
+        # The case with the earliest release has the slower of the two slews
+        values = [value("release", first, case="WS"), value("release", second, case="SW"),
+                  value("release_slew", 3.0 if first < second else 2.5, case="WS"),
+                  value("release_slew", 2.5 if first < second else 3.0, case="SW")]
+        compared, rows = compare_cases(values, tables)
+        print(first, second, [(item.key, item.value) for items in compared.values() for item in items])
+        assert compared["release"][0].value == 1.0 and compared["release_slew"][0].value == 3.0
+        assert sorted({row["case"] for row in rows if row["sets_worst"]}) == ["WS" if first == 1.0 else "SW"]
+
+
+def test_case_replay_takes_the_latest_access_with_its_own_slew_in_both_orders():
+    tables = tables_from(characterization())
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        values = [value("access", first, case="RS"), value("access", second, case="WO"),
+                  value("access_slew", 0.5 if first > second else 0.9, case="RS"),
+                  value("access_slew", 0.9 if first > second else 0.5, case="WO")]
+        compared, _ = compare_cases(values, tables)
+        assert compared["access"][0].value == 2.0 and compared["access_slew"][0].value == 0.5
+
+
+def test_case_replay_of_a_delay_without_its_slew_fails():
+    tables = tables_from(characterization())
+    with pytest.raises(ReplayError, match="has access and no access_slew"):
+        compare_cases([value("access", 1.0)], tables)
+    with pytest.raises(ReplayError, match="has release_slew and no release"):
+        compare_cases([value("release_slew", 1.0)], tables)
+    with pytest.raises(ReplayError, match="case WO sets the access and has no access_slew"):
+        compare_cases([value("access", 2.0, case="WO"), value("access", 1.0), value("access_slew", 1.0)], tables)
 
 
 def test_garbled_or_empty_case_replay_fails():
