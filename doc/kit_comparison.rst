@@ -1,7 +1,7 @@
 Kit comparison
 ==============
 
-The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``build/tt_025C_1v80/characterize.json`` (runs read0, read1, read2, read3, read4). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
+The shipped Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 at tt_025C_1v80 is set beside the tables that DRAT measured on the read cut, at the shipped table's own grid points. The DRAT values come from the characterisation run recorded in ``reference/tt_025C_1v80/read.json`` (runs read0, read1, read2, read3, read4). The error is DRAT's value over the kit's, less one. This file is written by ``python -m drat.report``.
 
 The rise transitions of the kit (2 to 16 ps) would need milliamperes from the 1.26 um output pfet, and its access times are shorter than the clock-to-word-line delay of about 1.0 ns seen in simulation (read-behaviour report). Both dout arcs of each port are therefore left out of the tt library and stand on the pending list.
 
@@ -88,7 +88,7 @@ Median of the absolute error: 415 %.
 dout0 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 24781 %.
+Median of the absolute error: 24765 %.
 
 .. list-table::
    :header-rows: 1
@@ -101,48 +101,48 @@ Median of the absolute error: 24781 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
+     - 0.7941
+     - +39607 %
+   * - 0.00125
+     - 0.00689
+     - 0.0050
+     - 1.2433
+     - +24765 %
+   * - 0.00125
+     - 0.02756
+     - 0.0160
+     - 1.2604
+     - +7777 %
+   * - 0.005
+     - 0.0017225
+     - 0.0020
      - 0.7942
      - +39609 %
-   * - 0.00125
-     - 0.00689
-     - 0.0050
-     - 1.2440
-     - +24781 %
-   * - 0.00125
-     - 0.02756
-     - 0.0160
-     - 1.3760
-     - +8500 %
-   * - 0.005
-     - 0.0017225
-     - 0.0020
-     - 0.7942
-     - +39610 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.2441
-     - +24782 %
+     - 1.2432
+     - +24765 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.3760
-     - +8500 %
+     - 1.2604
+     - +7777 %
    * - 0.04
      - 0.0017225
      - 0.0020
      - 0.7942
-     - +39610 %
+     - +39609 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.2441
-     - +24781 %
+     - 1.2432
+     - +24765 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.3760
-     - +8500 %
+     - 1.2604
+     - +7777 %
 
 dout1 falling_edge cell_rise
 ----------------------------
@@ -206,7 +206,7 @@ Median of the absolute error: 494 %.
 dout1 falling_edge rise_transition
 ----------------------------------
 
-Median of the absolute error: 22791 %.
+Median of the absolute error: 22769 %.
 
 .. list-table::
    :header-rows: 1
@@ -219,45 +219,45 @@ Median of the absolute error: 22791 %.
    * - 0.00125
      - 0.0017225
      - 0.0020
-     - 1.1674
-     - +58268 %
+     - 1.1662
+     - +58211 %
    * - 0.00125
      - 0.00689
      - 0.0050
-     - 1.1445
-     - +22791 %
+     - 1.1435
+     - +22769 %
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2757
-     - +7873 %
+     - 1.1515
+     - +7097 %
    * - 0.005
      - 0.0017225
      - 0.0020
-     - 1.1673
-     - +58267 %
+     - 1.1662
+     - +58210 %
    * - 0.005
      - 0.00689
      - 0.0050
-     - 1.1445
-     - +22791 %
+     - 1.1434
+     - +22769 %
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2757
-     - +7873 %
+     - 1.1515
+     - +7097 %
    * - 0.04
      - 0.0017225
      - 0.0020
-     - 1.1675
-     - +58273 %
+     - 1.1663
+     - +58217 %
    * - 0.04
      - 0.00689
      - 0.0050
-     - 1.1446
-     - +22793 %
+     - 1.1436
+     - +22771 %
    * - 0.04
      - 0.02756
      - 0.0160
-     - 1.2757
-     - +7873 %
+     - 1.1516
+     - +7097 %

@@ -91,7 +91,8 @@ def main(argv=None):
                         help="run the case replay: the read tables' chain at every replay slew, in pieces")
     replay.add_argument("--piece", type=int, default=None, help="with --cases, run the deck with this index alone")
     replay.add_argument("--merge", action="store_true",
-                        help="with --cases, join the results of single pieces into cases_NETLIST.json")
+                        help="with --cases, run every missing or changed piece, then join the pieces into "
+                             "cases_NETLIST.json")
     step_study = commands.add_parser("step-study", help="run the read cut's study deck under every transient setting "
                                                        "against the finest step")
     add_target(step_study)

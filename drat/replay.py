@@ -27,8 +27,14 @@ DECKS = (
 # The kit grid point (clock slew index, load index) at which one full-macro run stands beside the kit's table
 KIT_POINT_INDEX = (2, 1)
 
-# The case replay's pieces hold at most this much simulated time, so that one full-macro piece takes under three
-# hours of processor time (about 110 s a ns at tt and ff, 89 s at ss) and ss's 20 ns period fits five cycles
+# A case replay piece must end within one working session of 300 minutes on a loaded 8-core machine, with an hour
+# of the session left for the build, the merge and the commit. The full macro ran the ff case decks at 110 s of
+# processor time a simulated ns alone (8 pieces, 63,650 s for 586 ns, 2026-12-25) and at 117 to 132 s a ns beside
+# twelve other ngspice runs; ss ran at 89 s a ns alone and 92 to 100 s a ns on the shared machine. At the loaded
+# 132 s a ns a piece of 106 ns takes about 14,000 s (233 minutes), and ss's 20 ns period fits five cycles in it.
+SESSION_S = 300 * 60
+SESSION_RESERVE_S = 60 * 60
+LOADED_S_PER_NS = 132.0
 REPLAY_PIECE_NS = 106.0
 
 # Error bound of every arc and stage: a share of the reference value or an absolute floor, whichever is larger
@@ -140,19 +146,9 @@ class Replay:
             decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], columns or self.macro.columns())
         return self.fingerprint(netlist_kind, decks=decks)
 
-    def simulate_cases(self, netlist_kind, piece=None):
-        """Run the case replay on one netlist, or its deck with index piece alone, and write cases_NETLIST.json
-        (cases_NETLIST_PIECE.json for one deck, which drat replay-merge joins)."""
+    def run_case_decks(self, netlist_kind, netlist, peak, chosen):
+        """(values, run summaries) of the given case replay decks [(run name, deck text, measures)]."""
         macro = self.macro
-        columns = macro.columns()
-        netlist, peak = self.netlist(netlist_kind)
-        decks = self.case_decks(netlist_kind, netlist, columns)
-        fingerprint = self.case_fingerprint(netlist_kind, decks=decks)
-        chosen = decks
-        if piece is not None:
-            if not 0 <= piece < len(decks):
-                raise ReplayError(f"the case replay has no deck {piece}")
-            chosen = [decks[piece]]
         jobs = [(ngspice.write_run(self.folder / f"cases_{netlist_kind}" / name, text), measures)
                 for name, text, measures in chosen]
         tolerated = [m.name for _, measures in jobs for m in measures if m.kind in ARC_KINDS]
@@ -171,28 +167,88 @@ class Replay:
                 values.append({"deck": folder.name, "name": measure.name, "kind": measure.kind, "port": measure.port,
                                "bit": measure.bit, "slew": measure.slew, "load": measure.load, "word": measure.word,
                                "case": case, "ns": measured[folder.name][measure.name]})
-        suffix = "" if piece is None else f"_{piece}"
-        out = self.folder / f"cases_{netlist_kind}{suffix}.json"
-        out.write_text(json.dumps({"netlist": str(netlist), "fingerprint": fingerprint,
-                                   "decks": [name for name, _, _ in chosen], "all_decks": [name for name, _, _ in decks],
-                                   "runs": [result.summary() for result in results], "values": values}, indent=1))
+        return values, [result.summary() for result in results]
+
+    def piece_path(self, netlist_kind, name):
+        return self.folder / f"pieces_{netlist_kind}" / f"{name}.json"
+
+    def piece_fingerprints(self, netlist_kind, decks):
+        """[{deck, netlist}] digests of each case replay deck and of its netlist's files."""
+        whole = self.fingerprint(netlist_kind, decks=decks)
+        return [{"deck": digest, "netlist": whole["netlist"]} for digest in whole["decks"]]
+
+    def write_pieces(self, netlist_kind, netlist, peak, chosen):
+        """Run the given case replay decks and write each one's values beside its own fingerprint."""
+        values, runs = self.run_case_decks(netlist_kind, netlist, peak, chosen)
+        paths = []
+        for (name, _, _), run, fingerprint in zip(chosen, runs, self.piece_fingerprints(netlist_kind, chosen)):
+            path = self.piece_path(netlist_kind, name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"netlist": str(netlist), "deck": name, "fingerprint": fingerprint, "runs": [run],
+                                        "values": [value for value in values if value["deck"] == name]}, indent=1))
+            paths.append(path)
+        return paths
+
+    def simulate_cases(self, netlist_kind, piece=None):
+        """Run the case replay on one netlist and write cases_NETLIST.json, or with piece run that deck alone and
+        write pieces_NETLIST/DECK.json, which drat replay --merge joins."""
+        columns = self.macro.columns()
+        netlist, peak = self.netlist(netlist_kind)
+        decks = self.case_decks(netlist_kind, netlist, columns)
+        if piece is not None:
+            if not 0 <= piece < len(decks):
+                raise ReplayError(f"the case replay has no deck {piece}")
+            return self.write_pieces(netlist_kind, netlist, peak, [decks[piece]])[0]
+        values, runs = self.run_case_decks(netlist_kind, netlist, peak, decks)
+        out = self.folder / f"cases_{netlist_kind}.json"
+        out.write_text(json.dumps({"netlist": str(netlist), "fingerprint": self.case_fingerprint(netlist_kind,
+                                                                                                   decks=decks),
+                                   "decks": [name for name, _, _ in decks], "all_decks": [name for name, _, _ in decks],
+                                   "runs": runs, "values": values}, indent=1))
         return out
 
-    def merge_cases(self, netlist_kind):
-        """Join the case replay results of single pieces into cases_NETLIST.json; every piece must be there."""
-        decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], self.macro.columns())
-        fingerprint = self.case_fingerprint(netlist_kind, decks=decks)
-        names = [name for name, _, _ in decks]
-        merged = {"netlist": None, "fingerprint": fingerprint, "decks": [], "all_decks": names, "runs": [],
-                  "values": []}
-        for piece in range(len(decks)):
-            data, values = load(self.folder / f"cases_{netlist_kind}_{piece}.json")
-            try:
-                verify(data.get("fingerprint"), fingerprint, self.folder / f"cases_{netlist_kind}_{piece}.json")
-            except ReferenceError as error:
-                raise ReplayError(str(error)) from None
-            merged["netlist"] = data["netlist"]
-            merged["decks"] += data["decks"]
+    def stale_pieces(self, netlist_kind, decks):
+        """[(run name, deck text, measures)] of the decks whose piece is missing or was made by another deck text.
+
+        A piece made on another netlist fails, because every piece of a merge must share the netlist.
+        """
+        stale = []
+        for (name, text, measures), current in zip(decks, self.piece_fingerprints(netlist_kind, decks)):
+            path = self.piece_path(netlist_kind, name)
+            if not path.is_file():
+                stale.append((name, text, measures))
+                continue
+            data, _ = load(path)
+            stored = data.get("fingerprint") or {}
+            if stored.get("netlist") != current["netlist"]:
+                raise ReplayError(f"{path} was run on another netlist than this build's {netlist_kind} netlist")
+            if stored.get("deck") != current["deck"]:
+                stale.append((name, text, measures))
+        return stale
+
+    def merge_cases(self, netlist_kind, run=True):
+        """Join the pieces of the case replay into cases_NETLIST.json.
+
+        A piece whose deck is unchanged is kept, and every missing or changed piece runs first (with run=False it
+        fails instead).
+        """
+        netlist, peak = self.netlist(netlist_kind)
+        decks = self.case_decks(netlist_kind, netlist, self.macro.columns())
+        stale = self.stale_pieces(netlist_kind, decks)
+        if stale and not run:
+            raise ReplayError(f"{len(stale)} of {len(decks)} case replay pieces are missing or changed, first "
+                              f"{stale[0][0]}")
+        if stale:
+            print(f"replay: running {len(stale)} missing or changed pieces of {len(decks)}: "
+                  f"{', '.join(name for name, _, _ in stale)}", flush=True)
+            self.write_pieces(netlist_kind, netlist, peak, stale)
+            if again := self.stale_pieces(netlist_kind, decks):
+                raise ReplayError(f"case replay piece {again[0][0]} is still missing after its run")
+        merged = {"netlist": str(netlist), "fingerprint": self.case_fingerprint(netlist_kind, decks=decks),
+                  "decks": [], "all_decks": [name for name, _, _ in decks], "runs": [], "values": []}
+        for name, _, _ in decks:
+            data, values = load(self.piece_path(netlist_kind, name))
+            merged["decks"].append(name)
             merged["runs"] += data["runs"]
             merged["values"] += values
         out = self.folder / f"cases_{netlist_kind}.json"

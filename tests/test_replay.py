@@ -365,3 +365,75 @@ def test_case_replay_pieces_fit_their_limit(tmp_path, corner, tokens):
     assert FIRST_EDGE_NS + found * period <= replay.REPLAY_PIECE_NS < FIRST_EDGE_NS + (found + 1) * period
     # CI's sample keeps its own, shorter limit
     assert reader.piece_tokens() <= found
+
+
+class PieceReplay(replay.Replay):
+    """The case replay's merge over decks given as texts, with the runs recorded instead of simulated."""
+
+    def __init__(self, folder, texts, netlist_digest="n1"):
+        self.folder = folder
+        self.texts = texts
+        self.netlist_digest = netlist_digest
+        self.ran = []
+        self.macro = type("FakeMacro", (), {"columns": lambda self: None})()
+
+    def netlist(self, netlist_kind):
+        return self.folder / "full.sp", 100
+
+    def case_decks(self, netlist_kind, netlist, columns):
+        return [(name, text, []) for name, text in self.texts.items()]
+
+    def fingerprint(self, netlist_kind, columns=None, decks=None):
+        return {"decks": [f"digest of {text}" for _, text, _ in decks], "netlist": self.netlist_digest}
+
+    def run_case_decks(self, netlist_kind, netlist, peak, chosen):
+        self.ran += [name for name, _, _ in chosen]
+        values = [value("access", 1.0, deck=name, case=text) for name, text, _ in chosen]
+        return values, [{"folder": name, "seconds": 1.0} for name, _, _ in chosen]
+
+
+def test_merge_runs_missing_pieces_and_keeps_the_rest(tmp_path):
+    texts = {"cases0_0": "RS", "cases0_1": "WO", "cases1_0": "SW"}
+    first = PieceReplay(tmp_path, dict(texts))
+    first.write_pieces("full", tmp_path / "full.sp", 100, [("cases0_1", "WO", [])])
+    out = first.merge_cases("full")
+    print("ran", first.ran)
+    assert first.ran == ["cases0_1", "cases0_0", "cases1_0"]
+    merged = json.loads(out.read_text())
+    assert merged["decks"] == merged["all_decks"] == list(texts)
+    assert [entry["case"] for entry in merged["values"]] == ["RS", "WO", "SW"]
+    assert merged["fingerprint"] == {"decks": ["digest of RS", "digest of WO", "digest of SW"], "netlist": "n1"}
+
+
+def test_merge_with_one_changed_deck_runs_that_deck_alone(tmp_path):
+    texts = {"cases0_0": "RS", "cases0_1": "WO", "cases1_0": "SW"}
+    PieceReplay(tmp_path, dict(texts)).merge_cases("full")
+    changed = PieceReplay(tmp_path, texts | {"cases0_1": "OW"})
+    with pytest.raises(ReplayError, match="1 of 3 case replay pieces are missing or changed, first cases0_1"):
+        changed.merge_cases("full", run=False)
+    out = changed.merge_cases("full")
+    assert changed.ran == ["cases0_1"]
+    assert [entry["case"] for entry in json.loads(out.read_text())["values"]] == ["RS", "OW", "SW"]
+
+
+def test_merge_with_a_piece_of_another_netlist_fails(tmp_path):
+    texts = {"cases0_0": "RS", "cases0_1": "WO"}
+    PieceReplay(tmp_path, dict(texts)).merge_cases("full")
+    other = PieceReplay(tmp_path, dict(texts), netlist_digest="n2")
+    with pytest.raises(ReplayError, match="cases0_0.json was run on another netlist"):
+        other.merge_cases("full")
+    assert other.ran == []
+
+
+def test_merge_of_a_garbled_piece_fails(tmp_path):
+    texts = {"cases0_0": "RS"}
+    PieceReplay(tmp_path, dict(texts)).merge_cases("full")
+    (tmp_path / "pieces_full" / "cases0_0.json").write_text("{\"fingerprint\": ")
+    with pytest.raises(ReplayError, match="unreadable replay results"):
+        PieceReplay(tmp_path, dict(texts)).merge_cases("full")
+
+
+def test_a_piece_ends_within_a_working_session_at_the_loaded_rate():
+    seconds = replay.REPLAY_PIECE_NS * replay.LOADED_S_PER_NS
+    print(f"{replay.REPLAY_PIECE_NS} ns at {replay.LOADED_S_PER_NS} s a ns: {seconds:.0f} s")
+    assert seconds <= replay.SESSION_S - replay.SESSION_RESERVE_S
