@@ -18,7 +18,9 @@ probe of the read cut, T7 to T11 are the review's own. H1 to H7 come from a
 review of the read tables over the carried histories, made with the change in
 progress by a reviewer with no part in it, who read the issue, the
 architecture and the changed modules and worked each case with the project's
-functions. H8 was found by the characterisation runs of that change.
+functions. H8 was found by the characterisation runs of that change. T12 to
+T16 come from the section Review of the fifth turn's changes. A row whose fix
+is not built yet names its row of ``signoff/pending``.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -733,3 +735,81 @@ functions. H8 was found by the characterisation runs of that change.
      - The characterisation runs at tt (five decks); the closing note of
        this change lists the open hazard.
 
+.. list-table:: Review of the fifth turn's changes, T12 to T16
+   :header-rows: 1
+   :widths: 5 15 25 8 27 20
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - T12
+     - No read produces both written tables of an arc
+     - At ff ``dout0``'s access table took its delay from RS (30 points) or
+       WO (5) and its slew from RO at every point. RS's own slew lay 7.6 %
+       under the written slew table, so a direct run in one history missed
+       the 5 % bound on a table that no read produces.
+     - serious
+     - At each point both tables of an arc come from one case: the case
+       with the latest access with its own access slew, and the case with
+       the earliest release with its own release slew (``pick_case`` in
+       ``drat/read_arcs.py``). The committed tables of every corner were
+       made again from their cases under this rule. The case replay takes
+       the same statistic on the full macro, and each library names the
+       history of its arcs and the read that reproduces both tables. The
+       history in which sign-off's vectors read is named per corner and
+       port in ``doc/read_tables.rst``; sign-off's arc check waits for the
+       Verilog model (``drat:arcs``).
+     - ``tests/test_read_arcs.py`` (the pick in both orders, a tie, a
+       chosen case without a slew, the committed tables under the rule, the
+       reproducing history); ``tests/test_replay.py`` (the case replay's
+       pick in both orders and a delay without its slew); the ff case
+       replay scored again under the rule.
+   * - T13
+     - The step was studied on another deck than the tables run
+     - The read decks' step setting was chosen on the one-history study
+       deck with a 10 ns period, while the tables run chains with the clock
+       high for 3.5, 6.5 and 11.5 ns and cases that the study deck never
+       ran. The ff setting passed with 1.6 ps against the 2 ps floor.
+     - serious
+     - Not built yet: the step study on each corner's production chain
+       deck (``numerics:read-step-chains`` on the pending list).
+     - The step study's report per corner and a test that the tables'
+       chain and phases are the studied ones, when built.
+   * - T14
+     - The carried cases were chosen at other phases
+     - The read-history study chose the carried cases at a 10 ns period
+       with the clock high for 5 ns. At ff a read after a write of the same
+       word (WS) is not carried, although its access slew lay within 11 ps
+       of the case that set the table there.
+     - serious
+     - Not built yet: every case of the study on each corner's chain
+       (``case-history:carried-selection`` on the pending list).
+     - The read tables' report of the case that sets each value, when
+       built.
+   * - T15
+     - One changed deck threw away every finished piece
+     - The case replay's pieces were merged under one fingerprint of every
+       case deck of the corner, and at ss a piece of about 100 ns takes 157
+       to 170 minutes on the shared machine.
+     - serious
+     - Each piece carries the digests of its own deck and of the netlist.
+       A merge keeps every piece whose deck is unchanged, runs the missing
+       and changed ones, and fails on a piece of another netlist. The piece
+       length is stated in ``drat/replay.py`` from the measured rates: 106
+       ns at the loaded 132 s a ns is about 14,000 s, which leaves an hour
+       of a 300-minute session.
+     - ``tests/test_replay.py`` (a merge with one changed deck, a piece of
+       another netlist, a garbled piece, and the piece length against the
+       session).
+   * - T16
+     - The constraint replay does not fit a working session
+     - Every probe of a point runs in one full-macro run, 1,476 s at tt and
+       3,870 s at ff today; with the off-grid point and a converged capture
+       step one run would take 8,400 to 26,200 s.
+     - serious
+     - Not built yet: one deck a probe set
+       (``constraint-replay:probe-decks`` on the pending list).
+     - The constraint replay at both points and every corner, when built.

@@ -1,7 +1,7 @@
 Read tables
 ===========
 
-Each read table holds, at every point of the grid, the latest access with the slowest access slew and the earliest release with the fastest release slew over every bit of both words of the row and every earlier and later cycle that the corner's chain measures. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, D a deselected cycle. This file is written by ``python -m drat.read_arcs`` from ``build/tt_025C_1v80/read.json``, ``build/ss_100C_1v60/read.json``, ``build/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote.
+At every point of the grid both tables of a read arc come from one case: the earlier cycle with the latest access gives the access and its own access slew, and the later cycle with the earliest release gives the release and its own release slew. Within a case each value is the worst over every bit of both words of the row. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, D a deselected cycle. This file is written by ``python -m drat.read_arcs`` from ``reference/tt_025C_1v80/read.json``, ``reference/ss_100C_1v60/read.json``, ``reference/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote.
 
 tt_025C_1v80
 ------------
@@ -54,6 +54,37 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - SW, OW, RS, RO, D
      - SW, OW
      - SW, OW, RS, RO
+
+A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
+
+.. list-table:: History that reproduces both tables at tt_025C_1v80
+   :header-rows: 1
+
+   * - arc
+     - case
+     - points within
+     - largest error
+     - points missed
+   * - dout0 falling_edge
+     - RS
+     - 35 of 35
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.6827 ns
+     - none
+   * - dout0 rising_edge
+     - WS
+     - 35 of 35
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.2861 ns
+     - none
+   * - dout1 falling_edge
+     - D
+     - 35 of 35
+     - access_slew at 0.005 ns, 0.02756 pF, -0.6 ps on 1.1515 ns
+     - none
+   * - dout1 rising_edge
+     - OW
+     - 35 of 35
+     - release_slew at 0.3 ns, 0.00689 pF, +2.0 ps on 0.3573 ns
+     - none
 
 .. list-table:: dout0 latest access (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -129,7 +160,7 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - -1.6
      - -0.2
 
-.. list-table:: dout0 slowest access slew (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
+.. list-table:: dout0 access slew of the latest access's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -141,45 +172,45 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.7942 OW
+     - 0.7941 RS
      - 0.8620 RS
-     - 1.2440 WO
-     - 1.3398 RO
-     - 1.3760 RO
-     - 1.4720 RO
-     - 1.7226 RO
+     - 1.2433 RS
+     - 1.2384 RS
+     - 1.2604 RS
+     - 1.3483 RS
+     - 1.5530 RS
    * - 0.005
-     - 0.7942 OW
-     - 0.8620 OW
-     - 1.2441 WO
-     - 1.3398 RO
-     - 1.3760 RO
-     - 1.4720 RO
-     - 1.7226 RO
-   * - 0.04
-     - 0.7942 OW
-     - 0.8619 OW
-     - 1.2441 WO
-     - 1.3398 RO
-     - 1.3760 RO
-     - 1.4719 RO
-     - 1.7226 RO
-   * - 0.3
-     - 0.7942 OW
+     - 0.7942 RS
      - 0.8620 RS
-     - 1.2441 WO
-     - 1.3398 RO
-     - 1.3760 RO
-     - 1.4719 RO
-     - 1.7226 RO
-   * - 2
-     - 0.7942 OW
+     - 1.2432 RS
+     - 1.2384 RS
+     - 1.2604 RS
+     - 1.3483 RS
+     - 1.5530 RS
+   * - 0.04
+     - 0.7942 RS
      - 0.8619 RS
-     - 1.2440 WO
-     - 1.3397 RO
-     - 1.3758 RO
-     - 1.4718 RO
-     - 1.7224 RO
+     - 1.2432 RS
+     - 1.2384 RS
+     - 1.2604 RS
+     - 1.3483 RS
+     - 1.5530 RS
+   * - 0.3
+     - 0.7941 RS
+     - 0.8620 RS
+     - 1.2433 RS
+     - 1.2384 RS
+     - 1.2604 RS
+     - 1.3483 RS
+     - 1.5530 RS
+   * - 2
+     - 0.7941 RS
+     - 0.8619 RS
+     - 1.2432 RS
+     - 1.2383 RS
+     - 1.2603 RS
+     - 1.3483 RS
+     - 1.5529 RS
 
 .. list-table:: dout0 access_slew: each case less the table at tt_025C_1v80 (ps)
    :header-rows: 1
@@ -188,20 +219,20 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - least
      - most
    * - SW
-     - -398.4
-     - -2.9
+     - -397.6
+     - +166.2
    * - OW
-     - -169.2
-     - +0.0
+     - -0.0
+     - +0.5
    * - RS
-     - -169.6
+     - +0.0
      - +0.0
    * - RO
-     - -398.4
-     - +0.0
+     - -397.6
+     - +169.6
    * - WO
-     - -169.1
-     - +0.0
+     - -0.7
+     - +0.9
 
 .. list-table:: dout0 earliest release (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -277,7 +308,7 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - +0.0
      - +0.0
 
-.. list-table:: dout0 fastest release slew (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
+.. list-table:: dout0 release slew of the earliest release's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -425,7 +456,7 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - -0.2
      - +0.0
 
-.. list-table:: dout1 slowest access slew (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
+.. list-table:: dout1 access slew of the latest access's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -437,45 +468,45 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.1674 OW
-     - 1.1585 OW
-     - 1.1445 OW
-     - 1.2581 RO
-     - 1.2757 RO
-     - 1.3649 RO
-     - 1.6082 RO
+     - 1.1662 D
+     - 1.1573 D
+     - 1.1435 D
+     - 1.1338 D
+     - 1.1515 RS
+     - 1.2330 RS
+     - 1.4313 RS
    * - 0.005
-     - 1.1673 OW
-     - 1.1585 OW
-     - 1.1445 OW
-     - 1.2581 RO
-     - 1.2757 RO
-     - 1.3649 RO
-     - 1.6081 RO
+     - 1.1662 D
+     - 1.1573 D
+     - 1.1434 D
+     - 1.1338 D
+     - 1.1515 RS
+     - 1.2330 RS
+     - 1.4312 RS
    * - 0.04
-     - 1.1675 OW
-     - 1.1584 OW
-     - 1.1446 OW
-     - 1.2581 RO
-     - 1.2757 RO
-     - 1.3650 RO
-     - 1.6082 RO
+     - 1.1663 D
+     - 1.1573 D
+     - 1.1436 D
+     - 1.1338 D
+     - 1.1516 RS
+     - 1.2330 RS
+     - 1.4313 RS
    * - 0.3
-     - 1.1675 OW
-     - 1.1584 OW
-     - 1.1446 OW
-     - 1.2581 RO
-     - 1.2757 RO
-     - 1.3649 RO
-     - 1.6081 RO
+     - 1.1663 D
+     - 1.1573 D
+     - 1.1435 D
+     - 1.1338 D
+     - 1.1510 D
+     - 1.2330 RS
+     - 1.4313 RS
    * - 2
-     - 1.1674 OW
-     - 1.1586 OW
-     - 1.1446 OW
-     - 1.2581 RO
-     - 1.2757 RO
-     - 1.3649 RO
-     - 1.6081 RO
+     - 1.1663 D
+     - 1.1574 D
+     - 1.1435 D
+     - 1.1339 D
+     - 1.1516 RS
+     - 1.2331 RS
+     - 1.4313 RS
 
 .. list-table:: dout1 access_slew: each case less the table at tt_025C_1v80 (ps)
    :header-rows: 1
@@ -484,20 +515,20 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - least
      - most
    * - SW
-     - -479.0
-     - -2.8
+     - -477.9
+     - +174.1
    * - OW
-     - -176.4
-     - +0.0
+     - +0.5
+     - +1.2
    * - RS
-     - -176.9
-     - -0.5
-   * - RO
-     - -478.8
      - +0.0
+     - +0.6
+   * - RO
+     - -477.7
+     - +176.9
    * - D
-     - -177.5
-     - -1.1
+     - -0.6
+     - +0.0
 
 .. list-table:: dout1 earliest release (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -570,7 +601,7 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - +9.2
      - +11.1
 
-.. list-table:: dout1 fastest release slew (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
+.. list-table:: dout1 release slew of the earliest release's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -582,40 +613,40 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.2207 SW
-     - 0.2686 SW
+     - 0.2227 OW
+     - 0.2705 OW
      - 0.3573 SW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
      - 2.3240 SW
    * - 0.005
-     - 0.2207 SW
-     - 0.2686 SW
+     - 0.2226 OW
+     - 0.2706 OW
      - 0.3573 SW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
      - 2.3240 SW
    * - 0.04
-     - 0.2208 SW
-     - 0.2686 SW
+     - 0.2226 OW
+     - 0.2705 OW
      - 0.3573 SW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
      - 2.3240 SW
    * - 0.3
-     - 0.2207 SW
-     - 0.2686 SW
+     - 0.2226 OW
+     - 0.2706 OW
      - 0.3573 SW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
      - 2.3240 SW
    * - 2
-     - 0.2207 SW
-     - 0.2686 SW
+     - 0.2226 OW
+     - 0.2706 OW
      - 0.3573 SW
      - 0.5219 SW
      - 0.8318 SW
@@ -629,16 +660,16 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - least
      - most
    * - SW
-     - +0.0
+     - -2.0
      - +0.0
    * - OW
-     - +0.8
+     - +0.0
      - +2.0
    * - RS
-     - +1.1
+     - -0.3
      - +2.3
    * - RO
-     - +2.6
+     - +1.1
      - +3.2
 
 ss_100C_1v60
@@ -692,6 +723,37 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - SW, OW, RS, RO, D
      - SW, OW, RS, RO
      - SW, OW, RS, RO
+
+A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
+
+.. list-table:: History that reproduces both tables at ss_100C_1v60
+   :header-rows: 1
+
+   * - arc
+     - case
+     - points within
+     - largest error
+     - points missed
+   * - dout0 falling_edge
+     - RS
+     - 35 of 35
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.4995 ns
+     - none
+   * - dout0 rising_edge
+     - WS
+     - 35 of 35
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.5110 ns
+     - none
+   * - dout1 falling_edge
+     - RS
+     - 35 of 35
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.9202 ns
+     - none
+   * - dout1 rising_edge
+     - RS
+     - 35 of 35
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 3.1082 ns
+     - none
 
 .. list-table:: dout0 latest access (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -770,7 +832,7 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - -3.0
      - -0.6
 
-.. list-table:: dout0 slowest access slew (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
+.. list-table:: dout0 access slew of the latest access's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -782,45 +844,45 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.5549 OW
-     - 0.7203 OW
-     - 0.9933 OW
-     - 1.4158 OW
-     - 2.0989 WS
-     - 2.3286 RO
-     - 2.6412 RO
+     - 0.5548 RS
+     - 0.7203 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9255 RS
+     - 2.0322 RS
+     - 2.2802 RS
    * - 0.005
-     - 0.5549 OW
-     - 0.7202 OW
-     - 0.9933 OW
-     - 1.4158 OW
-     - 2.0988 WS
-     - 2.3286 RO
-     - 2.6411 RO
+     - 0.5548 RS
+     - 0.7202 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9255 RS
+     - 2.0321 RS
+     - 2.2802 RS
    * - 0.04
-     - 0.5549 OW
-     - 0.7203 OW
-     - 0.9933 OW
-     - 1.4158 OW
-     - 2.0988 WS
-     - 2.3286 RO
-     - 2.6411 RO
+     - 0.5548 RS
+     - 0.7202 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9254 RS
+     - 2.0321 RS
+     - 2.2801 RS
    * - 0.3
-     - 0.5550 OW
-     - 0.7202 OW
-     - 0.9933 OW
-     - 1.4158 OW
-     - 2.0987 WS
-     - 2.3287 RO
-     - 2.6413 RO
+     - 0.5549 RS
+     - 0.7202 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9256 RS
+     - 2.0321 RS
+     - 2.2802 RS
    * - 2
-     - 0.5550 OW
-     - 0.7204 OW
-     - 0.9933 OW
-     - 1.4159 OW
-     - 2.0988 WS
-     - 2.3293 RO
-     - 2.6430 RO
+     - 0.5550 RS
+     - 0.7204 RS
+     - 0.9933 RS
+     - 1.4159 RS
+     - 1.9254 RS
+     - 2.0319 RS
+     - 2.2800 RS
 
 .. list-table:: dout0 access_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -830,22 +892,22 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - most
    * - SW
      - -133.2
-     - -2.6
+     - +359.9
    * - OW
-     - -362.4
      - +0.0
+     - +0.6
    * - RS
-     - -363.0
-     - -0.0
+     - +0.0
+     - +0.0
    * - RO
-     - -133.1
-     - +0.0
+     - -133.0
+     - +363.0
    * - WS
-     - -133.1
-     - +0.0
+     - -133.0
+     - +302.8
    * - WO
-     - -361.2
-     - -0.6
+     - -1.0
+     - +1.9
 
 .. list-table:: dout0 earliest release (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -924,7 +986,7 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - +472.3
      - +512.0
 
-.. list-table:: dout0 fastest release slew (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
+.. list-table:: dout0 release slew of the earliest release's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -936,41 +998,41 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6140 WO
-     - 0.7393 WO
-     - 0.9722 WO
+     - 0.6409 WS
+     - 0.7668 WS
+     - 0.9859 WS
      - 1.3901 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.005
-     - 0.6139 WO
-     - 0.7393 WO
-     - 0.9722 WO
+     - 0.6407 WS
+     - 0.7668 WS
+     - 0.9859 WS
      - 1.3901 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.04
-     - 0.6139 WO
-     - 0.7393 WO
-     - 0.9722 WO
+     - 0.6409 WS
+     - 0.7669 WS
+     - 0.9859 WS
      - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.3
-     - 0.6139 WO
-     - 0.7393 WO
-     - 0.9722 WO
+     - 0.6409 WS
+     - 0.7669 WS
+     - 0.9859 WS
      - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 2
-     - 0.6139 WO
-     - 0.7393 WO
-     - 0.9722 WO
+     - 0.6408 WS
+     - 0.7668 WS
+     - 0.9859 WS
      - 1.3901 WS
      - 2.1154 WS
      - 3.2956 WS
@@ -983,22 +1045,22 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - least
      - most
    * - SW
-     - +0.6
+     - -26.3
      - +190.0
    * - OW
-     - +3.2
+     - -23.7
      - +209.1
    * - RS
-     - +1.3
+     - -25.6
      - +195.5
    * - RO
-     - +4.7
+     - -22.3
      - +218.2
    * - WS
      - +0.0
-     - +27.6
-   * - WO
      - +0.0
+   * - WO
+     - -27.6
      - +89.7
 
 .. list-table:: dout1 latest access (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
@@ -1075,7 +1137,7 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - -1.6
      - -0.5
 
-.. list-table:: dout1 slowest access slew (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
+.. list-table:: dout1 access slew of the latest access's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1087,45 +1149,45 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6281 OW
-     - 0.7964 OW
-     - 1.0564 OW
+     - 0.6281 RS
+     - 0.7963 RS
+     - 1.0563 RS
      - 1.5379 RS
-     - 2.0518 RO
-     - 2.1791 RO
-     - 2.4751 RO
+     - 1.7799 RS
+     - 1.8717 RS
+     - 2.1090 RS
    * - 0.005
-     - 0.6282 OW
+     - 0.6281 RS
      - 0.7964 RS
      - 1.0564 RS
      - 1.5381 RS
-     - 2.0518 RO
-     - 2.1791 RO
-     - 2.4751 RO
+     - 1.7799 RS
+     - 1.8717 RS
+     - 2.1090 RS
    * - 0.04
-     - 0.6283 OW
-     - 0.7964 OW
-     - 1.0565 OW
+     - 0.6282 RS
+     - 0.7963 RS
+     - 1.0564 RS
      - 1.5378 RS
-     - 2.0518 RO
-     - 2.1792 RO
-     - 2.4752 RO
+     - 1.7800 RS
+     - 1.8718 RS
+     - 2.1090 RS
    * - 0.3
-     - 0.6283 OW
-     - 0.7966 OW
-     - 1.0565 OW
+     - 0.6282 RS
+     - 0.7966 RS
+     - 1.0564 RS
      - 1.5380 RS
-     - 2.0519 RO
-     - 2.1793 RO
-     - 2.4753 RO
+     - 1.7800 RS
+     - 1.8717 RS
+     - 2.1091 RS
    * - 2
-     - 0.6283 OW
+     - 0.6282 RS
      - 0.7970 RS
-     - 1.0566 OW
+     - 1.0566 RS
      - 1.5390 RS
-     - 2.0522 RO
-     - 2.1800 RO
-     - 2.4766 RO
+     - 1.7796 RS
+     - 1.8714 RS
+     - 2.1087 RS
 
 .. list-table:: dout1 access_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1135,19 +1197,19 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - most
    * - SW
      - -187.1
-     - -2.3
+     - +365.0
    * - OW
-     - -366.7
-     - +0.0
+     - -2.1
+     - +1.2
    * - RS
-     - -367.9
+     - +0.0
      - +0.0
    * - RO
      - -187.0
-     - +0.0
+     - +367.9
    * - D
-     - -20.8
-     - -0.2
+     - -2.2
+     - +347.1
 
 .. list-table:: dout1 earliest release (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1220,7 +1282,7 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - +52.9
      - +57.8
 
-.. list-table:: dout1 fastest release slew (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
+.. list-table:: dout1 release slew of the earliest release's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1232,45 +1294,45 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6253 RO
+     - 0.6256 RS
      - 0.7512 RS
-     - 0.9831 SW
-     - 1.3989 SW
-     - 2.1322 SW
-     - 3.3209 SW
-     - 5.3536 SW
+     - 0.9831 RS
+     - 1.3989 RS
+     - 2.1324 RS
+     - 3.3212 RS
+     - 5.3540 RS
    * - 0.005
-     - 0.6253 RO
+     - 0.6255 RS
      - 0.7511 RS
-     - 0.9831 SW
-     - 1.3989 SW
-     - 2.1322 SW
-     - 3.3209 SW
-     - 5.3537 SW
+     - 0.9831 RS
+     - 1.3989 RS
+     - 2.1324 RS
+     - 3.3212 RS
+     - 5.3540 RS
    * - 0.04
-     - 0.6253 RO
-     - 0.7512 SW
-     - 0.9831 SW
-     - 1.3989 SW
-     - 2.1322 SW
-     - 3.3209 SW
-     - 5.3536 SW
+     - 0.6255 RS
+     - 0.7513 RS
+     - 0.9831 RS
+     - 1.3989 RS
+     - 2.1324 RS
+     - 3.3212 RS
+     - 5.3540 RS
    * - 0.3
-     - 0.6253 RO
-     - 0.7512 SW
-     - 0.9831 SW
-     - 1.3989 SW
-     - 2.1322 SW
-     - 3.3209 SW
-     - 5.3536 SW
+     - 0.6255 RS
+     - 0.7512 RS
+     - 0.9831 RS
+     - 1.3989 RS
+     - 2.1324 RS
+     - 3.3212 RS
+     - 5.3540 RS
    * - 2
-     - 0.6253 OW
+     - 0.6255 RS
      - 0.7511 RS
-     - 0.9831 SW
-     - 1.3989 SW
-     - 2.1322 SW
-     - 3.3210 SW
-     - 5.3538 SW
+     - 0.9832 RS
+     - 1.3989 RS
+     - 2.1324 RS
+     - 3.3213 RS
+     - 5.3541 RS
 
 .. list-table:: dout1 release_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1279,17 +1341,17 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - least
      - most
    * - SW
-     - +0.0
-     - +0.3
+     - -0.4
+     - +0.1
    * - OW
-     - +0.0
-     - +7.5
+     - -0.2
+     - +7.2
    * - RS
      - +0.0
-     - +0.4
-   * - RO
      - +0.0
-     - +8.2
+   * - RO
+     - -0.3
+     - +7.8
 
 ff_n40C_1v95
 ------------
@@ -1342,6 +1404,37 @@ The clock is high for 3.5 ns and low for 4 ns.
      - SW, OW, RS, RO, D
      - SW, OW
      - SW, OW, RS, RO
+
+A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
+
+.. list-table:: History that reproduces both tables at ff_n40C_1v95
+   :header-rows: 1
+
+   * - arc
+     - case
+     - points within
+     - largest error
+     - points missed
+   * - dout0 falling_edge
+     - RS
+     - 35 of 35
+     - access at 0.005 ns, 0.00345 pF, -1.4 ps on 1.4025 ns
+     - none
+   * - dout0 rising_edge
+     - WS
+     - 35 of 35
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 0.9033 ns
+     - none
+   * - dout1 falling_edge
+     - D
+     - 35 of 35
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.6606 ns
+     - none
+   * - dout1 rising_edge
+     - OW
+     - 35 of 35
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.1770 ns
+     - none
 
 .. list-table:: dout0 latest access (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1417,7 +1510,7 @@ The clock is high for 3.5 ns and low for 4 ns.
      - -0.8
      - +0.0
 
-.. list-table:: dout0 slowest access slew (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
+.. list-table:: dout0 access slew of the latest access's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1429,45 +1522,45 @@ The clock is high for 3.5 ns and low for 4 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.0059 RO
-     - 1.0030 RO
-     - 0.9953 RO
-     - 0.9896 RO
-     - 1.0149 RO
-     - 1.1159 RO
-     - 1.3695 RO
+     - 0.9299 RS
+     - 0.9298 WO
+     - 0.9248 RS
+     - 0.9241 RS
+     - 0.9536 RS
+     - 1.0526 RS
+     - 1.2753 RS
    * - 0.005
-     - 1.0062 RO
-     - 1.0030 RO
-     - 0.9954 RO
-     - 0.9896 RO
-     - 1.0150 RO
-     - 1.1159 RO
-     - 1.3695 RO
+     - 0.9301 RS
+     - 0.9297 WO
+     - 0.9247 RS
+     - 0.9243 RS
+     - 0.9537 RS
+     - 1.0526 RS
+     - 1.2753 RS
    * - 0.04
-     - 1.0062 RO
-     - 1.0030 RO
-     - 0.9954 RO
-     - 0.9896 RO
-     - 1.0150 RO
-     - 1.1159 RO
-     - 1.3695 RO
+     - 0.9301 RS
+     - 0.9298 WO
+     - 0.9248 RS
+     - 0.9243 RS
+     - 0.9537 RS
+     - 1.0526 RS
+     - 1.2753 RS
    * - 0.3
-     - 1.0062 RO
-     - 1.0030 RO
-     - 0.9954 RO
-     - 0.9895 RO
-     - 1.0150 RO
-     - 1.1159 RO
-     - 1.3695 RO
+     - 0.9302 RS
+     - 0.9298 WO
+     - 0.9248 RS
+     - 0.9243 RS
+     - 0.9537 RS
+     - 1.0527 RS
+     - 1.2753 RS
    * - 2
-     - 1.0062 RO
-     - 1.0032 RO
-     - 0.9952 RO
-     - 0.9896 RO
-     - 1.0148 RO
-     - 1.1157 RO
-     - 1.3691 RO
+     - 0.9303 RS
+     - 0.9303 WO
+     - 0.9253 RS
+     - 0.9246 RS
+     - 0.9540 RS
+     - 1.0529 RS
+     - 1.2755 RS
 
 .. list-table:: dout0 access_slew: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1476,20 +1569,20 @@ The clock is high for 3.5 ns and low for 4 ns.
      - least
      - most
    * - SW
-     - -2.1
-     - -1.4
+     - +59.2
+     - +92.8
    * - OW
-     - -94.0
-     - -60.5
+     - -0.5
+     - +0.4
    * - RS
-     - -94.3
-     - -60.8
+     - -0.9
+     - +0.0
    * - RO
-     - +0.0
-     - +0.0
+     - +60.8
+     - +94.3
    * - WO
-     - -93.8
-     - -60.1
+     - +0.0
+     - +1.0
 
 .. list-table:: dout0 earliest release (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1565,7 +1658,7 @@ The clock is high for 3.5 ns and low for 4 ns.
      - +0.0
      - +0.0
 
-.. list-table:: dout0 fastest release slew (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
+.. list-table:: dout0 release slew of the earliest release's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1713,7 +1806,7 @@ The clock is high for 3.5 ns and low for 4 ns.
      - +0.0
      - +0.0
 
-.. list-table:: dout1 slowest access slew (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
+.. list-table:: dout1 access slew of the latest access's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1725,45 +1818,45 @@ The clock is high for 3.5 ns and low for 4 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.9149 RO
-     - 0.9129 RO
-     - 0.9067 RO
-     - 0.9033 RO
-     - 0.9302 RO
-     - 1.0297 RO
-     - 1.2792 RO
+     - 0.8343 D
+     - 0.8337 D
+     - 0.8301 D
+     - 0.8313 D
+     - 0.8615 D
+     - 0.9579 D
+     - 1.1765 D
    * - 0.005
-     - 0.9150 RO
-     - 0.9128 RO
-     - 0.9066 RO
-     - 0.9033 RO
-     - 0.9302 RO
-     - 1.0297 RO
-     - 1.2792 RO
+     - 0.8345 D
+     - 0.8336 D
+     - 0.8301 D
+     - 0.8313 D
+     - 0.8615 D
+     - 0.9579 D
+     - 1.1765 D
    * - 0.04
-     - 0.9151 RO
-     - 0.9128 RO
-     - 0.9065 RO
-     - 0.9032 RO
-     - 0.9302 RO
-     - 1.0296 RO
-     - 1.2792 RO
+     - 0.8345 D
+     - 0.8335 D
+     - 0.8300 D
+     - 0.8311 D
+     - 0.8615 D
+     - 0.9579 D
+     - 1.1765 D
    * - 0.3
-     - 0.9145 RO
-     - 0.9127 RO
-     - 0.9065 RO
-     - 0.9032 RO
-     - 0.9301 RO
-     - 1.0296 RO
-     - 1.2791 RO
+     - 0.8343 D
+     - 0.8336 D
+     - 0.8301 D
+     - 0.8313 D
+     - 0.8616 D
+     - 0.9580 D
+     - 1.1766 D
    * - 2
-     - 0.9149 RO
-     - 0.9126 RO
-     - 0.9064 RO
-     - 0.9031 RO
-     - 0.9299 RO
-     - 1.0294 RO
-     - 1.2787 RO
+     - 0.8346 D
+     - 0.8338 D
+     - 0.8305 D
+     - 0.8316 D
+     - 0.8618 D
+     - 0.9581 D
+     - 1.1766 D
 
 .. list-table:: dout1 access_slew: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1772,20 +1865,20 @@ The clock is high for 3.5 ns and low for 4 ns.
      - least
      - most
    * - SW
-     - -1.7
-     - -1.1
+     - +66.8
+     - +101.5
    * - OW
-     - -101.1
-     - -66.6
+     - +1.5
+     - +1.7
    * - RS
-     - -101.2
-     - -66.7
+     - +1.4
+     - +1.9
    * - RO
-     - +0.0
-     - +0.0
+     - +68.2
+     - +102.7
    * - D
-     - -102.7
-     - -68.2
+     - +0.0
+     - +0.0
 
 .. list-table:: dout1 earliest release (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1858,7 +1951,7 @@ The clock is high for 3.5 ns and low for 4 ns.
      - +7.6
      - +9.6
 
-.. list-table:: dout1 fastest release slew (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
+.. list-table:: dout1 release slew of the earliest release's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
 
    * - slew
@@ -1870,45 +1963,45 @@ The clock is high for 3.5 ns and low for 4 ns.
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.1047 SW
-     - 0.1268 SW
-     - 0.1680 SW
-     - 0.2473 SW
-     - 0.4032 SW
-     - 0.6821 SW
-     - 1.2034 SW
+     - 0.1052 OW
+     - 0.1272 OW
+     - 0.1686 OW
+     - 0.2482 OW
+     - 0.4043 OW
+     - 0.6832 OW
+     - 1.2042 OW
    * - 0.005
-     - 0.1050 SW
-     - 0.1269 SW
-     - 0.1679 SW
-     - 0.2473 SW
-     - 0.4032 SW
-     - 0.6820 SW
-     - 1.2034 SW
+     - 0.1055 OW
+     - 0.1275 OW
+     - 0.1686 OW
+     - 0.2481 OW
+     - 0.4042 OW
+     - 0.6831 OW
+     - 1.2042 OW
    * - 0.04
-     - 0.1048 SW
-     - 0.1269 SW
-     - 0.1680 SW
-     - 0.2473 SW
-     - 0.4032 SW
-     - 0.6821 SW
-     - 1.2034 SW
+     - 0.1051 OW
+     - 0.1272 OW
+     - 0.1686 OW
+     - 0.2482 OW
+     - 0.4043 OW
+     - 0.6832 OW
+     - 1.2042 OW
    * - 0.3
-     - 0.1052 SW
-     - 0.1271 SW
-     - 0.1680 SW
-     - 0.2472 SW
-     - 0.4031 SW
-     - 0.6821 SW
-     - 1.2034 SW
+     - 0.1055 OW
+     - 0.1275 OW
+     - 0.1686 OW
+     - 0.2480 OW
+     - 0.4042 OW
+     - 0.6832 OW
+     - 1.2042 OW
    * - 2
-     - 0.1051 SW
-     - 0.1271 SW
-     - 0.1680 SW
-     - 0.2472 SW
-     - 0.4032 SW
-     - 0.6821 SW
-     - 1.2034 SW
+     - 0.1053 OW
+     - 0.1274 OW
+     - 0.1686 OW
+     - 0.2481 OW
+     - 0.4043 OW
+     - 0.6832 OW
+     - 1.2042 OW
 
 .. list-table:: dout1 release_slew: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1917,15 +2010,15 @@ The clock is high for 3.5 ns and low for 4 ns.
      - least
      - most
    * - SW
-     - +0.0
-     - +0.0
+     - -1.1
+     - -0.2
    * - OW
-     - +0.2
-     - +1.1
+     - +0.0
+     - +0.0
    * - RS
+     - +1.6
      - +2.3
-     - +3.1
    * - RO
-     - +2.1
-     - +3.4
+     - +1.8
+     - +2.4
 

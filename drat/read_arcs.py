@@ -461,8 +461,8 @@ def reproducing_history(rows, cases, port, grid):
 
 # Report
 
-RULES = {"access": "latest access", "access_slew": "slowest access slew", "release": "earliest release",
-         "release_slew": "fastest release slew"}
+RULES = {"access": "latest access", "access_slew": "access slew of the latest access's case",
+         "release": "earliest release", "release_slew": "release slew of the earliest release's case"}
 CORNER_ORDER = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
@@ -480,9 +480,10 @@ def render(reads, sources):
     found = sorted(zip(reads, sources), key=lambda item: CORNER_ORDER.index(item[0]["corner"])
                    if item[0]["corner"] in CORNER_ORDER else len(CORNER_ORDER))
     lines = ["Read tables", "===========", "",
-             "Each read table holds, at every point of the grid, the latest access with the slowest access slew and "
-             "the earliest release with the fastest release slew over every bit of both words of the row and every "
-             "earlier and later cycle that the corner's chain measures. The chain carries the cases of the "
+             "At every point of the grid both tables of a read arc come from one case: the earlier cycle with the "
+             "latest access gives the access and its own access slew, and the later cycle with the earliest release "
+             "gives the release and its own release slew. Within a case each value is the worst over every bit of "
+             "both words of the row. The chain carries the cases of the "
              "read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck "
              "on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: "
              "SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept "
@@ -508,6 +509,20 @@ def render(reads, sources):
         lines += list_table(f"Cases at {corner}", ["port", "carried earlier cycles", "measured earlier cycles",
                                                    "carried later cycles", "measured later cycles"], cases)
         slews, loads = read["grid"]["slews"], read["grid"]["loads"]
+        named = []
+        for port in sorted(read["history"]):
+            found = reproducing_history(read["tables"], read["cases"], int(port), read["grid"])
+            for side, arc in (("before", "falling_edge"), ("after", "rising_edge")):
+                entry, worst = found[side], found[side]["worst"]
+                misses = "; ".join(f"{slew:g} ns, {load:g} pF" for slew, load in entry["misses"]) or "none"
+                named.append([f"dout{port} {arc}", entry["case"], f"{entry['within']} of {entry['points']}",
+                              f"{worst['kind']} at {worst['slew']:g} ns, {worst['load']:g} pF, "
+                              f"{worst['error_ns'] * 1000:+.1f} ps on {worst['table_ns']:.4f} ns", misses])
+        lines += [f"A direct run that reads after the earlier cycle below, or releases into the later cycle below, "
+                  f"gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and "
+                  f"the timed paths read in these histories.", ""]
+        lines += list_table(f"History that reproduces both tables at {corner}",
+                            ["arc", "case", "points within", "largest error", "points missed"], named)
         for port in sorted(read["history"]):
             for kind in ARC_KINDS:
                 key = f"dout{port}/{kind}"

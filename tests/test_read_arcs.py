@@ -399,6 +399,7 @@ def test_report_names_each_value_with_its_case_and_each_case_against_the_table(t
     text = (tmp_path / "out.rst").read_text()
     print(text[:1500])
     assert "     - 1.2000 WO" in text and "The clock is high for 3.5 ns and low for 4 ns." in text
+    assert ".. list-table:: History that reproduces both tables at ff_n40C_1v95" in text
     # RS lies 100 ps under the table at 0.02 pF, WO 100 ps under it at 0.01 pF
     assert "   * - RS\n     - -100.0\n     - +0.0" in text and "   * - WO\n     - -100.0\n     - +0.0" in text
 
