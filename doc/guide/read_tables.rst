@@ -33,11 +33,28 @@ Cases in the tables
 
 The access of a read depends on what the sense amplifier of each bit saw in the cycle before, and its release on
 what the port does in the cycle that the next rising edge starts (chapter
-`Read behaviour and history <read_behaviour.rst>`__). At every point, each table therefore holds the latest
-access with the slowest access slew and the earliest release with the fastest release slew. These are taken over
-every bit of both words of the row and every earlier and later cycle that the deck measures. A register that
-captures ``dout`` needs the latest arrival for its setup check and the earliest loss of data for its hold check,
-and a table of one history would be optimistic for both.
+`Read behaviour and history <read_behaviour.rst>`__). At every point, both tables of an arc therefore come from
+one case. The access and its ``rise_transition`` come from the earlier cycle with the latest access, and the
+release and its ``fall_transition`` from the later cycle with the earliest release. Within a case each value is
+the worst over every bit of both words of the row (the latest access with the slowest slew, the earliest release
+with the fastest slew). A tie on the delay goes to the case with the worse slew.
+
+A register that captures ``dout`` needs the latest arrival for its setup check and the earliest loss of data for
+its hold check, and a table of one history would be optimistic for both. The slew is taken from the same case
+rather than from the worst case of its own, because then a direct run in that history reproduces both tables.
+Sign-off's direct runs and the timed paths read in one history. The access slew tables made again under this
+rule lie up to 8.8 % (ff), 11.0 % (tt) and 14.9 % (ss) under the slowest slew of any case, which the tables held
+before and which no single read reaches, past the 5 % replay bound.
+``read.json`` keeps every case's own table and the case chosen at each point, and the full macro's case replay
+takes the same statistic.
+
+For each port and arc, ``doc/read_tables.rst`` names the case whose own tables give both tables within 1 % or 2
+ps at the most grid points, with its largest error and the points it misses. On the committed tables of
+2026-12-25 one case does so at every grid point of every corner: port 0 reads after a read of the other kept row
+through the same column (RS) and releases into a write of the same word (WS) at every corner. Port 1 reads after
+a deselected cycle (D) at tt and ff and after RS at ss, and it releases into a read of the other word (OW) at tt
+and ff and into RS at ss. Each library's opening comment names these histories for its written arcs. Sign-off's
+vectors and the timed paths read in them.
 
 The cycles that the decks must hold at a corner are the cases that the read-history study carried there. These
 are each case that set a worst value at a grid point, and at ss each case that the study's 5 ns high time left
@@ -100,11 +117,16 @@ the case that sets each value, every measured arc value by deck and the fingerpr
 opening comment of each library names the cases that its arcs stand for. The tables of the last runs, with the
 case that sets each value, are in the report `Read tables <../read_tables.rst>`__.
 
+The committed tables of 2026-12-25 were run under the earlier rule, which took each table's worst case on its
+own, and were made again from their own cases under the one-case rule with
+``python -m drat.read_arcs --rescore reference/*/read.json``, which needs no simulation because ``read.json`` keeps
+every case's table. The rescored file names the rule under ``rule``.
+
 ``make reference CORNER=... RESULTS=read.json`` commits the file to ``reference/CORNER/``.
 ``make characterize-sample`` then writes the library from the committed tables once it has done three checks:
 
 * the fingerprint of the committed file matches the decks and the cut of the build,
-* each table is the worst of its cases,
+* each table and its chosen case are the ones that its cases give under the one-case rule,
 * the first piece (at most 100 ns) of the chain, run again at ``SAMPLE_SLEWS``, gives every arc value within the
   bound of the step study (1 % or 2 ps) of the committed one.
 

@@ -26,14 +26,20 @@ Case replay
 ``drat replay-check`` also holds the arcs of the full macro's case replay against the tables. The case replay
 (``drat replay --netlist full --cases``) runs the chain of the read tables of the corner at each replay clock slew
 with the replay loads. It runs in pieces of at most 106 ns of simulated time (five cycles of the 20 ns period of
-ss), each starting at a cycle that neither writes nor deselects. ``--piece N`` runs one piece, so that the pieces
-can share machines, and ``drat replay --netlist full --cases --merge`` joins them.
+ss), each starting at a cycle that neither writes nor deselects. The piece length is set so that a piece of the
+full macro ends within a working session on a loaded machine: at the 132 s a simulated ns that ff's pieces ran at
+beside twelve other ngspice runs, 106 ns is about 14,000 s. ``--piece N`` runs one piece and writes
+``build/CORNER/replay/pieces_full/DECK.json`` with the digests of its own deck and of the netlist, so that the
+pieces can share machines and sessions. ``drat replay --netlist full --cases --merge`` keeps every piece whose
+deck is unchanged, runs the missing and changed ones, fails on a piece of another netlist, and joins them into
+``cases_full.json``.
 
-The check takes at each point the worst value over every bit, word and case, as the tables do, and holds it
-against the bilinear value of the table. Its report also gives the own value and error of each case. Each
-comparison must lie within 5 % or 2 ps, whichever is larger, and a miss fails the command and CI. Where
-``signoff/pending`` holds a ``replay-cases:MACRO/CORNER`` row, the case replay has not run at that corner, and the
-check says so and compares no arc.
+At each point and port the check takes the case with the latest access (the earliest release) over every bit and
+word, with that case's own slew, as the tables do, and holds both values against the bilinear values of the
+tables. Its report also gives the own value and error of each case. Each comparison must lie within 5 % or 2 ps,
+whichever is larger, and a miss fails the command and CI. Where ``signoff/pending`` holds a
+``replay-cases:MACRO/CORNER`` row, the case replay has not run at that corner, and the check says so and compares
+no arc.
 
 .. list-table:: Case replay by corner
    :header-rows: 1
@@ -48,9 +54,10 @@ check says so and compares no arc.
      - run in 8 pieces, 63,650 s of processor time, 2026-12-25, committed as
        ``reference/ff_n40C_1v95/cases_full.json``
 
-At ff_n40C_1v95 every arc class of port 0 lies within 0.8 % of its table at all 12 replay points, so the ff
-library holds ``dout0``'s arcs. The access of port 1 misses at 0.015 pF (4 of 12 points, worst +6.8 %), so
-``dout1``'s arcs stay out.
+At ff_n40C_1v95, scored under the one-case rule on the rescored tables, every arc class of port 0 lies within
+0.8 % of its table at all 12 replay points, so the ff library holds ``dout0``'s arcs. The access of port 1 misses
+at 0.015 pF (4 of 12 points, worst +133.6 ps, +6.8 %), so ``dout1``'s arcs stay out. Its access slew lies within
+1.9 ps and its release arc within 0.6 % at every point.
 
 The points and errors of the last runs are in the reports
 `Replay on the full macro at tt_025C_1v80 <../replay.rst>`__,

@@ -33,7 +33,7 @@ Only SIGNOFF PASS from `signoff run signoff/drat.toml` is signed off. SIGNOFF OP
 | ss_100C_1v60 | ss | 1.60 | 100 | sky130_fd_sc_hd__ss_100C_1v60 |
 | ff_n40C_1v95 | ff | 1.95 | -40 | sky130_fd_sc_hd__ff_n40C_1v95 |
 
-The last clock slew of the grid is converted at each corner from that corner's `sky130_fd_sc_hd` header. `lib/` holds the library of each corner as `make characterize` wrote it, with the command in its first comment. The kit ships this macro's Liberty at tt alone, so nothing is compared with the kit at ss and ff ([Kit comparison](doc/kit_comparison.rst)), and the replay against the full macro judges the arcs there.
+The last clock slew of the grid is converted at each corner from that corner's `sky130_fd_sc_hd` header. `lib/` holds the library of each corner as CI writes it, with the command in its first comment, so the tt sample has setup and hold at the kit's indices alone. CI fails when a library that it writes differs from its sample in any group, pin, arc, `when` or attribute, or in a number by more than 1 % (a table value of a timing group by more than 1 % or 2 ps, whichever is larger), and the error names the first difference (`make sample-check CORNER=...`). The kit ships this macro's Liberty at tt alone, so nothing is compared with the kit at ss and ff ([Kit comparison](doc/kit_comparison.rst)), and the replay against the full macro judges the arcs there.
 
 ## What each library holds and leaves out
 
@@ -42,8 +42,8 @@ The last clock slew of the grid is converted at each corner from that corner's `
 | pins of port 0 (read and write) | `clk0`, `csb0`, `web0`, `wmask0`, `addr0`, `din0`, `dout0` |
 | pins of port 1 (read) | `clk1`, `csb1`, `addr1`, `dout1` |
 | supply pins | `vccd1`, `vssd1` |
-| read access of each `dout` | `falling_edge` from the port's clock, with `cell_rise` and `rise_transition` over clock slew by output load |
-| release of each `dout` | `rising_edge` from the port's clock, with `cell_fall` and `fall_transition`, for a port selected in the cycle that the edge starts (`when : "!csb0"`, `!csb1` on port 1) |
+| read access of each `dout` | `falling_edge` from the port's clock, with `cell_rise` and `rise_transition` over clock slew by output load, both from the earlier cycle with the latest access at each point |
+| release of each `dout` | `rising_edge` from the port's clock, with `cell_fall` and `fall_transition`, both from the later cycle with the earliest release at each point, for a port selected in the cycle that the edge starts (`when : "!csb0"`, `!csb1` on port 1) |
 | setup and hold | `setup_rising` and `hold_rising` on every input register against its clock, with `rise_constraint` and `fall_constraint` over clock slew by data slew |
 | input capacitance | `rise_capacitance`, `fall_capacitance` and their mean as `capacitance` on every input pin, a bus carrying the largest value of its bits |
 | limits | `max_transition` on every input (the last clock slew of the read tables on the clocks, the last data slew of the setup and hold tables on the other inputs), `max_capacitance` on each `dout` (the last load of the read tables) |
@@ -61,15 +61,15 @@ The library states the defaults that OpenSTA reads for a pin that has no value o
 
 `default_max_fanout` is not written, because the limit of `dout` is its `max_capacitance`, the last load of the access tables, and no run gives a fanout count. The wire-load defaults do not apply to the library of a macro. The intrinsic delay and pin resistance defaults belong to the linear delay model and not to `table_lookup`, and no OCV derating is characterised.
 
-An arc whose model misses a bound stands in `signoff/pending` under a key of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, with the reason, and the writer leaves it out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access. `drat characterize` records the arcs it left out, each with its key and reason, under `left_out` in `build/CORNER/characterize.json`, and each library's opening comment names the read cycles that its written arcs stand for.
+An arc whose model misses a bound stands in `signoff/pending` under a key of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, with the reason, and the writer leaves it out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access. Each library's opening comment names every arc and table kind that it leaves out, with its pending key and the first clause of the row's reason, and for each written read arc the cycles that set it and the read that reproduces both of its tables ([Read tables](doc/guide/read_tables.rst)). `drat characterize` also records the left-out arcs under `left_out` in `build/CORNER/characterize.json`.
 
-At the time of writing, the ff library holds `dout0`'s read arcs, and every other `dout` arc is left out. At ff, `dout1`'s arcs are out because the full macro's case replay puts 4 of 12 of its access points over the 5 % bound, every miss at 0.015 pF. At tt, both ports' arcs are out because their access tables miss the kit's shipped tt tables by a median +415 % (`dout0`) and +494 % (`dout1`) on `cell_rise`, and the check is not eased. At ss, they are out because the full macro's case replay has not run there. The copy of the ff library in `lib/` was written before that case replay, and it leaves `dout0`'s arcs out too.
+At the time of writing, the ff library holds `dout0`'s read arcs, and every other `dout` arc is left out. At ff, `dout1`'s arcs are out because the full macro's case replay puts 4 of 12 of its access points over the 5 % bound, every miss at 0.015 pF. At tt, both ports' arcs are out because their access tables miss the kit's shipped tt tables by a median +415 % (`dout0`) and +494 % (`dout1`) on `cell_rise`, and the check is not eased. At ss, they are out because the full macro's case replay has not run there.
 
 No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakage_power` or a function yet, and the release of a read into a deselected cycle has no model. The pending list carries these as the rows `pulse-width`, `minimum-period`, `energy`, `leakage`, `drat:logic` and `release-deselected`.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole and prints `signoff/pending`. CI prints the time of each stage, and a replay miss fails it.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole, compares each written library with its sample in `lib/` and prints `signoff/pending`. CI prints the time of each stage, and a replay miss or a library that differs from its sample fails it.
 
 | step | in CI | from `reference/CORNER/` |
 | --- | --- | --- |
@@ -80,6 +80,7 @@ No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakag
 | setup and hold search on the capture cut | written into the Liberty, fingerprint checked | tt and ss at the kit's indices, ff on the full grid |
 | read deck on the full macro | fingerprint checked | every corner |
 | constraint replay on the full macro | verdict and values checked against the Liberty, fingerprint checked | every corner |
+| written library against its sample | every corner, within 1 % or 2 ps | `lib/` |
 
 The full-macro decks, the searches and the read tables' decks of three corners take more of ngspice's time than CI's 60 minutes on two cores hold ([Budgets](doc/budgets.rst)). CI therefore holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
 
