@@ -67,24 +67,31 @@ def first_clause(reason):
     return reason
 
 
+def row_name(key):
+    """A pending key as a Liberty comment can hold it, with a wildcard corner spelled out, because /* opens a
+    comment."""
+    return f"{key[:-2]} (every corner)" if key.endswith("/*") else key
+
+
 def left_out_notes(pending_path, cell, corner, left_out, constraint_grid):
     """Opening-comment lines that name each arc and table kind the library leaves out, with its pending row."""
     rows = pending_rows(pending_path)
     notes = [f"Left out: {pin} {timing_type} (pending arc:{cell}/{corner}/{pin}/{timing_type}): "
-             f"{first_clause(reason)}" for (pin, timing_type), reason in left_out.items()]
+             f"{first_clause(reason).removeprefix('left out').lstrip(': ')}"
+             for (pin, timing_type), reason in left_out.items()]
     for kind, row in UNBUILT_KINDS:
         keys = (f"{row}:{cell}/*", f"{row}:{cell}/{corner}")
         found = [(key, reason) for key, reason in rows if key in keys]
         if not found:
             raise FlowError(f"{kind} is not written, and {pending_path} has no {keys[0]} row that says why")
-        notes.append(f"Left out: {kind} (pending {found[0][0]}): {first_clause(found[0][1])}")
+        notes.append(f"Left out: {kind} (pending {row_name(found[0][0])}): {first_clause(found[0][1])}")
     if constraint_grid == "kit":
         keys = (f"constraint-grid:{cell}/{corner}", f"ci-sample:constraint-grid/{corner}")
         found = [(key, reason) for key, reason in rows if key in keys]
         if not found:
             raise FlowError(f"setup and hold at the kit's indices alone, and {pending_path} has no constraint-grid "
                             f"row of {corner}")
-        notes.append(f"Left out: setup_rising and hold_rising past the kit's indices (pending {found[0][0]}): "
+        notes.append(f"Left out: setup_rising and hold_rising past the kit's indices (pending {row_name(found[0][0])}): "
                      f"{first_clause(found[0][1])}")
     return notes
 

@@ -6,6 +6,7 @@ import pytest
 
 from drat.flow import UNBUILT_KINDS, FlowError, first_clause, left_out_notes, leave_out_rows, library_model
 from drat.macro import Macro
+from drat.liberty import read_tables, write_liberty
 from drat.table import Table
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -141,10 +142,10 @@ def test_left_out_notes_name_each_row(tmp_path):
     notes = left_out_notes(pending, MACRO, CORNER, left_out, "kit")
     for note in notes:
         print(note)
-    assert notes[0] == (f"Left out: dout1 falling_edge (pending arc:{MACRO}/{CORNER}/dout1/falling_edge): left out: "
-                        "the replay misses at 0.015 pF (worst +6.8 %; 4 of 12 points)")
-    assert notes[1] == (f"Left out: min_pulse_width on clk0 and clk1 (pending pulse-width:{MACRO}/*): not built yet: "
-                        "min_pulse_width on clk0 and clk1")
+    assert notes[0] == (f"Left out: dout1 falling_edge (pending arc:{MACRO}/{CORNER}/dout1/falling_edge): the replay "
+                        "misses at 0.015 pF (worst +6.8 %; 4 of 12 points)")
+    assert notes[1] == (f"Left out: min_pulse_width on clk0 and clk1 (pending pulse-width:{MACRO} (every corner)): "
+                        "not built yet: min_pulse_width on clk0 and clk1")
     assert len(notes) == 2 + len(UNBUILT_KINDS)
     assert notes[-1].endswith(f"(pending ci-sample:constraint-grid/{CORNER}): CI takes the kit's indices alone")
     assert len(left_out_notes(pending, MACRO, CORNER, left_out, "full")) == 1 + len(UNBUILT_KINDS)
@@ -169,3 +170,18 @@ def test_first_clause_keeps_parentheses_whole():
     assert first_clause("left out: +415 % (doc; runs of 2026-12-25); the kit's access") == \
         "left out: +415 % (doc; runs of 2026-12-25)"
     assert first_clause("no semicolon at all") == "no semicolon at all"
+
+
+@pytest.mark.parametrize("corner, grid", [("tt_025C_1v80", "kit"), ("ss_100C_1v60", "kit"), ("ff_n40C_1v95", "full"),
+                                          ("tt_025C_1v80", "full")])
+def test_notes_of_the_project_pending_list_stand_in_a_written_library(tmp_path, macro, corner, grid):
+    pending = "signoff/pending"
+    left_out = leave_out_rows(pending, MACRO, corner)
+    notes = left_out_notes(pending, MACRO, corner, left_out, grid)
+    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro), history=HISTORY)
+    model.notes += notes
+    path = write_liberty(model, tmp_path / "notes.lib")
+    text = path.read_text()
+    print(text[:3000])
+    assert all(note in text for note in notes)
+    assert read_tables(path)
