@@ -35,6 +35,7 @@ from .setup_hold import SetupHold
 from .capacitance_study import CapacitanceStudy, CapacitanceStudyError
 from .capture_study import CaptureStudy, CaptureStudyError
 from .step_study import StepStudy, StudyError
+from .chain_study import ChainStudy
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CapacitanceStudyError, CaptureStudyError, ChainError, CompileError,
@@ -138,6 +139,12 @@ def main(argv=None):
     reference.add_argument("--results", nargs="+", choices=tuple(FILES), default=tuple(FILES))
     reference.add_argument("--folder", default=None, help="default reference/CORNER")
     reference.add_argument("--place", action="store_true")
+    chain_study = commands.add_parser("chain-study", help="run the read tables' chain decks under every transient "
+                                                         "setting against the finest, deck by deck")
+    add_target(chain_study)
+    chain_study.add_argument("--deck", action="append", default=None,
+                             help="run this deck alone (repeat for more); by default every deck without a result")
+    chain_study.add_argument("--report", action="store_true", help="compare the kept results and write study.json")
     sample_check = commands.add_parser("sample-check", help="compare the written library with its committed sample")
     add_target(sample_check)
     sample_check.add_argument("--sample", default=None, help="default lib/MACRO__CORNER.lib")
@@ -232,6 +239,19 @@ def main(argv=None):
             else:
                 fingerprint_of = lambda name: flow.reference_fingerprint(macro, arguments.constraint_grid, name)
                 for path in write_reference(macro, fingerprint_of, folder, command, arguments.results):
+                    print(f"drat: wrote {path}")
+        elif arguments.command == "chain-study":
+            study = ChainStudy(macro)
+            if arguments.report:
+                report, out = study.report()
+                for entry in report["slews"]:
+                    for setting in entry["settings"]:
+                        over = sum(not row["passed"] for row in setting["rows"])
+                        print(f"chain study: {entry['slew']:g} ns, {setting['name']}: {setting['cpu_s']:.0f} s, "
+                              f"{over} of {len(setting['rows'])} values over bound")
+                print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
+            else:
+                for path in study.run(arguments.deck):
                     print(f"drat: wrote {path}")
         elif arguments.command == "sample-check":
             sample = arguments.sample or f"lib/{macro.library_path.name}"

@@ -16,7 +16,7 @@ FLOORS = {
     "constraints": 4,
     "read_arcs": 5, "capacitance": 5, "setup_hold": 5, "constraint_replay": 5, "behaviour": 5,
     "step_study": 5, "history": 5,
-    "replay": 6, "capacitance_study": 6,
+    "replay": 6, "capacitance_study": 6, "chain_study": 6,
     "flow": 7, "capture_study": 7,
     "cli": 8,
 }

@@ -30,6 +30,16 @@ tighter ``reltol``. The replay shares the step with the tables, so it cannot see
 the only check of it. Run it again with ``make step-study CORNER=...``. The figures are in the report
 `Step study <../step_study.rst>`__.
 
+The study deck reads one history at a 10 ns period with the clock high for 5 ns, while the tables run each
+corner's chain of every case at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at
+0.04 ns and 2.0 ns clock slew under the finest setting, its tighter check and every candidate, and compares every
+arc value of every case with the finest run under the same bound. Each deck is a run of its own, and its values
+are kept under ``build/CORNER/chain_study/results/`` with the digest of its deck, so the study can run in pieces
+over several sessions (``--deck NAME`` runs one deck). The deck at the setting in use is the tables' own deck, and
+its values are taken from ``build/CORNER/read.json`` where that file holds the same deck. ``--report`` compares the
+kept results and writes ``build/CORNER/chain_study/study.json``. Until it has run at a corner, the pending list
+holds the row ``numerics:read-step-chains``.
+
 At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and
 by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, ``dout0``'s arcs at ff were left out
 of the ff library for this reason. At the chosen settings they pass the replay, but the read-history study then

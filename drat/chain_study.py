@@ -1,0 +1,176 @@
+"""Step study of the read tables' chain decks"""
+
+import json
+from pathlib import Path
+
+from . import ngspice
+from .macro import CUT_PEAK_MB
+from .measure import ARC_KINDS
+from .numerics import CANDIDATES, FINEST, FINEST_CHECK, read_setting
+from .read_arcs import ReadArcError, ReadArcs
+from .reference import text_digest
+from .step_study import StudyError, by_class, choose, compare
+
+# The clock slews whose chain decks the study runs: the grid's kit point and its last slew
+STUDY_SLEWS_NS = (0.04, 2.0)
+
+
+def chosen_over(slews):
+    """The cheapest setting, by processor time summed over the slews, that agrees at every slew, or None where the
+    finest run disagrees with its tighter check at any slew."""
+    if not slews:
+        raise StudyError("the study ran at no clock slew")
+    if not all(entry["finest_check"]["passed"] for entry in slews):
+        return None
+    entries = {}
+    for entry in slews:
+        for setting in entry["settings"] + [entry["finest"]]:
+            entries.setdefault(setting["name"], []).append(setting)
+    passing = {name: sum(item["cpu_s"] for item in items) for name, items in entries.items()
+               if len(items) == len(slews) and all(item["passed"] for item in items)}
+    return min(passing, key=lambda name: passing[name]) if passing else None
+
+
+class ChainStudy:
+    """The corner's production chain deck at each study slew under the finest setting, its tighter check and every
+    candidate, each deck a run of its own whose values are kept, so that the study can run in pieces."""
+
+    def __init__(self, macro):
+        self.macro = macro
+        self.folder = macro.folder / "chain_study"
+        self.tables_text = None
+
+    def settings(self):
+        in_use = read_setting(self.macro.corner.name)
+        found = [FINEST, FINEST_CHECK] + list(CANDIDATES)
+        return found if in_use in found else found + [in_use]
+
+    def decks(self):
+        """[(run name, slew, setting, deck text, measures)] of every deck of the study."""
+        macro = self.macro
+        reader = ReadArcs(macro)
+        columns = macro.columns()
+        if missing := [slew for slew in STUDY_SLEWS_NS if slew not in macro.grid.slews]:
+            raise StudyError(f"study clock slew {missing[0]} ns is not on the grid")
+        try:
+            chain = reader.chain(columns)
+            storage = reader.storage("cut", columns)
+            decks = []
+            for slew in STUDY_SLEWS_NS:
+                stimulus = reader.stimulus(columns, chain, slew, macro.grid.loads)
+                for setting in self.settings():
+                    title = (f"{macro.macro.name} {macro.corner.name} chain step study, {setting.name}, clock slew "
+                             f"{slew:g} ns, cycles {' '.join(chain)}")
+                    text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title, setting=setting)
+                    decks.append((f"s{macro.grid.slews.index(slew)}_{setting.label}", slew, setting, text, measures))
+        except ReadArcError as error:
+            raise StudyError(str(error)) from None
+        return chain, decks
+
+    def result_path(self, name):
+        return self.folder / "results" / f"{name}.json"
+
+    def table_values(self, slew, text):
+        """(values, processor time) of the tables' own deck at a slew from build/CORNER/read.json, whose deck must
+        be the study's deck at the setting in use, or None where read.json holds no such run."""
+        macro = self.macro
+        path = macro.folder / "read.json"
+        if not path.is_file():
+            return None
+        try:
+            read = json.loads(path.read_text())
+            index = macro.grid.slews.index(slew)
+            digest, values, run = read["fingerprint"]["decks"][index], read["values"][f"read{index}"], read["runs"][index]
+        except (ValueError, KeyError, IndexError, TypeError):
+            raise StudyError(f"{path}: unreadable read results") from None
+        # The study's title differs from the tables' deck, so compare the texts below it
+        body = "\n".join(text.splitlines()[1:])
+        if self.tables_text is None:
+            self.tables_text = {name: deck for name, deck, _ in ReadArcs(macro).deck_texts(macro.columns())}
+        tables_text = self.tables_text
+        if text_digest(tables_text[f"read{index}"], macro) != digest:
+            return None
+        if "\n".join(tables_text[f"read{index}"].splitlines()[1:]) != body:
+            return None
+        return {key.lower(): value for key, value in values.items()}, run.get("cpu_seconds", run["seconds"])
+
+    def run(self, names=None):
+        """Run the named decks, or every deck whose result is missing or was made by another deck text."""
+        macro = self.macro
+        chain, decks = self.decks()
+        known = {deck[0] for deck in decks}
+        if names and (unknown := sorted(set(names) - known)):
+            raise StudyError(f"the study has no deck {unknown[0]}")
+        chosen = [deck for deck in decks if (deck[0] in names if names else
+                                            not self.current(deck) and not self.from_tables(deck))]
+        if not chosen:
+            return []
+        jobs = [(ngspice.write_run(self.folder / name, text), [m.name for m in measures], measures)
+                for name, _, _, text, measures in chosen]
+        tolerated = [m.name for _, _, measures in jobs for m in measures if m.kind in ARC_KINDS]
+        results = ngspice.run_all([(folder, names_of) for folder, names_of, _ in jobs], peak_mb=CUT_PEAK_MB,
+                                  tolerated=tolerated)
+        try:
+            values = ReadArcs(macro).measured(jobs, results)
+        except ReadArcError as error:
+            raise StudyError(str(error)) from None
+        paths = []
+        for (name, slew, setting, text, _), result in zip(chosen, results):
+            path = self.result_path(name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({
+                "deck": name, "slew": slew, "setting": setting.as_dict(), "chain": list(chain),
+                "phases_ns": list(macro.phases), "digest": text_digest(text, macro), "run": result.summary(),
+                "cpu_s": result.cpu_seconds, "values": {key.lower(): value for key, value in values[name].items()}},
+                indent=1) + "\n")
+            paths.append(path)
+        return paths
+
+    def from_tables(self, deck):
+        """Whether the deck is the tables' own deck at the setting in use, with its values in read.json."""
+        return deck[2] == read_setting(self.macro.corner.name) and self.table_values(deck[1], deck[3]) is not None
+
+    def current(self, deck):
+        """Whether a deck's result exists and was made by this deck text."""
+        path = self.result_path(deck[0])
+        if not path.is_file():
+            return False
+        try:
+            return json.loads(path.read_text()).get("digest") == text_digest(deck[3], self.macro)
+        except ValueError:
+            raise StudyError(f"{path}: unreadable study result") from None
+
+    def report(self):
+        """The study at each slew from the kept results: every arc value of every case against the finest run."""
+        macro = self.macro
+        chain, decks = self.decks()
+        by_slew = {}
+        for deck in decks:
+            if self.current(deck):
+                data = json.loads(self.result_path(deck[0]).read_text())
+            elif self.from_tables(deck):
+                values, seconds = self.table_values(deck[1], deck[3])
+                data = {"values": values, "cpu_s": seconds}
+            else:
+                raise StudyError(f"the study deck {deck[0]} has no result of this deck text; run drat chain-study")
+            kinds = {measure.name.lower(): measure.kind for measure in deck[4] if measure.kind in ARC_KINDS
+                     and measure.name.lower() in data["values"]}
+            by_slew.setdefault(deck[1], []).append((deck[2], data, kinds))
+        slews = []
+        for slew, entries in sorted(by_slew.items()):
+            reference = entries[0][1]["values"]
+            found = []
+            for setting, data, kinds in entries:
+                rows = compare(reference, data["values"], kinds)
+                found.append({"name": setting.name, "setting": setting.as_dict(), "cpu_s": data["cpu_s"],
+                              "rows": rows, "classes": by_class(rows), "passed": all(row["passed"] for row in rows)})
+            finest, check, settings = found[0], found[1], found[2:]
+            chosen = choose(settings + [finest], check)
+            slews.append({"slew": slew, "finest": finest, "finest_check": check, "settings": settings,
+                          "chosen": chosen["name"] if chosen else None})
+        report = {"macro": macro.macro.name, "corner": macro.corner.name, "chain": list(chain),
+                  "phases_ns": list(macro.phases), "slews": slews, "chosen": chosen_over(slews),
+                  "in_use": read_setting(macro.corner.name).name}
+        out = self.folder / "study.json"
+        out.write_text(json.dumps(report, indent=1))
+        return report, Path(out)

@@ -1,0 +1,64 @@
+"""Step study of the chain decks without ngspice"""
+
+import json
+
+import pytest
+
+from drat.chain_study import STUDY_SLEWS_NS, ChainStudy, chosen_over
+from drat.macro import Macro
+from drat.numerics import FINEST, FINEST_CHECK, read_setting
+from drat.step_study import StudyError
+
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+
+
+@pytest.fixture(scope="module")
+def study():
+    return ChainStudy(Macro(MACRO, "ff_n40C_1v95", build="build/test_chain_study"))
+
+
+def test_decks_run_the_tables_chain_at_every_study_slew(study):
+    chain, decks = study.decks()
+    names = [deck[0] for deck in decks]
+    print(len(decks), names[:4])
+    assert len(set(names)) == len(names) == len(STUDY_SLEWS_NS) * len(study.settings())
+    assert {deck[1] for deck in decks} == set(STUDY_SLEWS_NS)
+    assert {deck[2] for deck in decks} >= {FINEST, FINEST_CHECK, read_setting("ff_n40C_1v95")}
+    assert all(f"cycles {' '.join(chain)}" in deck[3].splitlines()[0] for deck in decks)
+
+
+def entry(name, cpu, passed):
+    return {"name": name, "cpu_s": cpu, "passed": passed, "rows": [{"passed": passed}]}
+
+
+def slew_entry(check=True, **settings):
+    return {"finest": entry("finest", 100.0, True), "finest_check": entry("check", 110.0, check),
+            "settings": [entry(name, cpu, passed) for name, (cpu, passed) in settings.items()]}
+
+
+def test_choice_is_the_cheapest_that_agrees_at_every_slew():
+    slews = [slew_entry(fast=(10.0, True), middle=(30.0, True)), slew_entry(fast=(10.0, False), middle=(30.0, True))]
+    assert chosen_over(slews) == "middle"
+    # In the other order of the slews
+    assert chosen_over(slews[::-1]) == "middle"
+    assert chosen_over([slew_entry(fast=(10.0, False))]) == "finest"
+    assert chosen_over([slew_entry(fast=(10.0, True)), slew_entry(check=False, fast=(10.0, True))]) is None
+    with pytest.raises(StudyError, match="no clock slew"):
+        chosen_over([])
+
+
+def test_report_without_every_result_fails(study):
+    with pytest.raises(StudyError, match="has no result of this deck text"):
+        study.report()
+
+
+def test_a_result_of_another_deck_text_is_not_current(study):
+    _, decks = study.decks()
+    path = study.result_path(decks[0][0])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"digest": "another deck", "values": {}}))
+    assert not study.current(decks[0])
+    path.write_text("{\"digest\": ")
+    with pytest.raises(StudyError, match="unreadable study result"):
+        study.current(decks[0])
+    path.unlink()
