@@ -31,7 +31,7 @@ the only check of it. Run it again with ``make step-study CORNER=...``. The figu
 `Step study <../step_study.rst>`__.
 
 The study deck reads one history at a 10 ns period with the clock high for 5 ns, while the tables run each
-corner's chain of every case at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at
+corner's chain of its carried cases at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at
 0.04 ns and 2.0 ns clock slew under the finest setting, its tighter check and every candidate, and compares every
 arc value of every case with the finest run under the same bound. Each deck is a run of its own, and its values
 are kept under ``build/CORNER/chain_study/results/`` with the digest of its deck, so the study can run in pieces
