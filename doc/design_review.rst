@@ -774,10 +774,15 @@ is not built yet names its row of ``signoff/pending``.
        high for 3.5, 6.5 and 11.5 ns and cases that the study deck never
        ran. The ff setting passed with 1.6 ps against the 2 ps floor.
      - serious
-     - Not built yet: the step study on each corner's production chain
-       deck (``numerics:read-step-chains`` on the pending list).
-     - The step study's report per corner and a test that the tables'
-       chain and phases are the studied ones, when built.
+     - ``drat chain-study`` runs each corner's production chain deck at
+       0.04 and 2.0 ns under the finest setting, its check and every
+       candidate, one deck a run with its result kept, so that it can run
+       over several sessions. It has not run at any corner
+       (``numerics:read-step-chains`` on the pending list).
+     - ``tests/test_chain_study.py`` (the decks, the choice over slews in
+       both orders, a missing or stale result); the study's report per
+       corner and a test that the tables' chain and phases are the studied
+       ones, when it has run.
    * - T14
      - The carried cases were chosen at other phases
      - The read-history study chose the carried cases at a 10 ns period
