@@ -1,5 +1,6 @@
 """Step study of the read tables' chain decks"""
 
+import concurrent.futures
 import json
 from pathlib import Path
 
@@ -108,22 +109,32 @@ class ChainStudy:
         jobs = [(ngspice.write_run(self.folder / name, text), [m.name for m in measures], measures)
                 for name, _, _, text, measures in chosen]
         tolerated = [m.name for _, _, measures in jobs for m in measures if m.kind in ARC_KINDS]
-        results = ngspice.run_all([(folder, names_of) for folder, names_of, _ in jobs], peak_mb=CUT_PEAK_MB,
-                                  tolerated=tolerated)
-        try:
-            values = ReadArcs(macro).measured(jobs, results)
-        except ReadArcError as error:
-            raise StudyError(str(error)) from None
+        reader = ReadArcs(macro)
+        count = ngspice.workers(CUT_PEAK_MB)
+        print(f"chain study: {len(jobs)} decks on {count} workers", flush=True)
+
+        # Write each deck's result as its run ends, so that a stopped study keeps every finished deck
         paths = []
-        for (name, slew, setting, text, _), result in zip(chosen, results):
-            path = self.result_path(name)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({
-                "deck": name, "slew": slew, "setting": setting.as_dict(), "chain": list(chain),
-                "phases_ns": list(macro.phases), "digest": text_digest(text, macro), "run": result.summary(),
-                "cpu_s": result.cpu_seconds, "values": {key.lower(): value for key, value in values[name].items()}},
-                indent=1) + "\n")
-            paths.append(path)
+        with concurrent.futures.ThreadPoolExecutor(count) as pool:
+            futures = {pool.submit(ngspice.run, folder, names_of, tolerated): (deck, (folder, names_of, measures))
+                       for deck, (folder, names_of, measures) in zip(chosen, jobs)}
+            for future in concurrent.futures.as_completed(futures):
+                (name, slew, setting, text, _), job = futures[future]
+                result = future.result()
+                try:
+                    values = reader.measured([job], [result])[name]
+                except ReadArcError as error:
+                    raise StudyError(str(error)) from None
+                path = self.result_path(name)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps({
+                    "deck": name, "slew": slew, "setting": setting.as_dict(), "chain": list(chain),
+                    "phases_ns": list(macro.phases), "digest": text_digest(text, macro), "run": result.summary(),
+                    "cpu_s": result.cpu_seconds, "values": {key.lower(): value for key, value in values.items()}},
+                    indent=1) + "\n")
+                print(f"chain study: {name} took {result.seconds:.0f} s, {result.cpu_seconds or 0:.0f} s of "
+                      f"processor time", flush=True)
+                paths.append(path)
         return paths
 
     def from_tables(self, deck):

@@ -62,3 +62,29 @@ def test_a_result_of_another_deck_text_is_not_current(study):
     with pytest.raises(StudyError, match="unreadable study result"):
         study.current(decks[0])
     path.unlink()
+
+
+def test_a_failed_deck_keeps_the_results_of_the_decks_that_ended(study, monkeypatch):
+    from pathlib import Path
+
+    from drat import ngspice
+    from drat.ngspice import Result, RunError
+    _, decks = study.decks()
+    names = [deck[0] for deck in decks[:3]]
+
+    def fake_run(folder, expected, tolerated=()):
+        if Path(folder).name == names[1]:
+            raise RunError(f"{folder}: Timestep too small")
+        return Result(Path(folder), {}, 1.0, 1.0, cpu_seconds=2.0)
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "workers", lambda peak_mb, cores=None: 1)
+    monkeypatch.setattr("drat.chain_study.ReadArcs.measured",
+                        lambda self, jobs, results: {jobs[0][0].name: {"ACC_P0_B0_C2": 1.5}})
+    with pytest.raises(RunError, match="Timestep too small"):
+        study.run(names)
+    kept = json.loads(study.result_path(names[0]).read_text())
+    print(kept["deck"], kept["values"])
+    assert kept["values"] == {"acc_p0_b0_c2": 1.5} and study.current(decks[0])
+    assert not study.result_path(names[1]).exists()
+    study.result_path(names[0]).unlink()
