@@ -96,4 +96,4 @@ Sense enable rise to dout rise
 Arcs
 ----
 
-No arc was compared, because the pending list holds the case replay of this corner: not run yet: the full macro's case replay under the read tables' rule (drat replay --netlist full --cases, the corner's 17-token chain at the four replay clock slews in 12 pieces of at most 100 ns, 990 ns of simulated time, about 114,000 s of processor time at 115 s a ns), so drat replay-check compares no read arc at tt; the earlier replay of one read history is no comparison for tables over the carried cases
+No arc was compared, because the pending list holds the case replay of this corner: not run yet: the full macro's case replay under the read tables' rule (drat replay --netlist full --cases, the corner's 17-token chain at the four replay clock slews in 12 pieces of at most 106 ns, 990 ns of simulated time, about 109,000 s of processor time at the 110 s a ns of the full macro's one-history replay deck at tt), so drat replay-check compares no read arc at tt; the earlier replay of one read history is no comparison for tables over the carried cases

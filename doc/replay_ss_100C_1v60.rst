@@ -96,4 +96,4 @@ Sense enable rise to dout rise
 Arcs
 ----
 
-No arc was compared, because the pending list holds the case replay of this corner: not run yet: the full macro's case replay (the 21-token chain at a 20 ns period in 40 pieces of at most 100 ns, 3,200 ns of simulated time, about 368,000 s of processor time), so drat replay-check compares no read arc at ss
+No arc was compared, because the pending list holds the case replay of this corner: not run yet: the full macro's case replay (the 21-token chain at a 20 ns period in 28 pieces of at most 106 ns, 2,696 ns of simulated time, about 240,000 s of processor time at the 89 s a ns of the one-history replay deck at ss), so drat replay-check compares no read arc at ss
