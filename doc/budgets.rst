@@ -252,3 +252,11 @@ characterize``.
        1,875 s at ff; cut replay decks 1,523 s, 1,237 s, 1,540 s; capacitance 100 s at tt, 379 s at ss, 175 s at ff),
        replay and sign-off 559 s (sign-off's fault entry 450 s), replay check 24 s, 2,777 s in all
      - CI on commit "Read tables of tt over the carried cases committed ...", 2026-12-25
+   * - CI on a clean clone, three corners, pinned to two cores while the other six ran the every-case read
+       tables, the chain study and ss probes
+     - install 39 s, test 64 s (951 passed, 6 expected failures), characterize 2,095 s (samples 1,729 s at
+       tt, 1,300 s at ss, 1,828 s at ff; cut replay decks 1,479 s, 1,226 s, 1,491 s; capacitance 148 s at
+       tt, 284 s at ss, 208 s at ff), replay and sign-off 655 s (sign-off's fault entry 530 s), replay check
+       27 s, sample check 3 s, 2,883 s in all; it failed at its sample check alone, because ``lib/`` still
+       held the samples of an earlier commit, and its libraries became the committed samples
+     - CI on commit "A wildcard pending key is named in a library comment ...", 2026-12-25
