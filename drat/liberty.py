@@ -564,17 +564,24 @@ def _index(group, name, what):
     return rows[0]
 
 
-def read_tables(path):
-    """Read a written Liberty back into {(pin, related_pin, timing_type, table): Table}."""
+def parse_library(path, what="Liberty file"):
+    """The top group of a Liberty file, which must be a library."""
     path = Path(path)
     if not path.is_file():
-        raise LibertyError(f"{path}: no such Liberty file")
+        raise LibertyError(f"no such {what} {path}")
     try:
         library = parse_liberty(path.read_text())
     except Exception as error:
-        raise LibertyError(f"{path}: does not parse as Liberty: {error}") from None
+        raise LibertyError(f"{what} {path} does not parse as Liberty: {error}") from None
     if library.group_name != "library":
-        raise LibertyError(f"{path}: top group is {library.group_name}, not library")
+        raise LibertyError(f"{what} {path}: top group is {library.group_name}, not library")
+    return library
+
+
+def read_tables(path):
+    """Read a written Liberty back into {(pin, related_pin, timing_type, table): Table}."""
+    path = Path(path)
+    library = parse_library(path)
 
     # Read the templates
     templates = {}

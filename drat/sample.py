@@ -1,11 +1,8 @@
 """Written library against its committed sample"""
 
 import re
-from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from .liberty import TABLE_NAMES
+from .liberty import TABLE_NAMES, LibertyError, parse_library
 
 # Every number within 1 %, and a table value of a timing group within 2 ps too, because another machine may
 # print another last digit
@@ -24,16 +21,10 @@ class SampleError(Exception):
 
 
 def _parse(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise SampleError(f"no {what} at {path}")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise SampleError(f"{what} {path} does not parse as Liberty: {error}") from None
-    if library.group_name != "library":
-        raise SampleError(f"{what} {path}: top group is {library.group_name}, not library")
-    return library
+        return parse_library(path, what)
+    except LibertyError as error:
+        raise SampleError(str(error)) from None
 
 
 def _text(value):

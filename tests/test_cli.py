@@ -64,4 +64,4 @@ def test_sample_check_fails_on_a_difference(monkeypatch, tmp_path, capsys):
     (tmp_path / "sample.lib").write_text(text)
     assert cli.main(["sample-check", "--sample", str(tmp_path / "sample.lib")] + TARGET) == 0
     assert cli.main(["sample-check", "--sample", str(tmp_path / "none.lib")] + TARGET) == 1
-    assert "no sample at" in capsys.readouterr().err
+    assert "no such sample" in capsys.readouterr().err

@@ -181,9 +181,9 @@ def test_garbled_written_library_fails(tmp_path, sample):
 
 
 def test_missing_files_fail(tmp_path, sample):
-    with pytest.raises(SampleError, match="no sample at"):
+    with pytest.raises(SampleError, match="no such sample"):
         compare(written(tmp_path, SAMPLE), tmp_path / "none.lib")
-    with pytest.raises(SampleError, match="no written library at"):
+    with pytest.raises(SampleError, match="no such written library"):
         compare(tmp_path / "none.lib", sample)
 
 
