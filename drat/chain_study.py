@@ -36,9 +36,11 @@ class ChainStudy:
     """The corner's production chain deck at each study slew under the finest setting, its tighter check and every
     candidate, each deck a run of its own whose values are kept, so that the study can run in pieces."""
 
-    def __init__(self, macro):
+    def __init__(self, macro, results=None):
         self.macro = macro
         self.folder = macro.folder / "chain_study"
+        # Results are committed, so that a study that spans sessions keeps every finished deck
+        self.results = Path(results) if results else Path("reference") / macro.corner.name / "chain_study"
         self.tables_text = None
 
     def settings(self):
@@ -69,7 +71,7 @@ class ChainStudy:
         return chain, decks
 
     def result_path(self, name):
-        return self.folder / "results" / f"{name}.json"
+        return self.results / f"{name}.json"
 
     def table_values(self, slew, text):
         """(values, processor time) of the tables' own deck at a slew from build/CORNER/read.json, whose deck must
@@ -118,23 +120,31 @@ class ChainStudy:
         with concurrent.futures.ThreadPoolExecutor(count) as pool:
             futures = {pool.submit(ngspice.run, folder, names_of, tolerated): (deck, (folder, names_of, measures))
                        for deck, (folder, names_of, measures) in zip(chosen, jobs)}
+            failures = []
             for future in concurrent.futures.as_completed(futures):
                 (name, slew, setting, text, _), job = futures[future]
-                result = future.result()
+                record = {"deck": name, "slew": slew, "setting": setting.as_dict(), "chain": list(chain),
+                          "phases_ns": list(macro.phases), "digest": text_digest(text, macro)}
                 try:
+                    result = future.result()
                     values = reader.measured([job], [result])[name]
-                except ReadArcError as error:
-                    raise StudyError(str(error)) from None
+                except (ngspice.RunError, ReadArcError) as error:
+                    # A failed run is a result of the study, kept with its cause and no value
+                    record["failed"] = str(error)
+                    failures.append(name)
+                    print(f"chain study: {name} failed: {error}", flush=True)
+                else:
+                    record |= {"run": result.summary(), "cpu_s": result.cpu_seconds,
+                               "values": {key.lower(): value for key, value in values.items()}}
+                    print(f"chain study: {name} took {result.seconds:.0f} s, {result.cpu_seconds or 0:.0f} s of "
+                          f"processor time", flush=True)
                 path = self.result_path(name)
                 path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(json.dumps({
-                    "deck": name, "slew": slew, "setting": setting.as_dict(), "chain": list(chain),
-                    "phases_ns": list(macro.phases), "digest": text_digest(text, macro), "run": result.summary(),
-                    "cpu_s": result.cpu_seconds, "values": {key.lower(): value for key, value in values.items()}},
-                    indent=1) + "\n")
-                print(f"chain study: {name} took {result.seconds:.0f} s, {result.cpu_seconds or 0:.0f} s of "
-                      f"processor time", flush=True)
+                path.write_text(json.dumps(record, indent=1) + "\n")
                 paths.append(path)
+        if failures:
+            raise StudyError(f"{len(failures)} of {len(jobs)} study decks failed, first {failures[0]} (kept in "
+                             f"{self.results})")
         return paths
 
     def from_tables(self, deck):
@@ -165,10 +175,15 @@ class ChainStudy:
             else:
                 raise StudyError(f"the study deck {deck[0]} has no result of this deck text; run drat chain-study")
             kinds = {measure.name.lower(): measure.kind for measure in deck[4] if measure.kind in ARC_KINDS
-                     and measure.name.lower() in data["values"]}
+                     and measure.name.lower() in data.get("values", {})}
             by_slew.setdefault(deck[1], []).append((deck[2], data, kinds))
         slews = []
         for slew, entries in sorted(by_slew.items()):
+            failed = {setting.name: data["failed"] for setting, data, _ in entries if "failed" in data}
+            if failed:
+                # A failed finest run or check leaves nothing to compare with, and a failed candidate is no choice
+                slews.append({"slew": slew, "failed": failed, "chosen": None})
+                continue
             reference = entries[0][1]["values"]
             found = []
             for setting, data, kinds in entries:
@@ -180,7 +195,8 @@ class ChainStudy:
             slews.append({"slew": slew, "finest": finest, "finest_check": check, "settings": settings,
                           "chosen": chosen["name"] if chosen else None})
         report = {"macro": macro.macro.name, "corner": macro.corner.name, "chain": list(chain),
-                  "phases_ns": list(macro.phases), "slews": slews, "chosen": chosen_over(slews),
+                  "phases_ns": list(macro.phases), "slews": slews,
+                  "chosen": None if any("failed" in entry for entry in slews) else chosen_over(slews),
                   "in_use": read_setting(macro.corner.name).name}
         out = self.folder / "study.json"
         out.write_text(json.dumps(report, indent=1))

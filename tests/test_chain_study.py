@@ -6,15 +6,18 @@ import pytest
 
 from drat.chain_study import STUDY_SLEWS_NS, ChainStudy, chosen_over
 from drat.macro import Macro
+from drat.measure import ARC_KINDS
 from drat.numerics import FINEST, FINEST_CHECK, read_setting
+from drat.reference import text_digest
 from drat.step_study import StudyError
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 
 @pytest.fixture(scope="module")
-def study():
-    return ChainStudy(Macro(MACRO, "ff_n40C_1v95", build="build/test_chain_study"))
+def study(tmp_path_factory):
+    return ChainStudy(Macro(MACRO, "ff_n40C_1v95", build="build/test_chain_study"),
+                      results=tmp_path_factory.mktemp("chain_study"))
 
 
 def test_decks_run_the_tables_chain_at_every_study_slew(study):
@@ -74,17 +77,37 @@ def test_a_failed_deck_keeps_the_results_of_the_decks_that_ended(study, monkeypa
 
     def fake_run(folder, expected, tolerated=()):
         if Path(folder).name == names[1]:
-            raise RunError(f"{folder}: Timestep too small")
+            raise RunError(f"{folder}: ngspice reported 'Timestep too small'")
         return Result(Path(folder), {}, 1.0, 1.0, cpu_seconds=2.0)
 
     monkeypatch.setattr(ngspice, "run", fake_run)
     monkeypatch.setattr(ngspice, "workers", lambda peak_mb, cores=None: 1)
     monkeypatch.setattr("drat.chain_study.ReadArcs.measured",
                         lambda self, jobs, results: {jobs[0][0].name: {"ACC_P0_B0_C2": 1.5}})
-    with pytest.raises(RunError, match="Timestep too small"):
+    with pytest.raises(StudyError, match=f"1 of 3 study decks failed, first {names[1]}"):
         study.run(names)
     kept = json.loads(study.result_path(names[0]).read_text())
-    print(kept["deck"], kept["values"])
-    assert kept["values"] == {"acc_p0_b0_c2": 1.5} and study.current(decks[0])
-    assert not study.result_path(names[1]).exists()
-    study.result_path(names[0]).unlink()
+    failed = json.loads(study.result_path(names[1]).read_text())
+    print(kept["deck"], kept["values"], failed)
+    assert kept["values"] == {"acc_p0_b0_c2": 1.5} and study.current(decks[0]) and study.current(decks[2])
+    assert "Timestep too small" in failed["failed"] and "values" not in failed
+    for name in names:
+        study.result_path(name).unlink()
+
+
+def test_report_of_a_failed_finest_run_chooses_nothing(study):
+    _, decks = study.decks()
+    for deck in decks:
+        values = {measure.name.lower(): 1.0 for measure in deck[4] if measure.kind in ARC_KINDS}
+        record = {"digest": text_digest(deck[3], study.macro), "cpu_s": 1.0, "values": values}
+        if deck[2] == FINEST and deck[1] == STUDY_SLEWS_NS[0]:
+            record = {"digest": record["digest"], "failed": "Timestep too small"}
+        path = study.result_path(deck[0])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record))
+    report, _ = study.report()
+    print(report["slews"][0])
+    assert report["slews"][0]["failed"] == {FINEST.name: "Timestep too small"} and report["chosen"] is None
+    assert report["slews"][1]["chosen"] is not None
+    for deck in decks:
+        study.result_path(deck[0]).unlink()

@@ -34,8 +34,9 @@ The study deck reads one history at a 10 ns period with the clock high for 5 ns,
 corner's chain of its carried cases at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at
 0.04 ns and 2.0 ns clock slew under the finest setting, its tighter check and every candidate, and compares every
 arc value of every case with the finest run under the same bound. Each deck is a run of its own, and its values
-are kept under ``build/CORNER/chain_study/results/`` with the digest of its deck, so the study can run in pieces
-over several sessions (``--deck NAME`` runs one deck). The deck at the setting in use is the tables' own deck, and
+are written as its run ends to ``reference/CORNER/chain_study/`` with the digest of its deck, to be committed, so
+the study can run in pieces over several sessions (``--deck NAME`` runs one deck). A run that fails is kept there
+with its cause and no value, and a slew whose finest run or check failed chooses nothing. The deck at the setting in use is the tables' own deck, and
 its values are taken from ``build/CORNER/read.json`` where that file holds the same deck. ``--report`` compares the
 kept results and writes ``build/CORNER/chain_study/study.json``. Until it has run at a corner, the pending list
 holds the row ``numerics:read-step-chains``.
