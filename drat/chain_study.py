@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import json
+import sys
 from pathlib import Path
 
 from . import ngspice
@@ -11,6 +12,7 @@ from .numerics import CANDIDATES, FINEST, FINEST_CHECK, read_setting
 from .read_arcs import ReadArcError, ReadArcs
 from .reference import text_digest
 from .step_study import StudyError, by_class, choose, compare
+from .step_study import worst as worst_row
 
 # The clock slews whose chain decks the study runs: the grid's kit point and its last slew
 STUDY_SLEWS_NS = (0.04, 2.0)
@@ -201,3 +203,64 @@ class ChainStudy:
         out = self.folder / "study.json"
         out.write_text(json.dumps(report, indent=1))
         return report, Path(out)
+
+
+def render(reports, sources):
+    """reStructuredText of the chain study reports of several corners."""
+    lines = ["Step study of the chain decks", "=============================", "",
+             "The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with "
+             "every case that the chain holds, under the finest setting (a 0.005 ns step limit), a run at that step "
+             "with a tenfold tighter ``reltol``, and every candidate. Each arc value of every ``dout`` bit, word and "
+             "case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps "
+             "of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
+             "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing.",
+             "", "This file is written by ``python -m drat.chain_study`` from the reports named in each section. "
+             "Processor times come from runs that shared the machine's cores with other runs."]
+    for report, source in zip(reports, sources):
+        corner = report["corner"]
+        lines += ["", corner, "-" * len(corner), "",
+                  f"Run ``drat chain-study --corner {corner} --report`` ({source}) on the chain "
+                  f"``{' '.join(report['chain'])}`` with the clock high for {report['phases_ns'][0]:g} ns and low "
+                  f"for {report['phases_ns'][1]:g} ns. Chosen: {report['chosen'] or 'none'}. In use: "
+                  f"{report['in_use']}.", ""]
+        for entry in report["slews"]:
+            lines += [f"Clock slew {entry['slew']:g} ns", "~" * len(f"Clock slew {entry['slew']:g} ns"), ""]
+            if "failed" in entry:
+                lines += ["Runs that failed, so nothing is compared at this slew:", ""]
+                lines += [f"* {name}: {cause}" for name, cause in entry["failed"].items()]
+                lines.append("")
+                continue
+            lines += [".. list-table::", "   :header-rows: 1", "", "   * - setting", "     - processor time (s)",
+                      "     - values over bound", "     - worst value against the finest run"]
+            for setting in [entry["finest"], entry["finest_check"]] + entry["settings"]:
+                over = sum(not row["passed"] for row in setting["rows"])
+                if setting is entry["finest"]:
+                    text = "reference"
+                else:
+                    row = worst_row(setting["rows"])
+                    text = f"{row['error_ns'] * 1000:+.1f} ps on {row['reference_ns']:.4f} ns (``{row['name']}``)"
+                lines += [f"   * - {setting['name']}", f"     - {setting['cpu_s']:.0f}",
+                          f"     - {over} of {len(setting['rows'])}", f"     - {text}"]
+            lines += ["", f"Chosen at this slew: {entry['chosen'] or 'none'}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m drat.chain_study STUDY_JSON... OUT_RST", file=sys.stderr)
+        return 2
+    sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
+    try:
+        reports = [json.loads(source.read_text()) for source in sources]
+        text = render(reports, sources)
+    except (OSError, KeyError, ValueError, TypeError, StudyError) as error:
+        print(f"drat.chain_study: error: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"drat.chain_study: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -245,7 +245,9 @@ def main(argv=None):
             if arguments.report:
                 report, out = study.report()
                 for entry in report["slews"]:
-                    for setting in entry["settings"]:
+                    for name, cause in entry.get("failed", {}).items():
+                        print(f"chain study: {entry['slew']:g} ns, {name}: failed, {cause}")
+                    for setting in entry.get("settings", []):
                         over = sum(not row["passed"] for row in setting["rows"])
                         print(f"chain study: {entry['slew']:g} ns, {setting['name']}: {setting['cpu_s']:.0f} s, "
                               f"{over} of {len(setting['rows'])} values over bound")

@@ -111,3 +111,25 @@ def test_report_of_a_failed_finest_run_chooses_nothing(study):
     assert report["slews"][1]["chosen"] is not None
     for deck in decks:
         study.result_path(deck[0]).unlink()
+
+
+def test_report_renders_each_slew_and_a_failed_one(tmp_path):
+    from drat.chain_study import main
+    row = {"name": "acc_p0_b0_c2", "kind": "access", "reference_ns": 1.0, "value_ns": 1.001, "error_ns": 0.001,
+           "passed": True}
+    setting = {"name": "gear 0.01 ns", "cpu_s": 100.0, "rows": [row], "passed": True}
+    report = {"corner": "ff_n40C_1v95", "chain": ["O0", "H0", "O0"], "phases_ns": [3.5, 4.0], "chosen": None,
+              "in_use": "gear 0.0075 ns",
+              "slews": [{"slew": 0.04, "failed": {"gear 0.005 ns": "Timestep too small"}, "chosen": None},
+                        {"slew": 2.0, "finest": dict(setting, name="gear 0.005 ns"),
+                         "finest_check": dict(setting, name="gear 0.005 ns reltol 0.0001"), "settings": [setting],
+                         "chosen": "gear 0.01 ns"}]}
+    (tmp_path / "study.json").write_text(json.dumps(report))
+    assert main([str(tmp_path / "study.json"), str(tmp_path / "out.rst")]) == 0
+    text = (tmp_path / "out.rst").read_text()
+    print(text)
+    assert "* gear 0.005 ns: Timestep too small" in text and "Chosen at this slew: gear 0.01 ns." in text
+    assert "+1.0 ps on 1.0000 ns" in text
+    del report["slews"][1]["finest"]
+    (tmp_path / "study.json").write_text(json.dumps(report))
+    assert main([str(tmp_path / "study.json"), str(tmp_path / "out.rst")]) == 1

@@ -38,8 +38,9 @@ are written as its run ends to ``reference/CORNER/chain_study/`` with the digest
 the study can run in pieces over several sessions (``--deck NAME`` runs one deck). A run that fails is kept there
 with its cause and no value, and a slew whose finest run or check failed chooses nothing. The deck at the setting in use is the tables' own deck, and
 its values are taken from ``build/CORNER/read.json`` where that file holds the same deck. ``--report`` compares the
-kept results and writes ``build/CORNER/chain_study/study.json``. Until it has run at a corner, the pending list
-holds the row ``numerics:read-step-chains``.
+kept results and writes ``build/CORNER/chain_study/study.json``, from which ``python -m drat.chain_study`` writes
+the report `Step study of the chain decks <../chain_study.rst>`__. Until it has chosen a setting at a corner, the
+pending list holds the row ``numerics:read-step-chains``.
 
 At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and
 by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, ``dout0``'s arcs at ff were left out
