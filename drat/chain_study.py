@@ -11,7 +11,7 @@ from .measure import ARC_KINDS
 from .numerics import CANDIDATES, FINEST, FINEST_CHECK, read_setting
 from .read_arcs import ReadArcError, ReadArcs
 from .reference import text_digest
-from .step_study import StudyError, by_class, choose, compare
+from .step_study import StudyError, by_class, choose, compare, write_report
 from .step_study import worst as worst_row
 
 # The clock slews whose chain decks the study runs: the grid's kit point and its last slew
@@ -246,20 +246,7 @@ def render(reports, sources):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        print("usage: python -m drat.chain_study STUDY_JSON... OUT_RST", file=sys.stderr)
-        return 2
-    sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
-    try:
-        reports = [json.loads(source.read_text()) for source in sources]
-        text = render(reports, sources)
-    except (OSError, KeyError, ValueError, TypeError, StudyError) as error:
-        print(f"drat.chain_study: error: {error}", file=sys.stderr)
-        return 1
-    out.write_text(text)
-    print(f"drat.chain_study: wrote {out}")
-    return 0
+    return write_report(sys.argv[1:] if argv is None else argv, "chain_study", render)
 
 
 if __name__ == "__main__":

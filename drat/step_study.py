@@ -221,21 +221,25 @@ def render(reports, sources):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def write_report(argv, module, render):
+    """Command line of a study's document writer: STUDY_JSON... OUT_RST, rendered by render(reports, sources)."""
     if len(argv) < 2:
-        print("usage: python -m drat.step_study STUDY_JSON... OUT_RST", file=sys.stderr)
+        print(f"usage: python -m drat.{module} STUDY_JSON... OUT_RST", file=sys.stderr)
         return 2
     sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
     try:
         reports = [json.loads(source.read_text()) for source in sources]
         text = render(reports, sources)
     except (OSError, KeyError, ValueError, TypeError, StudyError) as error:
-        print(f"drat.step_study: error: {error}", file=sys.stderr)
+        print(f"drat.{module}: error: {error}", file=sys.stderr)
         return 1
     out.write_text(text)
-    print(f"drat.step_study: wrote {out}")
+    print(f"drat.{module}: wrote {out}")
     return 0
+
+
+def main(argv=None):
+    return write_report(sys.argv[1:] if argv is None else argv, "step_study", render)
 
 
 if __name__ == "__main__":
