@@ -346,6 +346,17 @@ def chain_cases(chain, writes):
     return before, after
 
 
+def deselect_histories(chain, writes):
+    """{(select, same)} of the measured reads after a deselected cycle, as a port sees it, with whether the read
+    before that cycle was of the same word."""
+    found = set()
+    for cycle in range(2, len(chain) - 1):
+        current, between, earlier = chain[cycle], chain[cycle - 1], chain[cycle - 2]
+        if current[0] == "H" and earlier[0] == "H" and case_code(between, int(current[1]), writes) == "D":
+            found.add((int(current[1]), earlier == current))
+    return found
+
+
 def euler_path(edges):
     """A walk that takes every edge of a set once, with as few added steps as the degrees allow."""
     if not edges:
@@ -421,8 +432,24 @@ def chain_for(carried):
     if chain[0][0] != "O":
         chain.insert(0, "O1" if chain[0] != "O1" else "O0")
     # The last cycle only releases the read before it
-    if chain[-1][0] == "H":
+    appended = chain[-1][0] == "H"
+    if appended:
         chain.append("O0")
+
+    # Code D stands for a deselected cycle after a read of either word, so each read after one needs both. The
+    # missing pairs of reads are walked as one run of reads with a deselected cycle between each two.
+    missing = set()
+    for port, select in deselected:
+        for same in (True, False):
+            if (select, same) not in deselect_histories(chain, carried[port]["writes"]):
+                missing.add((f"H{select if same else 1 - select}", f"H{select}"))
+    if missing:
+        reads = euler_path(missing)
+        run = [token for read in reads for token in (read, "D")][:-1]
+        if appended:
+            chain[-1:-1] = run
+        else:
+            chain += run + ["O0"]
     for port, cases in carried.items():
         before, after = chain_cases(chain, cases["writes"])
         wanted_before = {(case, select) for case in cases["before"] for select in (0, 1)}
@@ -430,6 +457,12 @@ def chain_for(carried):
         if missing := sorted((wanted_before - before) | (wanted_after - after)):
             raise ChainError(f"the chain {' '.join(chain)} misses case {missing[0][0]} of word {missing[0][1]} "
                              f"on port {port}")
+        if "D" in cases["before"]:
+            wanted = {(select, same) for select in (0, 1) for same in (True, False)}
+            if missing := sorted(wanted - deselect_histories(chain, cases["writes"])):
+                raise ChainError(f"the chain {' '.join(chain)} has no read of word {missing[0][0]} after a deselected "
+                                 f"cycle that follows a read of the {'same' if missing[0][1] else 'other'} word on "
+                                 f"port {port}")
     return tuple(chain)
 
 

@@ -205,7 +205,7 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     print(f"characterize: cut {cut_report.devices_full} kit devices to {cut_report.devices_cut} lines", flush=True)
     lap("cut")
     reader = ReadArcs(macro)
-    history = carried(macro.corner.name, macro.ports(columns))
+    history = carried(macro.ports(columns))
     read_path = macro.folder / "read.json"
     if reuse_read:
         read = load_read(read_path)

@@ -29,16 +29,12 @@ SIDE = {"access": "before", "access_slew": "before", "release": "after", "releas
 ARC_PAIRS = (("access", "access_slew"), ("release", "release_slew"))
 SLEW_OF = dict(ARC_PAIRS)
 
-# The earlier cycles (access) and later cycles (release) that the read-history study carried at each corner: every
-# case that set a worst value at a grid point, and at ss also every case that its 10 ns period left undecided
-# somewhere, because an undecided case can be the worst (doc/read_history.rst, runs of 2026-12-24)
-CARRIED = {
-    "tt_025C_1v80": {0: {"before": ("OW", "RS", "RO", "WO"), "after": ("WS",)},
-                     1: {"before": ("OW", "RS", "RO", "D"), "after": ("SW", "OW")}},
-    "ss_100C_1v60": {0: {"before": ("SW", "OW", "RS", "RO", "WS"), "after": ("SW", "OW", "RO", "WS", "WO")},
-                     1: {"before": ("SW", "OW", "RS", "RO", "D"), "after": ("SW", "OW", "RS", "RO")}},
-    "ff_n40C_1v95": {0: {"before": ("RS", "RO", "WO"), "after": ("WS",)},
-                     1: {"before": ("RO", "D"), "after": ("SW", "OW")}},
+# Every earlier cycle (access) and later cycle (release) of the read-history study, on every corner's chain at its
+# own clock phases. A port that cannot write sees a write of the other port as a deselected cycle, and a release
+# into a deselected cycle is no case of the release arc (when !csbN).
+EVERY_CASE = {
+    True: {"before": ("SW", "OW", "RS", "RO", "WS", "WO", "D"), "after": ("SW", "OW", "RS", "RO", "WS", "WO")},
+    False: {"before": ("SW", "OW", "RS", "RO", "D"), "after": ("SW", "OW", "RS", "RO")},
 }
 
 CASE_NAMES = {"SW": "a read of the same word", "OW": "a read of the other word of the row",
@@ -51,11 +47,9 @@ class ReadArcError(Exception):
     pass
 
 
-def carried(corner, ports):
-    """{port: {"before", "after", "writes"}} of the corner's carried cases."""
-    if corner not in CARRIED:
-        raise ReadArcError(f"no carried read histories for corner {corner}; run drat history there first")
-    return {port.number: dict(CARRIED[corner][port.number], writes=port.writes) for port in ports}
+def carried(ports):
+    """{port: {"before", "after", "writes"}} of every case that each port's chain holds."""
+    return {port.number: dict(EVERY_CASE[port.writes], writes=port.writes) for port in ports}
 
 
 def check_settled(values, measures, vdd, thresholds):
@@ -193,12 +187,12 @@ class ReadArcs:
         self.macro = macro
 
     def chain(self, columns):
-        return chain_for(carried(self.macro.corner.name, self.macro.ports(columns)))
+        return chain_for(carried(self.macro.ports(columns)))
 
     def expected(self, columns):
         """{(port, kind): carried cases} that every point of a table must hold."""
         found = {}
-        for port, cases in carried(self.macro.corner.name, self.macro.ports(columns)).items():
+        for port, cases in carried(self.macro.ports(columns)).items():
             for kind in ARC_KINDS:
                 found[(port, kind)] = tuple(cases[SIDE[kind]])
         return found

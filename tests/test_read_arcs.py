@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from drat import ngspice
-from drat.chain import ChainError, ChainMeasure, chain_cases, chain_for, code
+from drat.chain import ChainError, ChainMeasure, chain_cases, chain_for, code, deselect_histories
 from drat.macro import Macro
 from drat.measure import ARC_KINDS, MeasureError
 from drat.ngspice import Result
-from drat.read_arcs import (CARRIED, PICK, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
+from drat.read_arcs import (EVERY_CASE, PICK, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
                             pick_case, pick_table, reproducing_history, rescore, sample_misses)
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -30,16 +30,25 @@ def columns(arcs):
 
 # Chains
 
-@pytest.mark.parametrize("corner", sorted(CARRIED))
-def test_chain_carries_every_case_on_both_words(corner):
-    cases = {port: dict(CARRIED[corner][port], writes=port == 0) for port in (0, 1)}
+def every_case():
+    return {port: dict(EVERY_CASE[port == 0], writes=port == 0) for port in (0, 1)}
+
+
+def test_chain_carries_every_case_on_both_words():
+    cases = every_case()
     chain = chain_for(cases)
-    print(corner, len(chain), " ".join(chain))
+    print(len(chain), " ".join(chain))
     assert chain[0][0] == "O" and chain[-1][0] != "H"
     for port in (0, 1):
         before, after = chain_cases(chain, port == 0)
         assert {(case, word) for case in cases[port]["before"] for word in (0, 1)} <= before
         assert {(case, word) for case in cases[port]["after"] for word in (0, 1)} <= after
+
+
+def test_every_corner_runs_the_same_cases(arcs, columns):
+    assert arcs.chain(columns) == chain_for(every_case())
+    assert set(arcs.expected(columns).values()) == {EVERY_CASE[True]["before"], EVERY_CASE[True]["after"],
+                                                    EVERY_CASE[False]["before"], EVERY_CASE[False]["after"]}
 
 
 def test_deck_measures_name_the_cases_that_the_chain_holds(arcs, columns):
@@ -79,23 +88,26 @@ def test_every_seeded_draw_of_carried_cases_builds_a_chain():
             assert {(case, word) for case in carried[port]["before"] for word in (0, 1)} <= before
 
 
-MISS_D = pytest.mark.xfail(reason="listed miss: the code D stands for a deselected cycle whatever port 1 read before "
-                                  "it, and the study saw the access slew after D move by up to 440 ps at ss with that "
-                                  "read; the chains of tt and ff hold D after a read of the other word only",
-                           strict=True)
+def test_deselected_history_holds_both_reads_before_it():
+    chain = chain_for(every_case())
+    for writes in (True, False):
+        found = deselect_histories(chain, writes)
+        print(writes, " ".join(chain), sorted(found))
+        assert found == {(select, same) for select in (0, 1) for same in (True, False)}
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=MISS_D), "ss_100C_1v60",
-                                    pytest.param("ff_n40C_1v95", marks=MISS_D)])
-def test_deselected_history_holds_both_reads_before_it(corner):
-    cases = {port: dict(CARRIED[corner][port], writes=port == 0) for port in (0, 1)}
-    chain = chain_for(cases)
-    found = set()
-    for cycle in range(2, len(chain) - 1):
-        if chain[cycle][0] == "H" and chain[cycle - 1][0] in "WD" and chain[cycle - 2][0] == "H":
-            found.add(chain[cycle - 2] == chain[cycle])
-    print(corner, " ".join(chain), found)
-    assert found == {True, False}
+@pytest.mark.parametrize("other", ["D", "W0"])
+def test_deselect_histories_tell_the_earlier_word(other):
+    # W deselects a port that cannot write, and is a write on the port that can
+    chain = ("O1", "H0", other, "H0", other, "H1", "O0")
+    assert deselect_histories(chain, False) == {(0, True), (1, False)}
+    assert deselect_histories(chain, True) == ({(0, True), (1, False)} if other == "D" else set())
+
+
+def test_chain_with_a_deselected_case_gets_both_earlier_words():
+    chain = chain_for({1: {"before": ("D",), "after": ("OW",), "writes": False}})
+    print(" ".join(chain))
+    assert deselect_histories(chain, False) == {(select, same) for select in (0, 1) for same in (True, False)}
 
 
 def test_write_case_on_the_read_port_and_release_into_deselect_fail():
@@ -247,14 +259,15 @@ def test_settle_just_inside_and_just_past_each_threshold():
 def test_carried_case_on_one_word_only_fails(arcs, columns):
     def measure(word, case):
         return ChainMeasure(f"acc_{word}_{case}", "access", 0, word, 1, 0.04, 0.0138, None, word, case, "write same word")
-    case_names = {"RS": "read other row (same column holding 0)", "WO": "write other word",
-                  "RO": "read other row (other column holding 1)"}
-    measures = [measure(word, case_names[case]) for case in ("RS", "RO", "WO") for word in (0, 1)][:-1]
+    case_names = {"SW": "read same word", "OW": "read other word", "RS": "read other row (same column holding 0)",
+                  "RO": "read other row (other column holding 1)", "WS": "write same word",
+                  "WO": "write other word", "D": "deselected"}
+    measures = [measure(word, case_names[case]) for case in EVERY_CASE[True]["before"] for word in (0, 1)][:-1]
     jobs = [(Path("read2"), [m.name for m in measures], measures)]
     values = {"read2": {m.name: 1.0 for m in measures}}
-    with pytest.raises(ReadArcError, match="case WO on words .0., not on both words"):
+    with pytest.raises(ReadArcError, match="case D on words .0., not on both words"):
         arcs.samples(jobs, values, columns)
-    measures.append(measure(1, case_names["WO"]))
+    measures.append(measure(1, case_names["D"]))
     values["read2"][measures[-1].name] = 1.0
     arcs.samples([(Path("read2"), [m.name for m in measures], measures)], values, columns)
 
