@@ -58,10 +58,20 @@ def commands(chain, port, home, other):
     return found
 
 
-def case_before(previous, measured, home, stored_previous):
-    """The earlier cycle as the sense amplifier of a bit that reads 1 sees it."""
+def case_before(previous, measured, home, stored_previous, earlier=None):
+    """The earlier cycle as the sense amplifier of a bit that reads 1 sees it.
+
+    A deselected cycle leaves the bit lines as the cycle before it left them, so with earlier, the command before
+    the deselected cycle, the case names that cycle too.
+    """
     if previous.kind == "deselect":
-        return "deselected"
+        if earlier is None:
+            return "deselected"
+        if earlier.kind != "read":
+            return "deselected after a write or a deselected cycle"
+        if earlier.row != home:
+            return "deselected after a read of the other row"
+        return f"deselected after a read of the {'same' if earlier.select == measured.select else 'other'} word"
     same = previous.select == measured.select
     if previous.kind == "write":
         return "write same word" if same else "write other word"
@@ -83,7 +93,8 @@ def case_after(following, measured, home):
 class ChainStimulus:
     """A chain of commands on both ports, every clock edge at one slew, a load a pair of dout bits."""
 
-    def __init__(self, ports, chain, slew, loads, vdd, thresholds, rows, stored, stages, period, high, settle=False):
+    def __init__(self, ports, chain, slew, loads, vdd, thresholds, rows, stored, stages, period, high, settle=False,
+                 name_deselected=False):
         if len(chain) < 3:
             raise ChainError("a chain needs a first cycle, a measured read and a last cycle")
         if not loads or len(loads) * 2 > min(port.bits for port in ports):
@@ -91,6 +102,8 @@ class ChainStimulus:
         self.ports, self.chain, self.slew, self.loads = ports, tuple(chain), slew, tuple(loads)
         self.vdd, self.thresholds, self.rows, self.stored = vdd, thresholds, rows, stored
         self.stages, self.period, self.high, self.settle = stages, period, high, settle
+        # Whether a read after a deselected cycle names the cycle before it (DS, DO, DR), as the read tables do
+        self.name_deselected = name_deselected
         # Each ramp, with its chamfers, must reach the rail within its phase
         ramp = full_ramp(slew, thresholds["slew_lower"], thresholds["slew_upper"]) * (1 + 2 * CHAMFER_SHARE)
         if ramp > min(high, period - high):
@@ -212,7 +225,8 @@ class ChainStimulus:
                         continue
                     stored_previous = (self.bit_level(port, previous.row, previous.select, bit)
                                        if previous.kind == "read" else None)
-                    before = case_before(previous, command, home, stored_previous)
+                    before = case_before(previous, command, home, stored_previous,
+                                         chain[cycle - 2] if cycle > 1 and self.name_deselected else None)
                     dout = f"v({nodes[f'dout{number}[{bit}]']})"
                     tag = f"p{number}_b{bit}_c{cycle}"
                     lines += [
@@ -284,7 +298,11 @@ CODES = {
     "read other row (same column holding 0)": "RS", "read other row (same column)": "RS",
     "read other row (other column holding 1)": "RO", "read other row (other column)": "RO",
     "write same word": "WS", "write other word": "WO", "deselected": "D",
+    "deselected after a read of the same word": "DS", "deselected after a read of the other word": "DO",
+    "deselected after a read of the other row": "DR", "deselected after a write or a deselected cycle": "D",
 }
+# Codes of a deselected earlier cycle that name the cycle before it; D alone names neither
+DESELECTED = ("DS", "DO", "DR")
 TOKENS = {"SW": ("H", 0), "OW": ("H", 1), "RS": ("O", 0), "RO": ("O", 1), "WS": ("W", 0), "WO": ("W", 1),
           "D": ("D", None)}
 TODAY = {"before": "read other word (other column holding 0)", "after": "read other word"}
@@ -314,13 +332,20 @@ def needed_edges(before, after):
 
 
 
-def case_code(other, select, writes):
-    """Code of the case that token other makes for a read of the kept row at select, as a port sees it."""
+def case_code(other, select, writes, earlier=None):
+    """Code of the case that token other makes for a read of the kept row at select, as a port sees it.
+
+    With earlier, the token before other, a deselected cycle after a read is named by that read (DS, DO, DR).
+    """
     kind = other[0]
     if kind == "W" and not writes:
         kind = "D"
     if kind == "D":
-        return "D"
+        if earlier is None or earlier[0] not in "HO":
+            return "D"
+        if earlier[0] == "O":
+            return "DR"
+        return "DS" if int(earlier[1]) == select else "DO"
     offset = (int(other[1]) - select) % 2
     return {("H", 0): "SW", ("H", 1): "OW", ("O", 0): "RS", ("O", 1): "RO", ("W", 0): "WS", ("W", 1): "WO"}[
         (kind, offset)]
@@ -339,22 +364,11 @@ def chain_cases(chain, writes):
         select = int(current[1])
         if follows_operating_point(cycle, case_code(chain[0], select, writes) == "D"):
             continue
-        before.add((case_code(chain[cycle - 1], select, writes), select))
+        before.add((case_code(chain[cycle - 1], select, writes, chain[cycle - 2] if cycle > 1 else None), select))
         following = case_code(chain[cycle + 1], select, writes)
         if following != "D":
             after.add((following, select))
     return before, after
-
-
-def deselect_histories(chain, writes):
-    """{(select, same)} of the measured reads after a deselected cycle, as a port sees it, with whether the read
-    before that cycle was of the same word."""
-    found = set()
-    for cycle in range(2, len(chain) - 1):
-        current, between, earlier = chain[cycle], chain[cycle - 1], chain[cycle - 2]
-        if current[0] == "H" and earlier[0] == "H" and case_code(between, int(current[1]), writes) == "D":
-            found.add((int(current[1]), earlier == current))
-    return found
 
 
 def euler_path(edges):
@@ -402,22 +416,28 @@ def chain_for(carried):
     """A chain of tokens in which each port's measured reads of both words of its kept row follow every carried
     earlier case and release into every carried later case.
 
-    carried: {port number: {"before": codes, "after": codes, "writes": bool}}.
+    carried: {port number: {"before": codes, "after": codes, "writes": bool}}. An earlier D is any deselected cycle;
+    DS and DO are a deselected cycle after a read of the same and of the other word of the row.
     """
     edges = set()
     deselected = set()
+    wanted_deselected = set()
     for port, cases in sorted(carried.items()):
         for select in (0, 1):
             read = f"H{select}"
             for case in cases["before"]:
-                if case == "D":
+                if case in ("D", "DS", "DO"):
                     deselected.add((port, select))
+                    if case != "D":
+                        wanted_deselected.add((port, select, case == "DS"))
                     continue
                 if case in ("WS", "WO") and not cases["writes"]:
                     raise ChainError(f"port {port} cannot write, so it has no case {case}")
+                if case not in TOKENS:
+                    raise ChainError(f"no chain token makes the earlier case {case}")
                 edges.add((token_of(case, select), read))
             for case in cases["after"]:
-                if case == "D" or (case in ("WS", "WO") and not cases["writes"]):
+                if case not in TOKENS or case == "D" or (case in ("WS", "WO") and not cases["writes"]):
                     raise ChainError(f"a release into case {case} is no case of port {port}")
                 edges.add((read, token_of(case, select)))
 
@@ -436,13 +456,13 @@ def chain_for(carried):
     if appended:
         chain.append("O0")
 
-    # Code D stands for a deselected cycle after a read of either word, so each read after one needs both. The
-    # missing pairs of reads are walked as one run of reads with a deselected cycle between each two.
+    # A deselected cycle leaves the bit lines as the read before it left them, so DS and DO need that read. The
+    # missing pairs of reads are walked as one run of reads with a deselected cycle between each two
     missing = set()
-    for port, select in deselected:
-        for same in (True, False):
-            if (select, same) not in deselect_histories(chain, carried[port]["writes"]):
-                missing.add((f"H{select if same else 1 - select}", f"H{select}"))
+    for port, select, same in sorted(wanted_deselected):
+        code_wanted = "DS" if same else "DO"
+        if (code_wanted, select) not in chain_cases(chain, carried[port]["writes"])[0]:
+            missing.add((f"H{select if same else 1 - select}", f"H{select}"))
     if missing:
         reads = euler_path(missing)
         run = [token for read in reads for token in (read, "D")][:-1]
@@ -452,17 +472,13 @@ def chain_for(carried):
             chain += run + ["O0"]
     for port, cases in carried.items():
         before, after = chain_cases(chain, cases["writes"])
+        # An earlier D is met by a deselected cycle after any cycle
+        before |= {("D", select) for found, select in before if found in DESELECTED}
         wanted_before = {(case, select) for case in cases["before"] for select in (0, 1)}
         wanted_after = {(case, select) for case in cases["after"] for select in (0, 1)}
         if missing := sorted((wanted_before - before) | (wanted_after - after)):
             raise ChainError(f"the chain {' '.join(chain)} misses case {missing[0][0]} of word {missing[0][1]} "
                              f"on port {port}")
-        if "D" in cases["before"]:
-            wanted = {(select, same) for select in (0, 1) for same in (True, False)}
-            if missing := sorted(wanted - deselect_histories(chain, cases["writes"])):
-                raise ChainError(f"the chain {' '.join(chain)} has no read of word {missing[0][0]} after a deselected "
-                                 f"cycle that follows a read of the {'same' if missing[0][1] else 'other'} word on "
-                                 f"port {port}")
     return tuple(chain)
 
 

@@ -164,7 +164,11 @@ class ChainStudy:
             raise StudyError(f"{path}: unreadable study result") from None
 
     def report(self):
-        """The study at each slew from the kept results: every arc value of every case against the finest run."""
+        """The study at each slew from the kept results: every arc value of every case against the finest run.
+
+        The finest run and its check must have a result of this deck text at every slew. A candidate without one is
+        named as not run and a failed candidate as failed; neither is compared, and neither can be chosen.
+        """
         macro = self.macro
         chain, decks = self.decks()
         by_slew = {}
@@ -174,27 +178,39 @@ class ChainStudy:
             elif self.from_tables(deck):
                 values, seconds = self.table_values(deck[1], deck[3])
                 data = {"values": values, "cpu_s": seconds}
-            else:
+            elif deck[2] in (FINEST, FINEST_CHECK):
                 raise StudyError(f"the study deck {deck[0]} has no result of this deck text; run drat chain-study")
+            else:
+                data = None
             kinds = {measure.name.lower(): measure.kind for measure in deck[4] if measure.kind in ARC_KINDS
-                     and measure.name.lower() in data.get("values", {})}
+                     and data is not None and measure.name.lower() in data.get("values", {})}
             by_slew.setdefault(deck[1], []).append((deck[2], data, kinds))
         slews = []
         for slew, entries in sorted(by_slew.items()):
-            failed = {setting.name: data["failed"] for setting, data, _ in entries if "failed" in data}
+            (finest_setting, finest_data, _), (check_setting, check_data, check_kinds) = entries[:2]
+            if (finest_setting, check_setting) != (FINEST, FINEST_CHECK):
+                raise StudyError("the study's first two settings must be the finest run and its check")
+            failed = {setting.name: data["failed"] for setting, data, _ in entries[:2] if "failed" in data}
             if failed:
-                # A failed finest run or check leaves nothing to compare with, and a failed candidate is no choice
+                # A failed finest run or check leaves nothing to compare with
                 slews.append({"slew": slew, "failed": failed, "chosen": None})
                 continue
-            reference = entries[0][1]["values"]
-            found = []
+            reference = finest_data["values"]
+            found, not_run, failed_candidates = [], [], {}
             for setting, data, kinds in entries:
+                if data is None:
+                    not_run.append(setting.name)
+                    continue
+                if "failed" in data:
+                    failed_candidates[setting.name] = data["failed"]
+                    continue
                 rows = compare(reference, data["values"], kinds)
                 found.append({"name": setting.name, "setting": setting.as_dict(), "cpu_s": data["cpu_s"],
                               "rows": rows, "classes": by_class(rows), "passed": all(row["passed"] for row in rows)})
             finest, check, settings = found[0], found[1], found[2:]
             chosen = choose(settings + [finest], check)
             slews.append({"slew": slew, "finest": finest, "finest_check": check, "settings": settings,
+                          "not_run": not_run, "failed_candidates": failed_candidates,
                           "chosen": chosen["name"] if chosen else None})
         report = {"macro": macro.macro.name, "corner": macro.corner.name, "chain": list(chain),
                   "phases_ns": list(macro.phases), "slews": slews,
@@ -241,7 +257,14 @@ def render(reports, sources):
                     text = f"{row['error_ns'] * 1000:+.1f} ps on {row['reference_ns']:.4f} ns (``{row['name']}``)"
                 lines += [f"   * - {setting['name']}", f"     - {setting['cpu_s']:.0f}",
                           f"     - {over} of {len(setting['rows'])}", f"     - {text}"]
-            lines += ["", f"Chosen at this slew: {entry['chosen'] or 'none'}.", ""]
+            lines.append("")
+            for name, cause in entry.get("failed_candidates", {}).items():
+                lines.append(f"* {name} failed, so it is no choice: {cause}")
+            if entry.get("not_run"):
+                lines.append(f"* Not run at this slew, so no choice: {', '.join(entry['not_run'])}.")
+            if entry.get("failed_candidates") or entry.get("not_run"):
+                lines.append("")
+            lines += [f"Chosen at this slew: {entry['chosen'] or 'none'}.", ""]
     return "\n".join(lines)
 
 

@@ -139,6 +139,9 @@ def main(argv=None):
     reference.add_argument("--results", nargs="+", choices=tuple(FILES), default=tuple(FILES))
     reference.add_argument("--folder", default=None, help="default reference/CORNER")
     reference.add_argument("--place", action="store_true")
+    rebuild = commands.add_parser("rebuild-read", help="make build/CORNER/read.json's tables again from its values, "
+                                  "each value under the case that this build's measures name")
+    add_target(rebuild)
     chain_study = commands.add_parser("chain-study", help="run the read tables' chain decks under every transient "
                                                          "setting against the finest, deck by deck")
     add_target(chain_study)
@@ -240,6 +243,8 @@ def main(argv=None):
                 fingerprint_of = lambda name: flow.reference_fingerprint(macro, arguments.constraint_grid, name)
                 for path in write_reference(macro, fingerprint_of, folder, command, arguments.results):
                     print(f"drat: wrote {path}")
+        elif arguments.command == "rebuild-read":
+            print(f"drat: rebuilt {flow.rebuild_read(macro, command)}")
         elif arguments.command == "chain-study":
             study = ChainStudy(macro)
             if arguments.report:

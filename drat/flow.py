@@ -205,7 +205,7 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     print(f"characterize: cut {cut_report.devices_full} kit devices to {cut_report.devices_cut} lines", flush=True)
     lap("cut")
     reader = ReadArcs(macro)
-    history = carried(macro.ports(columns))
+    history = carried(macro.corner.name, macro.ports(columns))
     read_path = macro.folder / "read.json"
     if reuse_read:
         read = load_read(read_path)
@@ -226,16 +226,8 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     else:
         found, by_case, picked, values, runs, fingerprint = reader.run(columns)
         tables = {key: Table(macro.grid.slews, macro.grid.loads, table) for key, table in found.items()}
-        rows = {f"dout{port}/{kind}": table for (port, kind), table in found.items()}
-        cases = {f"dout{port}/{kind}": table for (port, kind), table in by_case.items()}
-        chosen = {f"dout{port}/{kind}": table for (port, kind), table in picked.items()}
-        read_path.write_text(json.dumps({
-            "macro": macro.macro.name, "corner": macro.corner.name, "fingerprint": fingerprint,
-            "grid": dataclasses.asdict(macro.grid), "phases_ns": list(macro.phases),
-            "history": {str(port): cases_of for port, cases_of in history.items()}, "runs": runs,
-            "tables": rows, "cases": cases, "chosen": chosen,
-            "values": {deck: {name: round(value, 7) for name, value in found_values.items()}
-                       for deck, found_values in values.items()}}, indent=1) + "\n")
+        rows, cases, chosen = write_read(read_path, macro, fingerprint, history, runs, found, by_case, picked,
+                                         values)
     lap("read arcs")
 
     # Input capacitance on the same cut
@@ -282,6 +274,38 @@ def characterize(macro, command, pending="signoff/pending", constraint_grid="ful
     }
     (macro.folder / "characterize.json").write_text(json.dumps(report, indent=1, default=float))
     return library, report
+
+
+def write_read(path, macro, fingerprint, history, runs, found, by_case, picked, values, extra=None):
+    """Write read.json; returns its (tables, cases, chosen) keyed by pin and kind."""
+    rows = {f"dout{port}/{kind}": table for (port, kind), table in found.items()}
+    cases = {f"dout{port}/{kind}": table for (port, kind), table in by_case.items()}
+    chosen = {f"dout{port}/{kind}": table for (port, kind), table in picked.items()}
+    Path(path).write_text(json.dumps({
+        "macro": macro.macro.name, "corner": macro.corner.name, "fingerprint": fingerprint,
+        "grid": dataclasses.asdict(macro.grid), "phases_ns": list(macro.phases),
+        "history": {str(port): cases_of for port, cases_of in history.items()}, "runs": runs,
+        "tables": rows, "cases": cases, "chosen": chosen,
+        "values": {deck: {name: round(value, 7) for name, value in found_values.items()}
+                   for deck, found_values in values.items()}} | (extra or {}), indent=1) + "\n")
+    return rows, cases, chosen
+
+
+def rebuild_read(macro, command):
+    """Make build/CORNER/read.json's tables, cases and chosen cases again from its values, each value under the case
+    that this build's measures name; its fingerprint must be this build's decks. Returns the path."""
+    _, _, columns = macro.make_cut()
+    reader = ReadArcs(macro)
+    path = macro.folder / "read.json"
+    read = load_read(path)
+    try:
+        verify(read.get("fingerprint"), reader.fingerprint(columns), path)
+        found, by_case, picked = reader.rebuild(columns, read["values"])
+    except (ReferenceError, ReadArcError) as error:
+        raise FlowError(str(error)) from None
+    write_read(path, macro, read["fingerprint"], carried(macro.corner.name, macro.ports(columns)),
+               read.get("runs", []), found, by_case, picked, read["values"], {"rebuilt_by": command})
+    return path
 
 
 def load_read(path):

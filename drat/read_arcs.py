@@ -31,25 +31,61 @@ SLEW_OF = dict(ARC_PAIRS)
 
 # Every earlier cycle (access) and later cycle (release) of the read-history study, on every corner's chain at its
 # own clock phases. A port that cannot write sees a write of the other port as a deselected cycle, and a release
-# into a deselected cycle is no case of the release arc (when !csbN).
+# into a deselected cycle is no case of the release arc (when !csbN). A deselected cycle leaves the bit lines as the
+# read before it left them, so the chain reads each word after a deselected cycle that follows a read of the same
+# word (DS) and of the other word (DO).
 EVERY_CASE = {
-    True: {"before": ("SW", "OW", "RS", "RO", "WS", "WO", "D"), "after": ("SW", "OW", "RS", "RO", "WS", "WO")},
-    False: {"before": ("SW", "OW", "RS", "RO", "D"), "after": ("SW", "OW", "RS", "RO")},
+    True: {"before": ("SW", "OW", "RS", "RO", "WS", "WO", "DS", "DO"),
+           "after": ("SW", "OW", "RS", "RO", "WS", "WO")},
+    False: {"before": ("SW", "OW", "RS", "RO", "DS", "DO"), "after": ("SW", "OW", "RS", "RO")},
+}
+
+# The read-history study's selection (its 10 ns period, runs of 2026-12-24), where a corner's committed read tables
+# still rest on it: ss until its tables run on every case at the step that the chain study chooses there (pending
+# row chain:every-case/ss). D there is any deselected cycle.
+CARRIED_AT = {
+    "ss_100C_1v60": {0: {"before": ("SW", "OW", "RS", "RO", "WS"), "after": ("SW", "OW", "RO", "WS", "WO")},
+                     1: {"before": ("SW", "OW", "RS", "RO", "D"), "after": ("SW", "OW", "RS", "RO")}},
+}
+
+# The cases that the full macro's case replay runs at each corner: at least every case that sets a value somewhere
+# on the corner's committed read tables (tests/test_replay.py). ff keeps the chain that its committed case replay
+# ran, which holds every case that sets a value on its every-case tables.
+REPLAY_CASES = {
+    "tt_025C_1v80": {0: {"before": ("OW", "RS", "RO", "WO"), "after": ("WS",)},
+                     1: {"before": ("OW", "RS", "RO", "D"), "after": ("SW", "OW")}},
+    "ss_100C_1v60": CARRIED_AT["ss_100C_1v60"],
+    "ff_n40C_1v95": {0: {"before": ("RS", "RO", "WO"), "after": ("WS",)},
+                     1: {"before": ("RO", "D"), "after": ("SW", "OW")}},
 }
 
 CASE_NAMES = {"SW": "a read of the same word", "OW": "a read of the other word of the row",
               "RS": "a read of the other kept row through the same column",
               "RO": "a read of the other kept row through the other column", "WS": "a write of the same word",
-              "WO": "a write of the other word", "D": "a deselected cycle"}
+              "WO": "a write of the other word",
+              "DS": "a deselected cycle after a read of the same word",
+              "DO": "a deselected cycle after a read of the other word",
+              "DR": "a deselected cycle after a read of the other row",
+              "D": "a deselected cycle"}
 
 
 class ReadArcError(Exception):
     pass
 
 
-def carried(ports):
-    """{port: {"before", "after", "writes"}} of every case that each port's chain holds."""
+def carried(corner, ports):
+    """{port: {"before", "after", "writes"}} of the cases that each port's chain of the read tables holds."""
+    if corner in CARRIED_AT:
+        return {port.number: dict(CARRIED_AT[corner][port.number], writes=port.writes) for port in ports}
     return {port.number: dict(EVERY_CASE[port.writes], writes=port.writes) for port in ports}
+
+
+def replay_cases(corner, ports):
+    """{port: {"before", "after", "writes"}} of the cases that the full macro's case replay runs."""
+    if corner not in REPLAY_CASES:
+        raise ReadArcError(f"no replay cases for corner {corner}; name the cases that set its table values in "
+                           f"REPLAY_CASES")
+    return {port.number: dict(REPLAY_CASES[corner][port.number], writes=port.writes) for port in ports}
 
 
 def check_settled(values, measures, vdd, thresholds):
@@ -187,12 +223,19 @@ class ReadArcs:
         self.macro = macro
 
     def chain(self, columns):
-        return chain_for(carried(self.macro.ports(columns)))
+        return chain_for(carried(self.macro.corner.name, self.macro.ports(columns)))
+
+    def replay_chain(self, columns):
+        """The full macro's case replay chain."""
+        try:
+            return chain_for(replay_cases(self.macro.corner.name, self.macro.ports(columns)))
+        except ChainError as error:
+            raise ReadArcError(str(error)) from None
 
     def expected(self, columns):
         """{(port, kind): carried cases} that every point of a table must hold."""
         found = {}
-        for port, cases in carried(self.macro.ports(columns)).items():
+        for port, cases in carried(self.macro.corner.name, self.macro.ports(columns)).items():
             for kind in ARC_KINDS:
                 found[(port, kind)] = tuple(cases[SIDE[kind]])
         return found
@@ -204,7 +247,7 @@ class ReadArcs:
         try:
             return ChainStimulus(macro.ports(columns), chain, slew, loads, macro.corner.vdd, macro.levels(),
                                  macro.rows, study_pattern(macro.rows, columns[0]), {}, period=high + low, high=high,
-                                 settle=True)
+                                 settle=True, name_deselected=True)
         except ChainError as error:
             raise ReadArcError(str(error)) from None
 
@@ -294,6 +337,23 @@ class ReadArcs:
         values = self.measured(jobs, results)
         return build_tables(self.samples(jobs, values, columns), grid.slews, grid.loads,
                             self.expected(columns)) + (values,)
+
+    def rebuild(self, columns, values):
+        """(tables, cases, chosen) of the grid from the values {deck: {measure: ns}} of its runs, each value under the
+        case that this build's measures name."""
+        grid = self.macro.grid
+        decks = self.deck_texts(columns)
+        if missing := sorted({name for name, _, _ in decks} - set(values)):
+            raise ReadArcError(f"the read results hold no values of deck {missing[0]}")
+        if extra := sorted(set(values) - {name for name, _, _ in decks}):
+            raise ReadArcError(f"the read results hold deck {extra[0]}, which this build does not write")
+        jobs = [(Path(name), [m.name for m in measures], measures) for name, _, measures in decks]
+        counted = {name: {measure.name for measure in measures if measure.kind in ARC_KINDS}
+                   for name, _, measures in decks}
+        for name, found in values.items():
+            if stray := sorted(set(found) - counted[name]):
+                raise ReadArcError(f"deck {name} of the read results holds {stray[0]}, which it does not measure")
+        return build_tables(self.samples(jobs, values, columns), grid.slews, grid.loads, self.expected(columns))
 
     def simulate(self, jobs):
         tolerated = [name for _, names, measures in jobs for name, measure in zip(names, measures)

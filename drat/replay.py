@@ -123,7 +123,7 @@ class Replay:
         """[(run name, deck text, measures)] of the case replay: the tables' chain at every replay slew, in pieces."""
         macro = self.macro
         reader = ReadArcs(macro)
-        chunks = pieces(reader.chain(columns), reader.piece_tokens(REPLAY_PIECE_NS))
+        chunks = pieces(reader.replay_chain(columns), reader.piece_tokens(REPLAY_PIECE_NS))
         storage = reader.storage(netlist_kind, columns)
         decks = []
         for point in DECKS:
@@ -145,6 +145,11 @@ class Replay:
         if decks is None:
             decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], columns or self.macro.columns())
         return self.fingerprint(netlist_kind, decks=decks)
+
+    def case_build(self, netlist_kind):
+        """(fingerprint, {(run name, measure name): case}) of this build's case replay decks on a netlist."""
+        decks = self.case_decks(netlist_kind, self.netlist(netlist_kind)[0], self.macro.columns())
+        return self.case_fingerprint(netlist_kind, decks=decks), case_names(decks)
 
     def run_case_decks(self, netlist_kind, netlist, peak, chosen):
         """(values, run summaries) of the given case replay decks [(run name, deck text, measures)]."""
@@ -466,16 +471,43 @@ def compare_cases(values, tables):
 
 
 def load_cases(replay):
-    """The full macro's case replay, whole and made by this build's decks."""
+    """The full macro's case replay, whole and made by this build's decks, each value with the case that this
+    build's measures name."""
     path = replay.folder / "cases_full.json"
     data, values = load(path)
+    fingerprint, names = replay.case_build("full")
     try:
-        verify(data.get("fingerprint"), replay.case_fingerprint("full"), path)
+        verify(data.get("fingerprint"), fingerprint, path)
     except ReferenceError as error:
         raise ReplayError(str(error)) from None
     if sorted(data.get("decks", [])) != sorted(data.get("all_decks", [None])):
         raise ReplayError(f"{path} holds {len(data.get('decks', []))} of {len(data.get('all_decks', []))} decks")
-    return data, values
+    return data, relabel(values, names)
+
+
+def case_names(decks):
+    """{(run name, measure name): case code} of the arc measures of decks [(run name, deck text, measures)]."""
+    names = {}
+    for deck, _, measures in decks:
+        for measure in measures:
+            if measure.kind in ARC_KINDS:
+                names[(deck, measure.name)] = code(measure.before if SIDE[measure.kind] == "before" else measure.after)
+    return names
+
+
+def relabel(values, names):
+    """values with each case named as names {(run name, measure name): case} gives it, because the case that a
+    measure stands for is set by its chain and not by its run."""
+    found = []
+    for value in values:
+        try:
+            key = (value["deck"], value["name"])
+        except (KeyError, TypeError) as error:
+            raise ReplayError(f"a case replay value has no {error}") from None
+        if key not in names:
+            raise ReplayError(f"the case replay value {key[1]} of deck {key[0]} is no measure of this build's decks")
+        found.append(dict(value, case=names[key]))
+    return found
 
 
 def check(replay, stages_only=False, pending="signoff/pending", first_slews=None):

@@ -113,6 +113,37 @@ def test_report_of_a_failed_finest_run_chooses_nothing(study):
         study.result_path(deck[0]).unlink()
 
 
+def test_report_names_a_failed_and_a_missing_candidate_and_chooses_neither(study):
+    _, decks = study.decks()
+    candidates = [deck for deck in decks if deck[2] not in (FINEST, FINEST_CHECK)]
+    failing, missing = candidates[0], candidates[1]
+    for deck in decks:
+        if deck[2] == missing[2]:
+            continue
+        values = {measure.name.lower(): 1.0 for measure in deck[4] if measure.kind in ARC_KINDS}
+        # The cheapest run is the failed one, which would be chosen if it counted
+        record = {"digest": text_digest(deck[3], study.macro), "cpu_s": 0.5 if deck[2] == failing[2] else 5.0,
+                  "values": values}
+        if deck[2] == failing[2] and deck[1] == STUDY_SLEWS_NS[0]:
+            record = {"digest": record["digest"], "failed": "Timestep too small"}
+        path = study.result_path(deck[0])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record))
+    report, _ = study.report()
+    first = report["slews"][0]
+    print(first["not_run"], first["failed_candidates"], report["chosen"])
+    assert first["failed_candidates"] == {failing[2].name: "Timestep too small"}
+    assert missing[2].name in first["not_run"] and missing[2].name in report["slews"][1]["not_run"]
+    assert report["chosen"] not in (failing[2].name, missing[2].name, None)
+    # Without the finest run's result nothing is compared
+    study.result_path(next(deck[0] for deck in decks if deck[2] == FINEST)).unlink()
+    with pytest.raises(StudyError, match="has no result of this deck text"):
+        study.report()
+    for deck in decks:
+        if study.result_path(deck[0]).is_file():
+            study.result_path(deck[0]).unlink()
+
+
 def test_report_renders_each_slew_and_a_failed_one(tmp_path):
     from drat.chain_study import main
     row = {"name": "acc_p0_b0_c2", "kind": "access", "reference_ns": 1.0, "value_ns": 1.001, "error_ns": 0.001,
@@ -123,6 +154,7 @@ def test_report_renders_each_slew_and_a_failed_one(tmp_path):
               "slews": [{"slew": 0.04, "failed": {"gear 0.005 ns": "Timestep too small"}, "chosen": None},
                         {"slew": 2.0, "finest": dict(setting, name="gear 0.005 ns"),
                          "finest_check": dict(setting, name="gear 0.005 ns reltol 0.0001"), "settings": [setting],
+                         "not_run": ["gear 0.02 ns"], "failed_candidates": {"gear 0.05 ns": "Timestep too small"},
                          "chosen": "gear 0.01 ns"}]}
     (tmp_path / "study.json").write_text(json.dumps(report))
     assert main([str(tmp_path / "study.json"), str(tmp_path / "out.rst")]) == 0
@@ -130,6 +162,26 @@ def test_report_renders_each_slew_and_a_failed_one(tmp_path):
     print(text)
     assert "* gear 0.005 ns: Timestep too small" in text and "Chosen at this slew: gear 0.01 ns." in text
     assert "+1.0 ps on 1.0000 ns" in text
+    assert "* gear 0.05 ns failed, so it is no choice: Timestep too small" in text
+    assert "* Not run at this slew, so no choice: gear 0.02 ns." in text
     del report["slews"][1]["finest"]
     (tmp_path / "study.json").write_text(json.dumps(report))
     assert main([str(tmp_path / "study.json"), str(tmp_path / "out.rst")]) == 1
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_tables_run_the_chain_and_phases_that_the_study_ran(corner):
+    """The committed chain study of each corner must have run the chain and the clock phases that the read tables
+    run now, so that the step it studied is the step of these decks."""
+    from pathlib import Path
+
+    from drat.read_arcs import ReadArcs
+    folder = Path("reference") / corner / "chain_study"
+    records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))]
+    assert records, f"no chain study results under {folder}"
+    macro = Macro(MACRO, corner, build="build/test_chain_study")
+    chain, phases = list(ReadArcs(macro).chain(macro.columns())), list(macro.phases)
+    for record in records:
+        assert (record["chain"], record["phases_ns"]) == (chain, phases), (
+            f"{record['deck']} ran {' '.join(record['chain'])} at {record['phases_ns']} ns, the tables run "
+            f"{' '.join(chain)} at {phases} ns")

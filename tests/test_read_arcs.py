@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from drat import ngspice
-from drat.chain import ChainError, ChainMeasure, chain_cases, chain_for, code, deselect_histories
+from drat.chain import ChainError, ChainMeasure, case_code, chain_cases, chain_for, code
 from drat.macro import Macro
 from drat.measure import ARC_KINDS, MeasureError
 from drat.ngspice import Result
-from drat.read_arcs import (EVERY_CASE, PICK, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
+from drat.read_arcs import (CARRIED_AT, EVERY_CASE, PICK, REPLAY_CASES, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
                             pick_case, pick_table, reproducing_history, rescore, sample_misses)
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -45,10 +45,31 @@ def test_chain_carries_every_case_on_both_words():
         assert {(case, word) for case in cases[port]["after"] for word in (0, 1)} <= after
 
 
-def test_every_corner_runs_the_same_cases(arcs, columns):
+def test_every_corner_but_ss_runs_every_case(arcs, columns):
     assert arcs.chain(columns) == chain_for(every_case())
     assert set(arcs.expected(columns).values()) == {EVERY_CASE[True]["before"], EVERY_CASE[True]["after"],
                                                     EVERY_CASE[False]["before"], EVERY_CASE[False]["after"]}
+    assert set(CARRIED_AT) == {"ss_100C_1v60"}
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        other = ReadArcs(Macro(MACRO, corner, build="build/test_read_arcs"))
+        wanted = chain_for({port: dict(CARRIED_AT[corner][port], writes=port == 0) for port in (0, 1)}
+                           if corner in CARRIED_AT else every_case())
+        assert other.chain(columns) == wanted
+
+
+def test_every_case_chain_is_the_one_that_its_runs_used():
+    # The decks of the tables and of the chain study at ff and tt ran this chain (runs of 2026-12-25)
+    assert " ".join(chain_for(every_case())) == ("O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 "
+                                                 "H0 W1 H1 H1 D H1 D H0 D H0 O0")
+
+
+def test_old_selections_keep_their_chains():
+    # The committed ss tables and the committed ff case replay ran these chains
+    assert " ".join(chain_for({port: dict(CARRIED_AT["ss_100C_1v60"][port], writes=port == 0)
+                               for port in (0, 1)})) == ("O1 H0 H0 H1 H0 O0 H0 O1 H0 W0 H0 W1 H1 H1 O0 H1 O1 H1 W0 "
+                                                         "H1 W1")
+    assert " ".join(chain_for({port: dict(REPLAY_CASES["ff_n40C_1v95"][port], writes=port == 0)
+                               for port in (0, 1)})) == "O0 H0 H0 H1 H0 O0 H1 H1 O1 H0 O1 H1 W1 H0 W0 H1 O0"
 
 
 def test_deck_measures_name_the_cases_that_the_chain_holds(arcs, columns):
@@ -69,13 +90,15 @@ def test_writing_port_that_carries_a_deselected_cycle_gets_one():
     chain = chain_for({0: {"before": ("WS", "D"), "after": ("OW",), "writes": True}})
     print(" ".join(chain))
     before, _ = chain_cases(chain, True)
-    assert {("D", 0), ("D", 1), ("WS", 0), ("WS", 1)} <= before
+    assert {("WS", 0), ("WS", 1)} <= before
+    assert {select for found, select in before if found in ("D", "DS", "DO", "DR")} == {0, 1}
 
 
 def test_every_seeded_draw_of_carried_cases_builds_a_chain():
     import random
     draw = random.Random(28)
-    codes_before, codes_after = ("SW", "OW", "RS", "RO", "WS", "WO", "D"), ("SW", "OW", "RS", "RO", "WS", "WO")
+    codes_before = ("SW", "OW", "RS", "RO", "WS", "WO", "DS", "DO")
+    codes_after = ("SW", "OW", "RS", "RO", "WS", "WO")
     for _ in range(300):
         carried = {}
         for port, writes in ((0, True), (1, False)):
@@ -86,28 +109,37 @@ def test_every_seeded_draw_of_carried_cases_builds_a_chain():
         for port in (0, 1):
             before, after = chain_cases(chain, port == 0)
             assert {(case, word) for case in carried[port]["before"] for word in (0, 1)} <= before
+            assert {(case, word) for case in carried[port]["after"] for word in (0, 1)} <= after
 
 
 def test_deselected_history_holds_both_reads_before_it():
     chain = chain_for(every_case())
     for writes in (True, False):
-        found = deselect_histories(chain, writes)
-        print(writes, " ".join(chain), sorted(found))
-        assert found == {(select, same) for select in (0, 1) for same in (True, False)}
+        before, _ = chain_cases(chain, writes)
+        print(writes, " ".join(chain), sorted(before))
+        assert {(case, select) for case in ("DS", "DO") for select in (0, 1)} <= before
 
 
 @pytest.mark.parametrize("other", ["D", "W0"])
-def test_deselect_histories_tell_the_earlier_word(other):
+def test_deselected_codes_tell_the_earlier_cycle(other):
     # W deselects a port that cannot write, and is a write on the port that can
-    chain = ("O1", "H0", other, "H0", other, "H1", "O0")
-    assert deselect_histories(chain, False) == {(0, True), (1, False)}
-    assert deselect_histories(chain, True) == ({(0, True), (1, False)} if other == "D" else set())
+    chain = ("O1", "H0", other, "H0", other, "H1", "O1", other, "H1", other, other, "H0", "O0")
+    deselected = {("DS", 0), ("DO", 1), ("DR", 1), ("D", 0)}
+    assert {case for case in chain_cases(chain, False)[0] if case[0][0] == "D"} == deselected
+    assert {case for case in chain_cases(chain, True)[0] if case[0][0] == "D"} == (deselected if other == "D"
+                                                                                    else set())
+    assert case_code("D", 0, True) == "D"
+    assert [case_code("D", 0, True, earlier) for earlier in ("H0", "H1", "O0", "W1", "D")] == [
+        "DS", "DO", "DR", "D", "D"]
 
 
 def test_chain_with_a_deselected_case_gets_both_earlier_words():
-    chain = chain_for({1: {"before": ("D",), "after": ("OW",), "writes": False}})
+    chain = chain_for({1: {"before": ("DS", "DO"), "after": ("OW",), "writes": False}})
     print(" ".join(chain))
-    assert deselect_histories(chain, False) == {(select, same) for select in (0, 1) for same in (True, False)}
+    assert {(case, select) for case in ("DS", "DO") for select in (0, 1)} <= chain_cases(chain, False)[0]
+    # D alone asks for a deselected cycle after any cycle
+    chain = chain_for({1: {"before": ("D",), "after": ("OW",), "writes": False}})
+    assert {select for case, select in chain_cases(chain, False)[0] if case[0] == "D"} == {0, 1}
 
 
 def test_write_case_on_the_read_port_and_release_into_deselect_fail():
@@ -261,13 +293,14 @@ def test_carried_case_on_one_word_only_fails(arcs, columns):
         return ChainMeasure(f"acc_{word}_{case}", "access", 0, word, 1, 0.04, 0.0138, None, word, case, "write same word")
     case_names = {"SW": "read same word", "OW": "read other word", "RS": "read other row (same column holding 0)",
                   "RO": "read other row (other column holding 1)", "WS": "write same word",
-                  "WO": "write other word", "D": "deselected"}
+                  "WO": "write other word", "DS": "deselected after a read of the same word",
+                  "DO": "deselected after a read of the other word"}
     measures = [measure(word, case_names[case]) for case in EVERY_CASE[True]["before"] for word in (0, 1)][:-1]
     jobs = [(Path("read2"), [m.name for m in measures], measures)]
     values = {"read2": {m.name: 1.0 for m in measures}}
-    with pytest.raises(ReadArcError, match="case D on words .0., not on both words"):
+    with pytest.raises(ReadArcError, match="case DO on words .0., not on both words"):
         arcs.samples(jobs, values, columns)
-    measures.append(measure(1, case_names["D"]))
+    measures.append(measure(1, case_names["DO"]))
     values["read2"][measures[-1].name] = 1.0
     arcs.samples([(Path("read2"), [m.name for m in measures], measures)], values, columns)
 
@@ -391,6 +424,29 @@ def test_tables_are_the_same_on_two_and_eight_workers(arcs, columns, monkeypatch
         found[cores] = ([text for _, text, _ in decks], arcs.tables(jobs, results, columns))
         print(cores, "workers:", len(decks), "decks")
     assert found[2] == found[8]
+
+
+def test_rebuild_from_values_gives_the_run_tables_and_fails_on_a_missing_deck_or_stray_measure(arcs, columns,
+                                                                                                  monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr("drat.read_arcs.check_risen", lambda values, measures, vdd: None)
+    decks = arcs.deck_texts(columns)
+    jobs = [(ngspice.write_run(Path("build/test_read_arcs") / "rebuild" / name, text), [m.name for m in measures],
+             measures) for name, text, measures in decks]
+    tables, cases, chosen, values = arcs.tables(jobs, arcs.simulate(jobs), columns)
+    assert arcs.rebuild(columns, values) == (tables, cases, chosen)
+    # Deselected earlier cycles are named by the read before them
+    assert {"DS", "DO"} <= set(cases[(1, "access")]) and "D" not in cases[(1, "access")]
+    short = dict(values)
+    short.pop("read3")
+    with pytest.raises(ReadArcError, match="no values of deck read3"):
+        arcs.rebuild(columns, short)
+    stray = {name: dict(found) for name, found in values.items()}
+    stray["read0"]["lv_p0_b0_c1"] = 1.0
+    with pytest.raises(ReadArcError, match="holds lv_p0_b0_c1, which it does not measure"):
+        arcs.rebuild(columns, stray)
+    with pytest.raises(ReadArcError, match="deck read9"):
+        arcs.rebuild(columns, dict(values, read9={}))
 
 
 # Report

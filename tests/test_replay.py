@@ -1,15 +1,16 @@
 """Replay comparison tests without ngspice"""
 
 import json
+from pathlib import Path
 
 import pytest
 
 from drat import replay
-from drat.chain import ChainError, pieces
+from drat.chain import DESELECTED, ChainError, chain_cases, chain_for, pieces
 from drat.macro import Macro
-from drat.read_arcs import ReadArcs
+from drat.read_arcs import REPLAY_CASES, ReadArcs
 from drat.replay import (BOUND_FLOOR_NS, Compared, ReplayError, bound, case_points, check, compare_arcs,
-                         compare_cases, compare_stages, load, tables_from, worst)
+                         compare_cases, compare_stages, load, relabel, tables_from, worst)
 from drat.stimulus import FIRST_EDGE_NS
 
 SLEWS = [0.01, 0.1, 1.0]
@@ -149,6 +150,13 @@ class FakeReplay:
 
     def case_fingerprint(self, netlist_kind):
         return {"decks": ["x1", "x2"], "netlist": "f2"}
+
+    def case_build(self, netlist_kind):
+        # The fake's decks name each value's case as its results do
+        path = self.folder / "cases_full.json"
+        values = json.loads(path.read_text())["values"] if path.is_file() else []
+        return self.case_fingerprint(netlist_kind), {(entry["deck"], entry["name"]): entry["case"]
+                                                     for entry in values}
 
 
 PAIRS = {"access": "access_slew", "access_slew": "access", "release": "release_slew", "release_slew": "release"}
@@ -437,3 +445,28 @@ def test_a_piece_ends_within_a_working_session_at_the_loaded_rate():
     seconds = replay.REPLAY_PIECE_NS * replay.LOADED_S_PER_NS
     print(f"{replay.REPLAY_PIECE_NS} ns at {replay.LOADED_S_PER_NS} s a ns: {seconds:.0f} s")
     assert seconds <= replay.SESSION_S - replay.SESSION_RESERVE_S
+
+
+def test_relabel_names_each_value_by_its_measure_and_fails_on_a_stray_one():
+    values = [{"deck": "cases0_0", "name": "acc_p1_b0_c3", "case": "D", "ns": 1.0}]
+    assert relabel(values, {("cases0_0", "acc_p1_b0_c3"): "DO"})[0]["case"] == "DO"
+    with pytest.raises(ReplayError, match="no measure of this build's decks"):
+        relabel(values, {("cases0_1", "acc_p1_b0_c3"): "DO"})
+    with pytest.raises(ReplayError, match="has no 'name'"):
+        relabel([{"deck": "cases0_0"}], {})
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_replay_chain_holds_every_case_that_sets_a_table_value(corner):
+    """Each case that the committed read tables of a corner choose at some point must be read on the case replay's
+    chain, earlier cycles for access and later cycles for release, on both words."""
+    read = json.loads((Path("reference") / corner / "read.json").read_text())
+    chain = chain_for({port: dict(REPLAY_CASES[corner][port], writes=port == 0) for port in (0, 1)})
+    for port in (0, 1):
+        before, after = chain_cases(chain, port == 0)
+        # D in tables that ran before deselected cycles were named by the read before them is any of them
+        before |= {("D", select) for case, select in before if case in DESELECTED}
+        for kind, found in (("access", before), ("release", after)):
+            setting = {case for row in read["chosen"][f"dout{port}/{kind}"] for case in row}
+            missing = sorted({(case, word) for case in setting for word in (0, 1)} - found)
+            assert not missing, f"{corner} dout{port} {kind}: the replay chain {' '.join(chain)} misses {missing}"
