@@ -3,7 +3,7 @@ Step study
 
 The read decks of every corner run with one transient setting, which ``drat/numerics.py`` names for the corner. The study runs one read deck on the read cut with every setting below. Each arc value of every ``dout`` bit and each stage value is compared with the run at the finest step, a 0.005 ns step limit, and a setting agrees where every value lies within 1 % or 2 ps of it, whichever is larger. The finest run must itself agree with a run at its step and a tenfold tighter ``reltol``. The cheapest setting that agrees is chosen, by ngspice's processor time, so the finest step is chosen where nothing cheaper agrees. The deck reads at the first and last clock slew of the grid and at 1.2 ns in its last interval, and at the first and last load, in the last load interval, at the bend near 0.015 pF and at the grid points on both sides of it.
 
-This file is written by ``python -m drat.step_study`` from the reports named in each section. Processor times come from runs that shared the machine's cores with other runs, so they compare settings of one corner and are no budget figure.
+This file is written by ``python -m drat.step_study`` from the reports named in each section, except its last section, Chain decks of the read tables, which ``python -m drat.chain_study`` writes. Processor times come from runs that shared the machine's cores with other runs, so they compare settings of one corner and are no budget figure.
 
 tt_025C_1v80
 ------------

@@ -11,7 +11,7 @@ from .measure import ARC_KINDS
 from .numerics import CANDIDATES, FINEST, FINEST_CHECK, read_setting
 from .read_arcs import ReadArcError, ReadArcs
 from .reference import text_digest
-from .step_study import StudyError, by_class, choose, compare, write_report
+from .step_study import CHAIN_SECTION, StudyError, by_class, choose, compare, write_report
 from .step_study import worst as worst_row
 
 # The clock slews whose chain decks the study runs: the grid's kit point and its last slew
@@ -223,24 +223,26 @@ class ChainStudy:
 
 def render(reports, sources):
     """reStructuredText of the chain study reports of several corners."""
-    lines = ["Step study of the chain decks", "=============================", "",
+    lines = [CHAIN_SECTION, "", "Chain decks of the read tables", "------------------------------", "",
              "The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with "
              "every case that the chain holds, under the finest setting (a 0.005 ns step limit), a run at that step "
-             "with a tenfold tighter ``reltol``, and every candidate. Each arc value of every ``dout`` bit, word and "
+             "with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and "
              "case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps "
              "of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
-             "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing.",
-             "", "This file is written by ``python -m drat.chain_study`` from the reports named in each section. "
+             "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "
+             "and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' "
+             "chain or clock phases differ from the ones that the study ran.",
+             "", "This section is written by ``python -m drat.chain_study`` from the reports named in each part. "
              "Processor times come from runs that shared the machine's cores with other runs."]
     for report, source in zip(reports, sources):
         corner = report["corner"]
-        lines += ["", corner, "-" * len(corner), "",
+        lines += ["", corner, "~" * len(corner), "",
                   f"Run ``drat chain-study --corner {corner} --report`` ({source}) on the chain "
                   f"``{' '.join(report['chain'])}`` with the clock high for {report['phases_ns'][0]:g} ns and low "
                   f"for {report['phases_ns'][1]:g} ns. Chosen: {report['chosen'] or 'none'}. In use: "
                   f"{report['in_use']}.", ""]
         for entry in report["slews"]:
-            lines += [f"Clock slew {entry['slew']:g} ns", "~" * len(f"Clock slew {entry['slew']:g} ns"), ""]
+            lines += [f"Clock slew {entry['slew']:g} ns", "^" * len(f"Clock slew {entry['slew']:g} ns"), ""]
             if "failed" in entry:
                 lines += ["Runs that failed, so nothing is compared at this slew:", ""]
                 lines += [f"* {name}: {cause}" for name, cause in entry["failed"].items()]
@@ -269,7 +271,7 @@ def render(reports, sources):
 
 
 def main(argv=None):
-    return write_report(sys.argv[1:] if argv is None else argv, "chain_study", render)
+    return write_report(sys.argv[1:] if argv is None else argv, "chain_study", render, part="tail")
 
 
 if __name__ == "__main__":

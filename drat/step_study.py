@@ -180,9 +180,10 @@ def render(reports, sources):
              "the finest step is chosen where nothing cheaper agrees. The deck reads at the first and last clock "
              "slew of the grid and at 1.2 ns in its last interval, and at the first and last load, in the last "
              "load interval, at the bend near 0.015 pF and at the grid points on both sides of it.", "",
-             "This file is written by ``python -m drat.step_study`` from the reports named in each section. "
-             "Processor times come from runs that shared the machine's cores with other runs, so they compare "
-             "settings of one corner and are no budget figure."]
+             "This file is written by ``python -m drat.step_study`` from the reports named in each section, "
+             "except its last section, Chain decks of the read tables, which ``python -m drat.chain_study`` "
+             "writes. Processor times come from runs that shared the machine's cores with other runs, so they "
+             "compare settings of one corner and are no budget figure."]
     for report, source in zip(reports, sources):
         corner = report["corner"]
         lines += ["", corner, "-" * len(corner), "",
@@ -221,15 +222,33 @@ def render(reports, sources):
     return "\n".join(lines)
 
 
-def write_report(argv, module, render):
-    """Command line of a study's document writer: STUDY_JSON... OUT_RST, rendered by render(reports, sources)."""
+# The line that opens the chain study's section of doc/step_study.rst; each writer keeps the other's part
+CHAIN_SECTION = ".. The section below is written by python -m drat.chain_study."
+
+
+def with_section(text, existing, part):
+    """The document whose part ("head": the step study's, before CHAIN_SECTION; "tail": the chain study's, from it)
+    is text, the other part kept from existing (None where the file does not exist yet)."""
+    if part not in ("head", "tail"):
+        raise StudyError(f"no document part {part!r}")
+    head, marker, tail = (existing or "").partition(CHAIN_SECTION)
+    if part == "head":
+        return text.rstrip("\n") + ("\n\n" + marker + tail if marker else "\n")
+    if not text.startswith(CHAIN_SECTION):
+        raise StudyError("the chain study's section does not open with its marker line")
+    return (head.rstrip("\n") + "\n\n" if head.strip() else "") + text.rstrip("\n") + "\n"
+
+
+def write_report(argv, module, render, part="head"):
+    """Command line of a study's document writer: STUDY_JSON... OUT_RST, rendered by render(reports, sources) into
+    its part of OUT_RST."""
     if len(argv) < 2:
         print(f"usage: python -m drat.{module} STUDY_JSON... OUT_RST", file=sys.stderr)
         return 2
     sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
     try:
         reports = [json.loads(source.read_text()) for source in sources]
-        text = render(reports, sources)
+        text = with_section(render(reports, sources), out.read_text() if out.is_file() else None, part)
     except (OSError, KeyError, ValueError, TypeError, StudyError) as error:
         print(f"drat.{module}: error: {error}", file=sys.stderr)
         return 1

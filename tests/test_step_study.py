@@ -132,3 +132,21 @@ def test_garbled_report_fails(tmp_path):
     source.write_text('{"corner": "tt_025C_1v80"')
     assert main([str(source), str(tmp_path / "out.rst")]) == 1
     assert main([str(tmp_path / "missing.json"), str(tmp_path / "out.rst")]) == 1
+
+
+def test_each_writer_keeps_the_other_writers_part():
+    from drat.step_study import CHAIN_SECTION, with_section
+    chain = f"{CHAIN_SECTION}\n\nChain decks\n"
+    both = with_section(chain, "Step study\n\nold table\n", "tail")
+    assert both == f"Step study\n\nold table\n\n{CHAIN_SECTION}\n\nChain decks\n"
+    # The step study's writer replaces its own part and keeps the chain section, and the other way round
+    assert with_section("Step study\n\nnew table\n", both, "head") == (
+        f"Step study\n\nnew table\n\n{CHAIN_SECTION}\n\nChain decks\n")
+    assert with_section(f"{CHAIN_SECTION}\n\nnew chains\n", both, "tail") == (
+        f"Step study\n\nold table\n\n{CHAIN_SECTION}\n\nnew chains\n")
+    assert with_section("Step study\n", None, "head") == "Step study\n"
+    assert with_section(chain, None, "tail") == chain
+    with pytest.raises(StudyError, match="marker line"):
+        with_section("Chain decks\n", both, "tail")
+    with pytest.raises(StudyError, match="no document part"):
+        with_section(chain, both, "middle")
