@@ -528,8 +528,36 @@ def list_table(title, header, rows):
     return lines + [""]
 
 
-def render(reads, sources):
-    """reStructuredText of the read tables of every corner from their read.json files."""
+def moved(read, earlier):
+    """[[key, cases that set its values with their point counts, least and most change (ps), least and most change
+    (%)]] of each table of read against the same table of earlier, a read.json of the same corner and grid."""
+    if (earlier.get("corner"), earlier.get("grid")) != (read["corner"], read["grid"]):
+        raise ReadArcError(f"the earlier tables of {earlier.get('corner')} are of another corner or grid")
+    order = list(CASE_NAMES)
+    rows = []
+    for key in sorted(read["tables"]):
+        if key not in earlier["tables"]:
+            raise ReadArcError(f"the earlier tables hold no {key}")
+        new, old = read["tables"][key], earlier["tables"][key]
+        if len(new) != len(old) or any(len(a) != len(b) for a, b in zip(new, old)):
+            raise ReadArcError(f"the earlier {key} has another shape")
+        changes = [(a - b, (a - b) / b * 100) for row_new, row_old in zip(new, old) for a, b in zip(row_new, row_old)]
+        counts = {}
+        for row in read["chosen"][key]:
+            for case in row:
+                counts[case] = counts.get(case, 0) + 1
+        setting = ", ".join(f"{case} {count}" for case, count in sorted(
+            counts.items(), key=lambda item: order.index(item[0]) if item[0] in order else len(order)))
+        rows.append([key, setting, f"{min(c[0] for c in changes) * 1000:+.1f}",
+                     f"{max(c[0] for c in changes) * 1000:+.1f}", f"{min(c[1] for c in changes):+.1f}",
+                     f"{max(c[1] for c in changes):+.1f}"])
+    return rows
+
+
+def render(reads, sources, earlier=None, earlier_label=None):
+    """reStructuredText of the read tables of every corner from their read.json files, each against the earlier
+    read.json of its corner in earlier {corner: read} where one is given."""
+    earlier = earlier or {}
     order = list(CASE_NAMES)
     found = sorted(zip(reads, sources), key=lambda item: CORNER_ORDER.index(item[0]["corner"])
                    if item[0]["corner"] in CORNER_ORDER else len(CORNER_ORDER))
@@ -541,9 +569,12 @@ def render(reads, sources):
              "read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck "
              "on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: "
              "SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept "
-             "row through the same and the other column, WS and WO a write of the same and of the other word, D a "
-             "deselected cycle. This file is written by ``python -m drat.read_arcs`` from "
-             + ", ".join(f"``{source}``" for _, source in found) + ", which ``drat characterize`` wrote.", ""]
+             "row through the same and the other column, WS and WO a write of the same and of the other word, a "
+             "deselected cycle after a read of the same word (DS), of the other word (DO) or of the other row (DR), "
+             "and D any other deselected cycle, or any deselected cycle in tables that ran before the read before "
+             "it was named. This file is written by ``python -m drat.read_arcs`` from "
+             + ", ".join(f"``{source}``" for _, source in found) + ", which ``drat characterize`` wrote"
+             + (f", each against {earlier_label}" if earlier else "") + ".", ""]
     for read, source in found:
         corner = read["corner"]
         high, low = read["phases_ns"]
@@ -562,6 +593,10 @@ def render(reads, sources):
                           ", ".join(carried_cases["after"]), ", ".join(measured["after"])])
         lines += list_table(f"Cases at {corner}", ["port", "carried earlier cycles", "measured earlier cycles",
                                                    "carried later cycles", "measured later cycles"], cases)
+        if corner in earlier:
+            lines += list_table(f"Cases that set the values at {corner}, and each table against {earlier_label}",
+                                ["table", "case and points", "least change (ps)", "most change (ps)",
+                                 "least change (%)", "most change (%)"], moved(read, earlier[corner]))
         slews, loads = read["grid"]["slews"], read["grid"]["loads"]
         named = []
         for port in sorted(read["history"]):
@@ -619,15 +654,30 @@ def main(argv=None):
             print(f"drat.read_arcs: error: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) < 2:
-        print("usage: python -m drat.read_arcs READ_JSON... OUT_RST", file=sys.stderr)
+    earlier_paths, label = [], None
+    while argv[:1] in (["--against"], ["--against-label"]):
+        if len(argv) < 2:
+            argv = []
+            break
+        if argv[0] == "--against":
+            earlier_paths.append(Path(argv[1]))
+        else:
+            label = argv[1]
+        argv = argv[2:]
+    if len(argv) < 2 or (earlier_paths and not label):
+        print("usage: python -m drat.read_arcs [--against EARLIER_READ_JSON... --against-label TEXT] READ_JSON... "
+              "OUT_RST", file=sys.stderr)
         print("       python -m drat.read_arcs --rescore READ_JSON...", file=sys.stderr)
         return 2
     sources, out = [Path(path) for path in argv[:-1]], Path(argv[-1])
     try:
         reads = [json.loads(source.read_text()) for source in sources]
-        text = render(reads, sources)
-    except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+        earlier = {}
+        for path in earlier_paths:
+            data = json.loads(path.read_text())
+            earlier[data["corner"]] = data
+        text = render(reads, sources, earlier, label)
+    except (OSError, ValueError, KeyError, TypeError, IndexError, ReadArcError) as error:
         print(f"drat.read_arcs: error: {error}", file=sys.stderr)
         return 1
     out.write_text(text)

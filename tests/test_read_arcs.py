@@ -482,3 +482,31 @@ def test_report_of_a_garbled_file_fails(tmp_path):
     (tmp_path / "cut.json").write_text("{\"corner\": ")
     assert main([str(tmp_path / "cut.json"), str(tmp_path / "out.rst")]) == 1
     assert main([str(tmp_path / "out.rst")]) == 2
+
+
+def test_report_against_earlier_tables_gives_each_change_and_the_setting_cases(tmp_path):
+    from drat.read_arcs import main, moved
+    read, earlier = small_read(), small_read()
+    earlier["tables"] = {key: [[1.0, 1.25]] for key in read["tables"]}
+    rows = moved(read, earlier)
+    # 1.2 against 1.25 ns is 50 ps and 4 % less, and the first point did not move
+    assert rows[0] == ["dout0/access", "RS 1, WO 1", "-50.0", "+0.0", "-4.0", "+0.0"]
+    # In the other order the change has the other sign
+    assert moved(earlier, read)[0][2:] == ["+0.0", "+50.0", "+0.0", "+4.2"]
+    (tmp_path / "read.json").write_text(json.dumps(read))
+    (tmp_path / "earlier.json").write_text(json.dumps(earlier))
+    assert main(["--against", str(tmp_path / "earlier.json"), "--against-label", "the tables of commit x",
+                 str(tmp_path / "read.json"), str(tmp_path / "out.rst")]) == 0
+    text = (tmp_path / "out.rst").read_text()
+    assert "each table against the tables of commit x" in text and "     - RS 1, WO 1\n     - -50.0" in text
+    assert main(["--against", str(tmp_path / "earlier.json"), str(tmp_path / "read.json"),
+                 str(tmp_path / "out.rst")]) == 2
+    other = dict(earlier, grid={"slews": [0.3], "loads": [0.01, 0.02]})
+    with pytest.raises(ReadArcError, match="another corner or grid"):
+        moved(read, other)
+    short = dict(earlier, tables={key: [[1.0]] for key in read["tables"]})
+    with pytest.raises(ReadArcError, match="another shape"):
+        moved(read, short)
+    missing = dict(earlier, tables={})
+    with pytest.raises(ReadArcError, match="hold no dout0/access"):
+        moved(read, missing)
