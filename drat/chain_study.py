@@ -8,11 +8,12 @@ from pathlib import Path
 from . import ngspice
 from .macro import CUT_PEAK_MB
 from .measure import ARC_KINDS
-from .numerics import CANDIDATES, FINEST, FINEST_CHECK, read_setting
+from .numerics import CANDIDATES, FINER, FINER_CHECK, FINEST, FINEST_CHECK, read_setting
 from .read_arcs import ReadArcError, ReadArcs
 from .reference import text_digest
 from .step_study import CHAIN_SECTION, StudyError, by_class, choose, compare, write_report
 from .step_study import worst as worst_row
+from .stimulus import CHAMFER_SHARE, full_ramp
 
 # The clock slews whose chain decks the study runs: the grid's kit point and its last slew
 STUDY_SLEWS_NS = (0.04, 2.0)
@@ -45,9 +46,22 @@ class ChainStudy:
         self.results = Path(results) if results else Path("reference") / macro.corner.name / "chain_study"
         self.tables_text = None
 
-    def settings(self):
+    def reference_pair(self, slew):
+        """(finest run, its check) of a clock slew: FINER and its check where the clock's chamfer segment is as long
+        as FINEST's step limit, FINEST and its check elsewhere."""
+        levels = self.macro.levels()
+        segment = 2 * CHAMFER_SHARE * full_ramp(slew, levels["slew_lower"], levels["slew_upper"])
+        if abs(segment - FINEST.max_step_ns) <= 1e-9:
+            return FINER, FINER_CHECK
+        return FINEST, FINEST_CHECK
+
+    def settings(self, slew=None):
+        """The settings of a slew's decks, its finest run and check first; without a slew, those of the first
+        study slew."""
+        finest, check = self.reference_pair(STUDY_SLEWS_NS[0] if slew is None else slew)
+        found = [finest, check] + [setting for setting in (FINEST, FINEST_CHECK) + tuple(CANDIDATES)
+                                   if setting not in (finest, check)]
         in_use = read_setting(self.macro.corner.name)
-        found = [FINEST, FINEST_CHECK] + list(CANDIDATES)
         return found if in_use in found else found + [in_use]
 
     def decks(self):
@@ -63,7 +77,7 @@ class ChainStudy:
             decks = []
             for slew in STUDY_SLEWS_NS:
                 stimulus = reader.stimulus(columns, chain, slew, macro.grid.loads)
-                for setting in self.settings():
+                for setting in self.settings(slew):
                     title = (f"{macro.macro.name} {macro.corner.name} chain step study, {setting.name}, clock slew "
                              f"{slew:g} ns, cycles {' '.join(chain)}")
                     text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title, setting=setting)
@@ -178,7 +192,7 @@ class ChainStudy:
             elif self.from_tables(deck):
                 values, seconds = self.table_values(deck[1], deck[3])
                 data = {"values": values, "cpu_s": seconds}
-            elif deck[2] in (FINEST, FINEST_CHECK):
+            elif deck[2] in self.reference_pair(deck[1]):
                 raise StudyError(f"the study deck {deck[0]} has no result of this deck text; run drat chain-study")
             else:
                 data = None
@@ -188,8 +202,8 @@ class ChainStudy:
         slews = []
         for slew, entries in sorted(by_slew.items()):
             (finest_setting, finest_data, _), (check_setting, check_data, check_kinds) = entries[:2]
-            if (finest_setting, check_setting) != (FINEST, FINEST_CHECK):
-                raise StudyError("the study's first two settings must be the finest run and its check")
+            if (finest_setting, check_setting) != self.reference_pair(slew):
+                raise StudyError("the study's first two settings at a slew must be its finest run and its check")
             failed = {setting.name: data["failed"] for setting, data, _ in entries[:2] if "failed" in data}
             if failed:
                 # A failed finest run or check leaves nothing to compare with
@@ -225,8 +239,9 @@ def render(reports, sources):
     """reStructuredText of the chain study reports of several corners."""
     lines = [CHAIN_SECTION, "", "Chain decks of the read tables", "------------------------------", "",
              "The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with "
-             "every case that the chain holds, under the finest setting (a 0.005 ns step limit), a run at that step "
-             "with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and "
+             "every case that the chain holds, under the finest setting (a 0.005 ns step limit, or 0.004 ns at a "
+             "clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first "
+             "point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and "
              "case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps "
              "of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
              "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "

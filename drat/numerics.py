@@ -78,6 +78,13 @@ CANDIDATES = (
 )
 FINEST_CHECK = Setting(0.005, reltol=1e-4)
 
+# The chain study's reference at a clock slew whose chamfer segment is as long as the finest step limit: at 0.04 ns
+# (a 0.005 ns segment) the 0.005 ns runs of the every-case chain stopped with 'Timestep too small' at a chamfer's
+# first point at tt, ss and ff (runs of 2026-12-25), and a 0.004 ns run of the same deck at ff passed that point.
+# The 0.005 ns pair runs there as candidates.
+FINER = Setting(0.004)
+FINER_CHECK = Setting(0.004, reltol=1e-4)
+
 # Chosen by the step study of each corner (doc/step_study.rst)
 READ_SETTINGS = {
     "tt_025C_1v80": Setting(0.0075),
