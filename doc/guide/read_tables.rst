@@ -49,27 +49,37 @@ before and which no single read reaches, past the 5 % replay bound.
 takes the same statistic.
 
 For each port and arc, ``doc/read_tables.rst`` names the case whose own tables give both tables within 1 % or 2
-ps at the most grid points, with its largest error and the points it misses. On the committed tables of
-2026-12-25 one case does so at every grid point of every corner: port 0 reads after a read of the other kept row
-through the same column (RS) and releases into a write of the same word (WS) at every corner. Port 1 reads after
-a deselected cycle (D) at tt and ff and after RS at ss, and it releases into a read of the other word (OW) at tt
-and ff and into RS at ss. Each library's opening comment names these histories for its written arcs. Sign-off's
-vectors and the timed paths read in them.
+ps at the most grid points, with its largest error and the points it misses, and counts the points at which each
+case sets a value. Each library's opening comment names these histories for its written arcs. Sign-off's vectors
+and the timed paths read in them.
 
-The cycles that the decks must hold at a corner are the cases that the read-history study carried there. These
-are each case that set a worst value at a grid point, and at ss each case that the study's 5 ns high time left
-undecided (``CARRIED`` in ``drat/read_arcs.py``).
+At tt and ff the chain holds every earlier and later cycle of the read-history study at the corner's own clock
+phases, so the tables rest on no selection that the study made at its 10 ns period. Port 0 reads after a read of
+the same word (SW), of the other word (OW), of the other kept row through the same column (RS) or the other column
+(RO), a write of the same word (WS) or of the other word (WO), and a deselected cycle. It releases into each of
+these but the deselected cycle. Port 1 cannot write, so a write of port 0 deselects it, and its cases are SW, OW,
+RS, RO and the deselected cycle before, and SW, OW, RS and RO after (``EVERY_CASE`` in ``drat/read_arcs.py``).
+
+A deselected cycle leaves the bit lines as the read before it left them, so a read after one is named by that
+read: DS after a read of the same word, DO after a read of the other word, DR after a read of the other row, and D
+after a write or another deselected cycle. The chain reads each word after DS and after DO.
+
+The ss tables still rest on the selection that the read-history study made at its 10 ns period (``CARRIED_AT`` in
+``drat/read_arcs.py``), where D stands for any deselected cycle. Its chain reads port 1 after DS on both words and
+after DO on word 1 only. They move to every case once the chain study has chosen the step of ss's every-case chain
+(pending row ``chain:every-case/ss_100C_1v60``).
 
 Chains
 ------
 
-``drat/chain.py`` builds one chain of commands from the carried cases. The chain is an Euler walk over the pairs of
-cycles that the cases need, in which each port reads each word of its kept row after every carried earlier cycle
-and releases it into every carried later cycle. Port 1 is deselected where port 0 writes. The first cycle of a
-chain only sets the history of the second, and the last only releases the read before it. A chain also measures
-the cycles that link the needed pairs, and those cases enter the tables too. ``drat/chain.py`` checks that the
-chain holds every carried case on both words of each port, and ``drat/read_arcs.py`` checks it again on the
-measured values at every point.
+``drat/chain.py`` builds one chain of commands from these cases. The chain is an Euler walk over the pairs of
+cycles that the cases need, in which each port reads each word of its kept row after every earlier cycle and
+releases it into every later cycle. Port 1 is deselected where port 0 writes. The first cycle of a chain only
+sets the history of the second, and the last only releases the read before it. Where DS or DO is missing after
+the walk, the missing pairs of reads are walked as one run of reads with a deselected cycle between each two. A
+chain also measures the cycles that link the needed pairs, and those cases enter the tables too.
+``drat/chain.py`` checks that the chain holds every case on both words of each port, and ``drat/read_arcs.py``
+checks it again on the measured values at every point.
 
 .. list-table:: Chain and clock phases by corner
    :header-rows: 1
@@ -79,7 +89,7 @@ measured values at every point.
      - clock high (ns)
      - clock low (ns)
    * - tt_025C_1v80
-     - 17
+     - 33
      - 6.5
      - 5.5
    * - ss_100C_1v60
@@ -87,9 +97,18 @@ measured values at every point.
      - 11.5
      - 8.5
    * - ff_n40C_1v95
-     - 17
+     - 33
      - 3.5
      - 4.0
+
+The chain of tt and ff is ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D
+H0 D H0 O0``, where H reads the kept row, O the other kept row, W writes the kept row and D deselects both ports,
+and the digit is the column select.
+
+The full macro's case replay runs its own chain of the cases in ``REPLAY_CASES`` (``drat/read_arcs.py``), which
+must hold every case that sets a value somewhere on the corner's committed tables (``tests/test_replay.py``). At
+ff it is the chain that the committed case replay ran, which holds every case that sets a value on the every-case
+tables.
 
 Each clock slew of the grid runs the chain of the corner as its own deck, with every clock edge at that slew and
 every load of the grid on pairs of ``dout`` bits, so the decks and the tables are the same on any number of
