@@ -36,7 +36,7 @@ fails on an import that runs up or sideways, on an import inside a function and 
    * - 5
      - ``read_arcs``, ``capacitance``, ``setup_hold``, ``constraint_replay``, ``behaviour``, ``step_study``,
        ``history``
-     - one module a measurement or check: read arcs over every read history, input capacitance, the
+     - one module a measurement or check: read arcs over the read histories, input capacitance, the
        setup and hold search, the constraint replay, the read-behaviour runs, the step study and the
        read-history study
    * - 6
