@@ -31,16 +31,20 @@ the only check of it. Run it again with ``make step-study CORNER=...``. The figu
 `Step study <../step_study.rst>`__.
 
 The study deck reads one history at a 10 ns period with the clock high for 5 ns, while the tables run each
-corner's chain of its carried cases at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at
-0.04 ns and 2.0 ns clock slew under the finest setting, its tighter check and every candidate, and compares every
-arc value of every case with the finest run under the same bound. Each deck is a run of its own, and its values
-are written as its run ends to ``reference/CORNER/chain_study/`` with the digest of its deck, to be committed, so
-the study can run in pieces over several sessions (``--deck NAME`` runs one deck). A run that fails is kept there
-with its cause and no value, and a slew whose finest run or check failed chooses nothing. The deck at the setting in use is the tables' own deck, and
-its values are taken from ``build/CORNER/read.json`` where that file holds the same deck. ``--report`` compares the
-kept results and writes ``build/CORNER/chain_study/study.json``, from which ``python -m drat.chain_study`` writes
-the report `Step study of the chain decks <../chain_study.rst>`__. Until it has chosen a setting at a corner, the
-pending list holds the row ``numerics:read-step-chains``.
+corner's chain at its own clock phases. ``drat chain-study`` runs the tables' own chain deck at 0.04 ns and 2.0 ns
+clock slew under the finest setting, its tighter check and candidates, and compares every arc value of every
+case with the finest run under the same bound. At 0.04 ns the clock's chamfer segments are 0.005 ns long, as long
+as the finest step limit, and the 0.005 ns runs of the every-case chain stopped there with 'Timestep too small' at
+the first point of a chamfer at every corner, so at that slew the finest run is 0.004 ns with its check at
+``reltol`` 1e-4, and the 0.005 ns pair runs as candidates. Each deck is a run of its own, and its values are
+written as its run ends to ``reference/CORNER/chain_study/`` with the digest of its deck, to be committed, so the
+study can run in pieces over several sessions (``--deck NAME`` runs one deck). A run that fails is kept there with
+its cause and no value. A slew whose finest run or check failed chooses nothing, and a candidate that failed or
+has not run at every slew is no choice. The deck at the setting in use is the tables' own deck, and its values
+are taken from ``build/CORNER/read.json`` where that file holds the same deck. ``--report`` compares the kept
+results and writes ``build/CORNER/chain_study/study.json``, from which ``python -m drat.chain_study`` writes the
+section Chain decks of the read tables of the report `Step study <../step_study.rst>`__. A test fails when the
+tables' chain or clock phases at a corner differ from the ones that its committed study ran.
 
 At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and
 by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, ``dout0``'s arcs at ff were left out
