@@ -108,8 +108,7 @@ The reports hold the runs and figures:
 | [Kit comparison](doc/kit_comparison.rst) | the kit's tables at each corner, and its shipped tt values beside this project's at the kit's grid points |
 | [Design review](doc/design_review.rst) | the project's table of the design review |
 | [Budgets](doc/budgets.rst) | device counts, load times and run times measured here |
-| [Step study](doc/step_study.rst) | the step study of the read decks at each corner and the setting it chose |
-| [Step study of the chain decks](doc/chain_study.rst) | the step study of the read tables' own chain decks, ff alone so far (`python -m drat.chain_study STUDY_JSON... doc/chain_study.rst`) |
+| [Step study](doc/step_study.rst) | the step study of the read decks at each corner and the setting it chose, and in its last section the study of the read tables' own chain decks (`python -m drat.chain_study STUDY_JSON... doc/step_study.rst`) |
 | [Step study of the capture and capacitance decks](doc/capture_study.rst) | the step studies of the capture and capacitance decks at each corner and the settings they chose (`python -m drat.capture_study STUDY_JSON... doc/capture_study.rst`) |
 | [Read tables](doc/read_tables.rst) | the read tables of each corner with the case that sets each value, each case against the table, and the runs that made them (`python -m drat.read_arcs build/*/read.json doc/read_tables.rst`) |
 | [Read history](doc/read_history.rst) | the read-history study: the case that sets each worst read value at every grid point, cut against full macro per case, and the cycles a point needs |
