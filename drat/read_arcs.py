@@ -591,8 +591,9 @@ def render(reads, sources, earlier=None, earlier_label=None):
                         for side, kind in (("before", "access"), ("after", "release"))}
             cases.append([port, ", ".join(carried_cases["before"]), ", ".join(measured["before"]),
                           ", ".join(carried_cases["after"]), ", ".join(measured["after"])])
-        lines += list_table(f"Cases at {corner}", ["port", "earlier cycles the chain must hold", "measured earlier cycles",
-                                                   "later cycles the chain must hold", "measured later cycles"], cases)
+        lines += list_table(f"Cases at {corner}", ["port", "earlier cycles the chain must hold",
+                                                   "measured earlier cycles", "later cycles the chain must hold",
+                                                   "measured later cycles"], cases)
         if corner in earlier:
             lines += list_table(f"Cases that set the values at {corner}, and each table against {earlier_label}",
                                 ["table", "case and points", "least change (ps)", "most change (ps)",
