@@ -242,8 +242,8 @@ def render(reports, sources):
              "every case that the chain holds, under the finest setting (a 0.005 ns step limit, or 0.004 ns at a "
              "clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first "
              "point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of "
-             "every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps "
-             "of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
+             "every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every "
+             "value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
              "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "
              "and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' "
              "chain or clock phases differ from the ones that the study ran.",
