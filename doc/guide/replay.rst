@@ -24,8 +24,10 @@ Case replay
 -----------
 
 ``drat replay-check`` also holds the arcs of the full macro's case replay against the tables. The case replay
-(``drat replay --netlist full --cases``) runs the chain of the read tables of the corner at each replay clock slew
-with the replay loads. It runs in pieces of at most 106 ns of simulated time (five cycles of the 20 ns period of
+(``drat replay --netlist full --cases``) runs a chain of the cases that set the corner's table values at each
+replay clock slew with the replay loads. The cases are named in ``REPLAY_CASES`` (``drat/read_arcs.py``), and a
+test fails when a case that sets a value somewhere on the committed tables is missing from the replay's chain.
+The replay's measures name each value's case, so a committed replay takes the case names of this build. It runs in pieces of at most 106 ns of simulated time (five cycles of the 20 ns period of
 ss), each starting at a cycle that neither writes nor deselects. The piece length is set so that a piece of the
 full macro ends within a working session on a loaded machine: at the 132 s a simulated ns that ff's pieces ran at
 beside twelve other ngspice runs, 106 ns is about 14,000 s. ``--piece N`` runs one piece and writes
