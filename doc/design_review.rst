@@ -775,14 +775,19 @@ is not built yet names its row of ``signoff/pending``.
        ran. The ff setting passed with 1.6 ps against the 2 ps floor.
      - serious
      - ``drat chain-study`` runs each corner's production chain deck at
-       0.04 and 2.0 ns under the finest setting, its check and every
-       candidate, one deck a run with its result kept, so that it can run
-       over several sessions. It has not run at any corner
-       (``numerics:read-step-chains`` on the pending list).
-     - ``tests/test_chain_study.py`` (the decks, the choice over slews in
-       both orders, a missing or stale result); the study's report per
-       corner and a test that the tables' chain and phases are the studied
-       ones, when it has run.
+       0.04 and 2.0 ns under the finest setting, its check and candidates,
+       one deck a run with its result kept, so that it can run over several
+       sessions. At 0.04 ns the finest run is 0.004 ns, because the 0.005
+       ns runs stopped at a clock chamfer as long as their step limit. It
+       has run on the every-case chains of ff and tt (doc/step_study.rst,
+       section Chain decks of the read tables, runs of 2026-12-25), and at
+       ss only in part (``numerics:read-step-chains/ss_100C_1v60`` on the
+       pending list).
+     - ``tests/test_chain_study.py`` (the decks, the finer reference at
+       the chamfer's slew, the choice over slews in both orders, a missing,
+       stale or failed result, a candidate not run, and the tables' chain
+       and phases against the committed study of each corner, an expected
+       failure at ss until its tables run on every case).
    * - T14
      - The carried cases were chosen at other phases
      - The read-history study chose the carried cases at a 10 ns period
@@ -790,10 +795,19 @@ is not built yet names its row of ``signoff/pending``.
        word (WS) is not carried, although its access slew lay within 11 ps
        of the case that set the table there.
      - serious
-     - Not built yet: every case of the study on each corner's chain
-       (``case-history:carried-selection`` on the pending list).
-     - The read tables' report of the case that sets each value, when
-       built.
+     - The chains of tt and ff carry every case of the study at their own
+       phases (``EVERY_CASE`` in ``drat/read_arcs.py``), and a read after a
+       deselected cycle is named by the read before it (DS, DO, DR), so one
+       case no longer merges two histories. The tables of tt and ff ran
+       again on 2026-12-25. ss stays on the study's selection until the
+       chain study chooses its step (``chain:every-case/ss_100C_1v60`` on
+       the pending list).
+     - ``tests/test_read_arcs.py`` (the every-case chain and the chains of
+       the committed ss tables and ff replay, the deselected codes, a
+       rebuild of the tables from their values); ``doc/read_tables.rst``
+       gives the case that sets each value and each table's move against
+       the tables before; ``tests/test_replay.py`` holds each case that
+       sets a value on the replay's chain.
    * - T15
      - One changed deck threw away every finished piece
      - The case replay's pieces were merged under one fingerprint of every
