@@ -52,7 +52,7 @@ Median of the absolute error: 415 %.
    * - 0.00125
      - 0.02756
      - 0.4840
-     - 2.5304
+     - 2.5303
      - +423 %
    * - 0.005
      - 0.0017225
@@ -111,7 +111,7 @@ Median of the absolute error: 24765 %.
    * - 0.00125
      - 0.02756
      - 0.0160
-     - 1.2604
+     - 1.2603
      - +7777 %
    * - 0.005
      - 0.0017225
@@ -126,7 +126,7 @@ Median of the absolute error: 24765 %.
    * - 0.005
      - 0.02756
      - 0.0160
-     - 1.2604
+     - 1.2603
      - +7777 %
    * - 0.04
      - 0.0017225
@@ -200,7 +200,7 @@ Median of the absolute error: 494 %.
    * - 0.04
      - 0.02756
      - 0.4840
-     - 2.8845
+     - 2.8846
      - +496 %
 
 dout1 falling_edge rise_transition
@@ -220,7 +220,7 @@ Median of the absolute error: 22769 %.
      - 0.0017225
      - 0.0020
      - 1.1662
-     - +58211 %
+     - +58212 %
    * - 0.00125
      - 0.00689
      - 0.0050

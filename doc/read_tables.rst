@@ -1,7 +1,7 @@
 Read tables
 ===========
 
-At every point of the grid both tables of a read arc come from one case: the earlier cycle with the latest access gives the access and its own access slew, and the later cycle with the earliest release gives the release and its own release slew. Within a case each value is the worst over every bit of both words of the row. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, D a deselected cycle. This file is written by ``python -m drat.read_arcs`` from ``reference/tt_025C_1v80/read.json``, ``reference/ss_100C_1v60/read.json``, ``reference/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote.
+At every point of the grid both tables of a read arc come from one case: the earlier cycle with the latest access gives the access and its own access slew, and the later cycle with the earliest release gives the release and its own release slew. Within a case each value is the worst over every bit of both words of the row. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, a deselected cycle after a read of the same word (DS), of the other word (DO) or of the other row (DR), and D any other deselected cycle, or any deselected cycle in tables that ran before the read before it was named. This file is written by ``python -m drat.read_arcs`` from ``reference/tt_025C_1v80/read.json``, ``reference/ss_100C_1v60/read.json``, ``reference/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote, each against the tables of commit 33f514d.
 
 tt_025C_1v80
 ------------
@@ -17,43 +17,101 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - peak memory (MB)
    * - read0
      - 0.00125
-     - 1546
+     - 2912
      - 228
    * - read1
      - 0.005
-     - 1512
+     - 2850
      - 228
    * - read2
      - 0.04
-     - 1491
+     - 2858
      - 228
    * - read3
      - 0.3
-     - 1495
+     - 2840
      - 228
    * - read4
      - 2
-     - 1550
+     - 2908
      - 228
 
 .. list-table:: Cases at tt_025C_1v80
    :header-rows: 1
 
    * - port
-     - carried earlier cycles
+     - earlier cycles the chain must hold
      - measured earlier cycles
-     - carried later cycles
+     - later cycles the chain must hold
      - measured later cycles
    * - 0
-     - OW, RS, RO, WO
-     - SW, OW, RS, RO, WO
-     - WS
-     - SW, OW, RS, RO, WS
+     - SW, OW, RS, RO, WS, WO, DS, DO
+     - SW, OW, RS, RO, WS, WO, DS, DO, DR
+     - SW, OW, RS, RO, WS, WO
+     - SW, OW, RS, RO, WS, WO
    * - 1
-     - OW, RS, RO, D
-     - SW, OW, RS, RO, D
-     - SW, OW
+     - SW, OW, RS, RO, DS, DO
+     - SW, OW, RS, RO, DS, DO, DR
      - SW, OW, RS, RO
+     - SW, OW, RS, RO
+
+.. list-table:: Cases that set the values at tt_025C_1v80, and each table against the tables of commit 33f514d
+   :header-rows: 1
+
+   * - table
+     - case and points
+     - least change (ps)
+     - most change (ps)
+     - least change (%)
+     - most change (%)
+   * - dout0/access
+     - RS 35
+     - -0.0
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout0/access_slew
+     - RS 35
+     - -0.1
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout0/release
+     - WS 35
+     - +5.6
+     - +7.4
+     - +0.3
+     - +0.5
+   * - dout0/release_slew
+     - WS 35
+     - +1.4
+     - +2.6
+     - +0.1
+     - +1.4
+   * - dout1/access
+     - RS 15, DO 20
+     - -0.0
+     - +0.1
+     - -0.0
+     - +0.0
+   * - dout1/access_slew
+     - RS 15, DO 20
+     - -0.0
+     - +0.5
+     - -0.0
+     - +0.0
+   * - dout1/release
+     - SW 21, OW 14
+     - -0.0
+     - +0.1
+     - -0.0
+     - +0.0
+   * - dout1/release_slew
+     - SW 21, OW 14
+     - +0.0
+     - +2.0
+     - +0.0
+     - +0.6
 
 A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
 
@@ -73,17 +131,17 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - dout0 rising_edge
      - WS
      - 35 of 35
-     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.2861 ns
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.2918 ns
      - none
    * - dout1 falling_edge
-     - D
+     - DO
      - 35 of 35
-     - access_slew at 0.005 ns, 0.02756 pF, -0.6 ps on 1.1515 ns
+     - access_slew at 2 ns, 0.02756 pF, -0.6 ps on 1.1516 ns
      - none
    * - dout1 rising_edge
      - OW
      - 35 of 35
-     - release_slew at 0.3 ns, 0.00689 pF, +2.0 ps on 0.3573 ns
+     - release_slew at 2 ns, 0.00689 pF, +2.0 ps on 0.3573 ns
      - none
 
 .. list-table:: dout0 latest access (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
@@ -102,7 +160,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 1.7539 RS
      - 1.8947 RS
      - 2.1484 RS
-     - 2.5304 RS
+     - 2.5303 RS
      - 2.8190 RS
      - 3.0084 RS
    * - 0.005
@@ -156,9 +214,21 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - RO
      - -282.5
      - -52.0
+   * - WS
+     - -256.6
+     - -46.6
    * - WO
-     - -1.6
+     - -1.5
      - -0.2
+   * - DS
+     - -263.3
+     - -48.5
+   * - DO
+     - -1.9
+     - -0.7
+   * - DR
+     - -268.5
+     - -49.4
 
 .. list-table:: dout0 access slew of the latest access's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -176,7 +246,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.8620 RS
      - 1.2433 RS
      - 1.2384 RS
-     - 1.2604 RS
+     - 1.2603 RS
      - 1.3483 RS
      - 1.5530 RS
    * - 0.005
@@ -184,7 +254,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.8620 RS
      - 1.2432 RS
      - 1.2384 RS
-     - 1.2604 RS
+     - 1.2603 RS
      - 1.3483 RS
      - 1.5530 RS
    * - 0.04
@@ -198,9 +268,9 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.3
      - 0.7941 RS
      - 0.8620 RS
-     - 1.2433 RS
-     - 1.2384 RS
-     - 1.2604 RS
+     - 1.2432 RS
+     - 1.2383 RS
+     - 1.2603 RS
      - 1.3483 RS
      - 1.5530 RS
    * - 2
@@ -209,7 +279,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 1.2432 RS
      - 1.2383 RS
      - 1.2603 RS
-     - 1.3483 RS
+     - 1.3482 RS
      - 1.5529 RS
 
 .. list-table:: dout0 access_slew: each case less the table at tt_025C_1v80 (ps)
@@ -223,16 +293,28 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +166.2
    * - OW
      - -0.0
-     - +0.5
+     - +0.6
    * - RS
      - +0.0
      - +0.0
    * - RO
      - -397.6
      - +169.6
+   * - WS
+     - -397.3
+     - +144.7
    * - WO
      - -0.7
      - +0.9
+   * - DS
+     - -397.5
+     - +151.6
+   * - DO
+     - -0.5
+     - +0.8
+   * - DR
+     - -397.6
+     - +156.0
 
 .. list-table:: dout0 earliest release (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -246,45 +328,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.2861 WS
-     - 1.3237 WS
-     - 1.3875 WS
-     - 1.4990 WS
-     - 1.6976 WS
-     - 2.0250 WS
-     - 2.5926 WS
+     - 1.2918 WS
+     - 1.3297 WS
+     - 1.3938 WS
+     - 1.5057 WS
+     - 1.7046 WS
+     - 2.0322 WS
+     - 2.6000 WS
    * - 0.005
-     - 1.2864 WS
-     - 1.3241 WS
-     - 1.3879 WS
-     - 1.4994 WS
-     - 1.6979 WS
-     - 2.0254 WS
-     - 2.5929 WS
+     - 1.2921 WS
+     - 1.3300 WS
+     - 1.3941 WS
+     - 1.5060 WS
+     - 1.7049 WS
+     - 2.0325 WS
+     - 2.6003 WS
    * - 0.04
-     - 1.2942 WS
-     - 1.3319 WS
-     - 1.3957 WS
-     - 1.5072 WS
-     - 1.7057 WS
-     - 2.0332 WS
-     - 2.6007 WS
+     - 1.2999 WS
+     - 1.3378 WS
+     - 1.4019 WS
+     - 1.5138 WS
+     - 1.7127 WS
+     - 2.0403 WS
+     - 2.6081 WS
    * - 0.3
-     - 1.3303 WS
-     - 1.3679 WS
-     - 1.4317 WS
-     - 1.5432 WS
-     - 1.7418 WS
-     - 2.0692 WS
-     - 2.6367 WS
+     - 1.3359 WS
+     - 1.3738 WS
+     - 1.4379 WS
+     - 1.5498 WS
+     - 1.7487 WS
+     - 2.0764 WS
+     - 2.6441 WS
    * - 2
-     - 1.3963 WS
-     - 1.4340 WS
-     - 1.4978 WS
-     - 1.6093 WS
-     - 1.8078 WS
-     - 2.1353 WS
-     - 2.7028 WS
+     - 1.4020 WS
+     - 1.4399 WS
+     - 1.5040 WS
+     - 1.6159 WS
+     - 1.8149 WS
+     - 2.1425 WS
+     - 2.7103 WS
 
 .. list-table:: dout0 release: each case less the table at tt_025C_1v80 (ps)
    :header-rows: 1
@@ -293,20 +375,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +513.3
-     - +533.1
+     - +507.7
+     - +525.8
    * - OW
-     - +535.6
-     - +556.4
+     - +529.9
+     - +549.0
    * - RS
-     - +533.0
-     - +555.2
+     - +527.3
+     - +547.7
    * - RO
-     - +546.1
-     - +569.1
+     - +540.4
+     - +561.7
    * - WS
      - +0.0
      - +0.0
+   * - WO
+     - +263.6
+     - +279.0
 
 .. list-table:: dout0 release slew of the earliest release's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -320,45 +405,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.1775 WS
-     - 0.2262 WS
-     - 0.3169 WS
-     - 0.4880 WS
-     - 0.8047 WS
-     - 1.3382 WS
-     - 2.2961 WS
+     - 0.1800 WS
+     - 0.2287 WS
+     - 0.3194 WS
+     - 0.4905 WS
+     - 0.8067 WS
+     - 1.3399 WS
+     - 2.2976 WS
    * - 0.005
-     - 0.1776 WS
-     - 0.2263 WS
-     - 0.3169 WS
-     - 0.4879 WS
-     - 0.8047 WS
-     - 1.3382 WS
-     - 2.2961 WS
+     - 0.1798 WS
+     - 0.2286 WS
+     - 0.3194 WS
+     - 0.4905 WS
+     - 0.8067 WS
+     - 1.3399 WS
+     - 2.2975 WS
    * - 0.04
-     - 0.1775 WS
-     - 0.2263 WS
-     - 0.3169 WS
-     - 0.4879 WS
-     - 0.8047 WS
-     - 1.3382 WS
-     - 2.2961 WS
+     - 0.1797 WS
+     - 0.2287 WS
+     - 0.3194 WS
+     - 0.4905 WS
+     - 0.8068 WS
+     - 1.3399 WS
+     - 2.2976 WS
    * - 0.3
-     - 0.1776 WS
-     - 0.2263 WS
-     - 0.3169 WS
-     - 0.4879 WS
-     - 0.8047 WS
-     - 1.3382 WS
-     - 2.2961 WS
+     - 0.1798 WS
+     - 0.2286 WS
+     - 0.3194 WS
+     - 0.4905 WS
+     - 0.8067 WS
+     - 1.3399 WS
+     - 2.2975 WS
    * - 2
-     - 0.1775 WS
-     - 0.2263 WS
-     - 0.3169 WS
-     - 0.4879 WS
-     - 0.8047 WS
-     - 1.3382 WS
-     - 2.2961 WS
+     - 0.1799 WS
+     - 0.2287 WS
+     - 0.3195 WS
+     - 0.4905 WS
+     - 0.8068 WS
+     - 1.3399 WS
+     - 2.2976 WS
 
 .. list-table:: dout0 release_slew: each case less the table at tt_025C_1v80 (ps)
    :header-rows: 1
@@ -367,20 +452,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +28.5
-     - +51.3
+     - +26.5
+     - +49.0
    * - OW
-     - +29.2
-     - +51.5
+     - +27.1
+     - +49.3
    * - RS
-     - +30.1
-     - +51.6
+     - +28.0
+     - +49.3
    * - RO
-     - +30.6
-     - +52.0
+     - +28.6
+     - +50.6
    * - WS
      - +0.0
      - +0.0
+   * - WO
+     - +20.8
+     - +46.0
 
 .. list-table:: dout1 latest access (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -394,44 +482,44 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.9822 D
-     - 2.0576 D
-     - 2.2149 D
-     - 2.4527 D
+     - 1.9822 DO
+     - 2.0576 DO
+     - 2.2149 DO
+     - 2.4527 DO
      - 2.8744 RS
      - 2.9733 RS
      - 3.1644 RS
    * - 0.005
-     - 1.9826 D
-     - 2.0581 D
-     - 2.2154 D
-     - 2.4533 D
+     - 1.9826 DO
+     - 2.0581 DO
+     - 2.2154 DO
+     - 2.4533 DO
      - 2.8749 RS
      - 2.9738 RS
      - 3.1648 RS
    * - 0.04
-     - 1.9923 D
-     - 2.0677 D
-     - 2.2250 D
-     - 2.4629 D
-     - 2.8845 RS
+     - 1.9923 DO
+     - 2.0677 DO
+     - 2.2250 DO
+     - 2.4629 DO
+     - 2.8846 RS
      - 2.9834 RS
      - 3.1745 RS
    * - 0.3
-     - 2.0367 D
-     - 2.1122 D
-     - 2.2695 D
-     - 2.5073 D
-     - 2.9290 D
+     - 2.0367 DO
+     - 2.1122 DO
+     - 2.2695 DO
+     - 2.5073 DO
+     - 2.9291 RS
      - 3.0279 RS
      - 3.2189 RS
    * - 2
-     - 2.1392 D
-     - 2.2147 D
-     - 2.3720 D
-     - 2.6099 D
+     - 2.1392 DO
+     - 2.2147 DO
+     - 2.3720 DO
+     - 2.6099 DO
      - 3.0315 RS
-     - 3.1305 RS
+     - 3.1304 RS
      - 3.3215 RS
 
 .. list-table:: dout1 access: each case less the table at tt_025C_1v80 (ps)
@@ -441,10 +529,10 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -320.8
+     - -320.9
      - -46.1
    * - OW
-     - -1.1
+     - -1.2
      - -0.1
    * - RS
      - -0.6
@@ -452,9 +540,15 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - RO
      - -321.0
      - -46.1
-   * - D
-     - -0.2
+   * - DS
+     - -313.0
+     - -44.9
+   * - DO
+     - -0.1
      - +0.0
+   * - DR
+     - -309.7
+     - -44.4
 
 .. list-table:: dout1 access slew of the latest access's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -468,42 +562,42 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.1662 D
-     - 1.1573 D
-     - 1.1435 D
-     - 1.1338 D
+     - 1.1662 DO
+     - 1.1574 DO
+     - 1.1435 DO
+     - 1.1338 DO
      - 1.1515 RS
      - 1.2330 RS
      - 1.4313 RS
    * - 0.005
-     - 1.1662 D
-     - 1.1573 D
-     - 1.1434 D
-     - 1.1338 D
+     - 1.1662 DO
+     - 1.1573 DO
+     - 1.1434 DO
+     - 1.1338 DO
      - 1.1515 RS
      - 1.2330 RS
      - 1.4312 RS
    * - 0.04
-     - 1.1663 D
-     - 1.1573 D
-     - 1.1436 D
-     - 1.1338 D
+     - 1.1663 DO
+     - 1.1573 DO
+     - 1.1436 DO
+     - 1.1338 DO
      - 1.1516 RS
      - 1.2330 RS
      - 1.4313 RS
    * - 0.3
-     - 1.1663 D
-     - 1.1573 D
-     - 1.1435 D
-     - 1.1338 D
-     - 1.1510 D
+     - 1.1663 DO
+     - 1.1573 DO
+     - 1.1435 DO
+     - 1.1338 DO
+     - 1.1515 RS
      - 1.2330 RS
      - 1.4313 RS
    * - 2
-     - 1.1663 D
-     - 1.1574 D
-     - 1.1435 D
-     - 1.1339 D
+     - 1.1663 DO
+     - 1.1574 DO
+     - 1.1435 DO
+     - 1.1339 DO
      - 1.1516 RS
      - 1.2331 RS
      - 1.4313 RS
@@ -526,9 +620,15 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - RO
      - -477.7
      - +176.9
-   * - D
+   * - DS
+     - -478.1
+     - +167.8
+   * - DO
      - -0.6
      - +0.0
+   * - DR
+     - -478.1
+     - +165.3
 
 .. list-table:: dout1 earliest release (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -544,43 +644,43 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.00125
      - 1.6931 OW
      - 1.7339 OW
-     - 1.8016 SW
-     - 1.9168 SW
-     - 2.1170 SW
-     - 2.4439 SW
-     - 3.0184 SW
+     - 1.8017 OW
+     - 1.9169 SW
+     - 2.1171 SW
+     - 2.4440 SW
+     - 3.0185 SW
    * - 0.005
      - 1.6934 OW
      - 1.7342 OW
-     - 1.8019 SW
-     - 1.9171 SW
-     - 2.1173 SW
-     - 2.4442 SW
-     - 3.0187 SW
+     - 1.8020 OW
+     - 1.9172 SW
+     - 2.1174 SW
+     - 2.4443 SW
+     - 3.0188 SW
    * - 0.04
      - 1.7012 OW
      - 1.7420 OW
-     - 1.8097 SW
-     - 1.9249 SW
-     - 2.1251 SW
+     - 1.8098 OW
+     - 1.9250 SW
+     - 2.1252 SW
      - 2.4520 SW
-     - 3.0265 SW
+     - 3.0266 SW
    * - 0.3
      - 1.7373 OW
      - 1.7780 OW
-     - 1.8458 SW
-     - 1.9609 SW
-     - 2.1611 SW
-     - 2.4880 SW
-     - 3.0625 SW
+     - 1.8458 OW
+     - 1.9610 SW
+     - 2.1612 SW
+     - 2.4881 SW
+     - 3.0626 SW
    * - 2
      - 1.8036 OW
      - 1.8444 OW
-     - 1.9120 SW
-     - 2.0271 SW
-     - 2.2273 SW
-     - 2.5542 SW
-     - 3.1288 SW
+     - 1.9121 SW
+     - 2.0272 SW
+     - 2.2274 SW
+     - 2.5543 SW
+     - 3.1289 SW
 
 .. list-table:: dout1 release: each case less the table at tt_025C_1v80 (ps)
    :header-rows: 1
@@ -590,16 +690,16 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - most
    * - SW
      - +0.0
-     - +0.3
+     - +0.4
    * - OW
      - +0.0
-     - +1.0
+     - +0.9
    * - RS
-     - +16.0
-     - +17.2
+     - +15.9
+     - +17.0
    * - RO
      - +9.2
-     - +11.1
+     - +11.0
 
 .. list-table:: dout1 release slew of the earliest release's case (ns) and its case at tt_025C_1v80, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -615,7 +715,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.00125
      - 0.2227 OW
      - 0.2705 OW
-     - 0.3573 SW
+     - 0.3592 OW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
@@ -623,7 +723,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.005
      - 0.2226 OW
      - 0.2706 OW
-     - 0.3573 SW
+     - 0.3593 OW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
@@ -631,7 +731,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.04
      - 0.2226 OW
      - 0.2705 OW
-     - 0.3573 SW
+     - 0.3593 OW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
@@ -639,7 +739,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - 0.3
      - 0.2226 OW
      - 0.2706 OW
-     - 0.3573 SW
+     - 0.3593 OW
      - 0.5219 SW
      - 0.8318 SW
      - 1.3654 SW
@@ -670,7 +770,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +2.3
    * - RO
      - +1.1
-     - +3.2
+     - +3.1
 
 ss_100C_1v60
 ------------
@@ -709,9 +809,9 @@ The clock is high for 11.5 ns and low for 8.5 ns.
    :header-rows: 1
 
    * - port
-     - carried earlier cycles
+     - earlier cycles the chain must hold
      - measured earlier cycles
-     - carried later cycles
+     - later cycles the chain must hold
      - measured later cycles
    * - 0
      - SW, OW, RS, RO, WS
@@ -723,6 +823,64 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - SW, OW, RS, RO, D
      - SW, OW, RS, RO
      - SW, OW, RS, RO
+
+.. list-table:: Cases that set the values at ss_100C_1v60, and each table against the tables of commit 33f514d
+   :header-rows: 1
+
+   * - table
+     - case and points
+     - least change (ps)
+     - most change (ps)
+     - least change (%)
+     - most change (%)
+   * - dout0/access
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout0/access_slew
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout0/release
+     - WS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout0/release_slew
+     - WS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout1/access
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout1/access_slew
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout1/release
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
+   * - dout1/release_slew
+     - RS 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
 
 A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
 
@@ -1367,43 +1525,101 @@ The clock is high for 3.5 ns and low for 4 ns.
      - peak memory (MB)
    * - read0
      - 0.00125
-     - 1224
-     - 229
+     - 2113
+     - 228
    * - read1
      - 0.005
-     - 1204
-     - 229
+     - 2104
+     - 228
    * - read2
      - 0.04
-     - 1203
-     - 229
+     - 2087
+     - 228
    * - read3
      - 0.3
-     - 1208
-     - 229
+     - 2087
+     - 228
    * - read4
      - 2
-     - 1227
-     - 229
+     - 2137
+     - 228
 
 .. list-table:: Cases at ff_n40C_1v95
    :header-rows: 1
 
    * - port
-     - carried earlier cycles
+     - earlier cycles the chain must hold
      - measured earlier cycles
-     - carried later cycles
+     - later cycles the chain must hold
      - measured later cycles
    * - 0
-     - RS, RO, WO
-     - SW, OW, RS, RO, WO
-     - WS
-     - SW, OW, RS, RO, WS
+     - SW, OW, RS, RO, WS, WO, DS, DO
+     - SW, OW, RS, RO, WS, WO, DS, DO, DR
+     - SW, OW, RS, RO, WS, WO
+     - SW, OW, RS, RO, WS, WO
    * - 1
-     - RO, D
-     - SW, OW, RS, RO, D
-     - SW, OW
+     - SW, OW, RS, RO, DS, DO
+     - SW, OW, RS, RO, DS, DO, DR
      - SW, OW, RS, RO
+     - SW, OW, RS, RO
+
+.. list-table:: Cases that set the values at ff_n40C_1v95, and each table against the tables of commit 33f514d
+   :header-rows: 1
+
+   * - table
+     - case and points
+     - least change (ps)
+     - most change (ps)
+     - least change (%)
+     - most change (%)
+   * - dout0/access
+     - RS 30, WO 5
+     - -0.0
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout0/access_slew
+     - RS 30, WO 5
+     - -0.0
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout0/release
+     - WS 35
+     - +1.0
+     - +2.5
+     - +0.1
+     - +0.2
+   * - dout0/release_slew
+     - WS 35
+     - +0.2
+     - +1.5
+     - +0.1
+     - +1.1
+   * - dout1/access
+     - DO 35
+     - -0.0
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout1/access_slew
+     - DO 35
+     - +0.0
+     - +0.3
+     - +0.0
+     - +0.0
+   * - dout1/release
+     - OW 35
+     - -0.0
+     - +0.0
+     - -0.0
+     - +0.0
+   * - dout1/release_slew
+     - OW 35
+     - +0.0
+     - +0.0
+     - +0.0
+     - +0.0
 
 A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
 
@@ -1416,17 +1632,17 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - largest error
      - points missed
    * - dout0 falling_edge
-     - RS
+     - DO
      - 35 of 35
-     - access at 0.005 ns, 0.00345 pF, -1.4 ps on 1.4025 ns
+     - access_slew at 0.00125 ns, 0.00345 pF, -0.8 ps on 0.9298 ns
      - none
    * - dout0 rising_edge
      - WS
      - 35 of 35
-     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 0.9033 ns
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 0.9043 ns
      - none
    * - dout1 falling_edge
-     - D
+     - DO
      - 35 of 35
      - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 1.6606 ns
      - none
@@ -1470,12 +1686,12 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 1.6705 RS
      - 2.0095 RS
      - 2.0879 RS
-     - 2.2530 RS
+     - 2.2529 RS
    * - 0.3
      - 1.3660 RS
      - 1.4536 WO
      - 1.5584 RS
-     - 1.7133 RS
+     - 1.7132 RS
      - 2.0523 RS
      - 2.1307 RS
      - 2.2957 RS
@@ -1505,10 +1721,22 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +0.0
    * - RO
      - -262.3
-     - -33.8
+     - -33.7
+   * - WS
+     - -249.6
+     - -31.5
    * - WO
      - -0.8
      - +0.0
+   * - DS
+     - -253.8
+     - -32.6
+   * - DO
+     - -0.6
+     - -0.1
+   * - DR
+     - -255.9
+     - -33.0
 
 .. list-table:: dout0 access slew of the latest access's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1572,17 +1800,29 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +59.2
      - +92.8
    * - OW
-     - -0.5
+     - -0.9
      - +0.4
    * - RS
      - -0.9
      - +0.0
    * - RO
      - +60.8
-     - +94.3
+     - +94.2
+   * - WS
+     - +49.0
+     - +82.1
    * - WO
      - +0.0
      - +1.0
+   * - DS
+     - +51.1
+     - +85.5
+   * - DO
+     - -0.8
+     - +0.2
+   * - DR
+     - +54.3
+     - +88.5
 
 .. list-table:: dout0 earliest release (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1596,45 +1836,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.9033 WS
-     - 0.9194 WS
-     - 0.9464 WS
-     - 0.9935 WS
-     - 1.0801 WS
-     - 1.2324 WS
-     - 1.5172 WS
+     - 0.9043 WS
+     - 0.9206 WS
+     - 0.9477 WS
+     - 0.9950 WS
+     - 1.0819 WS
+     - 1.2345 WS
+     - 1.5196 WS
    * - 0.005
-     - 0.9036 WS
-     - 0.9198 WS
-     - 0.9467 WS
-     - 0.9939 WS
-     - 1.0805 WS
-     - 1.2328 WS
-     - 1.5175 WS
+     - 0.9047 WS
+     - 0.9209 WS
+     - 0.9480 WS
+     - 0.9953 WS
+     - 1.0822 WS
+     - 1.2348 WS
+     - 1.5199 WS
    * - 0.04
-     - 0.9076 WS
-     - 0.9237 WS
-     - 0.9507 WS
-     - 0.9978 WS
-     - 1.0845 WS
-     - 1.2368 WS
-     - 1.5215 WS
+     - 0.9086 WS
+     - 0.9249 WS
+     - 0.9520 WS
+     - 0.9993 WS
+     - 1.0862 WS
+     - 1.2389 WS
+     - 1.5240 WS
    * - 0.3
-     - 0.9154 WS
-     - 0.9315 WS
-     - 0.9584 WS
-     - 1.0056 WS
-     - 1.0922 WS
-     - 1.2445 WS
-     - 1.5293 WS
+     - 0.9164 WS
+     - 0.9326 WS
+     - 0.9597 WS
+     - 1.0070 WS
+     - 1.0939 WS
+     - 1.2466 WS
+     - 1.5317 WS
    * - 2
-     - 0.8581 WS
-     - 0.8742 WS
-     - 0.9012 WS
-     - 0.9483 WS
-     - 1.0350 WS
-     - 1.1873 WS
-     - 1.4719 WS
+     - 0.8592 WS
+     - 0.8754 WS
+     - 0.9025 WS
+     - 0.9498 WS
+     - 1.0367 WS
+     - 1.1893 WS
+     - 1.4744 WS
 
 .. list-table:: dout0 release: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1643,20 +1883,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +346.8
-     - +400.6
+     - +345.7
+     - +398.1
    * - OW
-     - +354.7
-     - +408.7
+     - +353.6
+     - +406.2
    * - RS
-     - +365.2
-     - +419.2
+     - +364.0
+     - +416.6
    * - RO
-     - +364.6
-     - +418.7
+     - +363.6
+     - +416.2
    * - WS
      - +0.0
      - +0.0
+   * - WO
+     - +102.5
+     - +149.5
 
 .. list-table:: dout0 release slew of the earliest release's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1670,45 +1913,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.0657 WS
-     - 0.0852 WS
-     - 0.1223 WS
-     - 0.1969 WS
-     - 0.3506 WS
-     - 0.6314 WS
-     - 1.1514 WS
-   * - 0.005
-     - 0.0660 WS
-     - 0.0851 WS
-     - 0.1221 WS
-     - 0.1969 WS
-     - 0.3506 WS
-     - 0.6314 WS
-     - 1.1514 WS
-   * - 0.04
-     - 0.0656 WS
-     - 0.0853 WS
-     - 0.1223 WS
-     - 0.1969 WS
-     - 0.3506 WS
-     - 0.6314 WS
-     - 1.1514 WS
-   * - 0.3
      - 0.0661 WS
-     - 0.0854 WS
-     - 0.1221 WS
-     - 0.1968 WS
-     - 0.3506 WS
-     - 0.6315 WS
-     - 1.1514 WS
+     - 0.0859 WS
+     - 0.1229 WS
+     - 0.1978 WS
+     - 0.3518 WS
+     - 0.6328 WS
+     - 1.1528 WS
+   * - 0.005
+     - 0.0663 WS
+     - 0.0859 WS
+     - 0.1229 WS
+     - 0.1978 WS
+     - 0.3518 WS
+     - 0.6328 WS
+     - 1.1528 WS
+   * - 0.04
+     - 0.0663 WS
+     - 0.0859 WS
+     - 0.1229 WS
+     - 0.1977 WS
+     - 0.3518 WS
+     - 0.6328 WS
+     - 1.1528 WS
+   * - 0.3
+     - 0.0667 WS
+     - 0.0858 WS
+     - 0.1229 WS
+     - 0.1978 WS
+     - 0.3517 WS
+     - 0.6328 WS
+     - 1.1528 WS
    * - 2
-     - 0.0659 WS
-     - 0.0854 WS
-     - 0.1222 WS
-     - 0.1968 WS
-     - 0.3506 WS
-     - 0.6314 WS
-     - 1.1513 WS
+     - 0.0667 WS
+     - 0.0859 WS
+     - 0.1228 WS
+     - 0.1978 WS
+     - 0.3517 WS
+     - 0.6328 WS
+     - 1.1528 WS
 
 .. list-table:: dout0 release_slew: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1717,20 +1960,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +45.5
-     - +58.5
+     - +45.2
+     - +57.5
    * - OW
-     - +46.0
-     - +58.9
+     - +45.6
+     - +57.9
    * - RS
-     - +46.7
-     - +59.5
+     - +46.1
+     - +58.6
    * - RO
-     - +46.6
-     - +59.3
+     - +46.0
+     - +58.4
    * - WS
      - +0.0
      - +0.0
+   * - WO
+     - +32.8
+     - +48.9
 
 .. list-table:: dout1 latest access (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1744,45 +1990,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 1.6606 D
-     - 1.6945 D
-     - 1.7685 D
-     - 1.9324 D
-     - 2.1161 D
-     - 2.1920 D
-     - 2.3598 D
+     - 1.6606 DO
+     - 1.6945 DO
+     - 1.7685 DO
+     - 1.9324 DO
+     - 2.1161 DO
+     - 2.1920 DO
+     - 2.3598 DO
    * - 0.005
-     - 1.6612 D
-     - 1.6951 D
-     - 1.7691 D
-     - 1.9331 D
-     - 2.1167 D
-     - 2.1925 D
-     - 2.3604 D
+     - 1.6612 DO
+     - 1.6951 DO
+     - 1.7691 DO
+     - 1.9331 DO
+     - 2.1167 DO
+     - 2.1925 DO
+     - 2.3604 DO
    * - 0.04
-     - 1.6694 D
-     - 1.7033 D
-     - 1.7773 D
-     - 1.9413 D
-     - 2.1249 D
-     - 2.2008 D
-     - 2.3686 D
+     - 1.6694 DO
+     - 1.7033 DO
+     - 1.7773 DO
+     - 1.9413 DO
+     - 2.1249 DO
+     - 2.2008 DO
+     - 2.3686 DO
    * - 0.3
-     - 1.7121 D
-     - 1.7460 D
-     - 1.8200 D
-     - 1.9839 D
-     - 2.1676 D
-     - 2.2435 D
-     - 2.4114 D
+     - 1.7121 DO
+     - 1.7460 DO
+     - 1.8200 DO
+     - 1.9839 DO
+     - 2.1676 DO
+     - 2.2435 DO
+     - 2.4114 DO
    * - 2
-     - 1.8854 D
-     - 1.9193 D
-     - 1.9932 D
-     - 2.1569 D
-     - 2.3409 D
-     - 2.4168 D
-     - 2.5846 D
+     - 1.8854 DO
+     - 1.9193 DO
+     - 1.9932 DO
+     - 2.1569 DO
+     - 2.3409 DO
+     - 2.4168 DO
+     - 2.5846 DO
 
 .. list-table:: dout1 access: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1802,9 +2048,15 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - RO
      - -206.0
      - -31.7
-   * - D
+   * - DS
+     - -202.6
+     - -31.3
+   * - DO
      - +0.0
      - +0.0
+   * - DR
+     - -199.2
+     - -30.7
 
 .. list-table:: dout1 access slew of the latest access's case (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1818,45 +2070,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.8343 D
-     - 0.8337 D
-     - 0.8301 D
-     - 0.8313 D
-     - 0.8615 D
-     - 0.9579 D
-     - 1.1765 D
+     - 0.8343 DO
+     - 0.8337 DO
+     - 0.8301 DO
+     - 0.8313 DO
+     - 0.8615 DO
+     - 0.9579 DO
+     - 1.1765 DO
    * - 0.005
-     - 0.8345 D
-     - 0.8336 D
-     - 0.8301 D
-     - 0.8313 D
-     - 0.8615 D
-     - 0.9579 D
-     - 1.1765 D
+     - 0.8345 DO
+     - 0.8336 DO
+     - 0.8302 DO
+     - 0.8313 DO
+     - 0.8615 DO
+     - 0.9579 DO
+     - 1.1765 DO
    * - 0.04
-     - 0.8345 D
-     - 0.8335 D
-     - 0.8300 D
-     - 0.8311 D
-     - 0.8615 D
-     - 0.9579 D
-     - 1.1765 D
+     - 0.8345 DO
+     - 0.8335 DO
+     - 0.8303 DO
+     - 0.8312 DO
+     - 0.8615 DO
+     - 0.9579 DO
+     - 1.1765 DO
    * - 0.3
-     - 0.8343 D
-     - 0.8336 D
-     - 0.8301 D
-     - 0.8313 D
-     - 0.8616 D
-     - 0.9580 D
-     - 1.1766 D
+     - 0.8345 DO
+     - 0.8336 DO
+     - 0.8303 DO
+     - 0.8313 DO
+     - 0.8616 DO
+     - 0.9580 DO
+     - 1.1766 DO
    * - 2
-     - 0.8346 D
-     - 0.8338 D
-     - 0.8305 D
-     - 0.8316 D
-     - 0.8618 D
-     - 0.9581 D
-     - 1.1766 D
+     - 0.8346 DO
+     - 0.8338 DO
+     - 0.8305 DO
+     - 0.8316 DO
+     - 0.8618 DO
+     - 0.9581 DO
+     - 1.1766 DO
 
 .. list-table:: dout1 access_slew: each case less the table at ff_n40C_1v95 (ps)
    :header-rows: 1
@@ -1871,14 +2123,20 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +1.5
      - +1.7
    * - RS
-     - +1.4
-     - +1.9
+     - +1.3
+     - +1.7
    * - RO
      - +68.2
      - +102.7
-   * - D
+   * - DS
+     - +63.1
+     - +98.3
+   * - DO
      - +0.0
      - +0.0
+   * - DR
+     - +60.2
+     - +95.8
 
 .. list-table:: dout1 earliest release (ns) and its case at ff_n40C_1v95, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1928,7 +2186,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 1.1519 OW
      - 1.1850 OW
      - 1.2408 OW
-     - 1.3385 OW
+     - 1.3384 OW
      - 1.5019 OW
      - 1.7962 OW
 
@@ -1939,14 +2197,14 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +7.6
-     - +8.7
+     - +7.8
+     - +8.9
    * - OW
      - +0.0
      - +0.0
    * - RS
-     - +23.1
-     - +24.6
+     - +22.9
+     - +24.4
    * - RO
      - +7.6
      - +9.6
@@ -2016,7 +2274,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +0.0
      - +0.0
    * - RS
-     - +1.6
+     - +1.5
      - +2.3
    * - RO
      - +1.8

@@ -371,3 +371,133 @@ Classes over bound, gear 0.01 ns reltol 0.0001:
 
    sense enable to dout p0, 48, 9, -2.7, 0.0331
    sense enable to dout p1, 48, 18, -3.4, -0.1262
+
+.. The section below is written by python -m drat.chain_study.
+
+Chain decks of the read tables
+------------------------------
+
+The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with every case that the chain holds, under the finest setting (a 0.005 ns step limit, or 0.004 ns at a clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' chain or clock phases differ from the ones that the study ran.
+
+This section is written by ``python -m drat.chain_study`` from the reports named in each part. Processor times come from runs that shared the machine's cores with other runs.
+
+tt_025C_1v80
+~~~~~~~~~~~~
+
+Run ``drat chain-study --corner tt_025C_1v80 --report`` (build/tt_025C_1v80/chain_study/study.json) on the chain ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D H0 D H0 O0`` with the clock high for 6.5 ns and low for 5.5 ns. Chosen among the settings that ran at every slew: gear 0.0075 ns. In use: gear 0.0075 ns.
+
+Clock slew 0.04 ns
+^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.004 ns
+     - 4563
+     - 0 of 1920
+     - reference
+   * - gear 0.004 ns reltol 0.0001
+     - 4755
+     - 0 of 1920
+     - +0.4 ps on 0.6879 ns (``accs_p1_b15_c2``)
+   * - gear 0.0075 ns
+     - 2858
+     - 0 of 1920
+     - +0.5 ps on 0.2281 ns (``rels_p0_b15_c8``)
+
+* gear 0.005 ns failed, so it is no choice: build/tt_025C_1v80/chain_study/s2_gear_0.005ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.59725e-08, timestep = 6.25e-24: trouble with node "vaddr1_7#branch"'
+* Not run at this slew, so no choice: gear 0.005 ns reltol 0.0001, gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.
+
+Clock slew 2 ns
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.005 ns
+     - 4171
+     - 0 of 1920
+     - reference
+   * - gear 0.005 ns reltol 0.0001
+     - 4438
+     - 0 of 1920
+     - +0.5 ps on 0.6878 ns (``accs_p1_b15_c2``)
+   * - gear 0.0075 ns
+     - 2908
+     - 0 of 1920
+     - +0.4 ps on 0.2244 ns (``rels_p1_b0_c4``)
+
+* Not run at this slew, so no choice: gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.
+
+
+ff_n40C_1v95
+~~~~~~~~~~~~
+
+Run ``drat chain-study --corner ff_n40C_1v95 --report`` (build/ff_n40C_1v95/chain_study/study.json) on the chain ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D H0 D H0 O0`` with the clock high for 3.5 ns and low for 4 ns. Chosen among the settings that ran at every slew: gear 0.0075 ns. In use: gear 0.0075 ns.
+
+Clock slew 0.04 ns
+^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.004 ns
+     - 3205
+     - 0 of 1920
+     - reference
+   * - gear 0.004 ns reltol 0.0001
+     - 3484
+     - 0 of 1920
+     - +0.1 ps on 0.1044 ns (``rels_p1_b15_c5``)
+   * - gear 0.0075 ns
+     - 2087
+     - 0 of 1920
+     - +0.8 ps on 0.0851 ns (``rels_p0_b17_c20``)
+
+* gear 0.005 ns failed, so it is no choice: build/ff_n40C_1v95/chain_study/s2_gear_0.005ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.04725e-08, timestep = 6.25e-24: trouble with node "vaddr1_7#branch"'
+* Not run at this slew, so no choice: gear 0.005 ns reltol 0.0001, gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.
+
+Clock slew 2 ns
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.005 ns
+     - 3063
+     - 0 of 1920
+     - reference
+   * - gear 0.005 ns reltol 0.0001
+     - 3312
+     - 0 of 1920
+     - -0.1 ps on 0.0858 ns (``rels_p0_b16_c18``)
+   * - gear 0.0075 ns
+     - 2137
+     - 0 of 1920
+     - +0.9 ps on 0.0661 ns (``rels_p0_b0_c18``)
+
+* Not run at this slew, so no choice: gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.

@@ -231,6 +231,7 @@ class ChainStudy:
                   "chosen": None if any("failed" in entry for entry in slews) else chosen_over(slews),
                   "in_use": read_setting(macro.corner.name).name}
         out = self.folder / "study.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(report, indent=1))
         return report, Path(out)
 
@@ -254,7 +255,8 @@ def render(reports, sources):
         lines += ["", corner, "~" * len(corner), "",
                   f"Run ``drat chain-study --corner {corner} --report`` ({source}) on the chain "
                   f"``{' '.join(report['chain'])}`` with the clock high for {report['phases_ns'][0]:g} ns and low "
-                  f"for {report['phases_ns'][1]:g} ns. Chosen: {report['chosen'] or 'none'}. In use: "
+                  f"for {report['phases_ns'][1]:g} ns. Chosen among the settings that ran at every slew: "
+                  f"{report['chosen'] or 'none'}. In use: "
                   f"{report['in_use']}.", ""]
         for entry in report["slews"]:
             lines += [f"Clock slew {entry['slew']:g} ns", "^" * len(f"Clock slew {entry['slew']:g} ns"), ""]
