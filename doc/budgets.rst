@@ -246,6 +246,17 @@ characterize``.
        the machine's eight cores
      - ``drat characterize --reuse-constraints`` at tt, 2026-12-25 (committed as
        ``reference/tt_025C_1v80/read.json``)
+   * - read cut at ff and tt, the read tables' every-case chain decks (33 tokens: 247.5 ns at ff, 396 ns
+       at tt)
+     - processor time 2,087 to 2,137 s a deck at ff and 2,840 to 2,912 s at tt, with twenty to
+       twenty-seven runs sharing the machine's eight cores
+     - ``drat characterize --reuse-constraints`` at ff and tt in a copy of the repository, 2026-12-25
+       (committed as ``reference/CORNER/read.json`` after ``drat rebuild-read``)
+   * - read cut at ff and tt, the chain study's reference decks of the every-case chain
+     - processor time at ff 3,205 s (0.004 ns) and 3,484 s (its check) at 0.04 ns, 3,063 s (0.005 ns) and
+       3,312 s (its check) at 2.0 ns; at tt 4,563 s, 4,755 s, 4,171 s and 4,438 s; the 0.005 ns runs at
+       0.04 ns stopped at 20.5 ns (ff) and 26.0 ns (tt)
+     - ``drat chain-study --deck ...`` at ff and tt, 2026-12-25 (``reference/CORNER/chain_study``)
    * - CI on a clean clone, three corners, pinned to two cores with the machine otherwise idle
      - install 34 s, test 57 s (834 passed, 6 expected failures), characterize 2,103 s (every corner's
        sample, capacitance and cut replay deck side by side: samples 1,829 s at tt, 1,309 s at ss,
