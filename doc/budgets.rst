@@ -246,8 +246,8 @@ characterize``.
        the machine's eight cores
      - ``drat characterize --reuse-constraints`` at tt, 2026-12-25 (committed as
        ``reference/tt_025C_1v80/read.json``)
-   * - read cut at ff and tt, the read tables' every-case chain decks (33 tokens: 247.5 ns at ff, 396 ns
-       at tt)
+   * - read cut at ff and tt, the read tables' every-case chain decks (33 cycles of 7.5 ns at ff and of
+       12 ns at tt)
      - processor time 2,087 to 2,137 s a deck at ff and 2,840 to 2,912 s at tt, with twenty to
        twenty-seven runs sharing the machine's eight cores
      - ``drat characterize --reuse-constraints`` at ff and tt in a copy of the repository, 2026-12-25
