@@ -257,6 +257,12 @@ characterize``.
        3,312 s (its check) at 2.0 ns; at tt 4,563 s, 4,755 s, 4,171 s and 4,438 s; the 0.005 ns runs at
        0.04 ns stopped at 20.5 ns (ff) and 26.0 ns (tt)
      - ``drat chain-study --deck ...`` at ff and tt, 2026-12-25 (``reference/CORNER/chain_study``)
+   * - CI on a clean clone, three corners, pinned to two cores while four other cores ran ss's chain study
+       candidates
+     - install 24 s, test 72 s (973 passed, 5 expected failures), characterize 1,754 s (the samples of tt and
+       ss ended after 1,582 s, ff's after 1,754 s), replay and sign-off 511 s, replay check 18 s, sample
+       check 2 s, 2,381 s in all
+     - CI on commit "Budgets wording" (2d790ec), 2026-12-25
    * - CI on a clean clone, three corners, pinned to two cores with the machine otherwise idle
      - install 34 s, test 57 s (834 passed, 6 expected failures), characterize 2,103 s (every corner's
        sample, capacitance and cut replay deck side by side: samples 1,829 s at tt, 1,309 s at ss,
