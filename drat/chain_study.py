@@ -55,10 +55,9 @@ class ChainStudy:
             return FINER, FINER_CHECK
         return FINEST, FINEST_CHECK
 
-    def settings(self, slew=None):
-        """The settings of a slew's decks, its finest run and check first; without a slew, those of the first
-        study slew."""
-        finest, check = self.reference_pair(STUDY_SLEWS_NS[0] if slew is None else slew)
+    def settings(self, slew):
+        """The settings of a slew's decks, its finest run and check first."""
+        finest, check = self.reference_pair(slew)
         found = [finest, check] + [setting for setting in (FINEST, FINEST_CHECK) + tuple(CANDIDATES)
                                    if setting not in (finest, check)]
         in_use = read_setting(self.macro.corner.name)
@@ -201,7 +200,7 @@ class ChainStudy:
             by_slew.setdefault(deck[1], []).append((deck[2], data, kinds))
         slews = []
         for slew, entries in sorted(by_slew.items()):
-            (finest_setting, finest_data, _), (check_setting, check_data, check_kinds) = entries[:2]
+            (finest_setting, finest_data, _), (check_setting, _, _) = entries[:2]
             if (finest_setting, check_setting) != self.reference_pair(slew):
                 raise StudyError("the study's first two settings at a slew must be its finest run and its check")
             failed = {setting.name: data["failed"] for setting, data, _ in entries[:2] if "failed" in data}
@@ -244,8 +243,8 @@ def render(reports, sources):
              "clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first "
              "point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of "
              "every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every "
-             "value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting "
-             "that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "
+             "value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter "
+             "check, and the cheapest setting that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "
              "and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' "
              "chain or clock phases differ from the ones that the study ran.",
              "", "This section is written by ``python -m drat.chain_study`` from the reports named in each part. "

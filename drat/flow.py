@@ -298,13 +298,16 @@ def rebuild_read(macro, command):
     reader = ReadArcs(macro)
     path = macro.folder / "read.json"
     read = load_read(path)
+    if "runs" not in read:
+        raise FlowError(f"{path}: unreadable read results (no runs)")
+    decks = reader.deck_texts(columns)
     try:
-        verify(read.get("fingerprint"), reader.fingerprint(columns), path)
-        found, by_case, picked = reader.rebuild(columns, read["values"])
+        verify(read.get("fingerprint"), reader.fingerprint(columns, decks), path)
+        found, by_case, picked = reader.rebuild(columns, read["values"], decks)
     except (ReferenceError, ReadArcError) as error:
         raise FlowError(str(error)) from None
-    write_read(path, macro, read["fingerprint"], carried(macro.corner.name, macro.ports(columns)),
-               read.get("runs", []), found, by_case, picked, read["values"], {"rebuilt_by": command})
+    write_read(path, macro, read["fingerprint"], carried(macro.corner.name, macro.ports(columns)), read["runs"],
+               found, by_case, picked, read["values"], {"rebuilt_by": command})
     return path
 
 

@@ -338,11 +338,11 @@ class ReadArcs:
         return build_tables(self.samples(jobs, values, columns), grid.slews, grid.loads,
                             self.expected(columns)) + (values,)
 
-    def rebuild(self, columns, values):
+    def rebuild(self, columns, values, decks=None):
         """(tables, cases, chosen) of the grid from the values {deck: {measure: ns}} of its runs, each value under the
         case that this build's measures name."""
         grid = self.macro.grid
-        decks = self.deck_texts(columns)
+        decks = self.deck_texts(columns) if decks is None else decks
         if missing := sorted({name for name, _, _ in decks} - set(values)):
             raise ReadArcError(f"the read results hold no values of deck {missing[0]}")
         if extra := sorted(set(values) - {name for name, _, _ in decks}):
@@ -676,6 +676,8 @@ def main(argv=None):
         earlier = {}
         for path in earlier_paths:
             data = json.loads(path.read_text())
+            if data["corner"] in earlier:
+                raise ReadArcError(f"two earlier read results of {data['corner']}")
             earlier[data["corner"]] = data
         text = render(reads, sources, earlier, label)
     except (OSError, ValueError, KeyError, TypeError, IndexError, ReadArcError) as error:

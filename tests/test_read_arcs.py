@@ -449,6 +449,51 @@ def test_rebuild_from_values_gives_the_run_tables_and_fails_on_a_missing_deck_or
         arcs.rebuild(columns, dict(values, read9={}))
 
 
+def test_rebuild_of_read_json_takes_its_values_and_fails_on_a_missing_garbled_or_foreign_file(arcs, columns,
+                                                                                                monkeypatch):
+    from drat import flow
+    from drat.flow import FlowError, rebuild_read, write_read
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr("drat.read_arcs.check_risen", lambda values, measures, vdd: None)
+    monkeypatch.setattr(arcs.macro, "make_cut", lambda: (None, None, columns))
+    path = arcs.macro.folder / "read.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
+    # The fingerprint digests the cut, which this test's build folder holds as a stand-in
+    if not arcs.macro.cut_path.is_file():
+        arcs.macro.cut_path.write_text("* stand-in read cut of the rebuild test\n")
+    with pytest.raises(FlowError, match="no read results"):
+        rebuild_read(arcs.macro, "drat rebuild-read")
+
+    # A read.json whose cases were named otherwise is made again under this build's names
+    decks = arcs.deck_texts(columns)
+    jobs = [(ngspice.write_run(Path("build/test_read_arcs") / "rebuild_read" / name, text),
+             [m.name for m in measures], measures) for name, text, measures in decks]
+    tables, cases, chosen, values = arcs.tables(jobs, arcs.simulate(jobs), columns)
+    history = flow.carried(arcs.macro.corner.name, arcs.macro.ports(columns))
+    write_read(path, arcs.macro, arcs.fingerprint(columns, decks), history, [], tables, {}, {}, values)
+    print(rebuild_read(arcs.macro, "drat rebuild-read"))
+    rebuilt = json.loads(path.read_text())
+    assert rebuilt["rebuilt_by"] == "drat rebuild-read" and rebuilt["runs"] == []
+    # read.json keeps values to 1e-7 ns, so the rebuilt cases lie that close to the run's
+    for (port, kind), by_case in cases.items():
+        found = rebuilt["cases"][f"dout{port}/{kind}"]
+        assert set(found) == set(by_case)
+        for case, rows in by_case.items():
+            assert [value for row in found[case] for value in row] == pytest.approx(
+                [value for row in rows for value in row], abs=1e-7)
+
+    data = dict(rebuilt)
+    del data["runs"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(FlowError, match="no runs"):
+        rebuild_read(arcs.macro, "drat rebuild-read")
+    path.write_text(json.dumps(dict(rebuilt, fingerprint={"decks": ["another"], "netlist": "x"})))
+    with pytest.raises(FlowError, match="another decks"):
+        rebuild_read(arcs.macro, "drat rebuild-read")
+    path.unlink()
+
+
 # Report
 
 def small_read():
@@ -501,6 +546,8 @@ def test_report_against_earlier_tables_gives_each_change_and_the_setting_cases(t
     assert "each table against the tables of commit x" in text and "     - RS 1, WO 1\n     - -50.0" in text
     assert main(["--against", str(tmp_path / "earlier.json"), str(tmp_path / "read.json"),
                  str(tmp_path / "out.rst")]) == 2
+    assert main(["--against", str(tmp_path / "earlier.json"), "--against", str(tmp_path / "earlier.json"),
+                 "--against-label", "x", str(tmp_path / "read.json"), str(tmp_path / "out.rst")]) == 1
     other = dict(earlier, grid={"slews": [0.3], "loads": [0.01, 0.02]})
     with pytest.raises(ReadArcError, match="another corner or grid"):
         moved(read, other)

@@ -64,29 +64,10 @@ A deselected cycle leaves the bit lines as the read before it left them, so a re
 read: DS after a read of the same word, DO after a read of the other word, DR after a read of the other row, and D
 after a write or another deselected cycle. The chain reads each word after DS and after DO.
 
-On the every-case tables of 2026-12-25 the cases below set the values, counted in grid points of 35. Against the
-tables before them, which carried the study's selection, the access tables of both ports moved by no more than
-0.1 ps and the access slews by no more than 0.5 ps. Port 0's release came 5.6 to 7.4 ps later at tt and 1.0 to 2.5
-ps later at ff, and its release slew rose by up to 2.6 ps.
-
-.. list-table:: Cases that set the every-case tables
-   :header-rows: 1
-
-   * - corner
-     - dout0 access
-     - dout0 release
-     - dout1 access
-     - dout1 release
-   * - tt_025C_1v80
-     - RS 35
-     - WS 35
-     - DO 20, RS 15
-     - SW 21, OW 14
-   * - ff_n40C_1v95
-     - RS 30, WO 5
-     - WS 35
-     - DO 35
-     - OW 35
+On the every-case tables of 2026-12-25, ``doc/read_tables.rst`` counts the grid points at which each case sets a
+value and how far each table moved against the tables before, which carried the study's selection. The access
+tables of both ports moved by no more than 0.1 ps, and port 0's release came 5.6 to 7.4 ps later at tt and 1.0 to
+2.5 ps later at ff.
 
 With D split by the read before it, port 1's access slew at ff lies within 0.3 ps of the table before. A trial
 with one code for every deselected cycle had put it 63 to 98 ps higher, because the one case took the latest access
