@@ -50,6 +50,7 @@ replay-cut: $(STAMP)
 replay-check: $(STAMP)
 	$(PYTHON) -m drat.cli replay-check $(TARGET)
 
+# Every probe set's deck side by side, then the merge into replay/constraint.json
 constraint-replay: $(STAMP)
 	$(PYTHON) -m drat.cli constraint-replay $(TARGET) --constraint-grid $(CONSTRAINT_GRID)
 
@@ -62,7 +63,9 @@ stage-replay: $(STAMP)
 
 # The full-macro runs and the search of a corner, committed under reference/CORNER with the fingerprints of
 # their decks; RESULTS=full.json takes the full-macro read deck alone
-RESULTS ?= full.json constraint.json constraints.json read.json
+PROBE_SETS := constraint_setup_plus.json constraint_setup_minus.json constraint_hold_plus.json \
+	constraint_hold_minus.json
+RESULTS ?= full.json constraint.json $(PROBE_SETS) constraints.json read.json
 reference: $(STAMP)
 	$(PYTHON) -m drat.cli reference $(TARGET) --constraint-grid $(CONSTRAINT_GRID) --results $(RESULTS)
 

@@ -70,13 +70,40 @@ Constraint replay
 -----------------
 
 ``drat constraint-replay`` checks the capture cut against the compiled full macro at one grid point (0.04 ns
-clock slew, 0.04 ns data slew). In one deck every register's setup and hold are probed with the data edge
-at the written value plus 20 ps, and then again at the value minus 20 ps. Each register must pass both plus
-probes and fail both minus probes by the criterion above, with the sample taken at 1.1 times the capture
-cut's settled clock-to-Q. A miss fails the command and CI. Within a class, the registers alternate between
-the rising and the falling data edge, so the address, data, mask and chip-select classes replay all four
-tables. ``web0`` has no second pin, so its replay covers the rise tables of setup and hold.
-``drat replay-check`` then requires that the replayed values are the ones the written Liberty holds.
+clock slew, 0.04 ns data slew). Every register's setup and hold are probed with the data edge at the
+written value plus 20 ps and at the value minus 20 ps. Each register must pass both plus probes and fail
+both minus probes by the criterion above, with the sample taken at 1.1 times the capture cut's settled
+clock-to-Q. A miss fails the command and CI. Within a class, the registers alternate between the rising
+and the falling data edge, and each register's hold probe takes the edge of its setup probe, so the
+address, data, mask and chip-select classes replay all four tables. ``web0`` has no second pin, so its
+replay covers the rise tables of setup and hold. ``drat replay-check`` then requires that the replayed
+values are the ones the written Liberty holds.
+
+Each probe set is a deck of its own on the full macro:
+
+.. list-table:: Probe sets of the constraint replay
+   :header-rows: 1
+
+   * - probe set
+     - data edge of every register
+     - expected outcome
+   * - ``setup_plus``
+     - written setup plus 20 ps before the tested clock edge
+     - captures
+   * - ``setup_minus``
+     - written setup minus 20 ps before the tested clock edge
+     - keeps its preset
+   * - ``hold_plus``
+     - written hold plus 20 ps after the tested clock edge
+     - captures
+   * - ``hold_minus``
+     - written hold minus 20 ps after the tested clock edge
+     - keeps its preset
+
+Each deck starts from its own operating point with every data input at its probe's preset level, the level
+opposite to the one the register must capture. A preset clock edge follows directly and loads that level,
+and the tested edge comes one period (4 ns) later, so no deck depends on the outcome of another. The
+sample before the tested edge must show the preset, and a register that lost it fails the run.
 
 Figures at tt
 -------------

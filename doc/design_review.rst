@@ -104,11 +104,11 @@ is not built yet names its row of ``signoff/pending``.
      - The replay is two independent runs at the Liberty value plus and minus
        20 ps, on a fixed list sized from one timed full-macro run (section
        Verification).
-     - ``drat constraint-replay`` in CI: one full-macro deck of six clock
-       cycles probes every register's setup and hold at the written value
-       plus and minus 20 ps (the plus probes chained, so that the run
-       needs one preset edge for each sign). Its time is in
-       ``doc/budgets.rst``.
+     - ``drat constraint-replay``, whose committed result CI checks: four
+       full-macro decks of two clock cycles, one a probe set, probe every
+       register's setup and hold at the written value plus and minus 20
+       ps, and a merge joins them. The time of the earlier single deck of
+       six cycles is in ``doc/budgets.rst``.
    * - R5
      - Kit tt tables cannot be reached by simulation
      - The shipped tt ``rise_transition`` of 0.016 ns at 0.0276 pF needs
@@ -829,6 +829,10 @@ is not built yet names its row of ``signoff/pending``.
        3,870 s at ff today; with the off-grid point and a converged capture
        step one run would take 8,400 to 26,200 s.
      - serious
-     - Not built yet: one deck a probe set
+     - One deck a probe set, each from its own operating point and preset
+       edge and with its own result and fingerprint, joined by a merge
+       that fails on a missing probe set or one of another deck or
+       netlist. The decks have not run yet at any corner
        (``constraint-replay:probe-decks`` on the pending list).
-     - The constraint replay at both points and every corner, when built.
+     - ``tests/test_constraint_replay.py`` (unchained decks, the merge); the
+       constraint replay at both points and every corner, when run.

@@ -10,7 +10,7 @@ from .capacitance import AC_PIN, CapacitanceError, bus_values, check_ratio, seco
 from .capacitance import measure as measure_capacitance
 from .capture import ConstraintError
 from .compile import CompileError
-from .constraint_replay import ConstraintReplay
+from .constraint_replay import PROBE_SETS, ConstraintReplay
 from .constraint_replay import check as check_constraint_replay
 from .cut import CutError
 from .flow import FlowError
@@ -128,9 +128,15 @@ def main(argv=None):
                               help="pending list whose replay-cases: row holds the case replay back")
     constraint_replay = commands.add_parser(
         "constraint-replay", help="run every register's data edge at its written setup and hold plus and minus "
-                                  "20 ps on the full macro")
+                                  "20 ps on the full macro, one deck a probe set, and join the probe sets")
     add_target(constraint_replay)
     constraint_replay.add_argument("--constraint-grid", choices=("full", "kit"), default="full")
+    one_step = constraint_replay.add_mutually_exclusive_group()
+    one_step.add_argument("--probe-set", choices=PROBE_SETS, default=None,
+                          help="run this probe set's deck alone and write replay/constraint_SET.json")
+    one_step.add_argument("--merge", action="store_true",
+                          help="join the results of every probe set into replay/constraint.json without running a "
+                               "deck")
     reference = commands.add_parser(
         "reference", help="copy a corner's full-macro results and search to reference/CORNER with their decks' "
                           "fingerprints, or with --place copy them back into the build")
@@ -265,7 +271,16 @@ def main(argv=None):
             check_sample(macro.library_path, sample)
             print(f"drat: {macro.library_path} agrees with {sample}")
         elif arguments.command == "constraint-replay":
-            report = ConstraintReplay(Constraints(macro, arguments.constraint_grid)).run()
+            replayer = ConstraintReplay(Constraints(macro, arguments.constraint_grid))
+            if not arguments.merge:
+                for name, (path, judged) in replayer.run([arguments.probe_set] if arguments.probe_set
+                                                         else PROBE_SETS).items():
+                    wrong = [item["pin"] for item in judged if item["passed"] != (item["sign"] == "plus")]
+                    verdict = "as expected" if not wrong else "WRONG " + ", ".join(wrong)
+                    print(f"constraint replay: {name}: {len(judged)} probes, {verdict}; wrote {path}")
+                if arguments.probe_set:
+                    return 0
+            report = replayer.merge()
             for key, row in report["classes"].items():
                 verdict = "pass" if not row["wrong"] else "FAIL " + ", ".join(row["wrong"])
                 print(f"constraint replay: {key}: {row['plus']} plus, {row['minus']} minus, {verdict}")

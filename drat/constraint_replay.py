@@ -1,10 +1,11 @@
 """Constraint replay on the full macro"""
 
+import dataclasses
 import json
 import re
 from pathlib import Path
 
-from .capture import PRESET_LIMIT, PROBES, ConstraintError, Probe, Slot, bus_of, judge, period_for
+from .capture import PROBES, ConstraintError, Probe, Slot, bus_of, judge, period_for
 from .liberty import read_tables
 from .macro import FULL_PEAK_MB
 from .reference import ReferenceError, files_digest, text_digest, verify
@@ -16,6 +17,9 @@ WRITTEN_TOLERANCE_NS = 1e-5
 # Clock slew and data slew, the kit's last index on both axes, so the point lies on every grid
 REPLAY_POINT = (0.04, 0.04)
 REPLAY_MARGIN_NS = 0.020
+
+# Probe sets of the replay point, named check_sign, one deck each
+PROBE_SETS = ("setup_plus", "setup_minus", "hold_plus", "hold_minus")
 
 
 def class_of(pin):
@@ -51,8 +55,7 @@ def replay_edges(registers):
 def replay_verdicts(outcomes):
     """Per class and probe: plus runs must all pass, minus runs must all fail.
 
-    outcomes: {(pin, probe name, sign): passed}, where None is a probe that could not be judged because the
-    capture before it in the chain failed. Returns ({class/probe: row}, passed).
+    outcomes: {(pin, probe name, sign): passed}. Returns ({class/probe: row}, passed).
     """
     if not outcomes:
         raise ConstraintError("no constraint replay outcome")
@@ -60,11 +63,11 @@ def replay_verdicts(outcomes):
     for (pin, probe_name, sign), passed in sorted(outcomes.items()):
         if sign not in ("plus", "minus"):
             raise ConstraintError(f"{pin} {probe_name}: sign {sign!r} is neither plus nor minus")
+        if passed not in (True, False):
+            raise ConstraintError(f"{pin} {probe_name} {sign}: outcome {passed!r} is neither pass nor fail")
         row = rows.setdefault(f"{class_of(pin)}/{probe_name}", {"plus": 0, "minus": 0, "wrong": []})
         row[sign] += 1
-        if passed is None:
-            row["wrong"].append(f"{pin} {sign} not judged")
-        elif passed != (sign == "plus"):
+        if passed != (sign == "plus"):
             row["wrong"].append(f"{pin} {sign}")
     for key, row in rows.items():
         if not row["plus"] or not row["minus"]:
@@ -72,9 +75,24 @@ def replay_verdicts(outcomes):
     return rows, all(not row["wrong"] for row in rows.values())
 
 
+@dataclasses.dataclass
+class ProbeDeck:
+    """The deck of one probe set: its text, measure names by (slot, register, kind), its slot and period."""
+
+    text: str
+    names: dict
+    slot: Slot
+    period: float
+
+
+def set_file(name):
+    """The result file of a probe set, in the build's replay folder and in a committed reference."""
+    return f"constraint_{name}.json"
+
+
 class ConstraintReplay:
-    """Both runs on the full macro in one deck: each register's setup and then its hold at the written value
-    plus 20 ps, each capturing the next one's preset, then both again at minus 20 ps."""
+    """Every register's setup and hold on the full macro at the written value plus and minus 20 ps, in one deck
+    a probe set, joined by a merge."""
 
     def __init__(self, constraints):
         self.constraints = constraints
@@ -82,26 +100,26 @@ class ConstraintReplay:
         self.folder = constraints.macro.folder / "replay"
 
     def slots(self, registers, tables):
+        """{probe set: Slot}, each slot a preset edge of its own and one tested edge.
+
+        A register's hold probe takes the data edge of its setup probe, so a class of two or more pins replays
+        both edges of each check.
+        """
         clock_slew, data_slew = REPLAY_POINT
         edges = replay_edges(registers)
-        setup = {register.index: Probe("setup", edges[register.index]) for register in registers}
-        # A hold probe follows its setup probe in the chain, so its preset is the level that setup captured
-        hold = {register.index: next(probe for probe in PROBES if probe.check == "hold"
-                                     and probe.preset == setup[register.index].captured)
-                for register in registers}
-        # The plus hold captures the minus setup's preset, so only the minus hold needs a preset edge of its own
-        slots = []
-        for sign, offset, probes, chained in (("plus", REPLAY_MARGIN_NS, setup, False),
-                                              ("plus", REPLAY_MARGIN_NS, hold, True),
-                                              ("minus", -REPLAY_MARGIN_NS, setup, True),
-                                              ("minus", -REPLAY_MARGIN_NS, hold, False)):
+        slots = {}
+        for name in PROBE_SETS:
+            check, sign = name.split("_")
+            offset = REPLAY_MARGIN_NS if sign == "plus" else -REPLAY_MARGIN_NS
+            probes = {register.index: Probe(check, edges[register.index]) for register in registers}
             times = {register.index: liberty_value(tables, register.pin, register.clock, probes[register.index],
-                                                    REPLAY_POINT) + offset for register in registers}
-            slots.append((sign, Slot(probes, clock_slew, data_slew, times, chained=chained)))
+                                                   REPLAY_POINT) + offset for register in registers}
+            # No slot is chained, so a hold probe starts from its own preset edge and not from a setup capture
+            slots[name] = Slot(probes, clock_slew, data_slew, times)
         return slots
 
-    def deck(self):
-        """(deck text, measure names, signed slots, stimulus) on the values the Liberty is written with."""
+    def decks(self):
+        """{probe set: ProbeDeck} on the values the Liberty is written with."""
         constraints, macro = self.constraints, self.macro
         found, summary = constraints.load()
         registers = constraints.registers
@@ -110,50 +128,114 @@ class ConstraintReplay:
         for key, value in summary["settled_ns"].items():
             pin, slew, edge = key.rsplit("/", 2)
             settled[(by_pin[pin], float(slew), edge)] = float(value)
-        tables = written_tables(found, registers)
-        signed = self.slots(registers, tables)
-        slots = [slot for _, slot in signed]
-        # The preset edge of the first slot follows the operating point directly, because a full-macro cycle
-        # costs minutes and the preset sample checks the registers' state before each tested edge
+        slots = self.slots(registers, written_tables(found, registers))
         period = period_for((REPLAY_POINT[0],), (REPLAY_POINT[1],), macro.levels(), BRACKET_ENDS_NS)
-        stimulus = constraints.capture.stimulus(slots, period, idle_cycles=0)
-        text, names = constraints.capture.deck(stimulus, macro.full_netlist(), list(macro.ports_list), macro.macro.name,
-                                          f"{macro.macro.name} {macro.corner.name} constraint replay at "
-                                          f"plus and minus {REPLAY_MARGIN_NS * 1000:g} ps", settled)
-        return text, names, signed, stimulus
+        decks = {}
+        for name, slot in slots.items():
+            # The preset edge follows the operating point directly, because a full-macro cycle costs minutes and
+            # the preset sample checks the registers' state before the tested edge
+            stimulus = constraints.capture.stimulus([slot], period, idle_cycles=0)
+            check, sign = name.split("_")
+            title = (f"{macro.macro.name} {macro.corner.name} constraint replay, {check} probes at {sign} "
+                     f"{REPLAY_MARGIN_NS * 1000:g} ps")
+            text, names = constraints.capture.deck(stimulus, macro.full_netlist(), list(macro.ports_list),
+                                                   macro.macro.name, title, settled)
+            decks[name] = ProbeDeck(text, names, slot, stimulus.period)
+        return decks
 
-    def fingerprint(self, text=None):
-        """Digests of the replay deck and of the full macro's files."""
-        if text is None:
-            text = self.deck()[0]
-        return {"decks": [text_digest(text, self.macro)], "netlist": files_digest(self.macro.full_files, self.macro)}
+    def fingerprints(self, decks=None):
+        """{probe set: digests of its deck and of the full macro's files}."""
+        if decks is None:
+            decks = self.decks()
+        netlist = files_digest(self.macro.full_files, self.macro)
+        return {name: {"deck": text_digest(deck.text, self.macro), "netlist": netlist}
+                for name, deck in decks.items()}
 
-    def run(self):
-        """Run the deck on the full macro against the values the Liberty is written with, and return the report."""
-        constraints, macro = self.constraints, self.macro
-        text, names, signed, stimulus = self.deck()
-        registers = constraints.registers
-        fingerprint = self.fingerprint(text)
-        values, = constraints.capture.run_decks([(self.folder / "constraint", text, names)], peak_mb=FULL_PEAK_MB)
-        vdd = macro.corner.vdd
-        outcomes, judged = {}, []
-        for number, (sign, slot) in enumerate(signed):
-            for register in registers:
-                probe = slot.probes[register.index]
-                sample = lambda kind: values[names[(number, register.index, kind)]]
-                where = f"constraint replay {sign} slot {number} {register.pin}"
-                if slot.chained and abs(sample("pre") - probe.preset * vdd) > PRESET_LIMIT * vdd:
-                    passed = None
-                else:
-                    passed = judge(probe, vdd, sample("pre"), sample("at"), sample("end"), where)
-                outcomes[(register.pin, probe.name, sign)] = passed
-                judged.append({"pin": register.pin, "probe": probe.name, "sign": sign, "passed": passed,
-                               "time_ns": slot.times[register.index], "at_v": sample("at"), "end_v": sample("end")})
-        rows, passed = replay_verdicts(outcomes)
+    def set_path(self, name):
+        return self.folder / set_file(name)
+
+    def run(self, names=PROBE_SETS):
+        """Run the decks of the given probe sets side by side and write each one's result.
+
+        Returns {probe set: (result path, judged probes)}.
+        """
+        if unknown := [name for name in names if name not in PROBE_SETS]:
+            raise ConstraintError(f"no probe set {unknown[0]} (probe sets {', '.join(PROBE_SETS)})")
+        decks = self.decks()
+        fingerprints = self.fingerprints(decks)
+        capture = self.constraints.capture
+        found = capture.run_decks([(self.folder / "constraint" / name, decks[name].text, decks[name].names)
+                                   for name in names], peak_mb=FULL_PEAK_MB)
+        runs = capture.runs[-len(names):]
+        paths = {name: self.write_set(name, fingerprints[name], decks[name].period, values, [run])
+                 for name, values, run in zip(names, found, runs)}
+
+        # Judge after every result is written, so that a lost preset fails the command and keeps the run
+        return {name: (paths[name], self.judged(name, decks[name], values)) for name, values in zip(names, found)}
+
+    def write_set(self, name, fingerprint, period, values, runs):
+        path = self.set_path(name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"probe_set": name,
+                                    "point": {"clock_slew": REPLAY_POINT[0], "data_slew": REPLAY_POINT[1]},
+                                    "margin_ns": REPLAY_MARGIN_NS, "period_ns": period, "fingerprint": fingerprint,
+                                    "runs": runs, "values": values}, indent=1))
+        return path
+
+    def load_set(self, name, current):
+        """A probe set's result, which must come from this build's deck on this build's netlist."""
+        path = self.set_path(name)
+        if not path.is_file():
+            raise ConstraintError(f"no result of probe set {name} at {path}; run drat constraint-replay "
+                                  f"--probe-set {name}")
+        try:
+            data = json.loads(path.read_text())
+            if data["probe_set"] != name:
+                raise ConstraintError(f"{path} holds probe set {data['probe_set']!r}, not {name}")
+            if not isinstance(data["values"], dict) or not isinstance(data["runs"], list):
+                raise TypeError("values or runs of the wrong type")
+            verify(data.get("fingerprint"), current, path)
+        except (ValueError, KeyError, TypeError) as error:
+            raise ConstraintError(f"{path}: unreadable probe set result ({error})") from None
+        except ReferenceError as error:
+            raise ConstraintError(str(error)) from None
+        return data
+
+    def judged(self, name, deck, values):
+        """[probe row] of one probe set from its measured samples; a lost preset or a missing sample is an error."""
+        vdd = self.macro.corner.vdd
+        sign = name.split("_")[1]
+        rows = []
+        for register in self.constraints.registers:
+            probe = deck.slot.probes[register.index]
+            where = f"constraint replay {name} {register.pin}"
+            try:
+                pre, at, end = (values[deck.names[(0, register.index, kind)]] for kind in ("pre", "at", "end"))
+            except KeyError as error:
+                raise ConstraintError(f"{where}: no sample {error}") from None
+            rows.append({"pin": register.pin, "probe": probe.name, "sign": sign,
+                         "passed": judge(probe, vdd, pre, at, end, where), "time_ns": deck.slot.times[register.index],
+                         "at_v": at, "end_v": end})
+        return rows
+
+    def merge(self):
+        """Join the results of every probe set into constraint.json; returns its report."""
+        decks = self.decks()
+        return self.join(decks, self.fingerprints(decks))
+
+    def join(self, decks, current):
+        """The replay's report from every probe set's result, each of which must be this build's deck."""
+        judged, runs = [], []
+        for name in PROBE_SETS:
+            data = self.load_set(name, current[name])
+            runs += data["runs"]
+            judged += self.judged(name, decks[name], data["values"])
+        rows, passed = replay_verdicts({(item["pin"], item["probe"], item["sign"]): item["passed"]
+                                        for item in judged})
         report = {"point": {"clock_slew": REPLAY_POINT[0], "data_slew": REPLAY_POINT[1]},
-                  "margin_ns": REPLAY_MARGIN_NS, "period_ns": stimulus.period, "fingerprint": fingerprint,
-                  "runs": constraints.capture.runs,
-                  "classes": rows, "passed": passed, "probes": judged,
+                  "margin_ns": REPLAY_MARGIN_NS, "period_ns": decks[PROBE_SETS[0]].period,
+                  "probe_sets": list(PROBE_SETS), "fingerprint": {name: current[name] for name in PROBE_SETS},
+                  "runs": runs, "classes": rows, "passed": passed, "probes": judged,
                   "values_ns": {f"{item['pin']}/{item['probe']}": item["time_ns"] - REPLAY_MARGIN_NS
                                 for item in judged if item["sign"] == "plus"}}
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -177,19 +259,40 @@ def check_written(report, library):
 
 
 def current_fingerprint(macro):
-    """Fingerprint of the replay deck that this build writes for the search in constraints.json, on its grid."""
+    """{probe set: fingerprint} of the replay decks that this build writes for the search in constraints.json."""
     path = macro.folder / "constraints.json"
     try:
         grid = json.loads(path.read_text())["grid"]
-        return ConstraintReplay(Constraints(macro, grid)).fingerprint()
+        return ConstraintReplay(Constraints(macro, grid)).fingerprints()
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ConstraintError(f"{path}: no search to fingerprint the constraint replay with ({error})") from None
+
+
+def check_sets(stored, current):
+    """Every probe set of a joined replay must carry the fingerprint of this build's deck and netlist.
+
+    current gives {probe set: fingerprint}, and is called only once stored holds every probe set.
+    """
+    if not isinstance(stored, dict):
+        raise ConstraintError("the replay carries no fingerprint of its probe sets")
+    for name in PROBE_SETS:
+        if name not in stored:
+            raise ConstraintError(f"the replay holds no result of probe set {name}; run drat constraint-replay "
+                                  f"and make reference for this corner again")
+    if extra := sorted(set(stored) - set(PROBE_SETS)):
+        raise ConstraintError(f"the replay holds a fingerprint of {extra[0]}, which is no probe set")
+    current = current()
+    for name in PROBE_SETS:
+        try:
+            verify(stored[name], current[name], f"probe set {name}")
+        except ReferenceError as error:
+            raise ConstraintError(str(error)) from None
 
 
 def check_report(path, library, current):
     """(passed, largest difference in ns) of a constraint replay report, on the values that library holds.
 
-    current gives the fingerprint of the replay deck that this build writes.
+    current gives the fingerprint of every probe set's deck that this build writes.
     """
     path = Path(path)
     if not path.is_file():
@@ -197,8 +300,8 @@ def check_report(path, library, current):
     try:
         constraint = json.loads(path.read_text())
         passed = constraint["passed"]
+        check_sets(constraint.get("fingerprint"), current)
         difference = check_written(constraint, library)
-        verify(constraint.get("fingerprint"), current(), path)
     except (ValueError, KeyError, TypeError) as error:
         raise ConstraintError(f"{path}: unreadable constraint replay results ({error})") from None
     except (ConstraintError, ReferenceError) as error:

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import capacitance
-from .constraint_replay import ConstraintReplay
+from .constraint_replay import PROBE_SETS, ConstraintReplay, set_file
 from .liberty import LibraryModel, Pin, TimingArc, write_liberty
 from .read_arcs import (CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed,
                         reproducing_history)
@@ -336,7 +336,10 @@ def reference_fingerprint(macro, grid, name):
         constraints.make_cut()
         return constraints.fingerprint()
     if name == "constraint.json":
-        return ConstraintReplay(Constraints(macro, grid)).fingerprint()
+        return ConstraintReplay(Constraints(macro, grid)).fingerprints()
+    sets = {set_file(probe_set): probe_set for probe_set in PROBE_SETS}
+    if name in sets:
+        return ConstraintReplay(Constraints(macro, grid)).fingerprints()[sets[name]]
     if name == "cases_full.json":
         return Replay(macro).case_fingerprint("full")
     if name == "read.json":

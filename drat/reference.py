@@ -10,10 +10,15 @@ class ReferenceError(Exception):
     pass
 
 
-# Results that a committed reference holds, by file name: where the build keeps it, and its run folder
+# Results that a committed reference holds, by file name: where the build keeps it, and the run folder whose
+# decks stand in for the fingerprint of a result written without one
 FILES = {
     "full.json": ("replay/full.json", "replay/full"),
-    "constraint.json": ("replay/constraint.json", "replay"),
+    "constraint.json": ("replay/constraint.json", None),
+    "constraint_setup_plus.json": ("replay/constraint_setup_plus.json", None),
+    "constraint_setup_minus.json": ("replay/constraint_setup_minus.json", None),
+    "constraint_hold_plus.json": ("replay/constraint_hold_plus.json", None),
+    "constraint_hold_minus.json": ("replay/constraint_hold_minus.json", None),
     "constraints.json": ("constraints.json", None),
     "read.json": ("read.json", None),
     "cases_full.json": ("replay/cases_full.json", None),
@@ -47,6 +52,9 @@ def verify(stored, current, path):
     if not isinstance(stored, dict):
         raise ReferenceError(f"{path} carries no fingerprint of the decks that made it")
     current = json.loads(json.dumps(current))
+    if missing := [key for key in current if key not in stored]:
+        raise ReferenceError(f"{path} carries no fingerprint of {missing[0]}, which this build runs "
+                             f"(run the step again, or make reference for this corner)")
     for key in sorted(set(stored) | set(current)):
         if stored.get(key) != current.get(key):
             raise ReferenceError(f"{path} was made by another {key} than this build would run "
@@ -56,11 +64,8 @@ def verify(stored, current, path):
 def ran(macro, name, run_folder):
     """The digests of the decks that ran for a result that carries no fingerprint, from their run folders."""
     folder = macro.build / macro.corner.name / run_folder
-    if name == "full.json":
-        decks = sorted(folder.glob("replay*/deck.sp"))
-    else:
-        decks = [folder / "constraint" / "deck.sp"]
-    if not decks or not all(deck.is_file() for deck in decks):
+    decks = sorted(folder.glob("replay*/deck.sp"))
+    if not decks:
         raise ReferenceError(f"no deck of {name} under {folder}")
     return [text_digest(deck.read_text(), macro) for deck in decks]
 
@@ -82,7 +87,7 @@ def write(macro, fingerprint_of, out, command, names=tuple(FILES)):
         fingerprint = fingerprint_of(name)
         if "fingerprint" in data:
             verify(data["fingerprint"], fingerprint, path)
-        elif name in ("constraints.json", "read.json", "cases_full.json"):
+        elif run_folder is None:
             # These results always carry the fingerprint of what made them
             raise ReferenceError(f"{path} carries no fingerprint; run its step again")
         elif ran(macro, name, run_folder) != json.loads(json.dumps(fingerprint))["decks"]:

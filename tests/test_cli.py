@@ -65,3 +65,42 @@ def test_sample_check_fails_on_a_difference(monkeypatch, tmp_path, capsys):
     assert cli.main(["sample-check", "--sample", str(tmp_path / "sample.lib")] + TARGET) == 0
     assert cli.main(["sample-check", "--sample", str(tmp_path / "none.lib")] + TARGET) == 1
     assert "no such sample" in capsys.readouterr().err
+
+
+@pytest.fixture
+def replays(monkeypatch, tmp_path):
+    """Stub the constraint replay; returns the steps it was asked for."""
+    steps = []
+    monkeypatch.setattr(cli, "Macro", lambda *arguments: SimpleNamespace(corner=SimpleNamespace(name="tt_025C_1v80")))
+    monkeypatch.setattr(cli, "Constraints", lambda macro, grid: grid)
+
+    class Replayer:
+        def __init__(self, constraints):
+            pass
+
+        def run(self, names):
+            steps.append(("run", tuple(names)))
+            return {name: (tmp_path / f"constraint_{name}.json", []) for name in names}
+
+        def merge(self):
+            steps.append(("merge",))
+            return {"classes": {"csb/setup_rise": {"plus": 1, "minus": 1, "wrong": []}}, "passed": True}
+
+    monkeypatch.setattr(cli, "ConstraintReplay", Replayer)
+    return steps
+
+
+@pytest.mark.parametrize("options, expected", [
+    ([], [("run", ("setup_plus", "setup_minus", "hold_plus", "hold_minus")), ("merge",)]),
+    (["--probe-set", "hold_minus"], [("run", ("hold_minus",))]),
+    (["--merge"], [("merge",)]),
+])
+def test_constraint_replay_runs_probe_sets_and_merges(replays, options, expected):
+    assert cli.main(["constraint-replay"] + TARGET + options) == 0
+    assert replays == expected
+
+
+def test_probe_set_and_merge_exclude_each_other(replays):
+    with pytest.raises(SystemExit):
+        cli.main(["constraint-replay"] + TARGET + ["--probe-set", "setup_plus", "--merge"])
+    assert replays == []

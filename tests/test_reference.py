@@ -134,3 +134,16 @@ def test_command_leaves_the_build_folder_out(tmp_path, monkeypatch, capsys):
     assert cli.main(["reference", "--macro", "m", "--corner", "ss_100C_1v60", "--build", str(tmp_path),
                      "--results", "full.json"]) == 0
     assert seen["command"] == "drat reference --macro m --corner ss_100C_1v60 --results full.json"
+
+
+def test_write_refuses_a_constraint_replay_of_one_deck(tmp_path):
+    char = fake_char(tmp_path)
+    folder = char.build / char.corner.name / "replay"
+    folder.mkdir(parents=True)
+    (folder / "constraint.json").write_text(json.dumps({"passed": True, "fingerprint": {"decks": ["d"],
+                                                                                        "netlist": "n"}}))
+    current = {name: {"deck": "d", "netlist": "n"} for name in ("setup_plus", "setup_minus", "hold_plus",
+                                                                 "hold_minus")}
+    with pytest.raises(ReferenceError, match="no fingerprint of setup_plus"):
+        write(char, lambda name: current, tmp_path / "out", "make reference", names=("constraint.json",))
+    assert not (tmp_path / "out" / "constraint.json").exists()

@@ -73,9 +73,28 @@ report from a run with:
 Constraint replay
 -----------------
 
-``drat constraint-replay`` runs one deck on the full macro in which the setup and hold of every register are
-probed at the value written for it plus 20 ps, which must capture, and minus 20 ps, which must not.
-``drat replay-check`` also requires that the constraint replay passed on the values that the written Liberty holds.
+``drat constraint-replay`` probes the setup and hold of every register on the full macro at the value written
+for it plus 20 ps, which must capture, and minus 20 ps, which must not. Each of the four probe sets
+(``setup_plus``, ``setup_minus``, ``hold_plus`` and ``hold_minus``) is a deck of its own, with its own operating
+point and preset edge. A probe deck simulates 8 ns at the 4 ns period, against 24 ns for the earlier single deck
+of six cycles, and the four runs can be spread over working sessions. Without options the command runs the four
+decks side by side and joins them. To spread the runs over sessions or machines, run one probe set at a
+time and join them when all four have ended:
+
+.. code-block:: sh
+
+   drat constraint-replay --macro MACRO --corner CORNER --constraint-grid GRID --probe-set setup_plus
+   drat constraint-replay --macro MACRO --corner CORNER --constraint-grid GRID --merge
+
+A probe set writes ``build/CORNER/replay/constraint_SET.json`` with its measured samples and the digests of its
+own deck and of the netlist. ``--merge`` runs no deck. It judges every probe set's samples again, writes
+``build/CORNER/replay/constraint.json`` with the verdict and every probe set's fingerprint, and fails when a
+probe set is missing or unreadable, or was made by another deck or netlist than this build's.
+
+``drat replay-check`` also requires that the constraint replay passed on the values that the written Liberty
+holds, and that each of the four probe sets in ``constraint.json`` carries the fingerprint of the deck that this
+build writes. A replay committed before the probe sets were split holds none, so the check fails and names the
+first probe set that it lacks.
 
 Stage replay of the first slews
 -------------------------------
@@ -94,7 +113,8 @@ includes. ``drat replay-check`` and ``drat characterize --reuse-constraints`` wr
 running them and refuse a result whose fingerprint differs.
 
 ``make reference CORNER=...`` copies the full-macro results and the search of a corner, with their fingerprints
-and the command that wrote them, to ``reference/CORNER/``. ``make reuse-reference CORNER=...`` copies them back
-into ``build/``. A change to a deck, a stimulus, a cut or the compiled netlist therefore fails the checks until
-``make replay-full``, ``make constraints`` and ``make constraint-replay`` have run again at that corner and
-``make reference`` has been committed.
+and the command that wrote them, to ``reference/CORNER/``. The constraint replay is committed both joined and as
+its four probe sets. ``make reuse-reference CORNER=...`` copies them back into ``build/``. A change to a deck, a
+stimulus, a cut or the compiled netlist therefore fails the checks until ``make replay-full``,
+``make constraints`` and ``make constraint-replay`` have run again at that corner and ``make reference`` has
+been committed.
