@@ -105,6 +105,44 @@ opposite to the one the register must capture. A preset clock edge follows direc
 and the tested edge comes one period (4 ns) later, so no deck depends on the outcome of another. The
 sample before the tested edge must show the preset, and a register that lost it fails the run.
 
+Probe decks at every corner
+---------------------------
+
+The probe decks ran at every corner on 2026-12-26 on the committed searches and written libraries, at the capture
+setting in use (a 0.5 ns step limit with ramp points each 0.05 ns), and are committed as
+``reference/CORNER/constraint_SET.json`` beside the joined ``constraint.json``. At every corner all 110 plus
+probes captured and all 110 minus probes failed. These are the probes, the replayed values and the outcomes of
+the committed single-deck replays at each corner, probe by probe.
+
+.. list-table:: Processor time of the probe decks (s), 547 MB each
+   :header-rows: 1
+
+   * - corner
+     - ``setup_plus``
+     - ``setup_minus``
+     - ``hold_plus``
+     - ``hold_minus``
+   * - tt_025C_1v80
+     - 394
+     - 389
+     - 322
+     - 317
+   * - ss_100C_1v60
+     - 333
+     - 328
+     - 308
+     - 302
+   * - ff_n40C_1v95
+     - 1,169
+     - 1,129
+     - 1,110
+     - 1,071
+
+The decks shared the machine's eight cores with nine to fourteen other runs. Each deck is 8 ns long, so the
+operating point and the preset edge now take a larger share of each run than in the 24 ns single deck. No probe
+deck has run at a candidate setting of the capture study or at a point off the grid, so the time of a replay
+at a converged capture step is not known yet.
+
 Figures at tt
 -------------
 
@@ -162,9 +200,10 @@ every register is the same as in the searches of two decks a call, but the const
 1,980 values differ at tt (by -1 to +2 ps), 259 of 1,980 at ss (by -2 to +4 ps) and 339 of 5,500 at ff (by
 -2 to +2 ps). The two searches differ only in which slots share a transient, so this spread is the numerical
 error of the capture decks, and it lies above the search's 1 ps resolution. The pending list holds it. At
-the constraint replay's point (0.04 ns clock slew and data slew) every value at tt and ss is unchanged, so
-their constraint replay decks are the committed ones, byte for byte. At ff one value moved (port 1's setup
-fall, -0.127 to -0.126 ns), and the constraint replay was run again on the full macro. The tables below
+the constraint replay's point (0.04 ns clock slew and data slew) every value at tt and ss was unchanged, so
+their single replay decks stayed the committed ones. At ff one value moved (port 1's setup fall, -0.127 to
+-0.126 ns), and the single deck was run again on the full macro. The probe decks have replaced the single
+deck since. The tables below
 come from the searches of 2026-12-23, and at the point they show they equal the split searches except that
 value.
 
