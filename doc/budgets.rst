@@ -282,3 +282,19 @@ characterize``.
        nine to fourteen other runs sharing the machine's eight cores
      - ``drat constraint-replay`` at each corner, 2026-12-26 (committed as
        ``reference/CORNER/constraint_SET.json``)
+   * - read cut at ss, the chain study's decks of the every-case chain (33 tokens at 20 ns, 662 ns)
+     - processor time 6,607 s (0.004 ns) and 6,837 s (its check) at 0.04 ns, 5,423 s (0.005 ns) and 5,741 s
+       (its check) at 2.0 ns, 3,723 s and 3,821 s (gear 0.0075 ns), with eleven to fourteen runs sharing the
+       machine's eight cores
+     - ``drat chain-study --deck ...`` at ss, 2026-12-26 (``reference/ss_100C_1v60/chain_study``)
+   * - read cut at ss, the read tables' chain decks at gear 0.0075 ns with ``reltol`` 1e-4 (five a corner)
+     - processor time 3,918 to 4,139 s a deck, wall 4,001 to 4,226 s, 235 MB, with eight to fourteen runs
+       sharing the machine's eight cores; at gear 0.01 ns with ``reltol`` 1e-4 the decks at 0.00125 to 0.3 ns
+       took 4,239 to 4,360 s wall and the 2.0 ns deck stopped at its stop time, and at gear 0.0075 ns the 0.3 ns
+       deck stopped at 21.79 ns after about 120 s
+     - ``drat characterize --reuse-constraints`` at ss, 2026-12-26 (committed as
+       ``reference/ss_100C_1v60/read.json``)
+   * - compiled full macro at ss, the replay deck of four measured cycles (62 ns) at gear 0.0075 ns with
+       ``reltol`` 1e-4
+     - 7,135 s, processor time 6,835 s, 573 MB, with eight to fourteen runs sharing the machine's eight cores
+     - ``drat replay --netlist full`` at ss, 2026-12-26 (committed as ``reference/ss_100C_1v60/full.json``)

@@ -780,14 +780,15 @@ is not built yet names its row of ``signoff/pending``.
        sessions. At 0.04 ns the finest run is 0.004 ns, because the 0.005
        ns runs stopped at a clock chamfer as long as their step limit. It
        has run on the every-case chains of ff and tt (doc/step_study.rst,
-       section Chain decks of the read tables, runs of 2026-12-25), and at
-       ss only in part (``numerics:read-step-chains/ss_100C_1v60`` on the
-       pending list).
+       section Chain decks of the read tables, runs of 2026-12-25) and of
+       ss (2026-12-26). A setting whose tables' deck stopped at another
+       slew of the grid is kept with its cause and is no choice, which at
+       ss leaves out gear 0.0075 ns and gear 0.01 ns with reltol 1e-4.
      - ``tests/test_chain_study.py`` (the decks, the finer reference at
        the chamfer's slew, the choice over slews in both orders, a missing,
-       stale or failed result, a candidate not run, and the tables' chain
-       and phases against the committed study of each corner, an expected
-       failure at ss until its tables run on every case).
+       stale or failed result, a candidate not run, a kept failure of a
+       tables' deck, and the tables' chain and phases against the committed
+       study of each corner).
    * - T14
      - The carried cases were chosen at other phases
      - The read-history study chose the carried cases at a 10 ns period
@@ -799,11 +800,11 @@ is not built yet names its row of ``signoff/pending``.
        phases (``EVERY_CASE`` in ``drat/read_arcs.py``), and a read after a
        deselected cycle is named by the read before it (DS, DO, DR), so one
        case no longer merges two histories. The tables of tt and ff ran
-       again on 2026-12-25. ss stays on the study's selection until the
-       chain study chooses its step (``chain:every-case/ss_100C_1v60`` on
-       the pending list).
-     - ``tests/test_read_arcs.py`` (the every-case chain and the chains of
-       the committed ss tables and ff replay, the deselected codes, a
+       again on 2026-12-25 and those of ss on 2026-12-26, at a setting
+       that the chain study chose on the every-case chain and that ran
+       every deck of the grid.
+     - ``tests/test_read_arcs.py`` (the every-case chain at every corner and
+       the chain of the committed ff replay, the deselected codes, a
        rebuild of the tables from their values); ``doc/read_tables.rst``
        gives the case that sets each value and each table's move against
        the tables before; ``tests/test_replay.py`` holds each case that

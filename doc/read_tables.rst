@@ -1,7 +1,7 @@
 Read tables
 ===========
 
-At every point of the grid both tables of a read arc come from one case: the earlier cycle with the latest access gives the access and its own access slew, and the later cycle with the earliest release gives the release and its own release slew. Within a case each value is the worst over every bit of both words of the row. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, a deselected cycle after a read of the same word (DS), of the other word (DO) or of the other row (DR), and D any other deselected cycle, or any deselected cycle in tables that ran before the read before it was named. This file is written by ``python -m drat.read_arcs`` from ``reference/tt_025C_1v80/read.json``, ``reference/ss_100C_1v60/read.json``, ``reference/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote, each against the tables of commit 33f514d.
+At every point of the grid both tables of a read arc come from one case: the earlier cycle with the latest access gives the access and its own access slew, and the later cycle with the earliest release gives the release and its own release slew. Within a case each value is the worst over every bit of both words of the row. The chain carries the cases of the read-history study (``doc/read_history.rst``). Each clock slew of the grid runs the chain as one deck on the read cut, with every load on pairs of ``dout`` bits. The case codes are those of the study: SW and OW a read of the same and of the other word of the row, RS and RO a read of the other kept row through the same and the other column, WS and WO a write of the same and of the other word, a deselected cycle after a read of the same word (DS), of the other word (DO) or of the other row (DR), and D any other deselected cycle, or any deselected cycle in tables that ran before the read before it was named. This file is written by ``python -m drat.read_arcs`` from ``reference/tt_025C_1v80/read.json``, ``reference/ss_100C_1v60/read.json``, ``reference/ff_n40C_1v95/read.json``, which ``drat characterize`` wrote, each against commit 33f514d.
 
 tt_025C_1v80
 ------------
@@ -55,7 +55,7 @@ The clock is high for 6.5 ns and low for 5.5 ns.
      - SW, OW, RS, RO
      - SW, OW, RS, RO
 
-.. list-table:: Cases that set the values at tt_025C_1v80, and each table against the tables of commit 33f514d
+.. list-table:: Cases that set the values at tt_025C_1v80, and each table against commit 33f514d
    :header-rows: 1
 
    * - table
@@ -786,24 +786,24 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - peak memory (MB)
    * - read0
      - 0.00125
-     - 2357
-     - 228
+     - 3918
+     - 235
    * - read1
      - 0.005
-     - 2360
-     - 228
+     - 3923
+     - 235
    * - read2
      - 0.04
-     - 2329
-     - 228
+     - 3944
+     - 235
    * - read3
      - 0.3
-     - 2306
-     - 228
+     - 4022
+     - 235
    * - read4
      - 2
-     - 2377
-     - 228
+     - 4139
+     - 235
 
 .. list-table:: Cases at ss_100C_1v60
    :header-rows: 1
@@ -814,17 +814,17 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - later cycles the chain must hold
      - measured later cycles
    * - 0
-     - SW, OW, RS, RO, WS
+     - SW, OW, RS, RO, WS, WO, DS, DO
+     - SW, OW, RS, RO, WS, WO, DS, DO, DR
      - SW, OW, RS, RO, WS, WO
-     - SW, OW, RO, WS, WO
      - SW, OW, RS, RO, WS, WO
    * - 1
-     - SW, OW, RS, RO, D
-     - SW, OW, RS, RO, D
+     - SW, OW, RS, RO, DS, DO
+     - SW, OW, RS, RO, DS, DO, DR
      - SW, OW, RS, RO
      - SW, OW, RS, RO
 
-.. list-table:: Cases that set the values at ss_100C_1v60, and each table against the tables of commit 33f514d
+.. list-table:: Cases that set the values at ss_100C_1v60, and each table against commit 33f514d
    :header-rows: 1
 
    * - table
@@ -835,52 +835,52 @@ The clock is high for 11.5 ns and low for 8.5 ns.
      - most change (%)
    * - dout0/access
      - RS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - -2.4
+     - -1.6
+     - -0.1
+     - -0.0
    * - dout0/access_slew
      - RS 35
+     - -0.7
      - +0.0
-     - +0.0
-     - +0.0
+     - -0.0
      - +0.0
    * - dout0/release
      - WS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - -1.2
+     - -0.9
+     - -0.0
+     - -0.0
    * - dout0/release_slew
      - WS 35
-     - +0.0
-     - +0.0
-     - +0.0
+     - -0.2
+     - +0.1
+     - -0.0
      - +0.0
    * - dout1/access
      - RS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - -2.8
+     - -1.5
+     - -0.1
+     - -0.0
    * - dout1/access_slew
      - RS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - -0.6
+     - +2.5
+     - -0.0
+     - +0.2
    * - dout1/release
-     - RS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - SW 35
+     - -2.7
+     - -1.6
+     - -0.1
+     - -0.0
    * - dout1/release_slew
-     - RS 35
-     - +0.0
-     - +0.0
-     - +0.0
-     - +0.0
+     - SW 35
+     - -0.9
+     - +0.6
+     - -0.0
+     - +0.1
 
 A direct run that reads after the earlier cycle below, or releases into the later cycle below, gives both tables of the arc within 1 % or 2 ps at the points counted. Sign-off's vectors and the timed paths read in these histories.
 
@@ -895,22 +895,22 @@ A direct run that reads after the earlier cycle below, or releases into the late
    * - dout0 falling_edge
      - RS
      - 35 of 35
-     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.4995 ns
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.4978 ns
      - none
    * - dout0 rising_edge
      - WS
      - 35 of 35
-     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.5110 ns
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.5099 ns
      - none
    * - dout1 falling_edge
      - RS
      - 35 of 35
-     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.9202 ns
+     - access at 0.00125 ns, 0.0017225 pF, +0.0 ps on 2.9180 ns
      - none
    * - dout1 rising_edge
-     - RS
+     - SW
      - 35 of 35
-     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 3.1082 ns
+     - release at 0.00125 ns, 0.0017225 pF, +0.0 ps on 3.1063 ns
      - none
 
 .. list-table:: dout0 latest access (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
@@ -925,45 +925,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 2.4995 RS
-     - 2.5975 RS
-     - 2.7684 RS
-     - 3.0850 RS
-     - 3.5843 RS
-     - 4.3546 RS
-     - 4.6181 RS
+     - 2.4978 RS
+     - 2.5958 RS
+     - 2.7666 RS
+     - 3.0833 RS
+     - 3.5826 RS
+     - 4.3528 RS
+     - 4.6159 RS
    * - 0.005
-     - 2.5002 RS
-     - 2.5982 RS
-     - 2.7691 RS
-     - 3.0858 RS
-     - 3.5851 RS
-     - 4.3553 RS
-     - 4.6188 RS
+     - 2.4986 RS
+     - 2.5966 RS
+     - 2.7674 RS
+     - 3.0841 RS
+     - 3.5834 RS
+     - 4.3535 RS
+     - 4.6167 RS
    * - 0.04
-     - 2.5101 RS
-     - 2.6081 RS
-     - 2.7789 RS
-     - 3.0956 RS
-     - 3.5949 RS
-     - 4.3652 RS
-     - 4.6287 RS
+     - 2.5085 RS
+     - 2.6065 RS
+     - 2.7774 RS
+     - 3.0941 RS
+     - 3.5933 RS
+     - 4.3635 RS
+     - 4.6267 RS
    * - 0.3
-     - 2.5641 RS
-     - 2.6621 RS
-     - 2.8329 RS
-     - 3.1496 RS
-     - 3.6489 RS
-     - 4.4190 RS
-     - 4.6827 RS
+     - 2.5621 RS
+     - 2.6601 RS
+     - 2.8309 RS
+     - 3.1476 RS
+     - 3.6469 RS
+     - 4.4170 RS
+     - 4.6802 RS
    * - 2
-     - 2.6060 RS
-     - 2.7040 RS
-     - 2.8748 RS
-     - 3.1915 RS
-     - 3.6907 RS
-     - 4.4607 RS
-     - 4.7243 RS
+     - 2.6042 RS
+     - 2.7022 RS
+     - 2.8730 RS
+     - 3.1897 RS
+     - 3.6889 RS
+     - 4.4588 RS
+     - 4.7219 RS
 
 .. list-table:: dout0 access: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -972,7 +972,7 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -536.5
+     - -536.0
      - -109.6
    * - OW
      - -0.9
@@ -981,14 +981,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - +0.0
      - +0.0
    * - RO
-     - -539.2
+     - -539.6
      - -110.2
    * - WS
-     - -473.3
+     - -473.2
      - -95.4
    * - WO
      - -3.0
-     - -0.6
+     - -0.5
+   * - DS
+     - -492.9
+     - -100.4
+   * - DO
+     - -3.1
+     - -1.1
+   * - DR
+     - -502.2
+     - -102.4
 
 .. list-table:: dout0 access slew of the latest access's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1002,45 +1011,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
+     - 0.5547 RS
+     - 0.7202 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9250 RS
+     - 2.0317 RS
+     - 2.2798 RS
+   * - 0.005
+     - 0.5547 RS
+     - 0.7201 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9250 RS
+     - 2.0317 RS
+     - 2.2797 RS
+   * - 0.04
+     - 0.5547 RS
+     - 0.7201 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9250 RS
+     - 2.0317 RS
+     - 2.2797 RS
+   * - 0.3
+     - 0.5547 RS
+     - 0.7202 RS
+     - 0.9932 RS
+     - 1.4158 RS
+     - 1.9250 RS
+     - 2.0317 RS
+     - 2.2797 RS
+   * - 2
      - 0.5548 RS
      - 0.7203 RS
      - 0.9932 RS
      - 1.4158 RS
-     - 1.9255 RS
-     - 2.0322 RS
-     - 2.2802 RS
-   * - 0.005
-     - 0.5548 RS
-     - 0.7202 RS
-     - 0.9932 RS
-     - 1.4158 RS
-     - 1.9255 RS
-     - 2.0321 RS
-     - 2.2802 RS
-   * - 0.04
-     - 0.5548 RS
-     - 0.7202 RS
-     - 0.9932 RS
-     - 1.4158 RS
-     - 1.9254 RS
-     - 2.0321 RS
-     - 2.2801 RS
-   * - 0.3
-     - 0.5549 RS
-     - 0.7202 RS
-     - 0.9932 RS
-     - 1.4158 RS
-     - 1.9256 RS
-     - 2.0321 RS
-     - 2.2802 RS
-   * - 2
-     - 0.5550 RS
-     - 0.7204 RS
-     - 0.9933 RS
-     - 1.4159 RS
-     - 1.9254 RS
-     - 2.0319 RS
-     - 2.2800 RS
+     - 1.9247 RS
+     - 2.0313 RS
+     - 2.2794 RS
 
 .. list-table:: dout0 access_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1049,23 +1058,32 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -133.2
-     - +359.9
+     - -133.1
+     - +360.2
    * - OW
      - +0.0
-     - +0.6
+     - +0.7
    * - RS
      - +0.0
      - +0.0
    * - RO
      - -133.0
-     - +363.0
+     - +363.3
    * - WS
-     - -133.0
-     - +302.8
+     - -132.9
+     - +302.2
    * - WO
-     - -1.0
+     - -1.1
      - +1.9
+   * - DS
+     - -133.2
+     - +320.9
+   * - DO
+     - -0.7
+     - +1.7
+   * - DR
+     - -133.1
+     - +329.3
 
 .. list-table:: dout0 earliest release (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1079,45 +1097,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 2.5110 WS
-     - 2.6113 WS
-     - 2.7807 WS
-     - 3.0683 WS
-     - 3.5454 WS
-     - 4.3076 WS
-     - 5.5951 WS
+     - 2.5099 WS
+     - 2.6103 WS
+     - 2.7796 WS
+     - 3.0672 WS
+     - 3.5443 WS
+     - 4.3065 WS
+     - 5.5939 WS
    * - 0.005
-     - 2.5114 WS
-     - 2.6117 WS
-     - 2.7811 WS
-     - 3.0687 WS
-     - 3.5458 WS
-     - 4.3080 WS
-     - 5.5954 WS
+     - 2.5104 WS
+     - 2.6107 WS
+     - 2.7801 WS
+     - 3.0677 WS
+     - 3.5448 WS
+     - 4.3069 WS
+     - 5.5944 WS
    * - 0.04
-     - 2.5201 WS
-     - 2.6204 WS
-     - 2.7898 WS
-     - 3.0774 WS
-     - 3.5545 WS
-     - 4.3167 WS
-     - 5.6042 WS
+     - 2.5192 WS
+     - 2.6196 WS
+     - 2.7889 WS
+     - 3.0765 WS
+     - 3.5536 WS
+     - 4.3158 WS
+     - 5.6032 WS
    * - 0.3
-     - 2.6007 WS
-     - 2.7010 WS
-     - 2.8704 WS
-     - 3.1580 WS
-     - 3.6351 WS
-     - 4.3973 WS
-     - 5.6848 WS
+     - 2.5997 WS
+     - 2.7000 WS
+     - 2.8694 WS
+     - 3.1570 WS
+     - 3.6341 WS
+     - 4.3962 WS
+     - 5.6837 WS
    * - 2
-     - 2.8854 WS
-     - 2.9857 WS
-     - 3.1551 WS
-     - 3.4427 WS
-     - 3.9198 WS
-     - 4.6820 WS
-     - 5.9695 WS
+     - 2.8843 WS
+     - 2.9846 WS
+     - 3.1540 WS
+     - 3.4416 WS
+     - 3.9187 WS
+     - 4.6808 WS
+     - 5.9683 WS
 
 .. list-table:: dout0 release: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1126,23 +1144,23 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +724.7
-     - +810.6
+     - +718.3
+     - +802.5
    * - OW
-     - +761.4
-     - +856.8
+     - +761.7
+     - +856.9
    * - RS
-     - +723.2
-     - +811.9
+     - +723.7
+     - +812.3
    * - RO
-     - +765.8
-     - +865.7
+     - +766.0
+     - +865.8
    * - WS
      - +0.0
      - +0.0
    * - WO
-     - +472.3
-     - +512.0
+     - +471.2
+     - +510.8
 
 .. list-table:: dout0 release slew of the earliest release's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1156,42 +1174,42 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6409 WS
+     - 0.6407 WS
      - 0.7668 WS
-     - 0.9859 WS
-     - 1.3901 WS
+     - 0.9860 WS
+     - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.005
      - 0.6407 WS
-     - 0.7668 WS
-     - 0.9859 WS
-     - 1.3901 WS
+     - 0.7667 WS
+     - 0.9860 WS
+     - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.04
-     - 0.6409 WS
-     - 0.7669 WS
-     - 0.9859 WS
+     - 0.6407 WS
+     - 0.7667 WS
+     - 0.9860 WS
      - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 0.3
-     - 0.6409 WS
-     - 0.7669 WS
-     - 0.9859 WS
+     - 0.6407 WS
+     - 0.7668 WS
+     - 0.9860 WS
      - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
    * - 2
-     - 0.6408 WS
+     - 0.6407 WS
      - 0.7668 WS
-     - 0.9859 WS
-     - 1.3901 WS
+     - 0.9860 WS
+     - 1.3900 WS
      - 2.1154 WS
      - 3.2956 WS
      - 5.3255 WS
@@ -1203,22 +1221,22 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -26.3
-     - +190.0
+     - -25.9
+     - +187.0
    * - OW
-     - -23.7
-     - +209.1
+     - -22.9
+     - +209.5
    * - RS
-     - -25.6
-     - +195.5
+     - -24.8
+     - +196.0
    * - RO
-     - -22.3
-     - +218.2
+     - -21.4
+     - +218.6
    * - WS
      - +0.0
      - +0.0
    * - WO
-     - -27.6
+     - -27.2
      - +89.7
 
 .. list-table:: dout1 latest access (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
@@ -1233,45 +1251,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 2.9202 RS
-     - 3.0245 RS
-     - 3.2061 RS
-     - 3.5338 RS
-     - 4.0371 RS
-     - 4.6289 RS
-     - 4.8810 RS
+     - 2.9180 RS
+     - 3.0224 RS
+     - 3.2040 RS
+     - 3.5318 RS
+     - 4.0354 RS
+     - 4.6265 RS
+     - 4.8785 RS
    * - 0.005
-     - 2.9208 RS
-     - 3.0251 RS
-     - 3.2068 RS
-     - 3.5344 RS
-     - 4.0378 RS
-     - 4.6296 RS
-     - 4.8817 RS
+     - 2.9188 RS
+     - 3.0231 RS
+     - 3.2047 RS
+     - 3.5326 RS
+     - 4.0362 RS
+     - 4.6273 RS
+     - 4.8793 RS
    * - 0.04
-     - 2.9307 RS
-     - 3.0350 RS
-     - 3.2166 RS
-     - 3.5443 RS
-     - 4.0477 RS
-     - 4.6395 RS
-     - 4.8916 RS
+     - 2.9287 RS
+     - 3.0331 RS
+     - 3.2147 RS
+     - 3.5425 RS
+     - 4.0462 RS
+     - 4.6372 RS
+     - 4.8892 RS
    * - 0.3
-     - 2.9847 RS
-     - 3.0890 RS
-     - 3.2706 RS
-     - 3.5982 RS
-     - 4.1016 RS
-     - 4.6935 RS
-     - 4.9456 RS
+     - 2.9824 RS
+     - 3.0867 RS
+     - 3.2683 RS
+     - 3.5961 RS
+     - 4.0997 RS
+     - 4.6907 RS
+     - 4.9427 RS
    * - 2
-     - 3.0267 RS
-     - 3.1311 RS
-     - 3.3127 RS
-     - 3.6403 RS
-     - 4.1437 RS
-     - 4.7352 RS
-     - 4.9872 RS
+     - 3.0245 RS
+     - 3.1288 RS
+     - 3.3104 RS
+     - 3.6381 RS
+     - 4.1417 RS
+     - 4.7324 RS
+     - 4.9844 RS
 
 .. list-table:: dout1 access: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1281,19 +1299,25 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - most
    * - SW
      - -471.3
-     - -103.1
+     - -103.2
    * - OW
-     - -1.4
+     - -1.5
      - -0.2
    * - RS
      - +0.0
      - +0.0
    * - RO
-     - -474.1
-     - -103.7
-   * - D
-     - -1.6
-     - -0.5
+     - -474.6
+     - -103.8
+   * - DS
+     - -450.7
+     - -99.0
+   * - DO
+     - -1.4
+     - -0.4
+   * - DR
+     - -446.5
+     - -98.1
 
 .. list-table:: dout1 access slew of the latest access's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1307,45 +1331,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6281 RS
-     - 0.7963 RS
-     - 1.0563 RS
-     - 1.5379 RS
-     - 1.7799 RS
-     - 1.8717 RS
-     - 2.1090 RS
+     - 0.6280 RS
+     - 0.7972 RS
+     - 1.0568 RS
+     - 1.5402 RS
+     - 1.7794 RS
+     - 1.8713 RS
+     - 2.1085 RS
    * - 0.005
-     - 0.6281 RS
-     - 0.7964 RS
-     - 1.0564 RS
-     - 1.5381 RS
-     - 1.7799 RS
-     - 1.8717 RS
-     - 2.1090 RS
+     - 0.6280 RS
+     - 0.7972 RS
+     - 1.0568 RS
+     - 1.5403 RS
+     - 1.7795 RS
+     - 1.8713 RS
+     - 2.1085 RS
    * - 0.04
-     - 0.6282 RS
-     - 0.7963 RS
-     - 1.0564 RS
-     - 1.5378 RS
-     - 1.7800 RS
-     - 1.8718 RS
-     - 2.1090 RS
+     - 0.6280 RS
+     - 0.7972 RS
+     - 1.0568 RS
+     - 1.5403 RS
+     - 1.7795 RS
+     - 1.8713 RS
+     - 2.1085 RS
    * - 0.3
-     - 0.6282 RS
-     - 0.7966 RS
-     - 1.0564 RS
-     - 1.5380 RS
-     - 1.7800 RS
-     - 1.8717 RS
-     - 2.1091 RS
+     - 0.6281 RS
+     - 0.7972 RS
+     - 1.0568 RS
+     - 1.5402 RS
+     - 1.7794 RS
+     - 1.8713 RS
+     - 2.1085 RS
    * - 2
      - 0.6282 RS
-     - 0.7970 RS
-     - 1.0566 RS
-     - 1.5390 RS
-     - 1.7796 RS
-     - 1.8714 RS
-     - 2.1087 RS
+     - 0.7972 RS
+     - 1.0568 RS
+     - 1.5408 RS
+     - 1.7791 RS
+     - 1.8709 RS
+     - 2.1082 RS
 
 .. list-table:: dout1 access_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1354,20 +1378,26 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -187.1
-     - +365.0
+     - -189.0
+     - +364.9
    * - OW
-     - -2.1
+     - -2.2
      - +1.2
    * - RS
      - +0.0
      - +0.0
    * - RO
-     - -187.0
-     - +367.9
-   * - D
-     - -2.2
-     - +347.1
+     - -188.8
+     - +368.0
+   * - DS
+     - -189.1
+     - +347.2
+   * - DO
+     - -2.0
+     - +0.8
+   * - DR
+     - -189.0
+     - +343.5
 
 .. list-table:: dout1 earliest release (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1381,45 +1411,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 3.1082 RS
-     - 3.2064 RS
-     - 3.3715 RS
-     - 3.6553 RS
-     - 4.1420 RS
-     - 4.9118 RS
-     - 6.2058 RS
+     - 3.1063 SW
+     - 3.2046 SW
+     - 3.3696 SW
+     - 3.6534 SW
+     - 4.1400 SW
+     - 4.9096 SW
+     - 6.2033 SW
    * - 0.005
-     - 3.1086 RS
-     - 3.2068 RS
-     - 3.3719 RS
-     - 3.6557 RS
-     - 4.1424 RS
-     - 4.9122 RS
-     - 6.2062 RS
+     - 3.1068 SW
+     - 3.2050 SW
+     - 3.3701 SW
+     - 3.6538 SW
+     - 4.1404 SW
+     - 4.9100 SW
+     - 6.2038 SW
    * - 0.04
-     - 3.1173 RS
-     - 3.2154 RS
-     - 3.3805 RS
-     - 3.6643 RS
-     - 4.1510 RS
-     - 4.9208 RS
-     - 6.2148 RS
+     - 3.1156 SW
+     - 3.2139 SW
+     - 3.3789 SW
+     - 3.6627 SW
+     - 4.1492 SW
+     - 4.9189 SW
+     - 6.2126 SW
    * - 0.3
-     - 3.1979 RS
-     - 3.2960 RS
-     - 3.4611 RS
-     - 3.7449 RS
-     - 4.2316 RS
-     - 5.0014 RS
-     - 6.2954 RS
+     - 3.1961 SW
+     - 3.2943 SW
+     - 3.4594 SW
+     - 3.7431 SW
+     - 4.2297 SW
+     - 4.9993 SW
+     - 6.2931 SW
    * - 2
-     - 3.4830 RS
-     - 3.5812 RS
-     - 3.7463 RS
-     - 4.0300 RS
-     - 4.5168 RS
-     - 5.2866 RS
-     - 6.5806 RS
+     - 3.4809 SW
+     - 3.5791 SW
+     - 3.7442 SW
+     - 4.0279 SW
+     - 4.5145 SW
+     - 5.2842 SW
+     - 6.5779 SW
 
 .. list-table:: dout1 release: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1428,17 +1458,17 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - +1.2
-     - +1.4
+     - +0.0
+     - +0.0
    * - OW
-     - +52.8
-     - +57.3
+     - +53.7
+     - +58.5
    * - RS
-     - +0.0
-     - +0.0
+     - +1.1
+     - +1.6
    * - RO
-     - +52.9
-     - +57.8
+     - +53.8
+     - +59.1
 
 .. list-table:: dout1 release slew of the earliest release's case (ns) and its case at ss_100C_1v60, clock slew (ns) by load (pF)
    :header-rows: 1
@@ -1452,45 +1482,45 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - 0.0525
      - 0.1
    * - 0.00125
-     - 0.6256 RS
-     - 0.7512 RS
-     - 0.9831 RS
-     - 1.3989 RS
-     - 2.1324 RS
-     - 3.3212 RS
-     - 5.3540 RS
+     - 0.6261 SW
+     - 0.7516 SW
+     - 0.9831 SW
+     - 1.3988 SW
+     - 2.1321 SW
+     - 3.3206 SW
+     - 5.3532 SW
    * - 0.005
-     - 0.6255 RS
-     - 0.7511 RS
-     - 0.9831 RS
-     - 1.3989 RS
-     - 2.1324 RS
-     - 3.3212 RS
-     - 5.3540 RS
+     - 0.6261 SW
+     - 0.7515 SW
+     - 0.9831 SW
+     - 1.3988 SW
+     - 2.1321 SW
+     - 3.3206 SW
+     - 5.3532 SW
    * - 0.04
-     - 0.6255 RS
-     - 0.7513 RS
-     - 0.9831 RS
-     - 1.3989 RS
-     - 2.1324 RS
-     - 3.3212 RS
-     - 5.3540 RS
+     - 0.6261 SW
+     - 0.7515 SW
+     - 0.9831 SW
+     - 1.3988 SW
+     - 2.1321 SW
+     - 3.3206 SW
+     - 5.3532 SW
    * - 0.3
-     - 0.6255 RS
-     - 0.7512 RS
-     - 0.9831 RS
-     - 1.3989 RS
-     - 2.1324 RS
-     - 3.3212 RS
-     - 5.3540 RS
+     - 0.6261 SW
+     - 0.7515 SW
+     - 0.9831 SW
+     - 1.3988 SW
+     - 2.1321 SW
+     - 3.3206 SW
+     - 5.3532 SW
    * - 2
-     - 0.6255 RS
-     - 0.7511 RS
-     - 0.9832 RS
-     - 1.3989 RS
-     - 2.1324 RS
-     - 3.3213 RS
-     - 5.3541 RS
+     - 0.6261 SW
+     - 0.7515 SW
+     - 0.9831 SW
+     - 1.3988 SW
+     - 2.1321 SW
+     - 3.3206 SW
+     - 5.3533 SW
 
 .. list-table:: dout1 release_slew: each case less the table at ss_100C_1v60 (ps)
    :header-rows: 1
@@ -1499,17 +1529,17 @@ A direct run that reads after the earlier cycle below, or releases into the late
      - least
      - most
    * - SW
-     - -0.4
-     - +0.1
+     - +0.0
+     - +0.0
    * - OW
-     - -0.2
-     - +7.2
-   * - RS
-     - +0.0
-     - +0.0
-   * - RO
      - -0.3
-     - +7.8
+     - +7.9
+   * - RS
+     - -0.2
+     - +0.8
+   * - RO
+     - -0.4
+     - +8.6
 
 ff_n40C_1v95
 ------------
@@ -1563,7 +1593,7 @@ The clock is high for 3.5 ns and low for 4 ns.
      - SW, OW, RS, RO
      - SW, OW, RS, RO
 
-.. list-table:: Cases that set the values at ff_n40C_1v95, and each table against the tables of commit 33f514d
+.. list-table:: Cases that set the values at ff_n40C_1v95, and each table against commit 33f514d
    :header-rows: 1
 
    * - table

@@ -377,7 +377,7 @@ Classes over bound, gear 0.01 ns reltol 0.0001:
 Chain decks of the read tables
 ------------------------------
 
-The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with every case that the chain holds, under the finest setting (a 0.005 ns step limit, or 0.004 ns at a clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' chain or clock phases differ from the ones that the study ran.
+The study runs each corner's read tables' chain deck on the read cut, at its own clock phases and with every case that the chain holds, under the finest setting (a 0.005 ns step limit, or 0.004 ns at a clock slew whose chamfer segment is 0.005 ns long, where the 0.005 ns runs stopped at a chamfer's first point), a run at that step with a tenfold tighter ``reltol``, and candidates. Each arc value of every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter check, and the cheapest setting that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, and a candidate that failed or was not run at a slew is no choice, nor is a setting under which a tables' own deck stopped at another slew of the grid. A test fails when the read tables' chain or clock phases differ from the ones that the study ran.
 
 This section is written by ``python -m drat.chain_study`` from the reports named in each part. Processor times come from runs that shared the machine's cores with other runs.
 
@@ -440,6 +440,82 @@ Clock slew 2 ns
 * Not run at this slew, so no choice: gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
 
 Chosen at this slew: gear 0.0075 ns.
+
+
+ss_100C_1v60
+~~~~~~~~~~~~
+
+Run ``drat chain-study --corner ss_100C_1v60 --report`` (build/ss_100C_1v60/chain_study/study.json) on the chain ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D H0 D H0 O0`` with the clock high for 11.5 ns and low for 8.5 ns. Chosen among the settings that ran at every slew: gear 0.0075 ns reltol 0.0001. In use: gear 0.0075 ns reltol 0.0001.
+
+Clock slew 0.04 ns
+^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.004 ns
+     - 6607
+     - 0 of 1920
+     - reference
+   * - gear 0.004 ns reltol 0.0001
+     - 6837
+     - 0 of 1920
+     - -0.7 ps on 1.9267 ns (``accs_p0_b23_c4``)
+   * - gear 0.0075 ns
+     - 3723
+     - 0 of 1920
+     - -1.5 ps on 1.5387 ns (``accs_p1_b20_c7``)
+   * - gear 0.0075 ns reltol 0.0001
+     - 3944
+     - 0 of 1920
+     - +1.9 ps on 2.1339 ns (``acc_p0_b15_c12``)
+
+* gear 0.005 ns failed, so it is no choice: build/ss_100C_1v60/chain_study/s2_gear_0.005ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.19725e-08, timestep = 6.25e-24: trouble with node "vaddr1_7#branch"'
+* gear 0.005 ns reltol 0.0001 failed, so it is no choice: build/ss_100C_1v60/chain_study/s2_gear_0.005ns_reltol_0.0001: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.19725e-08, timestep = 6.25e-24: trouble with node "vaddr1_7#branch"'
+* Not run at this slew, so no choice: gear 0.05 ns, gear 0.02 ns, gear 0.01 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.
+
+Clock slew 2 ns
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - processor time (s)
+     - values over bound
+     - worst value against the finest run
+   * - gear 0.005 ns
+     - 5423
+     - 0 of 1920
+     - reference
+   * - gear 0.005 ns reltol 0.0001
+     - 5741
+     - 0 of 1920
+     - -1.0 ps on 1.9268 ns (``accs_p0_b23_c4``)
+   * - gear 0.0075 ns
+     - 3821
+     - 0 of 1920
+     - +1.7 ps on 2.2318 ns (``acc_p0_b15_c25``)
+   * - gear 0.0075 ns reltol 0.0001
+     - 4139
+     - 0 of 1920
+     - +0.5 ps on 0.6145 ns (``rels_p0_b15_c16``)
+
+* gear 0.01 ns failed, so it is no choice: build/ss_100C_1v60/chain_study/s4_gear_0.01ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 4.3125e-08, timestep = 1.25e-23: trouble with node "vaddr1_7#branch"'
+* Not run at this slew, so no choice: gear 0.05 ns, gear 0.02 ns, gear 0.05 ns trtol 1, gear 0.05 ns reltol 0.0001, gear 0.02 ns reltol 0.0001, gear 0.01 ns reltol 0.0001.
+
+Chosen at this slew: gear 0.0075 ns.
+
+The tables' own decks stopped at these clock slews of the grid, so their settings are no choice:
+
+* gear 0.0075 ns at 0.3 ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.17937e-08, timestep = 9.375e-24: trouble with node "vaddr1_7#branch"'
+* gear 0.01 ns reltol 0.0001 at 2 ns: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 6.62e-07, timestep = 1.25e-23: trouble with node "vaddr1_7#branch"'
 
 
 ff_n40C_1v95

@@ -19,9 +19,13 @@ from .stimulus import CHAMFER_SHARE, full_ramp
 STUDY_SLEWS_NS = (0.04, 2.0)
 
 
-def chosen_over(slews):
+# Failed runs of the tables' own decks at clock slews of the grid, kept beside the study's results
+GRID_FAILURES = "grid_failures.json"
+
+
+def chosen_over(slews, excluded=()):
     """The cheapest setting, by processor time summed over the slews, that agrees at every slew, or None where the
-    finest run disagrees with its tighter check at any slew."""
+    finest run disagrees with its tighter check at any slew. A setting in excluded is no choice."""
     if not slews:
         raise StudyError("the study ran at no clock slew")
     if not all(entry["finest_check"]["passed"] for entry in slews):
@@ -31,7 +35,7 @@ def chosen_over(slews):
         for setting in entry["settings"] + [entry["finest"]]:
             entries.setdefault(setting["name"], []).append(setting)
     passing = {name: sum(item["cpu_s"] for item in items) for name, items in entries.items()
-               if len(items) == len(slews) and all(item["passed"] for item in items)}
+               if len(items) == len(slews) and all(item["passed"] for item in items) and name not in excluded}
     return min(passing, key=lambda name: passing[name]) if passing else None
 
 
@@ -111,6 +115,73 @@ class ChainStudy:
         if "\n".join(tables_text[f"read{index}"].splitlines()[1:]) != body:
             return None
         return {key.lower(): value for key, value in values.items()}, run.get("cpu_seconds", run["seconds"])
+
+    def grid_decks(self):
+        """{digest: (deck name, slew, setting)} of the tables' own decks at every slew of the grid under every
+        setting that the study knows."""
+        macro = self.macro
+        reader = ReadArcs(macro)
+        columns = macro.columns()
+        known = []
+        for setting in [setting for slew in STUDY_SLEWS_NS for setting in self.settings(slew)]:
+            if setting not in known:
+                known.append(setting)
+        found = {}
+        try:
+            for setting in known:
+                for (name, text, _), slew in zip(reader.deck_texts(columns, setting), macro.grid.slews):
+                    found[text_digest(text, macro)] = (name, slew, setting)
+        except ReadArcError as error:
+            raise StudyError(str(error)) from None
+        return found
+
+    def keep_grid_failure(self, folder, build=None):
+        """Keep the cause of a failed run of a tables' own deck (deck.sp and run.log in folder) beside the results,
+        so that its setting is no choice. The deck must be one of this build's at some setting, with build the
+        build folder that wrote it, and the run must have failed."""
+        folder = Path(folder)
+        try:
+            text, log = (folder / "deck.sp").read_text(), (folder / "run.log").read_text()
+        except OSError as error:
+            raise StudyError(f"{folder}: no deck and log of a run ({error})") from None
+        if build is not None:
+            text = text.replace(str(Path(build).resolve()), str(self.macro.build.resolve()))
+        digest = text_digest(text, self.macro)
+        decks = self.grid_decks()
+        if digest not in decks:
+            raise StudyError(f"{folder}/deck.sp is none of this build's table decks under a setting of the study")
+        try:
+            ngspice.parse(log, [], folder)
+        except ngspice.RunError as error:
+            cause = str(error).removeprefix(f"{folder}: ")
+        else:
+            raise StudyError(f"{folder}: the run reported no error, so it is no failure")
+        name, slew, setting = decks[digest]
+        kept = [record for record in self.grid_failures(decks) if record["digest"] != digest]
+        kept.append({"deck": name, "slew": slew, "setting": setting.as_dict(), "digest": digest, "failed": cause})
+        path = self.results / GRID_FAILURES
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(sorted(kept, key=lambda record: (record["setting"]["name"], record["slew"])),
+                                   indent=1) + "\n")
+        return path
+
+    def grid_failures(self, decks=None):
+        """[record] of the kept failures of the tables' decks, each of which must still be this build's deck."""
+        path = self.results / GRID_FAILURES
+        if not path.is_file():
+            return []
+        decks = self.grid_decks() if decks is None else decks
+        try:
+            records = json.loads(path.read_text())
+            for record in records:
+                if record["digest"] not in decks:
+                    raise StudyError(f"{path}: the failed run of {record['deck']} under {record['setting']['name']} "
+                                     f"is not of this build's deck; run it again or remove it")
+                if not record["failed"]:
+                    raise StudyError(f"{path}: the record of {record['deck']} names no cause")
+        except (ValueError, KeyError, TypeError) as error:
+            raise StudyError(f"{path}: unreadable record of failed table decks ({error})") from None
+        return records
 
     def run(self, names=None):
         """Run the named decks, or every deck whose result is missing or was made by another deck text."""
@@ -225,9 +296,12 @@ class ChainStudy:
             slews.append({"slew": slew, "finest": finest, "finest_check": check, "settings": settings,
                           "not_run": not_run, "failed_candidates": failed_candidates,
                           "chosen": chosen["name"] if chosen else None})
+        grid = [{"slew": record["slew"], "setting": record["setting"]["name"], "failed": record["failed"]}
+                for record in self.grid_failures()]
         report = {"macro": macro.macro.name, "corner": macro.corner.name, "chain": list(chain),
-                  "phases_ns": list(macro.phases), "slews": slews,
-                  "chosen": None if any("failed" in entry for entry in slews) else chosen_over(slews),
+                  "phases_ns": list(macro.phases), "slews": slews, "grid_failures": grid,
+                  "chosen": None if any("failed" in entry for entry in slews) else
+                  chosen_over(slews, {record["setting"] for record in grid}),
                   "in_use": read_setting(macro.corner.name).name}
         out = self.folder / "study.json"
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -245,7 +319,8 @@ def render(reports, sources):
              "every ``dout`` bit, word and case is compared with the finest run, and a setting agrees where every "
              "value lies within 1 % or 2 ps of it, whichever is larger. The finest run must agree with its tighter "
              "check, and the cheapest setting that agrees at every study slew is chosen. A slew whose finest run or check failed chooses nothing, "
-             "and a candidate that failed or was not run at a slew is no choice. A test fails when the read tables' "
+             "and a candidate that failed or was not run at a slew is no choice, nor is a setting under which a "
+             "tables' own deck stopped at another slew of the grid. A test fails when the read tables' "
              "chain or clock phases differ from the ones that the study ran.",
              "", "This section is written by ``python -m drat.chain_study`` from the reports named in each part. "
              "Processor times come from runs that shared the machine's cores with other runs."]
@@ -283,6 +358,12 @@ def render(reports, sources):
             if entry.get("failed_candidates") or entry.get("not_run"):
                 lines.append("")
             lines += [f"Chosen at this slew: {entry['chosen'] or 'none'}.", ""]
+        if report.get("grid_failures"):
+            lines += ["The tables' own decks stopped at these clock slews of the grid, so their settings are no "
+                      "choice:", ""]
+            lines += [f"* {record['setting']} at {record['slew']:g} ns: {record['failed']}"
+                      for record in report["grid_failures"]]
+            lines.append("")
     return "\n".join(lines)
 
 

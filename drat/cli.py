@@ -154,6 +154,11 @@ def main(argv=None):
     chain_study.add_argument("--deck", action="append", default=None,
                              help="run this deck alone (repeat for more); by default every deck without a result")
     chain_study.add_argument("--report", action="store_true", help="compare the kept results and write study.json")
+    chain_study.add_argument("--keep-failure", metavar="RUN_FOLDER", default=None,
+                             help="keep the cause of a failed run of a tables' own deck, so that its setting is no "
+                                  "choice")
+    chain_study.add_argument("--run-build", default=None,
+                             help="with --keep-failure, the build folder that wrote the run's deck")
     sample_check = commands.add_parser("sample-check", help="compare the written library with its committed sample")
     add_target(sample_check)
     sample_check.add_argument("--sample", default=None, help="default lib/MACRO__CORNER.lib")
@@ -253,7 +258,9 @@ def main(argv=None):
             print(f"drat: rebuilt {flow.rebuild_read(macro, command)}")
         elif arguments.command == "chain-study":
             study = ChainStudy(macro)
-            if arguments.report:
+            if arguments.keep_failure:
+                print(f"drat: wrote {study.keep_grid_failure(arguments.keep_failure, arguments.run_build)}")
+            elif arguments.report:
                 report, out = study.report()
                 for entry in report["slews"]:
                     for name, cause in entry.get("failed", {}).items():
@@ -262,6 +269,9 @@ def main(argv=None):
                         over = sum(not row["passed"] for row in setting["rows"])
                         print(f"chain study: {entry['slew']:g} ns, {setting['name']}: {setting['cpu_s']:.0f} s, "
                               f"{over} of {len(setting['rows'])} values over bound")
+                for record in report["grid_failures"]:
+                    print(f"chain study: {record['slew']:g} ns, {record['setting']}: the tables' deck failed, "
+                          f"{record['failed']}")
                 print(f"drat: wrote {out}; chosen {report['chosen'] or 'none'}, in use {report['in_use']}")
             else:
                 for path in study.run(arguments.deck):

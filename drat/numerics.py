@@ -85,10 +85,12 @@ FINEST_CHECK = Setting(0.005, reltol=1e-4)
 FINER = Setting(0.004)
 FINER_CHECK = Setting(0.004, reltol=1e-4)
 
-# Chosen by the step study of each corner (doc/step_study.rst)
+# Chosen by the step study of each corner (doc/step_study.rst). At ss the tables' own decks stopped with 'Timestep
+# too small' at gear 0.0075 ns (0.3 ns clock slew) and at gear 0.01 ns with reltol 1e-4 (2.0 ns), so the tighter
+# reltol runs there at 0.0075 ns.
 READ_SETTINGS = {
     "tt_025C_1v80": Setting(0.0075),
-    "ss_100C_1v60": Setting(0.01),
+    "ss_100C_1v60": Setting(0.0075, reltol=1e-4),
     "ff_n40C_1v95": Setting(0.0075),
 }
 

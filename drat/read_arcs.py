@@ -40,21 +40,15 @@ EVERY_CASE = {
     False: {"before": ("SW", "OW", "RS", "RO", "DS", "DO"), "after": ("SW", "OW", "RS", "RO")},
 }
 
-# The read-history study's selection (its 10 ns period, runs of 2026-12-24), where a corner's committed read tables
-# still rest on it: ss until its tables run on every case at the step that the chain study chooses there (pending
-# row chain:every-case/ss). D there is any deselected cycle.
-CARRIED_AT = {
-    "ss_100C_1v60": {0: {"before": ("SW", "OW", "RS", "RO", "WS"), "after": ("SW", "OW", "RO", "WS", "WO")},
-                     1: {"before": ("SW", "OW", "RS", "RO", "D"), "after": ("SW", "OW", "RS", "RO")}},
-}
-
 # The cases that the full macro's case replay runs at each corner: at least every case that sets a value somewhere
 # on the corner's committed read tables (tests/test_replay.py). ff keeps the chain that its committed case replay
-# ran, which holds every case that sets a value on its every-case tables.
+# ran, which holds every case that sets a value on its every-case tables. At ss one case sets every value of an
+# arc.
 REPLAY_CASES = {
     "tt_025C_1v80": {0: {"before": ("OW", "RS", "RO", "WO"), "after": ("WS",)},
                      1: {"before": ("OW", "RS", "RO", "D"), "after": ("SW", "OW")}},
-    "ss_100C_1v60": CARRIED_AT["ss_100C_1v60"],
+    "ss_100C_1v60": {0: {"before": ("RS",), "after": ("WS",)},
+                     1: {"before": ("RS",), "after": ("SW",)}},
     "ff_n40C_1v95": {0: {"before": ("RS", "RO", "WO"), "after": ("WS",)},
                      1: {"before": ("RO", "D"), "after": ("SW", "OW")}},
 }
@@ -74,9 +68,8 @@ class ReadArcError(Exception):
 
 
 def carried(corner, ports):
-    """{port: {"before", "after", "writes"}} of the cases that each port's chain of the read tables holds."""
-    if corner in CARRIED_AT:
-        return {port.number: dict(CARRIED_AT[corner][port.number], writes=port.writes) for port in ports}
+    """{port: {"before", "after", "writes"}} of the cases that each port's chain of the read tables holds: every
+    case at every corner."""
     return {port.number: dict(EVERY_CASE[port.writes], writes=port.writes) for port in ports}
 
 
@@ -261,15 +254,16 @@ class ReadArcs:
         return [(f"read{number}", self.stimulus(columns, chain, slew, self.macro.grid.loads))
                 for number, slew in enumerate(self.macro.grid.slews)]
 
-    def deck_texts(self, columns):
-        """[(deck name, deck text, measures)] of the grid on the read cut, which must be written already."""
+    def deck_texts(self, columns, setting=None):
+        """[(deck name, deck text, measures)] of the grid on the read cut, which must be written already; setting
+        replaces the corner's own transient setting, for the chain study alone."""
         macro = self.macro
         storage = self.storage("cut", columns)
         decks = []
         for name, stimulus in self.stimuli(columns):
             title = (f"{macro.macro.name} {macro.corner.name} read tables, clock slew {stimulus.slew:g} ns, "
                      f"cycles {' '.join(stimulus.chain)}")
-            text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title)
+            text, measures = macro.read_deck(stimulus, macro.cut_path, storage, title, setting=setting)
             decks.append((name, text, measures))
         return decks
 

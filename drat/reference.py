@@ -26,9 +26,14 @@ FILES = {
 
 
 def normalise(text, macro):
-    """The text with the build and kit folders named by placeholders, so that two clones agree."""
-    for path, name in ((macro.build.resolve(), "$BUILD"), (Path(macro.kit.root).resolve(), "$KIT"),
-                       (Path(macro.kit.root), "$KIT")):
+    """The text with the build and kit folders named by placeholders, so that two clones agree.
+
+    A compiled folder that links to another clone's is named as the build's own, because the decks include the
+    compiled netlist by its resolved path and its files are fingerprinted by content.
+    """
+    compiled = macro.build / "compiled"
+    for path, name in ((compiled.resolve(), "$BUILD/compiled"), (macro.build.resolve(), "$BUILD"),
+                       (Path(macro.kit.root).resolve(), "$KIT"), (Path(macro.kit.root), "$KIT")):
         text = text.replace(str(path), name)
     return text
 

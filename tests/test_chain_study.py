@@ -181,14 +181,7 @@ def test_report_renders_each_slew_and_a_failed_one(tmp_path):
     assert main([str(tmp_path / "study.json"), str(tmp_path / "out.rst")]) == 1
 
 
-# The ss tables still run the read-history study's selection, while the study ran ss's every-case chain
-SS_TABLES_ON_THE_SELECTION = "the ss tables run on the read-history study's selection until they run on every case"
-
-
-@pytest.mark.parametrize("corner", ["tt_025C_1v80",
-                                    pytest.param("ss_100C_1v60", marks=pytest.mark.xfail(
-                                        strict=True, raises=AssertionError, reason=SS_TABLES_ON_THE_SELECTION)),
-                                    "ff_n40C_1v95"])
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
 def test_tables_run_the_chain_and_phases_that_the_study_ran(corner):
     """The committed chain study of each corner must have run the chain and the clock phases that the read tables
     run now, so that the step it studied is the step of these decks."""
@@ -196,7 +189,9 @@ def test_tables_run_the_chain_and_phases_that_the_study_ran(corner):
 
     from drat.read_arcs import ReadArcs
     folder = Path("reference") / corner / "chain_study"
-    records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))]
+    from drat.chain_study import GRID_FAILURES
+    # The kept failures of table decks are held to this build's decks by their digests in the report
+    records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json")) if path.name != GRID_FAILURES]
     assert records, f"no chain study results under {folder}"
     macro = Macro(MACRO, corner, build="build/test_chain_study")
     chain, phases = list(ReadArcs(macro).chain(macro.columns())), list(macro.phases)
@@ -204,3 +199,78 @@ def test_tables_run_the_chain_and_phases_that_the_study_ran(corner):
         assert (record["chain"], record["phases_ns"]) == (chain, phases), (
             f"{record['deck']} ran {' '.join(record['chain'])} at {record['phases_ns']} ns, the tables run "
             f"{' '.join(chain)} at {phases} ns")
+
+
+def test_a_setting_left_out_is_no_choice_in_either_order():
+    slews = [slew_entry(fast=(10.0, True), middle=(30.0, True)), slew_entry(fast=(12.0, True), middle=(31.0, True))]
+    assert chosen_over(slews) == "fast"
+    assert chosen_over(slews, {"fast"}) == "middle"
+    assert chosen_over(slews[::-1], {"fast"}) == "middle"
+    assert chosen_over(slews, {"fast", "middle"}) == "finest"
+
+
+def failed_run(folder, text, log):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return folder
+
+
+STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 2.17937e-08, timestep = 9.375e-24: trouble with node '
+           '"vaddr1_7#branch"\nrun simulation(s) aborted\n')
+
+
+def test_kept_grid_failure_leaves_its_setting_out_of_the_choice(study, tmp_path):
+    from drat.chain_study import GRID_FAILURES
+    from drat.read_arcs import ReadArcs
+    _, decks = study.decks()
+    candidates = [deck for deck in decks if deck[2] not in (FINEST, FINEST_CHECK) + study.reference_pair(deck[1])]
+    cheapest = candidates[0][2]
+    for deck in decks:
+        values = {measure.name.lower(): 1.0 for measure in deck[4] if measure.kind in ARC_KINDS}
+        record = {"digest": text_digest(deck[3], study.macro), "cpu_s": 0.5 if deck[2] == cheapest else 5.0,
+                  "values": values}
+        path = study.result_path(deck[0])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record))
+    assert study.report()[0]["chosen"] == cheapest.name
+
+    # A grid slew outside the study slews, under the cheapest setting
+    reader = ReadArcs(study.macro)
+    name, text, _ = reader.deck_texts(study.macro.columns(), cheapest)[1]
+    assert study.macro.grid.slews[1] not in STUDY_SLEWS_NS
+    path = study.keep_grid_failure(failed_run(tmp_path / name, text, STOPPED))
+    kept = json.loads(path.read_text())
+    print(kept)
+    assert [(record["deck"], record["setting"]["name"]) for record in kept] == [(name, cheapest.name)]
+    assert "Timestep too small" in kept[0]["failed"]
+    report, _ = study.report()
+    assert report["chosen"] not in (cheapest.name, None)
+    assert report["grid_failures"] == [{"slew": study.macro.grid.slews[1], "setting": cheapest.name,
+                                        "failed": kept[0]["failed"]}]
+
+    # A record that no deck of this build gives fails the report, and so does a garbled one
+    kept[0]["digest"] = "0" * 64
+    path.write_text(json.dumps(kept))
+    with pytest.raises(StudyError, match="not of this build's deck"):
+        study.report()
+    path.write_text("[{\"deck\": ")
+    with pytest.raises(StudyError, match="unreadable record"):
+        study.report()
+    path.unlink()
+    assert path.name == GRID_FAILURES
+    for deck in decks:
+        study.result_path(deck[0]).unlink()
+
+
+def test_only_a_failed_run_of_a_table_deck_is_kept(study, tmp_path):
+    from drat.read_arcs import ReadArcs
+    name, text, _ = ReadArcs(study.macro).deck_texts(study.macro.columns(), FINEST)[0]
+    with pytest.raises(StudyError, match="reported no error"):
+        study.keep_grid_failure(failed_run(tmp_path / "finished", text, "ngspice-45 done\n"))
+    with pytest.raises(StudyError, match="none of this build's table decks"):
+        study.keep_grid_failure(failed_run(tmp_path / "other", text.replace("cycles", "cycle", 1), STOPPED))
+    with pytest.raises(StudyError, match="no deck and log"):
+        study.keep_grid_failure(failed_run(tmp_path / "nolog", text, None))
+    assert not (study.results / "grid_failures.json").exists()

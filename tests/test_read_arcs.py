@@ -10,7 +10,7 @@ from drat.chain import ChainError, ChainMeasure, case_code, chain_cases, chain_f
 from drat.macro import Macro
 from drat.measure import ARC_KINDS, MeasureError
 from drat.ngspice import Result
-from drat.read_arcs import (CARRIED_AT, EVERY_CASE, PICK, REPLAY_CASES, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
+from drat.read_arcs import (EVERY_CASE, PICK, REPLAY_CASES, ReadArcError, ReadArcs, build_tables, check_committed, check_settled,
                             pick_case, pick_table, reproducing_history, rescore, sample_misses)
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -45,16 +45,13 @@ def test_chain_carries_every_case_on_both_words():
         assert {(case, word) for case in cases[port]["after"] for word in (0, 1)} <= after
 
 
-def test_every_corner_but_ss_runs_every_case(arcs, columns):
+def test_every_corner_runs_every_case(arcs, columns):
     assert arcs.chain(columns) == chain_for(every_case())
     assert set(arcs.expected(columns).values()) == {EVERY_CASE[True]["before"], EVERY_CASE[True]["after"],
                                                     EVERY_CASE[False]["before"], EVERY_CASE[False]["after"]}
-    assert set(CARRIED_AT) == {"ss_100C_1v60"}
     for corner in ("tt_025C_1v80", "ss_100C_1v60"):
         other = ReadArcs(Macro(MACRO, corner, build="build/test_read_arcs"))
-        wanted = chain_for({port: dict(CARRIED_AT[corner][port], writes=port == 0) for port in (0, 1)}
-                           if corner in CARRIED_AT else every_case())
-        assert other.chain(columns) == wanted
+        assert other.chain(columns) == chain_for(every_case())
 
 
 def test_every_case_chain_is_the_one_that_its_runs_used():
@@ -63,11 +60,8 @@ def test_every_case_chain_is_the_one_that_its_runs_used():
                                                  "H0 W1 H1 H1 D H1 D H0 D H0 O0")
 
 
-def test_old_selections_keep_their_chains():
-    # The committed ss tables and the committed ff case replay ran these chains
-    assert " ".join(chain_for({port: dict(CARRIED_AT["ss_100C_1v60"][port], writes=port == 0)
-                               for port in (0, 1)})) == ("O1 H0 H0 H1 H0 O0 H0 O1 H0 W0 H0 W1 H1 H1 O0 H1 O1 H1 W0 "
-                                                         "H1 W1")
+def test_committed_replay_keeps_its_chain():
+    # The committed ff case replay ran this chain
     assert " ".join(chain_for({port: dict(REPLAY_CASES["ff_n40C_1v95"][port], writes=port == 0)
                                for port in (0, 1)})) == "O0 H0 H0 H1 H0 O0 H1 H1 O1 H0 O1 H1 W1 H0 W0 H1 O0"
 

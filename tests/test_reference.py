@@ -26,6 +26,20 @@ def test_two_clones_give_one_digest(tmp_path):
     assert "$BUILD/compiled" in normalise(deck(first), first) and "$KIT/libs.tech" in normalise(deck(first), first)
 
 
+def test_a_linked_compiled_folder_gives_the_digest_of_a_build_that_holds_its_own(tmp_path):
+    own, linked = fake_char(tmp_path / "a"), fake_char(tmp_path / "b")
+    linked.kit.root = own.kit.root
+    (own.build / "compiled").mkdir(parents=True)
+    linked.build.mkdir(parents=True)
+    (linked.build / "compiled").symlink_to(own.build / "compiled")
+    # The linked build's deck includes the netlist by its resolved path, in the other clone
+    text = deck(own)
+    assert str(linked.build.resolve()) not in text
+    assert text_digest(text, linked) == text_digest(deck(linked), linked) == text_digest(deck(own), own)
+    # Another folder at that place is no compiled folder of this build
+    assert text_digest(text.replace("/compiled/", "/other/"), linked) != text_digest(deck(linked), linked)
+
+
 def test_changed_deck_changes_digest(tmp_path):
     char = fake_char(tmp_path)
     assert text_digest(deck(char), char) != text_digest(deck(char, "0.01n"), char)

@@ -53,8 +53,8 @@ ps at the most grid points, with its largest error and the points it misses, and
 case sets a value. Each library's opening comment names these histories for its written arcs. Sign-off's vectors
 and the timed paths read in them.
 
-At tt and ff the chain holds every earlier and later cycle of the read-history study at the corner's own clock
-phases, so the tables rest on no selection that the study made at its 10 ns period. Port 0 reads after a read of
+At every corner the chain holds every earlier and later cycle of the read-history study at the corner's own
+clock phases, so the tables rest on no selection that the study made at its 10 ns period. Port 0 reads after a read of
 the same word (SW), of the other word (OW), of the other kept row through the same column (RS) or the other column
 (RO), a write of the same word (WS) or of the other word (WO), and a deselected cycle. It releases into each of
 these but the deselected cycle. Port 1 cannot write, so a write of port 0 deselects it, and its cases are SW, OW,
@@ -64,19 +64,16 @@ A deselected cycle leaves the bit lines as the read before it left them, so a re
 read: DS after a read of the same word, DO after a read of the other word, DR after a read of the other row, and D
 after a write or another deselected cycle. The chain reads each word after DS and after DO.
 
-On the every-case tables of 2026-12-25, ``doc/read_tables.rst`` counts the grid points at which each case sets a
-value and how far each table moved against the tables before, which carried the study's selection. The access
-tables of both ports moved by no more than 0.1 ps, and port 0's release came 5.6 to 7.4 ps later at tt and 1.0 to
-2.5 ps later at ff.
+On the every-case tables of 2026-12-25 (tt and ff) and 2026-12-26 (ss), ``doc/read_tables.rst`` counts the grid
+points at which each case sets a value and how far each table moved against the tables before, which carried the
+study's selection. The access tables of both ports moved by no more than 0.1 ps at tt and ff, and port 0's release
+came 5.6 to 7.4 ps later at tt and 1.0 to 2.5 ps later at ff. At ss every table lies within 2.8 ps (0.2 %) of the
+table before, which also ran at another step setting (gear 0.01 ns), and one case sets every point of an arc: RS
+the access of both ports, WS port 0's release and SW port 1's.
 
 With D split by the read before it, port 1's access slew at ff lies within 0.3 ps of the table before. A trial
 with one code for every deselected cycle had put it 63 to 98 ps higher, because the one case took the latest access
 from DO and the slowest slew from the deselected cycles after other reads (DS and DR).
-
-The ss tables still rest on the selection that the read-history study made at its 10 ns period (``CARRIED_AT`` in
-``drat/read_arcs.py``), where D stands for any deselected cycle. Its chain reads port 1 after DS on both words and
-after DO on word 1 only. They move to every case once the chain study has chosen the step of ss's every-case chain
-(pending row ``chain:every-case/ss_100C_1v60``).
 
 Chains
 ------
@@ -102,7 +99,7 @@ checks it again on the measured values at every point.
      - 6.5
      - 5.5
    * - ss_100C_1v60
-     - 21
+     - 33
      - 11.5
      - 8.5
    * - ff_n40C_1v95
@@ -110,14 +107,14 @@ checks it again on the measured values at every point.
      - 3.5
      - 4.0
 
-The chain of tt and ff is ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D
+The chain of every corner is ``O1 D H0 D H1 H0 H0 H1 H1 O0 H0 O0 H1 O1 H0 O1 H1 W0 H0 W0 H1 W1 H0 W1 H1 H1 D H1 D
 H0 D H0 O0``, where H reads the kept row, O the other kept row, W writes the kept row and D deselects both ports,
 and the digit is the column select.
 
 The full macro's case replay runs its own chain of the cases in ``REPLAY_CASES`` (``drat/read_arcs.py``), which
 must hold every case that sets a value somewhere on the corner's committed tables (``tests/test_replay.py``). At
 ff it is the chain that the committed case replay ran, which holds every case that sets a value on the every-case
-tables.
+tables. At ss it holds the three cases that set the tables, in the chain ``O0 H0 H0 W0 O1 H1 H1 W1``.
 
 Each clock slew of the grid runs the chain of the corner as its own deck, with every clock edge at that slew and
 every load of the grid on pairs of ``dout`` bits, so the decks and the tables are the same on any number of

@@ -18,14 +18,14 @@ written for a corner without a setting.
      - gear, 0.0075 ns step limit
      - 3.3 times
    * - ss_100C_1v60
-     - gear, 0.01 ns step limit
-     - 2.9 times
+     - gear, 0.0075 ns step limit, ``reltol`` 1e-4
+     - not run on the study deck
    * - ff_n40C_1v95
      - gear, 0.0075 ns step limit
      - 1.5 times
 
-Each setting is the cheapest one at which every arc and stage value of the study deck of the read cut lies
-within 1 % or 2 ps of a run at a 0.005 ns step limit. That run agrees with one at the same step and a tenfold
+At tt and ff each setting is the cheapest one at which every arc and stage value of the study deck of the read
+cut lies within 1 % or 2 ps of a run at a 0.005 ns step limit. That run agrees with one at the same step and a tenfold
 tighter ``reltol``. The replay shares the step with the tables, so it cannot see a step error, and the study is
 the only check of it. Run it again with ``make step-study CORNER=...``. The figures are in the report
 `Step study <../step_study.rst>`__.
@@ -45,6 +45,17 @@ are taken from ``build/CORNER/read.json`` where that file holds the same deck. `
 results and writes ``build/CORNER/chain_study/study.json``, from which ``python -m drat.chain_study`` writes the
 section Chain decks of the read tables of the report `Step study <../step_study.rst>`__. A test fails when the
 tables' chain or clock phases at a corner differ from the ones that its committed study ran.
+
+A setting must also run the tables' own deck at every clock slew of the grid. At ss two settings that agree at
+the study slews stopped with 'Timestep too small' on a table deck: gear 0.0075 ns on the 0.3 ns deck at 21.79 ns,
+the first point of a clock chamfer, and gear 0.01 ns with ``reltol`` 1e-4 on the 2.0 ns deck at 662 ns, its stop
+time (runs of 2026-12-26). On the 0.3 ns deck cut to 23 ns, the first of these stops at the same point with
+``itl4`` 100, with ``abstol`` 1e-10, without KLU and with ``rshunt`` 1e12, and passes it with ``reltol`` 1e-4, with
+``trtol`` 1, at 0.005 ns and at 0.01 ns with ``reltol`` 1e-4. ``drat chain-study --keep-failure RUN_FOLDER`` keeps
+the cause of such a run in ``reference/CORNER/chain_study/grid_failures.json`` with the digest of its deck, and the
+study chooses no setting that it names. ss therefore runs gear 0.0075 ns with ``reltol`` 1e-4, the cheapest of
+the settings that ran which agrees at both study slews and has run every deck of the grid. The cheaper candidates
+that have not run are named in the study.
 
 At the 0.05 ns step limit that the decks used before, the figures ran late by up to 62 ps on the access at tt and
 by 20 ps (18 %) on the release slew at ff. While the decks ran at 0.05 ns, ``dout0``'s arcs at ff were left out
