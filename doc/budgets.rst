@@ -278,8 +278,8 @@ characterize``.
        held the samples of an earlier commit, and its libraries became the committed samples
      - CI on commit "A wildcard pending key is named in a library comment ...", 2026-12-25
    * - compiled full macro, the constraint replay's probe decks (one a probe set, 8 ns at the 4 ns period)
-     - processor time 317 to 394 s a deck at tt, 302 to 333 s at ss, 1,071 to 1,169 s at ff, 547 MB, with
-       nine to fourteen other runs sharing the machine's eight cores
+     - processor time 306 to 382 s a deck at tt, 297 to 327 s at ss, 1,031 to 1,139 s at ff, 547 MB, with
+       up to eleven other runs sharing the machine's eight cores
      - ``drat constraint-replay`` at each corner, 2026-12-26 (committed as
        ``reference/CORNER/constraint_SET.json``)
    * - read cut at ss, the chain study's decks of the every-case chain (33 tokens at 20 ns, 662 ns)

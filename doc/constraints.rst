@@ -123,22 +123,24 @@ the committed single-deck replays at each corner, probe by probe.
      - ``hold_plus``
      - ``hold_minus``
    * - tt_025C_1v80
-     - 394
-     - 389
-     - 322
-     - 317
+     - 382
+     - 373
+     - 315
+     - 306
    * - ss_100C_1v60
-     - 333
-     - 328
-     - 308
-     - 302
+     - 327
+     - 321
+     - 306
+     - 297
    * - ff_n40C_1v95
-     - 1,169
-     - 1,129
-     - 1,110
-     - 1,071
+     - 1,139
+     - 1,091
+     - 1,083
+     - 1,031
 
-The decks shared the machine's eight cores with nine to fourteen other runs. Each deck is 8 ns long, so the
+The decks ran in a clean clone and shared the machine's eight cores with up to eleven other runs. A first
+run of the same decks in another clone gave the same outcomes, but its decks named that clone's linked
+compiled folder, so their fingerprints were not this build's and those runs were replaced. Each deck is 8 ns long, so the
 operating point and the preset edge now take a larger share of each run than in the 24 ns single deck. No probe
 deck has run at a candidate setting of the capture study or at a point off the grid, so the time of a replay
 at a converged capture step is not known yet.
