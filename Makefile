@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference sample-check test signoff
+.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference sample-check limit-check test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -90,6 +90,10 @@ behaviour: $(STAMP)
 # The written library against its committed sample in lib/, within 1 % or 2 ps
 sample-check: $(STAMP)
 	$(PYTHON) -m drat.cli sample-check $(TARGET)
+
+# Every input's max_transition within the last slew index of each table that its slew indexes
+limit-check: $(STAMP)
+	$(PYTHON) -m drat.cli limit-check $(TARGET)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -19,6 +19,7 @@ from .history import History, HistoryError
 from .header import HeaderError
 from .kit import KitError
 from .liberty import LibertyError
+from .limits import check as check_limits
 from .macro import Macro, MacroError
 from .measure import MeasureError
 from .netlist import NetlistError
@@ -162,6 +163,10 @@ def main(argv=None):
     sample_check = commands.add_parser("sample-check", help="compare the written library with its committed sample")
     add_target(sample_check)
     sample_check.add_argument("--sample", default=None, help="default lib/MACRO__CORNER.lib")
+    limit_check = commands.add_parser("limit-check", help="hold every input's max_transition within the tables "
+                                                         "that its slew indexes")
+    add_target(limit_check)
+    limit_check.add_argument("--library", default=None, help="default the written library in the build folder")
     arguments = parser.parse_args(argv)
 
     # The command as a library or reference names it, without the build folder, which differs between clones
@@ -280,6 +285,11 @@ def main(argv=None):
             sample = arguments.sample or f"lib/{macro.library_path.name}"
             check_sample(macro.library_path, sample)
             print(f"drat: {macro.library_path} agrees with {sample}")
+        elif arguments.command == "limit-check":
+            library = arguments.library or macro.library_path
+            count = check_limits(library)
+            print(f"drat: every input's max_transition in {library} lies within the tables that its slew indexes "
+                  f"({count} tables)")
         elif arguments.command == "constraint-replay":
             replayer = ConstraintReplay(Constraints(macro, arguments.constraint_grid))
             if not arguments.merge:
