@@ -61,9 +61,10 @@ Grid
 ----
 
 ``make characterize`` searches the full grid: the kit's indices (0.00125, 0.005 and 0.04 ns) with 0.3 ns and
-2.0 ns added on both axes, so that the tables reach the inputs' ``max_transition``. The committed
-searches that CI's libraries take cover the kit's indices alone at tt and ss (the full grid at ff), and those
-libraries give the data pins a ``max_transition`` of 0.04 ns. The clock slew, data slew and period of the probes are
+2.0 ns added on both axes. Every input's ``max_transition`` is the last slew index of the tables that its slew
+indexes, so that STA never extrapolates them. The committed searches that CI's libraries take cover the kit's
+indices alone at tt and ss (the full grid at ff). The setup and hold tables are the only tables on the clocks
+of those two libraries, so both the data pins and the clocks have a ``max_transition`` of 0.04 ns there. The clock slew, data slew and period of the probes are
 chosen so that the slowest ramps and the widest bracket fit between the edges.
 
 Constraint replay
@@ -219,7 +220,7 @@ search stopped at its end check, first because a setup probe at 0.3 ns clock sle
 passed at -0.384 ns, the end of the earlier bracket, and then, with the present brackets, because a hold
 probe at 2.0 ns clock slew and 0.00125 ns data slew still failed at +0.704 ns. A bracket that reaches
 further would lengthen the full grid's period past 10 ns at every corner, so the ss library is written on
-the kit's indices alone (10 calls, 21 runs, 771 s), with a ``max_transition`` of 0.04 ns on the data pins,
+the kit's indices alone (10 calls, 21 runs, 771 s), with a ``max_transition`` of 0.04 ns on the data pins and clocks,
 and the pending list holds the full grid at ss.
 
 .. list-table:: Constraints at 0.04 ns clock slew and 0.04 ns data slew (ns), the largest bit of each port

@@ -19,8 +19,9 @@ review of the read tables over the carried histories, made with the change in
 progress by a reviewer with no part in it, who read the issue, the
 architecture and the changed modules and worked each case with the project's
 functions. H8 was found by the characterisation runs of that change. T12 to
-T16 come from the section Review of the fifth turn's changes. A row whose fix
-is not built yet names its row of ``signoff/pending``.
+T16 come from the section Review of the fifth turn's changes. L1 and later
+rows are faults found in the written libraries. A row whose fix is not built
+yet names its row of ``signoff/pending``.
 
 .. list-table:: Findings R0 to R13
    :header-rows: 1
@@ -833,7 +834,23 @@ is not built yet names its row of ``signoff/pending``.
      - One deck a probe set, each from its own operating point and preset
        edge and with its own result and fingerprint, joined by a merge
        that fails on a missing probe set or one of another deck or
-       netlist. The decks have not run yet at any corner
-       (``constraint-replay:probe-decks`` on the pending list).
+       netlist. The decks ran at every corner on the grid point on
+       2026-12-26 (``doc/constraints.rst``); none has run at a candidate
+       capture setting or off the grid
+       (``constraint-replay:probe-deck-times`` on the pending list).
      - ``tests/test_constraint_replay.py`` (unchained decks, the merge); the
        constraint replay at both points and every corner, when run.
+
+.. list-table:: Faults found in the written libraries
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Id
+     - Fault
+     - Fix
+     - Test
+   * - L1
+     - tt and ss clocks had a 2 ns ``max_transition`` over setup and hold
+       tables ending at 0.04 ns.
+     - The least last index of the clock's tables.
+     - ``tests/test_limits.py``, ``make limit-check``.

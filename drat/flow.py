@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import capacitance
 from .constraint_replay import PROBE_SETS, ConstraintReplay, set_file
-from .liberty import LibraryModel, Pin, TimingArc, write_liberty
+from .liberty import CONSTRAINT_TABLES, LibraryModel, Pin, TimingArc, write_liberty
 from .read_arcs import (CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed,
                         reproducing_history)
 from .reference import ReferenceError, verify
@@ -135,11 +135,33 @@ def history_notes(pin, port, history):
     return lines
 
 
+def slew_ends(pins):
+    """{input pin: least last slew index} over the written tables that the pin's slew indexes.
+
+    index_1 of every table is the related pin's slew, and index_2 of a constraint table the constrained pin's.
+    """
+    ends = {}
+
+    def bound(name, last):
+        ends[name] = min(ends.get(name, last), last)
+
+    for pin in pins:
+        arcs = pin.arcs + [arc for bit_arcs in pin.bit_arcs.values() for arc in bit_arcs]
+        for arc in arcs:
+            for name, table in arc.tables.items():
+                bound(arc.related_pin, table.index_1[-1])
+                if name in CONSTRAINT_TABLES:
+                    bound(pin.name, table.index_2[-1])
+    return ends
+
+
 def library_model(macro, tables, command, left_out, capacitances, constraints=None, data_limit=None, history=None):
     """The library of one macro at one corner from its measured tables.
 
-    constraints: ({pin: [TimingArc]}, {bus: {bit: [TimingArc]}}) of the setup and hold arcs. data_limit is the
-    last data slew of the constraint tables, which becomes the max_transition of every input but the clocks.
+    constraints: ({pin: [TimingArc]}, {bus: {bit: [TimingArc]}}) of the setup and hold arcs. Every input's
+    max_transition is the least last slew index of the written tables that its slew indexes. An input whose slew
+    indexes no written table takes the last clock slew of the read grid if it is a clock, and data_limit, the last
+    data slew of the setup and hold search, if it is not.
     """
     whole, by_bit = constraints if constraints is not None else ({}, {})
     header, grid = macro.header, macro.grid
@@ -147,7 +169,6 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
     for info in header.pins:
         pin = Pin(info.name, info.direction, bus_type=info.bus_type, clock=info.clock)
         if info.clock or info.direction == "input":
-            pin.max_transition = grid.slews[-1] if info.clock or data_limit is None else data_limit
             if info.name not in capacitances:
                 raise FlowError(f"no capacitance of input pin {info.name}")
             rise, fall = capacitances[info.name]["rise"], capacitances[info.name]["fall"]
@@ -179,6 +200,13 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
         pins.append(pin)
     if missing := (set(whole) | set(by_bit)) - {info.name for info in header.pins}:
         raise FlowError(f"constraint arcs for pins the macro lacks: {sorted(missing)}")
+
+    # Hold each input to the tables that its slew indexes, so that STA never extrapolates them
+    ends = slew_ends(pins)
+    for pin in pins:
+        if pin.clock or pin.direction == "input":
+            fallback = grid.slews[-1] if pin.clock or data_limit is None else data_limit
+            pin.max_transition = ends.get(pin.name, fallback)
     return LibraryModel(name=f"{macro.macro.name}__{macro.corner.name}", cell=macro.macro.name,
                         corner=macro.corner, header=header, pins=pins, command=command, notes=notes,
                         area=macro.kit.macro_area(macro.macro.name))

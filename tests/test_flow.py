@@ -4,9 +4,10 @@ import json
 
 import pytest
 
-from drat.flow import UNBUILT_KINDS, FlowError, first_clause, left_out_notes, leave_out_rows, library_model
+from drat.flow import (UNBUILT_KINDS, FlowError, first_clause, left_out_notes, leave_out_rows, library_model,
+                       slew_ends)
 from drat.macro import Macro
-from drat.liberty import read_tables, write_liberty
+from drat.liberty import Pin, TimingArc, read_tables, write_liberty
 from drat.table import Table
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
@@ -75,6 +76,64 @@ def test_input_pin_without_capacitance_fails(macro):
     del capacitances["wmask0"]
     with pytest.raises(FlowError, match="no capacitance of input pin wmask0"):
         library_model(macro, fake_tables(macro.grid), "drat test", {}, capacitances, history=HISTORY)
+
+
+KIT_SLEWS = [0.00125, 0.005, 0.04]
+
+
+def constraint_arcs(clock, clock_slews, data_slews, offset=0.1):
+    values = [[offset + 0.01 * i + 0.001 * j for j in range(len(data_slews))] for i in range(len(clock_slews))]
+    return [TimingArc(clock, timing_type, {name: Table(clock_slews, data_slews, values)
+                                           for name in ("rise_constraint", "fall_constraint")})
+            for timing_type in ("setup_rising", "hold_rising")]
+
+
+def limits_of(model):
+    return {pin.name: pin.max_transition for pin in model.pins if pin.max_transition is not None}
+
+
+def test_clock_limit_from_written_tables(macro):
+    # Read arcs to the grid's last clock slew and constraints at the kit's indices on both clocks
+    whole = {"csb0": constraint_arcs("clk0", KIT_SLEWS, KIT_SLEWS), "csb1": constraint_arcs("clk1", KIT_SLEWS, KIT_SLEWS)}
+    by_bit = {"addr1": {bit: constraint_arcs("clk1", KIT_SLEWS, [0.00125, 0.3]) for bit in range(8)}}
+    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro),
+                          (whole, by_bit), 0.04, HISTORY)
+    limits = limits_of(model)
+    print(limits)
+    assert macro.grid.slews[-1] > 0.04
+    assert limits["clk0"] == limits["clk1"] == 0.04
+    assert limits["csb0"] == 0.04 and limits["addr1"] == 0.3
+    # Inputs that no written table is indexed by take the search's last data slew
+    assert limits["din0"] == limits["wmask0"] == 0.04
+
+
+def test_clock_limit_without_tables(macro):
+    # With both read arcs of port 1 left out and no constraint arcs, clk1's slew indexes no table
+    left_out = {("dout1", "falling_edge"): "missed"}
+    model = library_model(macro, fake_tables(macro.grid), "drat test", left_out, fake_capacitances(macro),
+                          ({"csb0": constraint_arcs("clk0", KIT_SLEWS, KIT_SLEWS)}, {}), 0.3, HISTORY)
+    limits = limits_of(model)
+    print(limits)
+    assert limits["clk0"] == 0.04
+    assert limits["clk1"] == macro.grid.slews[-1]
+    assert limits["csb0"] == 0.04 and limits["addr0"] == 0.3
+
+
+def test_clock_limit_read_arcs_alone(macro):
+    model = library_model(macro, fake_tables(macro.grid), "drat test", {}, fake_capacitances(macro), history=HISTORY)
+    assert limits_of(model)["clk0"] == macro.grid.slews[-1]
+
+
+@pytest.mark.parametrize("order", ["short first", "short last"])
+def test_slew_ends_take_the_least(order):
+    long = Table([0.01, 2.0], [0.001, 0.1], [[1, 2], [3, 4]])
+    short = constraint_arcs("clk0", [0.01, 0.3], [0.01, 0.5])
+    read = TimingArc("clk0", "falling_edge", {"cell_rise": long})
+    arcs = short + [read] if order == "short first" else [read] + short
+    pins = [Pin("csb0", "input", arcs=arcs)]
+    ends = slew_ends(pins)
+    print(order, ends)
+    assert ends == {"clk0": 0.3, "csb0": 0.5}
 
 
 def arcs_of(model, pin):

@@ -17,15 +17,17 @@ fails on an import that runs up or sideways, on an import inside a function and 
      - content
    * - 1
      - ``kit``, ``header``, ``netlist``, ``compile``, ``cut``, ``stimulus``, ``chain``, ``ngspice``, ``search``,
-       ``table``, ``numerics``, ``liberty``, ``measure``, ``reference``, ``report``
+       ``table``, ``numerics``, ``liberty``, ``measure``, ``reference``, ``report``, ``sample``
      - readers of the kit, the compiler and cutter, the read stimulus, the read chains of both ports and the
        cases they hold, the batch runner, the bisection, NLDM tables, the transient settings, the Liberty writer
-       and reader, level checks, fingerprints of decks and netlists, the kit comparison report
+       and reader, level checks, fingerprints of decks and netlists, the kit comparison report, the written
+       library against its sample
    * - 2
-     - ``macro``
+     - ``macro``, ``limits``
      - the macro at a corner (``Macro``): kit, corner, headers, read grid, netlists and the read cut, kept rows,
        column maps, pin nodes, the instance line, storage lines and holds, and deck text from a template in
-       ``drat/decks/``
+       ``drat/decks/``. ``limits`` holds each input's ``max_transition`` of a written library within the tables
+       that its slew indexes
    * - 3
      - ``capture``
      - the capture cut, its stimulus and the judgement of one probe
@@ -40,10 +42,10 @@ fails on an import that runs up or sideways, on an import inside a function and 
        setup and hold search, the constraint replay, the read-behaviour runs, the step study and the
        read-history study
    * - 6
-     - ``replay``, ``capacitance_study``
+     - ``replay``, ``capacitance_study``, ``chain_study``
      - ``replay`` is the read replay (the stages of the cut against the full macro, and the case replay of the
        full macro under the rule of the read tables). ``capacitance_study`` is the step study of the capacitance
-       deck
+       deck, and ``chain_study`` the step study of the read tables' chain decks
    * - 7
      - ``flow``, ``capture_study``
      - ``flow`` runs the measurements of a corner in order, writes its Liberty and ``characterize.json``, and

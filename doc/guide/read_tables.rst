@@ -25,8 +25,9 @@ The clock-slew index holds the kit's shipped indices, 0.3 ns, and the ``sky130_f
 transition converted from its 20/80 thresholds to the macro's 10/90 thresholds (2.0 ns). The load index holds
 the kit's indices, a point in the middle of each of their intervals on a log scale (0.00345, 0.0138 and
 0.0525 pF), and 0.1 pF. The middle points are there because the access slew bends with load, and a linear
-interpolation over the kit's intervals missed the full macro by up to 16 %. The last index of each is the pin's
-``max_transition`` or ``max_capacitance``.
+interpolation over the kit's intervals missed the full macro by up to 16 %. The last load index is the
+``max_capacitance`` of each ``dout``. A clock's ``max_transition`` is the last clock slew that every table on the
+clock reaches, so it is 2.0 ns only where the setup and hold tables reach it too.
 
 Cases in the tables
 -------------------

@@ -46,7 +46,7 @@ The last clock slew of the grid is converted at each corner from that corner's `
 | release of each `dout` | `rising_edge` from the port's clock, with `cell_fall` and `fall_transition`, both from the later cycle with the earliest release at each point, for a port selected in the cycle that the edge starts (`when : "!csb0"`, `!csb1` on port 1) |
 | setup and hold | `setup_rising` and `hold_rising` on every input register against its clock, with `rise_constraint` and `fall_constraint` over clock slew by data slew |
 | input capacitance | `rise_capacitance`, `fall_capacitance` and their mean as `capacitance` on every input pin, a bus carrying the largest value of its bits |
-| limits | `max_transition` on every input (the last clock slew of the read tables on the clocks, the last data slew of the setup and hold tables on the other inputs), `max_capacitance` on each `dout` (the last load of the read tables) |
+| limits | `max_transition` on every input, the least last slew index of the written tables that its slew indexes (clock slew on a clock, data slew of the setup and hold tables on the other inputs), so that STA never extrapolates a table; an input that indexes no written table takes the last clock slew of the read grid if it is a clock, and the last data slew of the setup and hold search if not; `max_capacitance` on each `dout` (the last load of the read tables) |
 | library defaults | the table below |
 | area | the product of the LEF's `SIZE`, with every decimal of the LEF kept (190712.55 square microns for the first macro) |
 
@@ -69,7 +69,7 @@ No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakag
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole, compares each written library with its sample in `lib/` and prints `signoff/pending`. CI prints the time of each stage, and a replay miss or a library that differs from its sample fails it.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole, compares each written library with its sample in `lib/`, holds every input's `max_transition` within the tables that its slew indexes (`make limit-check`) and prints `signoff/pending`. CI prints the time of each stage, and a replay miss, a library that differs from its sample or a `max_transition` past a table's last index fails it.
 
 | step | in CI | from `reference/CORNER/` |
 | --- | --- | --- |
@@ -81,6 +81,7 @@ No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakag
 | read deck on the full macro | fingerprint checked | every corner |
 | constraint replay on the full macro | verdict and values checked against the Liberty, fingerprint checked | every corner |
 | written library against its sample | every corner, within 1 % or 2 ps | `lib/` |
+| `max_transition` of every input against the last slew index of each table that its slew indexes | every corner | |
 
 The full-macro decks, the searches and the read tables' decks of three corners take more of ngspice's time than CI's 60 minutes on two cores hold ([Budgets](doc/budgets.rst)). CI therefore holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
 
