@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONSTRAINT_GRID ?= full
 TARGET := --macro $(MACRO) --corner $(CORNER)
 
-.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference sample-check limit-check test signoff
+.PHONY: characterize constraints characterize-rest characterize-sample cut replay replay-full replay-cut replay-check constraint-replay stage-replay step-study history behaviour reference reuse-reference sample-check limit-check kit-check test signoff
 
 # Create the virtual environment on first use
 $(STAMP): pyproject.toml
@@ -94,6 +94,10 @@ sample-check: $(STAMP)
 # Every input's max_transition within the last slew index of each table that its slew indexes
 limit-check: $(STAMP)
 	$(PYTHON) -m drat.cli limit-check $(TARGET)
+
+# Every table of the written library that the kit ships at the corner, median error at most 25 %
+kit-check: $(STAMP)
+	$(PYTHON) -m drat.cli kit-check $(TARGET)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

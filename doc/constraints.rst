@@ -63,8 +63,10 @@ Grid
 ``make characterize`` searches the full grid: the kit's indices (0.00125, 0.005 and 0.04 ns) with 0.3 ns and
 2.0 ns added on both axes. Every input's ``max_transition`` is the last slew index of the tables that its slew
 indexes, so that STA never extrapolates them. The committed searches that CI's libraries take cover the kit's
-indices alone at tt and ss (the full grid at ff). The setup and hold tables are the only tables on the clocks
-of those two libraries, so both the data pins and the clocks have a ``max_transition`` of 0.04 ns there. The clock slew, data slew and period of the probes are
+indices alone at tt and ss (the full grid at ff). At ss the setup and hold tables are the only tables on the
+clocks, so both the data pins and the clocks have a ``max_transition`` of 0.04 ns there. The tt library leaves
+setup and hold out, because they miss the kit's shipped tables (see the Kit comparison report), so its clocks
+index no table and keep the read grid's 2.0 ns, and its data pins the search's 0.04 ns. The clock slew, data slew and period of the probes are
 chosen so that the slowest ramps and the widest bracket fit between the edges.
 
 Constraint replay
@@ -78,7 +80,8 @@ clock-to-Q. A miss fails the command and CI. Within a class, the registers alter
 and the falling data edge, and each register's hold probe takes the edge of its setup probe, so the
 address, data, mask and chip-select classes replay all four tables. ``web0`` has no second pin, so its
 replay covers the rise tables of setup and hold. ``drat replay-check`` then requires that the replayed
-values are the ones the written Liberty holds.
+values are the ones the written Liberty holds. An arc that the pending list leaves out of the library, as
+every setup and hold arc is at tt, is held to the search's table as the library would write it.
 
 Each probe set is a deck of its own on the full macro:
 
@@ -191,7 +194,7 @@ drives 46, so their setup is 20 to 51 ps larger and their hold 22 to 40 ps small
 the data-slew axis a table moves by up to 0.221 ns, and along the clock-slew axis by up to 0.118 ns. The address bits of a bus differ by up to
 4 ps (setup rise), and every other bus agrees to the picosecond.
 
-The kit-index search at tt that CI's library takes is committed as ``reference/tt_025C_1v80/constraints.json``, with its constraint replay as ``reference/tt_025C_1v80/constraint.json``. Both ran in CI's stages on the commit "References of the slow and fast corners ..." (2026-12-23) in a clean clone on two cores: the search took 10 calls and 21 runs in 720 s, and in the constraint replay every one of the 110 plus probes (55 registers, setup and hold) captured and every one of the 110 minus probes failed. Its tables equal, to the last digit, those of the earlier kit-index search with the 0.512 ns brackets. At the nine points that the kit's indices and the full grid share, the two searches differ by up to 3 ps (median 1 ps), because their decks differ in period (4 ns and 10 ns) and in the other slots they carry. With the present brackets, ``make characterize`` at tt reproduced the full grid's tables of the earlier run except two values, which moved by 1 ps, and ``lib/`` holds that library.
+The kit-index search at tt that CI's library takes is committed as ``reference/tt_025C_1v80/constraints.json``, with its constraint replay as ``reference/tt_025C_1v80/constraint.json``. Both ran in CI's stages on the commit "References of the slow and fast corners ..." (2026-12-23) in a clean clone on two cores: the search took 10 calls and 21 runs in 720 s, and in the constraint replay every one of the 110 plus probes (55 registers, setup and hold) captured and every one of the 110 minus probes failed. Its tables equal, to the last digit, those of the earlier kit-index search with the 0.512 ns brackets. At the nine points that the kit's indices and the full grid share, the two searches differ by up to 3 ps (median 1 ps), because their decks differ in period (4 ns and 10 ns) and in the other slots they carry. With the present brackets, ``make characterize`` at tt reproduced the full grid's tables of the earlier run except two values, which moved by 1 ps.
 
 Searches split over eight decks a call
 --------------------------------------

@@ -854,3 +854,8 @@ yet names its row of ``signoff/pending``.
        tables ending at 0.04 ns.
      - The least last index of the clock's tables.
      - ``tests/test_limits.py``, ``make limit-check``.
+   * - L2
+     - tt setup and hold missed the kit's tables by a median 265 to 546 %
+       and stayed in the library.
+     - Every shipped table compared; misses left out with a pending row.
+     - ``tests/test_kit_check.py``, ``make kit-check``.

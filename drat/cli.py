@@ -18,12 +18,15 @@ from .chain import ChainError
 from .history import History, HistoryError
 from .header import HeaderError
 from .kit import KitError
+from .kit_check import KitCheckError, shipped_library
+from .kit_check import check as check_kit
 from .liberty import LibertyError
 from .limits import check as check_limits
 from .macro import Macro, MacroError
 from .measure import MeasureError
 from .netlist import NetlistError
 from .ngspice import RunError
+from .pending import PendingError, leave_out_rows
 from .read_arcs import ReadArcError
 from .reference import FILES, ReferenceError
 from .reference import place as place_reference
@@ -40,7 +43,7 @@ from .chain_study import ChainStudy
 from .table import TableError
 
 ERRORS = (BehaviourError, CapacitanceError, CapacitanceStudyError, CaptureStudyError, ChainError, CompileError,
-          ConstraintError, CutError, FlowError, HeaderError, KitError, HistoryError, LibertyError, MacroError, MeasureError, NetlistError, ReadArcError, ReferenceError, ReplayError,
+          ConstraintError, CutError, FlowError, HeaderError, KitError, KitCheckError, HistoryError, LibertyError, MacroError, MeasureError, NetlistError, PendingError, ReadArcError, ReferenceError, ReplayError,
           RunError, SampleError, StudyError, TableError)
 
 
@@ -167,6 +170,11 @@ def main(argv=None):
                                                          "that its slew indexes")
     add_target(limit_check)
     limit_check.add_argument("--library", default=None, help="default the written library in the build folder")
+    kit_check = commands.add_parser("kit-check", help="compare the written library with the kit's shipped tables "
+                                                     "at the corner, median error at most 25 %%")
+    add_target(kit_check)
+    kit_check.add_argument("--library", default=None, help="default the written library in the build folder")
+    kit_check.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
 
     # The command as a library or reference names it, without the build folder, which differs between clones
@@ -288,8 +296,22 @@ def main(argv=None):
         elif arguments.command == "limit-check":
             library = arguments.library or macro.library_path
             count = check_limits(library)
-            print(f"drat: every input's max_transition in {library} lies within the tables that its slew indexes "
-                  f"({count} tables)")
+            print(f"drat: {library} holds {count} tables, and every input's max_transition lies within each table "
+                  f"that its slew indexes")
+        elif arguments.command == "kit-check":
+            library = arguments.library or macro.library_path
+            shipped = shipped_library(macro.kit, macro.macro.name, macro.corner)
+            if shipped is None:
+                print(f"drat: the kit ships no Liberty of {macro.macro.name} at {macro.corner.name}, so {library} is "
+                      f"compared with nothing")
+            else:
+                findings = check_kit(library, shipped, arguments.pending, macro.macro.name, macro.corner.name)
+                counts = {}
+                for finding in findings:
+                    counts[finding.status] = counts.get(finding.status, 0) + 1
+                print(f"drat: every table of {library} that {shipped.name} also holds lies within a median error "
+                      f"of 25 % of it; the kit's {len(findings)} tables are "
+                      + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())))
         elif arguments.command == "constraint-replay":
             replayer = ConstraintReplay(Constraints(macro, arguments.constraint_grid))
             if not arguments.merge:
@@ -312,7 +334,8 @@ def main(argv=None):
             passed, report = check(Replay(macro), stages_only=arguments.stages_only, pending=arguments.pending,
                                    first_slews=arguments.first_slews)
             if not arguments.stages_only:
-                constraint_passed, _ = check_constraint_replay(macro, macro.library_path)
+                left_out = leave_out_rows(arguments.pending, macro.macro.name, macro.corner.name)
+                constraint_passed, _ = check_constraint_replay(macro, macro.library_path, left_out)
                 passed = passed and constraint_passed
             print(f"drat: wrote {report}")
             if not passed:

@@ -9,7 +9,7 @@ from .capture import PROBES, ConstraintError, Probe, Slot, bus_of, judge, period
 from .liberty import read_tables
 from .macro import FULL_PEAK_MB
 from .reference import ReferenceError, files_digest, text_digest, verify
-from .constraints import BRACKET_ENDS_NS, Constraints, written_tables
+from .constraints import BRACKET_ENDS_NS, Constraints, searched_tables, written_tables
 
 # Liberty holds 5 significant digits, so a written constraint may differ from the searched one by this much
 WRITTEN_TOLERANCE_NS = 1e-5
@@ -243,15 +243,25 @@ class ConstraintReplay:
         return report
 
 
-def check_written(report, library):
-    """The replayed values must be the Liberty's own; returns the largest difference in ns."""
+def check_written(report, library, left_out=(), searched=None):
+    """The replayed values must be the Liberty's own; returns the largest difference in ns.
+
+    An arc that the pending list leaves out of the library is held to the search's table as the library would
+    write it, searched being {(pin or bit, clock, timing_type, table): Table}.
+    """
     tables = read_tables(library)
     largest = 0.0
     for key, value in report["values_ns"].items():
         pin, probe_name = key.split("/")
         probe = next(probe for probe in PROBES if probe.name == probe_name)
         clock = {"0": "clk0", "1": "clk1"}[bus_of(pin)[0][-1]]
-        written = liberty_value(tables, pin, clock, probe, REPLAY_POINT)
+        source = tables
+        if (bus_of(pin)[0], probe.timing_type) in left_out:
+            if searched is None:
+                raise ConstraintError(f"{pin} {probe.timing_type} is left out of {library}, and no search holds "
+                                      f"its values")
+            source = searched
+        written = liberty_value(source, pin, clock, probe, REPLAY_POINT)
         largest = max(largest, abs(written - value))
     if largest > WRITTEN_TOLERANCE_NS:
         raise ConstraintError(f"the replayed constraints differ from {library} by up to {largest * 1000:.3f} ps")
@@ -289,10 +299,11 @@ def check_sets(stored, current):
             raise ConstraintError(str(error)) from None
 
 
-def check_report(path, library, current):
+def check_report(path, library, current, left_out=(), searched=None):
     """(passed, largest difference in ns) of a constraint replay report, on the values that library holds.
 
-    current gives the fingerprint of every probe set's deck that this build writes.
+    current gives the fingerprint of every probe set's deck that this build writes. left_out and searched are
+    check_written's.
     """
     path = Path(path)
     if not path.is_file():
@@ -301,18 +312,32 @@ def check_report(path, library, current):
         constraint = json.loads(path.read_text())
         passed = constraint["passed"]
         check_sets(constraint.get("fingerprint"), current)
-        difference = check_written(constraint, library)
+        difference = check_written(constraint, library, left_out, searched)
     except (ValueError, KeyError, TypeError) as error:
         raise ConstraintError(f"{path}: unreadable constraint replay results ({error})") from None
     except (ConstraintError, ReferenceError) as error:
         raise ConstraintError(f"{path}: {error}") from None
     if passed not in (True, False):
         raise ConstraintError(f"{path}: verdict {passed!r} is neither true nor false")
+    held = " and, for the arcs that it leaves out, of the search" if searched is not None else ""
     print(f"replay: constraint replay {'pass' if passed else 'FAIL'}, replayed values within "
-          f"{difference * 1000:.4f} ps of {Path(library).name}", flush=True)
+          f"{difference * 1000:.4f} ps of {Path(library).name}{held}", flush=True)
     return passed, difference
 
 
-def check(macro, library):
-    """(passed, largest difference in ns): the corner's constraint replay against library and this build."""
-    return check_report(macro.folder / "replay" / "constraint.json", library, lambda: current_fingerprint(macro))
+def check(macro, library, left_out=()):
+    """(passed, largest difference in ns): the corner's constraint replay against library and this build.
+
+    left_out holds the (pin, timing_type) of the arcs that the pending list leaves out of the library, whose
+    replayed values are held to the search in the build's constraints.json.
+    """
+    searched = None
+    if any(timing_type in ("setup_rising", "hold_rising") for _, timing_type in left_out):
+        path = macro.folder / "constraints.json"
+        try:
+            summary = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise ConstraintError(f"{path}: no search to hold the left-out arcs' replay to ({error})") from None
+        searched = written_tables(*searched_tables(summary, path))
+    return check_report(macro.folder / "replay" / "constraint.json", library, lambda: current_fingerprint(macro),
+                        left_out, searched)

@@ -109,14 +109,9 @@ class Constraints:
         try:
             summary = json.loads(path.read_text())
             grid, digest = summary["grid"], summary["cut_sha256"]
-            registers = [Register(**register) for register in summary["registers"]]
-            tables = {}
-            for key, values in summary["tables"].items():
-                pin, timing_type, name = key.split("/")
-                values = [[searched_value(value) for value in row] for row in values]
-                tables[(pin, timing_type, name)] = Table(summary["clock_slews"], summary["data_slews"], values)
-        except (ValueError, KeyError, TypeError, SearchError) as error:
+        except (ValueError, KeyError, TypeError) as error:
             raise ConstraintError(f"{path}: unreadable constraint results ({error})") from None
+        tables, registers = searched_tables(summary, path)
         if grid != self.grid:
             raise ConstraintError(f"{path} holds the {grid} grid, not the {self.grid} grid")
         self.make_cut()
@@ -130,6 +125,20 @@ class Constraints:
         except ReferenceError as error:
             raise ConstraintError(str(error)) from None
         return tables, summary
+
+
+def searched_tables(summary, path):
+    """({(pin, timing_type, table): Table}, [Register]) of a search's results as constraints.json holds them."""
+    try:
+        registers = [Register(**register) for register in summary["registers"]]
+        tables = {}
+        for key, values in summary["tables"].items():
+            pin, timing_type, name = key.split("/")
+            values = [[searched_value(value) for value in row] for row in values]
+            tables[(pin, timing_type, name)] = Table(summary["clock_slews"], summary["data_slews"], values)
+    except (ValueError, KeyError, TypeError, SearchError) as error:
+        raise ConstraintError(f"{path}: unreadable constraint results ({error})") from None
+    return tables, registers
 
 
 def arcs_by_pin(tables, registers, resolution=RESOLUTION_NS):

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import capacitance
 from .constraint_replay import PROBE_SETS, ConstraintReplay, set_file
 from .liberty import CONSTRAINT_TABLES, LibraryModel, Pin, TimingArc, write_liberty
+from .pending import first_clause, leave_out_rows, pending_rows, row_name
 from .read_arcs import (CASE_NAMES, READ_ARCS, ReadArcError, ReadArcs, carried, check_committed,
                         reproducing_history)
 from .reference import ReferenceError, verify
@@ -21,19 +22,6 @@ class FlowError(Exception):
     pass
 
 
-def leave_out_rows(pending_path, cell, corner):
-    """Arcs that the pending list holds out of the library: {(pin, timing_type): reason}."""
-    prefix = f"arc:{cell}/{corner}/"
-    found = {}
-    for key, reason in pending_rows(pending_path):
-        if key.startswith(prefix):
-            parts = key[len(prefix):].split("/")
-            if len(parts) != 2:
-                raise FlowError(f"{pending_path}: arc row {key} is not {prefix}PIN/TIMING_TYPE")
-            found[tuple(parts)] = reason
-    return found
-
-
 # Table kinds that no library holds yet, each with the kind of its pending row
 UNBUILT_KINDS = (
     ("min_pulse_width on clk0 and clk1", "pulse-width"),
@@ -42,35 +30,6 @@ UNBUILT_KINDS = (
     ("leakage_power", "leakage"),
     ("the release of dout into a deselected cycle", "release-deselected"),
 )
-
-
-def pending_rows(pending_path):
-    """[(key, reason)] of the pending list, in its order."""
-    path = Path(pending_path)
-    if not path.is_file():
-        raise FlowError(f"no pending list at {path}")
-    rows = []
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows.append((key, reason.strip()))
-    return rows
-
-
-def first_clause(reason):
-    """The reason up to its first semicolon outside parentheses."""
-    depth = 0
-    for index, character in enumerate(reason):
-        depth += {"(": 1, ")": -1}.get(character, 0)
-        if character == ";" and depth == 0:
-            return reason[:index].rstrip()
-    return reason
-
-
-def row_name(key):
-    """A pending key as a Liberty comment can hold it, with a wildcard corner spelled out, because /* opens a
-    comment."""
-    return f"{key[:-2]} (every corner)" if key.endswith("/*") else key
 
 
 def left_out_notes(pending_path, cell, corner, left_out, constraint_grid):
@@ -195,8 +154,13 @@ def library_model(macro, tables, command, left_out, capacitances, constraints=No
         if info.name.startswith("din"):
             port = int(info.name[-1])
             pin.memory_write = (f"addr{port}", f"clk{port}")
-        pin.arcs += whole.get(info.name, [])
-        pin.bit_arcs = dict(by_bit.get(info.name, {}))
+
+        # Leave out the setup and hold arcs that the pending list holds out, on the bus and on each bit
+        def kept(arcs):
+            return [arc for arc in arcs if (info.name, arc.timing_type) not in left_out]
+
+        pin.arcs += kept(whole.get(info.name, []))
+        pin.bit_arcs = {bit: kept(arcs) for bit, arcs in by_bit.get(info.name, {}).items() if kept(arcs)}
         pins.append(pin)
     if missing := (set(whole) | set(by_bit)) - {info.name for info in header.pins}:
         raise FlowError(f"constraint arcs for pins the macro lacks: {sorted(missing)}")

@@ -1,5 +1,6 @@
 """drat command tests without ngspice"""
 
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -14,7 +15,8 @@ TARGET = ["--macro", "m", "--corner", "tt_025C_1v80"]
 def checks(monkeypatch, tmp_path):
     """Stub the macro and both replay checks; returns the verdicts to give and the calls seen."""
     state = {"read": True, "constraint": True, "calls": []}
-    macro = SimpleNamespace(library_path=tmp_path / "m.lib", corner=SimpleNamespace(name="tt_025C_1v80"))
+    macro = SimpleNamespace(library_path=tmp_path / "m.lib", corner=SimpleNamespace(name="tt_025C_1v80"),
+                            macro=SimpleNamespace(name="sky130_sram_1kbyte_1rw1r_32x256_8"))
     monkeypatch.setattr(cli, "Macro", lambda *arguments: macro)
     monkeypatch.setattr(cli, "Replay", lambda macro: "replay")
 
@@ -22,8 +24,9 @@ def checks(monkeypatch, tmp_path):
         state["calls"].append("read stages" if stages_only else "read")
         return state["read"], tmp_path / "report.json"
 
-    def constraint(macro, library):
+    def constraint(macro, library, left_out=()):
         state["calls"].append("constraint")
+        state["left_out"] = left_out
         return state["constraint"], 0.0
 
     monkeypatch.setattr(cli, "check", read)
@@ -37,6 +40,14 @@ def test_replay_check_fails_when_either_check_fails(checks, read, constraint, st
     checks["read"], checks["constraint"] = read, constraint
     assert cli.main(["replay-check"] + TARGET) == status
     assert checks["calls"] == ["read", "constraint"]
+
+
+def test_replay_check_passes_the_left_out_arcs(checks, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("arc:sky130_sram_1kbyte_1rw1r_32x256_8/tt_025C_1v80/csb0/hold_rising  left out: 546 %\n"
+                       "arc:sky130_sram_1kbyte_1rw1r_32x256_8/ss_100C_1v60/csb0/setup_rising  another corner\n")
+    assert cli.main(["replay-check", "--pending", str(pending)] + TARGET) == 0
+    assert checks["left_out"] == {("csb0", "hold_rising"): "left out: 546 %"}
 
 
 def test_stages_only_skips_the_constraint_replay(checks):
@@ -65,6 +76,34 @@ def test_sample_check_fails_on_a_difference(monkeypatch, tmp_path, capsys):
     assert cli.main(["sample-check", "--sample", str(tmp_path / "sample.lib")] + TARGET) == 0
     assert cli.main(["sample-check", "--sample", str(tmp_path / "none.lib")] + TARGET) == 1
     assert "no such sample" in capsys.readouterr().err
+
+
+LIB = Path(__file__).resolve().parents[1] / "lib"
+CELL = "sky130_sram_1kbyte_1rw1r_32x256_8"
+REAL = ["--macro", CELL, "--corner", "tt_025C_1v80", "--build", "build/test_cli"]
+
+
+def test_limit_check_fails_past_a_table(tmp_path, capsys):
+    sample = LIB / f"{CELL}__ss_100C_1v60.lib"
+    assert cli.main(["limit-check", "--library", str(sample)] + REAL) == 0
+    assert "holds 84 tables" in capsys.readouterr().out
+    past = tmp_path / "past.lib"
+    past.write_text(sample.read_text().replace("max_transition : 0.04 ;", "max_transition : 0.0401 ;"))
+    assert cli.main(["limit-check", "--library", str(past)] + REAL) == 1
+    assert "lies past the last" in capsys.readouterr().err
+    assert cli.main(["limit-check", "--library", str(tmp_path / "none.lib")] + REAL) == 1
+
+
+def test_kit_check_at_tt_and_without_a_kit_table(capsys):
+    assert cli.main(["kit-check", "--library", str(LIB / f"{CELL}__tt_025C_1v80.lib")] + REAL) == 0
+    assert "left out" in capsys.readouterr().out
+
+    # The ss library writes setup and hold, which miss the kit's tt tables
+    assert cli.main(["kit-check", "--library", str(LIB / f"{CELL}__ss_100C_1v60.lib")] + REAL) == 1
+    assert "is over 25 %" in capsys.readouterr().err
+    ss = ["--macro", CELL, "--corner", "ss_100C_1v60", "--build", "build/test_cli"]
+    assert cli.main(["kit-check", "--library", str(LIB / f"{CELL}__ss_100C_1v60.lib")] + ss) == 0
+    assert "compared with nothing" in capsys.readouterr().out
 
 
 @pytest.fixture

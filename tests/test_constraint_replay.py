@@ -107,6 +107,23 @@ def test_replayed_values_must_be_the_written_ones(tmp_path, offset, passes):
             check_written(report, path)
 
 
+def test_left_out_arc_is_held_to_the_search(tmp_path):
+    # The model writes no arc of din0; with din0's hold left out, its replayed value is the search's
+    path, _ = written_library(tmp_path)
+    searched = written_tables(tables_for({"din0[0]": 0.07, "din0[1]": 0.07}),
+                              registers_for(["din0[0]", "din0[1]"]))
+    value = liberty_value(searched, "din0[1]", "clk0", HOLD_FALL, REPLAY_POINT)
+    report = {"values_ns": {"din0[1]/hold_fall": value}}
+    left_out = {("din0", "hold_rising"): "left out"}
+    assert check_written(report, path, left_out, searched) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ConstraintError, match="differ"):
+        check_written({"values_ns": {"din0[1]/hold_fall": value + 0.001}}, path, left_out, searched)
+    with pytest.raises(ConstraintError, match="has no hold_rising fall_constraint of din0"):
+        check_written(report, path)
+    with pytest.raises(ConstraintError, match="no search"):
+        check_written(report, path, left_out)
+
+
 @pytest.mark.parametrize("verdict, expected", [(True, True), (False, False)])
 def test_replay_check_takes_the_constraint_verdict(tmp_path, verdict, expected):
     path, value = written_library(tmp_path)

@@ -4,9 +4,9 @@ import json
 
 import pytest
 
-from drat.flow import (UNBUILT_KINDS, FlowError, first_clause, left_out_notes, leave_out_rows, library_model,
-                       slew_ends)
+from drat.flow import UNBUILT_KINDS, FlowError, left_out_notes, library_model, slew_ends
 from drat.macro import Macro
+from drat.pending import PendingError, first_clause, leave_out_rows
 from drat.liberty import Pin, TimingArc, read_tables, write_liberty
 from drat.table import Table
 
@@ -30,12 +30,12 @@ def test_leave_out_rows(tmp_path):
 def test_leave_out_row_garbled(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(f"arc:{MACRO}/{CORNER}/dout0  no timing type\n")
-    with pytest.raises(FlowError, match="is not"):
+    with pytest.raises(PendingError, match="is not"):
         leave_out_rows(pending, MACRO, CORNER)
 
 
 def test_leave_out_list_missing(tmp_path):
-    with pytest.raises(FlowError, match="no pending list"):
+    with pytest.raises(PendingError, match="no pending list"):
         leave_out_rows(tmp_path / "absent", MACRO, CORNER)
 
 
@@ -134,6 +134,21 @@ def test_slew_ends_take_the_least(order):
     ends = slew_ends(pins)
     print(order, ends)
     assert ends == {"clk0": 0.3, "csb0": 0.5}
+
+
+def test_left_out_constraint_arcs(macro):
+    whole = {"csb0": constraint_arcs("clk0", KIT_SLEWS, KIT_SLEWS)}
+    by_bit = {"addr1": {bit: constraint_arcs("clk1", KIT_SLEWS, KIT_SLEWS) for bit in range(8)}}
+    left_out = {("csb0", "hold_rising"): "median error +546 %", ("addr1", "setup_rising"): "median error +272 %",
+                ("addr1", "hold_rising"): "median error +475 %"}
+    model = library_model(macro, fake_tables(macro.grid), "drat test", left_out, fake_capacitances(macro),
+                          (whole, by_bit), 0.04, HISTORY)
+    pins = {pin.name: pin for pin in model.pins}
+    print(arcs_of(model, "csb0"), pins["addr1"].bit_arcs)
+    assert arcs_of(model, "csb0") == ["setup_rising"]
+    assert pins["addr1"].bit_arcs == {}
+    # clk1 keeps the read arcs alone, and addr1 no table
+    assert limits_of(model)["clk1"] == macro.grid.slews[-1] and limits_of(model)["addr1"] == 0.04
 
 
 def arcs_of(model, pin):

@@ -10,11 +10,11 @@ PACKAGE = Path(__file__).parent.parent / "drat"
 # Each module may import modules on lower floors only; the helpers of floor 1 may import each other
 FLOORS = {
     "kit": 1, "header": 1, "netlist": 1, "compile": 1, "cut": 1, "stimulus": 1, "ngspice": 1, "search": 1,
-    "table": 1, "numerics": 1, "liberty": 1, "measure": 1, "reference": 1, "report": 1, "chain": 1, "sample": 1,
-    "macro": 2, "limits": 2,
+    "table": 1, "numerics": 1, "liberty": 1, "measure": 1, "reference": 1, "chain": 1, "sample": 1, "pending": 1,
+    "macro": 2, "limits": 2, "kit_check": 2,
     "capture": 3,
     "constraints": 4,
-    "read_arcs": 5, "capacitance": 5, "setup_hold": 5, "constraint_replay": 5, "behaviour": 5,
+    "read_arcs": 5, "capacitance": 5, "setup_hold": 5, "constraint_replay": 5, "behaviour": 5, "report": 5,
     "step_study": 5, "history": 5,
     "replay": 6, "capacitance_study": 6, "chain_study": 6,
     "flow": 7, "capture_study": 7,

@@ -17,17 +17,17 @@ fails on an import that runs up or sideways, on an import inside a function and 
      - content
    * - 1
      - ``kit``, ``header``, ``netlist``, ``compile``, ``cut``, ``stimulus``, ``chain``, ``ngspice``, ``search``,
-       ``table``, ``numerics``, ``liberty``, ``measure``, ``reference``, ``report``, ``sample``
+       ``table``, ``numerics``, ``liberty``, ``measure``, ``reference``, ``sample``, ``pending``
      - readers of the kit, the compiler and cutter, the read stimulus, the read chains of both ports and the
        cases they hold, the batch runner, the bisection, NLDM tables, the transient settings, the Liberty writer
-       and reader, level checks, fingerprints of decks and netlists, the kit comparison report, the written
-       library against its sample
+       and reader, level checks, fingerprints of decks and netlists, the written library against its sample, and
+       the reader of the pending list
    * - 2
-     - ``macro``, ``limits``
+     - ``macro``, ``limits``, ``kit_check``
      - the macro at a corner (``Macro``): kit, corner, headers, read grid, netlists and the read cut, kept rows,
        column maps, pin nodes, the instance line, storage lines and holds, and deck text from a template in
        ``drat/decks/``. ``limits`` holds each input's ``max_transition`` of a written library within the tables
-       that its slew indexes
+       that its slew indexes, and ``kit_check`` holds a written library to the kit's shipped tables
    * - 3
      - ``capture``
      - the capture cut, its stimulus and the judgement of one probe
@@ -37,10 +37,10 @@ fails on an import that runs up or sideways, on an import inside a function and 
        Liberty arcs made from them
    * - 5
      - ``read_arcs``, ``capacitance``, ``setup_hold``, ``constraint_replay``, ``behaviour``, ``step_study``,
-       ``history``
+       ``history``, ``report``
      - one module a measurement or check: read arcs over the read histories, input capacitance, the
        setup and hold search, the constraint replay, the read-behaviour runs, the step study and the
-       read-history study
+       read-history study, and the kit comparison report
    * - 6
      - ``replay``, ``capacitance_study``, ``chain_study``
      - ``replay`` is the read replay (the stages of the cut against the full macro, and the case replay of the

@@ -33,7 +33,7 @@ Only SIGNOFF PASS from `signoff run signoff/drat.toml` is signed off. SIGNOFF OP
 | ss_100C_1v60 | ss | 1.60 | 100 | sky130_fd_sc_hd__ss_100C_1v60 |
 | ff_n40C_1v95 | ff | 1.95 | -40 | sky130_fd_sc_hd__ff_n40C_1v95 |
 
-The last clock slew of the grid is converted at each corner from that corner's `sky130_fd_sc_hd` header. `lib/` holds the library of each corner as CI writes it, with the command in its first comment, so the tt sample has setup and hold at the kit's indices alone. CI fails when a library that it writes differs from its sample in any group, pin, arc, `when` or attribute, or in a number by more than 1 % (a table value of a timing group by more than 1 % or 2 ps, whichever is larger), and the error names the first difference (`make sample-check CORNER=...`). The kit ships this macro's Liberty at tt alone, so nothing is compared with the kit at ss and ff ([Kit comparison](doc/kit_comparison.rst)), and the replay against the full macro judges the arcs there.
+The last clock slew of the grid is converted at each corner from that corner's `sky130_fd_sc_hd` header. `lib/` holds the library of each corner as CI writes it, with the command in its first comment, so the tt and ss samples take setup and hold from a search at the kit's indices alone, and the tt sample leaves them out (below). CI fails when a library that it writes differs from its sample in any group, pin, arc, `when` or attribute, or in a number by more than 1 % (a table value of a timing group by more than 1 % or 2 ps, whichever is larger), and the error names the first difference (`make sample-check CORNER=...`). The kit ships this macro's Liberty at tt alone, so nothing is compared with the kit at ss and ff ([Kit comparison](doc/kit_comparison.rst)), and the replay against the full macro judges the arcs there.
 
 ## What each library holds and leaves out
 
@@ -63,13 +63,13 @@ The library states the defaults that OpenSTA reads for a pin that has no value o
 
 An arc whose model misses a bound stands in `signoff/pending` under a key of the form `arc:MACRO/CORNER/PIN/TIMING_TYPE`, with the reason, and the writer leaves it out of the library. The two read arcs of a `dout` pin are written together or not at all, so that STA never sees the release of a read without its access. Each library's opening comment names every arc and table kind that it leaves out, with its pending key and the first clause of the row's reason, and for each written read arc the cycles that set it and the read that reproduces both of its tables ([Read tables](doc/guide/read_tables.rst)). `drat characterize` also records the left-out arcs under `left_out` in `build/CORNER/characterize.json`.
 
-At the time of writing, the ff library holds `dout0`'s read arcs, and every other `dout` arc is left out. At ff, `dout1`'s arcs are out because the full macro's case replay puts 4 of 12 of its access points over the 5 % bound, every miss at 0.015 pF. At tt, both ports' arcs are out because their access tables miss the kit's shipped tt tables by a median +415 % (`dout0`) and +494 % (`dout1`) on `cell_rise`, and the check is not eased. At ss, they are out because the full macro's case replay has not run there.
+At the time of writing, the ff library holds `dout0`'s read arcs, and every other `dout` arc is left out. At ff, `dout1`'s arcs are out because the full macro's case replay puts 4 of 12 of its access points over the 5 % bound, every miss at 0.015 pF. At tt, both ports' arcs are out because their access tables miss the kit's shipped tt tables by a median +415 % (`dout0`) and +494 % (`dout1`) on `cell_rise`, and the check is not eased. Setup and hold are out of the tt library too, because every one of their tables misses the kit's shipped tables by a median of 265 to 546 % (`make kit-check`, [Kit comparison](doc/kit_comparison.rst)). The kit's tables are one value over every slew (setup 0.103 ns, hold -0.056 ns), while the registers of the kit's netlist capture data that arrives up to 0.24 ns after the clock edge and need it held for up to 0.26 ns. At ss, they are out because the full macro's case replay has not run there.
 
 No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakage_power` or a function yet, and the release of a read into a deselected cycle has no model. The pending list carries these as the rows `pulse-width`, `minimum-period`, `energy`, `leakage`, `drat:logic` and `release-deselected`.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole, compares each written library with its sample in `lib/`, holds every input's `max_transition` within the tables that its slew indexes (`make limit-check`) and prints `signoff/pending`. CI prints the time of each stage, and a replay miss, a library that differs from its sample or a `max_transition` past a table's last index fails it.
+`.ci/run` installs what it uses, runs `make test`, characterises the first macro at all three corners from the committed read tables and a simulated sample of them, runs the replay checks at each corner, runs `signoff run signoff/drat.toml` whole, compares each written library with its sample in `lib/`, holds every input's `max_transition` within the tables that its slew indexes (`make limit-check`), compares the tt library with every table that the kit ships at tt (`make kit-check`) and prints `signoff/pending`. CI prints the time of each stage, and a replay miss, a library that differs from its sample, a `max_transition` past a table's last index or a written table whose median error against the kit's is over 25 % fails it.
 
 | step | in CI | from `reference/CORNER/` |
 | --- | --- | --- |
@@ -77,11 +77,12 @@ No library states `min_pulse_width`, `minimum_period`, `internal_power`, `leakag
 | input capacitance on the read cut | simulated at every corner | |
 | stage replay deck on the read cut, stage comparison | simulated and checked at every corner | |
 | case replay on the full macro, arc comparison | at ff_n40C_1v95, fingerprint checked and arcs compared with the tables by `drat replay-check` | ff_n40C_1v95 (`reference/ff_n40C_1v95/cases_full.json`). Not run at tt and ss, which stand on the pending list as `replay-cases` rows |
-| setup and hold search on the capture cut | written into the Liberty, fingerprint checked | tt and ss at the kit's indices, ff on the full grid |
+| setup and hold search on the capture cut | written into the Liberty at ss and ff, left out at tt (below), fingerprint checked | tt and ss at the kit's indices, ff on the full grid |
 | read deck on the full macro | fingerprint checked | every corner |
 | constraint replay on the full macro | verdict and values checked against the Liberty, fingerprint checked | every corner |
 | written library against its sample | every corner, within 1 % or 2 ps | `lib/` |
 | `max_transition` of every input against the last slew index of each table that its slew indexes | every corner | |
+| written library against the kit's shipped tables, median error at most 25 % on every written table that the kit ships, each other shipped table named as left out, not built or without a counterpart | tt, the one corner at which the kit ships a Liberty | |
 
 The full-macro decks, the searches and the read tables' decks of three corners take more of ngspice's time than CI's 60 minutes on two cores hold ([Budgets](doc/budgets.rst)). CI therefore holds this commit's cuts and tables against results that `make reference` committed, whose fingerprints must be those of the decks, cuts and netlists that this commit writes. The pending list names what CI does not simulate again.
 
