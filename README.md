@@ -1,6 +1,6 @@
 # DRAT
 
-DRAT (Data-Read Access Timing) characterises the SRAM macros of the sky130 kit with ngspice and writes one Liberty file per corner for each macro, for OpenSTA and Yosys to read. You name a macro and a corner. DRAT reads the kit's transistor netlist, compiles the kit's devices onto shared model cards, cuts a read-path netlist out of the macro, simulates it and writes the library to `build/lib/CORNER/MACRO__CORNER.lib`.
+DRAT (Data-Read Access Timing) characterises the SRAM macros of the sky130 kit with ngspice and writes one Liberty file per corner for each macro, for OpenSTA and Yosys to read. You name a macro and a corner. DRAT reads the kit's transistor netlist, compiles the kit's devices onto shared model cards, cuts a read-path netlist out of the macro, simulates it and writes the library to `build/lib/CORNER/MACRO__CORNER.lib`. The kit's netlist holds no layout wiring, so the wire capacitance of the drawn macro is in none of the written tables and capacitances.
 
 ## Set-up
 
