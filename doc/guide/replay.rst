@@ -92,7 +92,8 @@ own deck and of the netlist. ``--merge`` runs no deck. It judges every probe set
 probe set is missing or unreadable, or was made by another deck or netlist than this build's.
 
 ``drat replay-check`` also requires that the constraint replay passed on the values that the written Liberty
-holds, and that each of the four probe sets in ``constraint.json`` carries the fingerprint of the deck that this
+holds, or for an arc that the pending list leaves out of the library, on the search's values as the library
+would write them, and that each of the four probe sets in ``constraint.json`` carries the fingerprint of the deck that this
 build writes. A replay committed before the probe sets were split holds none, so the check fails and names the
 first probe set that it lacks.
 
