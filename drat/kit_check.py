@@ -6,7 +6,7 @@ import statistics
 from pathlib import Path
 
 from .header import HeaderError, read_macro_header
-from .liberty import LibertyError, parse_library, read_tables
+from .liberty import LibertyError, parse_library, read_tables, value_text
 from .pending import PendingError, leave_out_rows, pending_rows
 
 # The specification's bound on the median of the absolute error against the shipped tables
@@ -87,10 +87,6 @@ class Finding:
         return max(self.compared, key=lambda item: item.median, default=None)
 
 
-def _text(value):
-    return value.value if hasattr(value, "value") else str(value)
-
-
 def shipped_tables(path):
     """[Shipped] of every timing table, internal_power table and leakage_power of the kit's Liberty."""
     try:
@@ -108,7 +104,7 @@ def shipped_tables(path):
     for cell in library.get_groups("cell"):
         for group in cell.get_groups("leakage_power"):
             when = group.get_attributes("when")
-            found.append(Shipped(_text(cell.args[0]), "", "leakage_power", _text(when[0]) if when else "value"))
+            found.append(Shipped(value_text(cell.args[0]), "", "leakage_power", value_text(when[0]) if when else "value"))
         for pin in cell.groups:
             if pin.group_name not in ("pin", "bus") or not pin.args:
                 continue
@@ -116,7 +112,7 @@ def shipped_tables(path):
                 for power in holder.get_groups("internal_power"):
                     when = power.get_attributes("when")
                     for table in power.groups:
-                        found.append(Shipped(_text(pin.args[0]), _text(when[0]) if when else "", "internal_power",
+                        found.append(Shipped(value_text(pin.args[0]), value_text(when[0]) if when else "", "internal_power",
                                              table.group_name))
     return found
 
@@ -185,7 +181,7 @@ def units(path, what):
         if len(values) != 1:
             raise KitCheckError(f"{what} {path} has {len(values)} {name} attributes")
         value = values[0]
-        found[name] = " ".join(_text(item) for item in value) if isinstance(value, list) else _text(value)
+        found[name] = " ".join(value_text(item) for item in value) if isinstance(value, list) else value_text(value)
     return found
 
 

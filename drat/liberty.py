@@ -536,7 +536,7 @@ def write_liberty(model, path):
     return path
 
 
-def _text(value):
+def value_text(value):
     return value.value if hasattr(value, "value") else str(value)
 
 
@@ -544,9 +544,9 @@ def _numbers(strings, what):
     rows = []
     for string in strings:
         try:
-            rows.append([float(item) for item in _text(string).replace("\\\n", "").split(",")])
+            rows.append([float(item) for item in value_text(string).replace("\\\n", "").split(",")])
         except ValueError:
-            raise LibertyError(f"{what}: {_text(string)!r} is not a list of numbers") from None
+            raise LibertyError(f"{what}: {value_text(string)!r} is not a list of numbers") from None
     return rows
 
 
@@ -586,9 +586,9 @@ def read_tables(path):
     # Read the templates
     templates = {}
     for group in library.get_groups("lu_table_template"):
-        name = _text(group.args[0]) if group.args else ""
+        name = value_text(group.args[0]) if group.args else ""
         what = f"{path}: lu_table_template {name}"
-        variables = tuple(_text(_single(group, f"variable_{n}", what)) for n in (1, 2))
+        variables = tuple(value_text(_single(group, f"variable_{n}", what)) for n in (1, 2))
         templates[name] = (variables, _index(group, "index_1", what), _index(group, "index_2", what))
 
     cells = library.get_groups("cell")
@@ -599,21 +599,21 @@ def read_tables(path):
     timed = []
     for group in cells[0].groups:
         if group.group_name == "pin":
-            timed.append((_text(group.args[0]), group))
+            timed.append((value_text(group.args[0]), group))
         elif group.group_name == "bus":
-            name = _text(group.args[0])
+            name = value_text(group.args[0])
             timed.append((name, group))
             # A pin group over the bus's range reads as the bus, one over a single bit as that bit
             for inner in group.get_groups("pin"):
-                inner_name = _text(inner.args[0])
+                inner_name = value_text(inner.args[0])
                 timed.append((name if re.fullmatch(r"[^\[]+\[\d+:\d+\]", inner_name) else inner_name, inner))
 
     tables = {}
     for pin, group in timed:
         for timing in group.get_groups("timing"):
             what = f"{path}: timing of pin {pin}"
-            related_pin = _text(_single(timing, "related_pin", what))
-            timing_type = _text(_single(timing, "timing_type", what))
+            related_pin = value_text(_single(timing, "related_pin", what))
+            timing_type = value_text(_single(timing, "timing_type", what))
             for table_group in timing.groups:
                 name = table_group.group_name
                 if name not in TABLE_NAMES:
@@ -627,7 +627,7 @@ def read_tables(path):
 
 
 def _read_table(group, templates, where):
-    template = _text(group.args[0]) if group.args else ""
+    template = value_text(group.args[0]) if group.args else ""
     if template not in templates:
         raise LibertyError(f"{where}: template {template!r} is not defined")
     variables, index_1, index_2 = templates[template]

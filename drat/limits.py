@@ -3,14 +3,10 @@
 import re
 from pathlib import Path
 
-from .liberty import CONSTRAINT_TABLES, LibertyError, parse_library, read_tables
+from .liberty import CONSTRAINT_TABLES, LibertyError, parse_library, read_tables, value_text
 
 # A limit equal to the last index, printed with fewer digits, is no miss
 RELATIVE = 1e-9
-
-
-def _text(value):
-    return value.value if hasattr(value, "value") else str(value)
 
 
 def input_limits(path):
@@ -23,19 +19,19 @@ def input_limits(path):
     for group in cells[0].groups:
         if group.group_name not in ("pin", "bus") or not group.args:
             continue
-        name = _text(group.args[0])
+        name = value_text(group.args[0])
         directions = group.get_attributes("direction")
         if len(directions) != 1:
             raise LibertyError(f"{path}: {group.group_name} {name} has {len(directions)} direction attributes")
-        if _text(directions[0]) != "input":
+        if value_text(directions[0]) != "input":
             continue
         found = group.get_attributes("max_transition")
         if len(found) > 1:
             raise LibertyError(f"{path}: {group.group_name} {name} has {len(found)} max_transition attributes")
         try:
-            limits[name] = float(_text(found[0])) if found else None
+            limits[name] = float(value_text(found[0])) if found else None
         except ValueError:
-            raise LibertyError(f"{path}: {name} max_transition {_text(found[0])!r} is not a number") from None
+            raise LibertyError(f"{path}: {name} max_transition {value_text(found[0])!r} is not a number") from None
     return limits
 
 
@@ -50,12 +46,8 @@ def _limit(limits, pin, path, key):
     return name, limits[name]
 
 
-def misses(path):
-    """[(pin, max_transition, table, axis, last index)] wherever an input's max_transition lies past the last slew
-    index of a table that the pin's slew indexes.
-
-    index_1 of every table is the related pin's slew; index_2 of a constraint table is the constrained pin's.
-    """
+def _scan(path):
+    """(misses, number of tables) of the library at path."""
     path = Path(path)
     tables = read_tables(path)
     limits = input_limits(path)
@@ -69,16 +61,24 @@ def misses(path):
             limited, limit = _limit(limits, slewed, path, key)
             if limit > last * (1 + RELATIVE):
                 found.append((limited, limit, "/".join(key), axis, last))
-    return found
+    return found, len(tables)
+
+
+def misses(path):
+    """[(pin, max_transition, table, axis, last index)] wherever an input's max_transition lies past the last slew
+    index of a table that the pin's slew indexes.
+
+    index_1 of every table is the related pin's slew; index_2 of a constraint table is the constrained pin's.
+    """
+    return _scan(path)[0]
 
 
 def check(path):
-    """Raise LibertyError naming every miss of the library at path."""
-    found = misses(path)
+    """Raise LibertyError naming every miss of the library at path; returns its number of tables."""
+    found, count = _scan(path)
     if found:
         lines = [f"{pin} max_transition {limit:g} lies past the last {axis} ({last:g}) of {table}"
                  for pin, limit, table, axis, last in found]
         raise LibertyError(f"{path}: {len(found)} tables end below a max_transition: " + "; ".join(lines[:6])
                            + ("; ..." if len(lines) > 6 else ""))
-    return len(read_tables(path))
-
+    return count

@@ -9,8 +9,9 @@ from .constraints import searched_tables, written_tables
 from .capture import ConstraintError
 from .header import read_macro_header
 from .kit import Kit, KitError
-from .kit_check import KitCheckError, Shipped, compare, shipped_library
+from .kit_check import KitCheckError, Shipped, compare, errors, shipped_library
 from .pending import PendingError, leave_out_rows
+from .table import Table, TableError
 
 # Kit tables that have a counterpart in DRAT's read arcs
 COMPARED = (("falling_edge", "cell_rise", "access"), ("falling_edge", "rise_transition", "access_slew"))
@@ -26,29 +27,23 @@ class ReportError(Exception):
     pass
 
 
-def lookup(characterized, pin, kind, slew, load):
-    grid = characterized["grid"]
-    try:
-        row, column = grid["slews"].index(slew), grid["loads"].index(load)
-    except ValueError as error:
-        raise ReportError(f"kit grid point {slew} ns, {load} pF is not on DRAT's grid") from error
-    return characterized["tables"][f"{pin}/{kind}"][row][column]
-
-
 def comparison(characterized, header):
     """[(pin, table, slew, load, kit value, DRAT value, error)] at every kit grid point."""
+    grid = characterized["grid"]
     rows = []
     for pin, related in (("dout0", "clk0"), ("dout1", "clk1")):
         for timing_type, table, kind in COMPARED:
             key = (pin, related, timing_type, table)
             if key not in header.kit_tables:
                 raise ReportError(f"the kit Liberty has no {pin} {timing_type} {table} table")
-            slews, loads, values = header.kit_tables[key]
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    kit_value = values[i][j]
-                    own = lookup(characterized, pin, kind, slew, load)
-                    rows.append((pin, table, slew, load, kit_value, own, (own - kit_value) / abs(kit_value)))
+            shipped = Shipped(pin, related, timing_type, table, *header.kit_tables[key])
+            own = Table(grid["slews"], grid["loads"], characterized["tables"][f"{pin}/{kind}"])
+            try:
+                points = errors(own, shipped, shipped.label)
+            except KitCheckError as error:
+                raise ReportError(str(error)) from None
+            rows += [(pin, table, slew, load, kit_value, value, error)
+                     for slew, load, kit_value, value, error in points]
     return rows
 
 
@@ -227,7 +222,7 @@ def main(argv=None):
         kit_point = json.loads(kit_source.read_text()) if kit_source else None
         text = render(characterized, rows, source, kit_point, kit_source,
                       kit_tables_by_corner(kit, characterized["macro"]), constraint_rows, searched, searched_source)
-    except (OSError, KeyError, ValueError, TypeError, ReportError, KitError, ConstraintError, PendingError) as error:
+    except (OSError, KeyError, ValueError, TypeError, ReportError, KitError, ConstraintError, PendingError, TableError) as error:
         print(f"drat.report: error: {error}", file=sys.stderr)
         return 1
     out.write_text(text)
